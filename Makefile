@@ -28,6 +28,7 @@ pending:
 	@cat signoff/pending
 
 studies: built-lib
+	$(PYTHON) -m index_sigma study stepped_resistor
 	$(PYTHON) -m index_sigma study max_capacitance --lib build/lib $(addprefix --corner ,$(CORNERS))
 
 signoff: built-lib

@@ -141,9 +141,13 @@ Second review
        ``reset`` dropping ``option temp=125`` back to 27 C. The cell bench already sets every
        input source, every load and the temperature at each point, and
        ``tests/test_engine.py::test_alters_of_one_point_do_not_reach_the_next`` runs default,
-       override, default.
-     - not built (``params`` waits for the stepped-run layer; the rule stands in the
-       ``plan:layer:step_params_stimuli`` row)
+       override, default. In the stepped-run layer,
+       ``tests/test_runs.py::test_params_hold_for_their_run_only`` runs default, ``10M``,
+       default, ``test_param_step_keeps_its_temperature_after_reset`` steps a ``.param`` at
+       125 C, and ``test_rc_step_delay_against_rc_ln2_and_the_deck_waveform_after`` runs the
+       deck's own pulse after a replaced one.
+     - closed. The layer restores every ``.param`` changed by an earlier point, then issues
+       ``reset`` and applies the temperature and stimuli after it. Its runs are not cached.
    * - R3
      - Internal power and leakage have no check, and "less the load's share" can be read as
        subtracting CV² on both edges, which makes fall power 262 fJ too low for inv_8 at 81 fF.

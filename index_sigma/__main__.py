@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from .char import flow
-from .studies import max_capacitance
+from .studies import max_capacitance, stepped_resistor
 
 
 def main(argv=None):
@@ -13,8 +13,8 @@ def main(argv=None):
     char.add_argument("--cell", action="append", help="cell name (default: every listed cell)")
     char.add_argument("--out", default="lib", help="library folder (default: lib)")
     char.add_argument("--build", default="build", help="build folder (default: build)")
-    study = commands.add_parser("study", help="the project's own checks of a written library")
-    study.add_argument("name", choices=["max_capacitance"])
+    study = commands.add_parser("study", help="the project's own checks")
+    study.add_argument("name", choices=["max_capacitance", "stepped_resistor"])
     study.add_argument("--corner", action="append", help="corner name (default: every corner)")
     study.add_argument("--lib", default="build/lib", help="library folder (default: build/lib)")
     study.add_argument("--build", default="build", help="build folder (default: build)")
@@ -25,13 +25,16 @@ def main(argv=None):
             flow.characterise(corner, f"{arguments.out}/{corner}", arguments.build,
                               arguments.cell)
     if arguments.command == "study":
-        misses = 0
-        for corner in arguments.corner or list(flow.CORNERS):
-            path = f"{arguments.lib}/{corner}/index_sigma__{corner}.lib"
-            results = max_capacitance.run(path, corner, arguments.build)
-            misses += sum(not row["pass"] for row in results)
+        if arguments.name == "stepped_resistor":
+            results = stepped_resistor.run(arguments.build)
+        else:
+            results = []
+            for corner in arguments.corner or list(flow.CORNERS):
+                path = f"{arguments.lib}/{corner}/index_sigma__{corner}.lib"
+                results += max_capacitance.run(path, corner, arguments.build)
+        misses = sum(not row["pass"] for row in results)
         if misses:
-            print(f"max_capacitance study: {misses} misses", file=sys.stderr)
+            print(f"{arguments.name} study: {misses} misses", file=sys.stderr)
             return 1
     return 0
 

@@ -1,7 +1,10 @@
+import math
+
 import numpy as np
 import pytest
 
-from index_sigma.spice.goals import GoalError, crossing, delay, integral, transition
+from index_sigma.spice.goals import (GoalError, crossing, crossing_delay, delay, fundamental,
+                                     integral, maximum, mean, minimum, rms, transition)
 
 NS = 1e-9
 VDD = 1.8
@@ -264,3 +267,243 @@ def test_integral_window_limits():
         integral(t, v, 0.0, np.nextafter(2.0, 3.0))
     with pytest.raises(GoalError, match="after stop"):
         integral(t, v, 1.5, 0.5)
+
+
+# crossing_delay
+
+def test_crossing_delay_at_any_levels():
+    t = np.arange(7.0)
+    # first rises 1 .. 3 (0.25 at 1.5), second falls 2 .. 4 (0.5 at 3.0)
+    rising = piecewise(t, [(0, 0), (1, 0), (3, 1), (6, 1)])
+    falling = piecewise(t, [(0, 1), (2, 1), (4, 0), (6, 0)])
+    assert crossing_delay(t, rising, 0.25, "rise", falling, 0.5, "fall") == pytest.approx(1.5)
+    # the other way round: falling 0.75 at 2.5, rising 0.5 at 2.0
+    assert crossing_delay(t, falling, 0.75, "fall", rising, 0.5, "rise") == pytest.approx(-0.5)
+
+
+def test_crossing_delay_window():
+    t = np.arange(11.0)
+    # pulses 1 .. 3 and 6 .. 8 on first, 2 .. 4 and 7 .. 9 on second
+    first = piecewise(t, [(0, 0), (1, 0), (2, 1), (3, 0), (6, 0), (7, 1), (8, 0), (10, 0)])
+    second = piecewise(t, [(0, 0), (2, 0), (3, 1), (4, 0), (7, 0), (8, 1), (9, 0), (10, 0)])
+    # rise 0.5 of first at 1.5, fall 0.5 of second at 3.5
+    assert crossing_delay(t, first, 0.5, "rise", second, 0.5, "fall") == pytest.approx(2.0)
+    # from 5 on: first rises through 0.5 at 6.5, second falls through 0.5 at 8.5
+    assert crossing_delay(t, first, 0.5, "rise", second, 0.5, "fall", after=5.0) == \
+        pytest.approx(2.0)
+    # from 4 on: second pulses rising through 0.5 at 6.5 and 7.5
+    assert crossing_delay(t, first, 0.5, "rise", second, 0.5, "rise", after=4.0) == \
+        pytest.approx(1.0)
+
+
+def test_crossing_delay_names_the_vector_without_a_crossing():
+    t = np.arange(5.0)
+    low = np.full(5, 0.2)
+    ramp = np.linspace(0.0, 1.0, 5)
+    with pytest.raises(GoalError, match=r"^first: no rise crossing"):
+        crossing_delay(t, low, 0.5, "rise", ramp, 0.5, "rise")
+    with pytest.raises(GoalError, match=r"^second: no fall crossing"):
+        crossing_delay(t, ramp, 0.5, "rise", low, 0.1, "fall")
+    # a crossing before the window does not count
+    with pytest.raises(GoalError, match=r"^second: "):
+        crossing_delay(t, ramp, 0.75, "rise", ramp, 0.5, "rise", after=2.5)
+    with pytest.raises(GoalError, match="second_edge"):
+        crossing_delay(t, ramp, 0.5, "rise", ramp, 0.5, "up")
+    with pytest.raises(GoalError, match="second has 4 samples"):
+        crossing_delay(t, ramp, 0.5, "rise", ramp[:4], 0.5, "rise")
+
+
+def test_delay_keeps_input_and_output_in_its_messages(t):
+    vin = piecewise(t, [(0, 0), (1 * NS, 0), (3 * NS, VDD), (10 * NS, VDD)])
+    flat = np.full(t.size, VDD)
+    with pytest.raises(GoalError, match=r"^input: no fall crossing"):
+        delay(t, vin, flat, VDD, "fall", "fall", 50, 50)
+    with pytest.raises(GoalError, match=r"^output: no fall crossing"):
+        delay(t, vin, flat, VDD, "rise", "fall", 50, 50)
+
+
+# window statistics
+
+@pytest.fixture
+def trapezoid():
+    # 0 until 1, up to 1 at 2, flat until 4, down to 0 at 5, 0 until 6
+    t = np.array([0.0, 1.0, 2.0, 4.0, 5.0, 6.0])
+    v = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+    return t, v
+
+
+def test_statistics_of_the_whole_waveform(trapezoid):
+    t, v = trapezoid
+    # area 3 over 6; square area 2 + 2 * 1/3 = 8/3, mean square 4/9
+    assert mean(t, v) == pytest.approx(0.5, rel=1e-12)
+    assert rms(t, v) == pytest.approx(2.0 / 3.0, rel=1e-12)
+    assert minimum(t, v) == 0.0
+    assert maximum(t, v) == 1.0
+    assert mean(t, v, 0.0, 6.0) == mean(t, v)
+
+
+def test_statistics_of_a_window_between_samples(trapezoid):
+    t, v = trapezoid
+    # [1.5, 4.5]: area 0.375 + 2 + 0.375 = 11/4 over 3
+    assert mean(t, v, 1.5, 4.5) == pytest.approx(11.0 / 12.0, rel=1e-12)
+    # square area of each ramp 0.5 .. 1 over 0.5 is 0.5 * (0.25 + 0.5 + 1) / 3 = 7/24,
+    # so 2 + 7/12 = 31/12 over 3
+    assert rms(t, v, 1.5, 4.5) == pytest.approx(math.sqrt(31.0) / 6.0, rel=1e-12)
+    assert minimum(t, v, 1.5, 4.5) == pytest.approx(0.5)
+    assert maximum(t, v, 1.5, 4.5) == 1.0
+    # inside one ramp segment: 0.25 .. 0.75, mean 0.5, rms sqrt(0.25 + 0.25 ** 2 / 3)
+    assert mean(t, v, 1.25, 1.75) == pytest.approx(0.5, rel=1e-12)
+    assert rms(t, v, 1.25, 1.75) == pytest.approx(math.sqrt(0.25 + 0.0625 / 3.0), rel=1e-12)
+    assert minimum(t, v, 1.25, 1.75) == pytest.approx(0.25)
+    assert maximum(t, v, 1.25, 1.75) == pytest.approx(0.75)
+
+
+def test_rms_of_a_sign_changing_ramp():
+    # -1 .. 1 over 2: mean 0, mean square 1/3
+    t = np.array([0.0, 2.0])
+    v = np.array([-1.0, 1.0])
+    assert mean(t, v) == pytest.approx(0.0, abs=1e-15)
+    assert rms(t, v) == pytest.approx(1.0 / math.sqrt(3.0), rel=1e-12)
+
+
+def test_minimum_and_maximum_in_either_order():
+    t = np.arange(4.0)
+    # highest first, lowest last
+    v = np.array([3.0, 1.0, 2.0, -1.0])
+    assert maximum(t, v) == 3.0
+    assert minimum(t, v) == -1.0
+    # [0.25, 2.5]: 2.5 at the start, 0.5 at the end
+    assert maximum(t, v, 0.25, 2.5) == pytest.approx(2.5)
+    assert minimum(t, v, 0.25, 2.5) == pytest.approx(0.5)
+    # lowest first, highest last
+    v = np.array([-1.0, 2.0, 1.0, 3.0])
+    assert minimum(t, v) == -1.0
+    assert maximum(t, v) == 3.0
+    # [0.5, 2.75]: 0.5 at the start, 2.5 at the end
+    assert minimum(t, v, 0.5, 2.75) == pytest.approx(0.5)
+    assert maximum(t, v, 0.5, 2.75) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("goal", [mean, rms, minimum, maximum])
+def test_statistics_window_limits(goal, trapezoid):
+    t, v = trapezoid
+    with pytest.raises(GoalError, match="empty"):
+        goal(t, v, 3.0, 3.0)
+    with pytest.raises(GoalError, match="empty"):
+        goal(t, v, 4.0, 3.0)
+    # a default end can still meet an explicit one
+    with pytest.raises(GoalError, match="empty"):
+        goal(t, v, start=6.0)
+    with pytest.raises(GoalError, match="not within"):
+        goal(t, v, np.nextafter(0.0, -1.0), 6.0)
+    with pytest.raises(GoalError, match="not within"):
+        goal(t, v, 1.0, np.nextafter(6.0, 7.0))
+    with pytest.raises(GoalError, match="not within"):
+        goal(t, v, 7.0, 8.0)
+    with pytest.raises(GoalError, match="stop"):
+        goal(t, v, 1.0, float("nan"))
+
+
+@pytest.mark.parametrize("goal", [mean, rms, minimum, maximum])
+def test_statistics_reject_a_garbled_vector(goal, trapezoid):
+    t, v = trapezoid
+    garbled = v.copy()
+    garbled[2] = float("nan")
+    with pytest.raises(GoalError, match="non-finite"):
+        goal(t, garbled)
+    with pytest.raises(GoalError, match="v has 5 samples and t has 6"):
+        goal(t, v[:5])
+    with pytest.raises(GoalError, match="one-dimensional"):
+        goal(t, np.vstack([v, v]))
+
+
+# fundamental
+
+MHZ = 1e6
+
+
+def sine(t, amplitude, degrees, frequency=MHZ, dc=0.0):
+    return dc + amplitude * np.sin(2 * np.pi * frequency * t + np.radians(degrees))
+
+
+def test_fundamental_of_a_sine_with_an_offset():
+    period = 1 / MHZ
+    for degrees in (30.0, -120.0):
+        # 200 samples a period, 0.3 .. 3.3 periods
+        t = np.linspace(0.3 * period, 3.3 * period, 601)
+        plain = fundamental(t, sine(t, 0.7, degrees), MHZ)
+        shifted = fundamental(t, sine(t, 0.7, degrees, dc=5.0), MHZ)
+        # linear interpolation scales the harmonic of N samples a period by
+        # sinc(1/N) ** 2, 1 - 8.2e-5 at N = 200
+        x = math.pi / 200
+        assert plain[0] == pytest.approx(0.7 * (math.sin(x) / x) ** 2, rel=1e-9)
+        assert plain[1] == pytest.approx(degrees, abs=1e-9)
+        assert shifted[0] == pytest.approx(plain[0], rel=1e-12)
+        assert shifted[1] == pytest.approx(degrees, abs=1e-9)
+    # 2000 samples a period: 0.7 and 30 degrees within 1e-6
+    t = np.linspace(0.0, 2 * period, 4001)
+    magnitude, phase = fundamental(t, sine(t, 0.7, 30.0, dc=5.0), MHZ)
+    assert magnitude == pytest.approx(0.7, rel=1e-6)
+    assert phase == pytest.approx(30.0, rel=1e-6)
+
+
+def test_fundamental_uses_the_last_periods():
+    # 0.5 for two periods, then 1.0 for two; the step falls on a zero of the sine
+    period = 1 / MHZ
+    t = np.linspace(0.0, 4 * period, 801)
+    v = sine(t, 1.0, 0.0) * np.where(t < 2 * period, 0.5, 1.0)
+    steady = fundamental(t, sine(t, 1.0, 0.0), MHZ)[0]
+    assert fundamental(t, v, MHZ)[0] == pytest.approx(steady, rel=1e-12)
+    assert fundamental(t, v, MHZ, periods=2)[0] == pytest.approx(steady, rel=1e-12)
+    assert fundamental(t, v, MHZ, periods=3)[0] == pytest.approx(5 / 6 * steady, rel=1e-12)
+    assert fundamental(t, v, MHZ, periods=4)[0] == pytest.approx(0.75 * steady, rel=1e-12)
+
+
+def test_fundamental_of_a_square_wave():
+    # levels -1 and +1 with edges of 1/1000 period centred on 0 and T/2; the edge
+    # time tr multiplies 4/pi by sinc(tr/T), 1 - 1.6e-6
+    period = 1 / MHZ
+    edge = period / 1000
+    times, values = [], []
+    for start in (0.0, period):
+        times += [start + edge / 2, start + period / 2 - edge / 2,
+                  start + period / 2 + edge / 2, start + period - edge / 2]
+        values += [1.0, 1.0, -1.0, -1.0]
+    t = np.array([0.0] + times + [2 * period])
+    v = np.array([0.0] + values + [0.0])
+    magnitude, phase = fundamental(t, v, MHZ)
+    x = math.pi * edge / period
+    assert magnitude == pytest.approx(4 / math.pi * math.sin(x) / x, rel=1e-12)
+    assert magnitude == pytest.approx(4 / math.pi, rel=2e-6)
+    assert phase == pytest.approx(0.0, abs=1e-9)
+    assert fundamental(t, v, MHZ, periods=2)[0] == pytest.approx(magnitude, rel=1e-12)
+
+
+def test_fundamental_window_limits():
+    # 1e-7 + 1 / 7e6 - 1 / 7e6 rounds below 1e-7; that is still one period
+    frequency = 7 * MHZ
+    period = 1 / frequency
+    t = np.linspace(1e-7, 1e-7 + period, 201)
+    assert t[-1] - period < t[0]
+    assert fundamental(t, sine(t, 0.7, 30.0, frequency), frequency)[0] == \
+        pytest.approx(0.7, rel=1e-4)
+    with pytest.raises(GoalError, match="longer than the waveform"):
+        fundamental(t, sine(t, 0.7, 30.0, frequency), frequency, periods=2)
+    t = np.linspace(0.0, 0.999 * period, 201)
+    with pytest.raises(GoalError, match="longer than the waveform"):
+        fundamental(t, sine(t, 0.7, 30.0, frequency), frequency)
+
+
+def test_fundamental_bad_arguments():
+    t = np.linspace(0.0, 2 / MHZ, 401)
+    v = sine(t, 1.0, 0.0)
+    for bad in (0.0, -MHZ):
+        with pytest.raises(GoalError, match="frequency must be positive"):
+            fundamental(t, v, bad)
+    with pytest.raises(GoalError, match="frequency"):
+        fundamental(t, v, float("inf"))
+    for bad in (0, 1.5, -1, True):
+        with pytest.raises(GoalError, match="periods"):
+            fundamental(t, v, MHZ, periods=bad)
+    with pytest.raises(GoalError, match="non-finite"):
+        fundamental(t, np.where(t > 1 / MHZ, np.nan, v), MHZ)

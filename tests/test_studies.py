@@ -1,7 +1,7 @@
 import pytest
 
 from index_sigma.char import assemble
-from index_sigma.studies import max_capacitance
+from index_sigma.studies import max_capacitance, stepped_resistor
 
 
 @pytest.mark.parametrize("worst, passes", [(1.5, True), (1.485, True), (1.515, True),
@@ -40,3 +40,34 @@ def test_sections_agree_to_one_part_in_a_million():
     with pytest.raises(Exception, match="no fall_transition"):
         flow.sections_agree(whole, {name: value for name, value in whole.items()
                                     if name != "fall_transition"})
+
+
+# stepped resistor
+
+@pytest.mark.parametrize("ratio, passes", [(1.0, True), (1.0099, True), (0.9901, True),
+                                           (1.0101, False), (0.9899, False), (1e9, False)])
+def test_stepped_resistor_bound(ratio, passes):
+    assert stepped_resistor.judge("10M", 100e-9 * ratio, 100e-9)["pass"] is passes
+
+
+@pytest.mark.parametrize("measured", [None, float("nan"), float("inf"), "1e-7"])
+def test_stepped_resistor_without_a_current_fails(measured):
+    with pytest.raises(stepped_resistor.StudyError, match="no measured current"):
+        stepped_resistor.judge("10M", measured, 100e-9)
+
+
+def test_stepped_resistor_hand_values_are_one_volt_over_the_resistor():
+    assert dict(stepped_resistor.CASES) == {"1k": 1 / 1e3, "10M": 1 / 10e6}
+
+
+def test_stepped_resistor_without_its_deck_fails(tmp_path):
+    with pytest.raises(stepped_resistor.StudyError, match="no deck"):
+        stepped_resistor.run(tmp_path, tmp_path / "none.sp")
+
+
+def test_stepped_resistor_passes_on_its_deck(tmp_path, capsys):
+    rows = stepped_resistor.run(tmp_path)
+    assert [row["rload"] for row in rows] == ["1k", "10M"]
+    assert all(row["pass"] for row in rows)
+    assert rows[1]["current"] == pytest.approx(100e-9, rel=1e-9)
+    assert "misses" not in capsys.readouterr().out

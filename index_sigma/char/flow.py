@@ -8,8 +8,9 @@ from dataclasses import asdict
 from pathlib import Path
 
 from ..liberty import header as liberty_header
+from ..spice import pool
 from ..spice.engine import SimulationError
-from . import assemble, kit, models, nldm, pool
+from . import assemble, kit, models, nldm
 from .bench import Bench, CellSpec, Corner, Thresholds
 
 CELLS = Path(__file__).with_name("cells.toml")

@@ -8,7 +8,7 @@ import numpy as np
 from ..liberty.table import lookup
 from ..spice import cache as result_cache
 from ..spice.engine import SimulationError
-from . import pool
+from ..spice import pool
 from .bench import Bench, CellSpec, Corner, Thresholds
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

@@ -26,13 +26,17 @@ class SimulationError(RuntimeError):
         super().__init__(text)
 
 
+class _Complex(ctypes.Structure):
+    _fields_ = [("real", ctypes.c_double), ("imag", ctypes.c_double)]
+
+
 class _VectorInfo(ctypes.Structure):
     _fields_ = [
         ("v_name", ctypes.c_char_p),
         ("v_type", ctypes.c_int),
         ("v_flags", ctypes.c_short),
         ("v_realdata", ctypes.POINTER(ctypes.c_double)),
-        ("v_compdata", ctypes.c_void_p),
+        ("v_compdata", ctypes.POINTER(_Complex)),
         ("v_length", ctypes.c_int),
     ]
 
@@ -95,6 +99,7 @@ class Engine:
         self.log = []
         self.exited = False
         self.deck = None
+        self.text = None
         self.library = ctypes.CDLL(library_path())
         library = self.library
 
@@ -160,6 +165,7 @@ class Engine:
         self.command("destroy all")
         self.command("remcirc")
         self.deck = name
+        self.text = None
         start = len(self.log)
         lines = text.splitlines()
         if not lines or lines[-1].strip().lower() != ".end":
@@ -173,10 +179,18 @@ class Engine:
         problems = self.errors(start)
         if problems or self.library.ngSpice_CurPlot() is None:
             raise SimulationError("the deck did not load", name, log=self.log[start:])
+        self.text = text
 
     def run(self, commands, point=None):
         """Send commands that end in an analysis; a complaint from ngspice voids the run."""
         self.command("destroy all")
+        self.output(commands, point)
+
+    def output(self, commands, point=None):
+        """Send commands on the current plot, such as let or fourier after an analysis.
+
+        Returns what ngspice wrote to stdout; a complaint voids the run as in run().
+        """
         start = len(self.log)
         for text in commands:
             code = self.command(text)
@@ -184,15 +198,23 @@ class Engine:
             if code != 0 or problems:
                 raise SimulationError(f"ngspice failed on '{text}'", self.deck, point,
                                       self.log[start:])
+        return [line[len("stdout "):] for line in self.log[start:] if line.startswith("stdout ")]
 
     def vector(self, name, point=None):
+        """A vector of the current plot; an ac analysis gives complex values."""
         info = self.library.ngGet_Vec_Info(name.encode())
         if not info:
             raise SimulationError(f"no vector '{name}' in the current plot", self.deck, point)
         info = info.contents
-        if not info.v_realdata or info.v_length <= 0:
-            raise SimulationError(f"vector '{name}' holds no real data", self.deck, point)
-        values = np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
+        if info.v_length <= 0 or not (info.v_realdata or info.v_compdata):
+            raise SimulationError(f"vector '{name}' holds no data", self.deck, point)
+        if info.v_realdata:
+            values = np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
+        else:
+            pairs = np.ctypeslib.as_array(ctypes.cast(info.v_compdata,
+                                                      ctypes.POINTER(ctypes.c_double)),
+                                          shape=(info.v_length, 2))
+            values = pairs[:, 0] + 1j * pairs[:, 1]
         if not np.all(np.isfinite(values)):
             raise SimulationError(f"vector '{name}' holds a non-finite value", self.deck, point)
         return values

@@ -1,4 +1,5 @@
-"""Goal functions on sampled waveforms: crossings, delay, transition, integral.
+"""Goal functions on sampled waveforms: crossings, delays, transition, integral,
+window statistics and the fundamental.
 
 Every function takes a time vector t (strictly increasing) and value vectors of
 the same length, and interpolates linearly between samples.
@@ -126,6 +127,29 @@ def crossing(t, v, level, edge, after=None, number=1):
     return float(times[number - 1])
 
 
+def crossing_delay(t, first, first_level, first_edge, second, second_level, second_edge,
+                   after=None, names=("first", "second")):
+    """First crossing of `second` minus first crossing of `first`, both at or after `after`.
+
+    names label the two vectors in an error.
+    """
+    first_level = _finite("first_level", first_level)
+    first_edge = _edge("first_edge", first_edge)
+    second_level = _finite("second_level", second_level)
+    second_edge = _edge("second_edge", second_edge)
+    after = _after(after)
+    t, first, second = _waveform(t, ("first", first), ("second", second))
+    try:
+        start = crossing(t, first, first_level, first_edge, after)
+    except GoalError as error:
+        raise GoalError(f"{names[0]}: {error}") from None
+    try:
+        end = crossing(t, second, second_level, second_edge, after)
+    except GoalError as error:
+        raise GoalError(f"{names[1]}: {error}") from None
+    return end - start
+
+
 def delay(t, vin, vout, vdd, in_edge, out_edge, in_pct, out_pct, after=None):
     """Output crossing time minus input crossing time.
 
@@ -141,15 +165,8 @@ def delay(t, vin, vout, vdd, in_edge, out_edge, in_pct, out_pct, after=None):
     out_pct = _pct("out_pct", out_pct)
     after = _after(after)
     t, vin, vout = _waveform(t, ("vin", vin), ("vout", vout))
-    try:
-        start = crossing(t, vin, vdd * in_pct / 100.0, in_edge, after)
-    except GoalError as error:
-        raise GoalError(f"input: {error}") from None
-    try:
-        end = crossing(t, vout, vdd * out_pct / 100.0, out_edge, after)
-    except GoalError as error:
-        raise GoalError(f"output: {error}") from None
-    return end - start
+    return crossing_delay(t, vin, vdd * in_pct / 100.0, in_edge, vout, vdd * out_pct / 100.0,
+                          out_edge, after, names=("input", "output"))
 
 
 def transition(t, v, vdd, edge, lower_pct, upper_pct, derate=1.0, after=None):
@@ -184,6 +201,31 @@ def transition(t, v, vdd, edge, lower_pct, upper_pct, derate=1.0, after=None):
     return (end - start) / derate
 
 
+def _span(t, start, stop):
+    """The window [start, stop] checked against t, defaulting to the whole waveform."""
+    start = t[0] if start is None else start
+    stop = t[-1] if stop is None else stop
+    if not start < stop:
+        raise GoalError(f"window [{start:.6g}, {stop:.6g}] is empty: "
+                        f"start must be before stop")
+    if start < t[0] or stop > t[-1]:
+        raise GoalError(f"window [{start:.6g}, {stop:.6g}] is not within the waveform "
+                        f"[{t[0]:.6g}, {t[-1]:.6g}]")
+    return start, stop
+
+
+def _clip(t, v, start, stop):
+    """Corners (x, y) of the piecewise linear waveform over [start, stop]."""
+    inside = (t > start) & (t < stop)
+    x = np.concatenate(([start], t[inside], [stop]))
+    y = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return x, y
+
+
+def _bound(name, value):
+    return None if value is None else _finite(name, value)
+
+
 def integral(t, v, start, stop):
     """Trapezoidal integral of v over [start, stop], the ends interpolated.
 
@@ -197,7 +239,94 @@ def integral(t, v, start, stop):
     if start < t[0] or stop > t[-1]:
         raise GoalError(f"window [{start:.6g}, {stop:.6g}] is not within the waveform "
                         f"[{t[0]:.6g}, {t[-1]:.6g}]")
-    inside = (t > start) & (t < stop)
-    x = np.concatenate(([start], t[inside], [stop]))
-    y = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    x, y = _clip(t, v, start, stop)
     return float(np.sum(np.diff(x) * (y[:-1] + y[1:]) / 2.0))
+
+
+def mean(t, v, start=None, stop=None):
+    """Time-weighted mean of v over [start, stop], by default the whole waveform."""
+    start = _bound("start", start)
+    stop = _bound("stop", stop)
+    t, v = _waveform(t, ("v", v))
+    start, stop = _span(t, start, stop)
+    return integral(t, v, start, stop) / (stop - start)
+
+
+def rms(t, v, start=None, stop=None):
+    """Root mean square of v over [start, stop], exact for a piecewise linear waveform."""
+    start = _bound("start", start)
+    stop = _bound("stop", stop)
+    t, v = _waveform(t, ("v", v))
+    start, stop = _span(t, start, stop)
+    x, y = _clip(t, v, start, stop)
+    y0, y1 = y[:-1], y[1:]
+    square = np.sum(np.diff(x) * (y0 * y0 + y0 * y1 + y1 * y1) / 3.0)
+    return math.sqrt(square / (stop - start))
+
+
+def minimum(t, v, start=None, stop=None):
+    """Least value of v over [start, stop], the ends interpolated."""
+    start = _bound("start", start)
+    stop = _bound("stop", stop)
+    t, v = _waveform(t, ("v", v))
+    start, stop = _span(t, start, stop)
+    return float(np.min(_clip(t, v, start, stop)[1]))
+
+
+def maximum(t, v, start=None, stop=None):
+    """Greatest value of v over [start, stop], the ends interpolated."""
+    start = _bound("start", start)
+    stop = _bound("stop", stop)
+    t, v = _waveform(t, ("v", v))
+    start, stop = _span(t, start, stop)
+    return float(np.max(_clip(t, v, start, stop)[1]))
+
+
+def _shape(x):
+    """(sin x - x cos x) / x**2 for x > 0, by its series where it cancels."""
+    result = np.empty_like(x)
+    small = x < 1e-3
+    xs = x[small]
+    result[small] = xs / 3.0 - xs ** 3 / 30.0
+    xl = x[~small]
+    result[~small] = (np.sin(xl) - xl * np.cos(xl)) / (xl * xl)
+    return result
+
+
+def fundamental(t, v, frequency, periods=1):
+    """First harmonic of v over the last `periods` periods, as (magnitude, phase in degrees).
+
+    The convention is that of the ngspice fourier command: dc + A*sin(2*pi*f*t + phi)
+    gives (A, phi), the phase referred to t = 0 and the DC removed.
+    """
+    frequency = _finite("frequency", frequency)
+    if frequency <= 0.0:
+        raise GoalError(f"frequency must be positive, not {frequency!r}")
+    if isinstance(periods, bool) or not isinstance(periods, numbers.Integral) or periods < 1:
+        raise GoalError(f"periods must be a whole number from 1, not {periods!r}")
+    t, v = _waveform(t, ("v", v))
+    span = periods / frequency
+    start = t[-1] - span
+    # a run that is exactly the window long can come out a few ulps short
+    # after the subtraction, so take t[0] when the shortfall is only rounding
+    if t[0] - 8.0 * np.spacing(max(abs(t[-1]), span)) <= start < t[0]:
+        start = t[0]
+    if start < t[0]:
+        raise GoalError(f"{periods} period(s) of {1.0 / frequency:.6g} need "
+                        f"[{start:.6g}, {t[-1]:.6g}], longer than the waveform "
+                        f"[{t[0]:.6g}, {t[-1]:.6g}]")
+    x, y = _clip(t, v, start, t[-1])
+    y = y - np.sum(np.diff(x) * (y[:-1] + y[1:]) / 2.0) / (x[-1] - x[0])
+
+    # exact integral of y*exp(-jwt) on every linear segment
+    omega = 2.0 * math.pi * frequency
+    half = np.diff(x) / 2.0
+    middle = (x[:-1] + x[1:]) / 2.0
+    level = (y[:-1] + y[1:]) / 2.0
+    slope = np.diff(y) / np.diff(x)
+    phase = omega * half
+    pieces = np.exp(-1j * omega * middle) * (
+        level * 2.0 * np.sin(phase) / omega - 2j * slope * half ** 2 * _shape(phase))
+    coefficient = 2.0 / (x[-1] - x[0]) * np.sum(pieces)
+
+    return float(abs(coefficient)), math.degrees(np.angle(1j * coefficient))

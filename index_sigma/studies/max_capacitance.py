@@ -3,7 +3,8 @@
 import sys
 from pathlib import Path
 
-from ..char import flow, nldm, pool
+from ..char import flow, nldm
+from ..spice import pool
 from ..liberty import reader
 
 # own bound: the search stops within 0.2%, so 1% leaves room for nothing but a wrong load

@@ -7,6 +7,9 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
+# a long run prints about this many progress lines
+PROGRESS_LINES = 20
+
 _state = {}
 
 
@@ -17,7 +20,7 @@ def _start(run_root):
 
 def engine():
     """This worker's engine, made on first use in its own run folder."""
-    from ..spice.engine import Engine
+    from .engine import Engine
     if "engine" not in _state:
         root = _state.get("run_root") or Path("build/run")
         _state["engine"] = Engine(root / f"worker-{os.getpid()}")
@@ -32,6 +35,11 @@ def workers():
         return int(count)
     # the cores this process may use, which under taskset or a container are fewer than the machine's
     return len(os.sched_getaffinity(0))
+
+
+def progress_due(done, total):
+    """Whether job number done of total gets a progress line: the last and about every 1/20th."""
+    return done == total or done % max(1, total // PROGRESS_LINES) == 0
 
 
 def run(jobs, run_root, label, log=sys.stderr):
@@ -58,8 +66,9 @@ def run(jobs, run_root, label, log=sys.stderr):
                 for other in futures:
                     other.cancel()
             done += 1
-            print(f"{label}: {done}/{len(jobs)} jobs, {time.monotonic() - started:.0f} s",
-                  file=log, flush=True)
+            if progress_due(done, len(jobs)):
+                print(f"{label}: {done}/{len(jobs)} jobs, {time.monotonic() - started:.0f} s",
+                      file=log, flush=True)
         if failure is not None:
             raise failure
     return results

@@ -33,15 +33,17 @@ stands in `signoff/pending` with its reason, and no release is made while that l
 
 | folder | contents |
 |---|---|
-| `index_sigma/spice/` | libngspice engine, engineering notation, goal functions, result cache |
+| `index_sigma/spice/` | libngspice engine, SLiCAP notation, decks, step dictionaries, stepped runs, goal functions, result cache, worker pool |
 | `index_sigma/liberty/` | Liberty grammar, tree, header reader, writer, table lookup |
 | `index_sigma/char/` | cell list, logic and arcs, model sections, benches, NLDM grid, assembly |
-| `decks/` | the SPICE template of the cell bench |
+| `index_sigma/studies/` | the project's own checks (max_capacitance, stepped resistor) |
+| `decks/` | the SPICE template of the cell bench and the stepped resistor deck |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `lib/` | the committed library, one folder per corner |
 | `doc/` | reference manual |
-| `tests/` | pytest tests, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere) |
+| `tests/` | pytest tests, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere), `tests/faults/` (planted test bugs) |
 
 The manual in `doc/` describes the method and the grid (`doc/characterisation.rst`, with the
-figures of the last recorded run) and keeps the table of design review findings
+figures of the last recorded run), the stepped-run layer and its arguments
+(`doc/stepped_runs.rst`), and keeps the table of design review findings
 (`doc/design_review.rst`).
