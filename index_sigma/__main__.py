@@ -1,8 +1,10 @@
 import argparse
 import sys
+from pathlib import Path
 
+from .benchmarks import parse as parse_benchmark
 from .char import flow
-from .studies import max_capacitance, stepped_resistor
+from .studies import max_capacitance, round_trip, stepped_resistor
 
 
 def main(argv=None):
@@ -14,11 +16,19 @@ def main(argv=None):
     char.add_argument("--out", default="lib", help="library folder (default: lib)")
     char.add_argument("--build", default="build", help="build folder (default: build)")
     study = commands.add_parser("study", help="the project's own checks")
-    study.add_argument("name", choices=["max_capacitance", "stepped_resistor"])
+    study.add_argument("name", choices=["max_capacitance", "round_trip", "stepped_resistor"])
     study.add_argument("--corner", action="append", help="corner name (default: every corner)")
     study.add_argument("--lib", default="build/lib", help="library folder (default: build/lib)")
     study.add_argument("--build", default="build", help="build folder (default: build)")
+    benchmark = commands.add_parser("benchmark", help="time the Liberty readers")
+    benchmark.add_argument("name", choices=["parse"])
+    benchmark.add_argument("--repeats", default="3", help="runs of each reader (default: 3)")
+    benchmark.add_argument("--out", default="build/reports",
+                           help="report folder (default: build/reports)")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "benchmark":
+        return parse_benchmark.main(["--repeats", arguments.repeats, "--out", arguments.out])
 
     if arguments.command == "char":
         for corner in arguments.corner or list(flow.CORNERS):
@@ -27,6 +37,9 @@ def main(argv=None):
     if arguments.command == "study":
         if arguments.name == "stepped_resistor":
             results = stepped_resistor.run(arguments.build)
+        elif arguments.name == "round_trip":
+            own = sorted(Path("lib").glob("*/*.lib")) + sorted(Path(arguments.lib).glob("*/*.lib"))
+            results = round_trip.run(own, arguments.build)
         else:
             results = []
             for corner in arguments.corner or list(flow.CORNERS):

@@ -1,3 +1,6 @@
+import dataclasses
+from pathlib import Path
+
 import pytest
 
 from index_sigma.char import kit
@@ -106,3 +109,12 @@ def test_missing_file_fails(tmp_path):
     with pytest.raises(LibertyError, match="no such file") as caught:
         read_header(tmp_path / "nothing.lib")
     assert (caught.value.line, caught.value.column) == (0, 0)
+
+
+def test_committed_header_follows_the_shipped_one_field_by_field(header):
+    written = Path(__file__).resolve().parents[1] / "lib/tt_025C_1v80/index_sigma__tt_025C_1v80.lib"
+    own = read_header(written)
+    differing = {field.name for field in dataclasses.fields(own)
+                 if field.compare and getattr(own, field.name) != getattr(header, field.name)}
+    assert differing == {"library_name"}
+    assert own.library_name == "index_sigma__tt_025C_1v80"

@@ -1,6 +1,8 @@
-"""Liberty for index_sigma: parse (grammar), the shipped header (header), write (writer),
-read back (reader) and look tables up as OpenSTA does (table)."""
+"""Liberty for index_sigma: parse (scanner and grammar), the shipped header (header), write
+(writer), read back (reader), edit (subset, merge, scale) and look tables up as OpenSTA does
+(table)."""
 
+from .edit import merge, scale, subset
 from .grammar import parse_file, parse_text
 from .header import Header, OperatingConditions, Unit, read_header
 from .reader import cell_names, cell_tables, read_library
@@ -13,6 +15,6 @@ __all__ = [
     "Attribute", "Cell", "ComplexAttribute", "Group", "Header", "Library", "LibertyError",
     "OperatingConditions", "Pin", "Table", "Timing", "Unit", "as_float", "as_floats",
     "as_string", "cell_names", "cell_tables", "convert", "format_liberty", "library_text",
-    "lookup", "lookup1", "parse_file", "parse_text", "read_header", "read_library",
-    "table_lookup", "write_library",
+    "lookup", "lookup1", "merge", "parse_file", "parse_text", "read_header", "read_library",
+    "scale", "subset", "table_lookup", "write_library",
 ]

@@ -2,6 +2,9 @@
 
 `GRAMMAR` is the grammar.  `parse_text` and `parse_file` return the library group;
 anything that isn't Liberty fails with a `LibertyError` that gives the line and column.
+They try the statement scanner first, which reads the plain forms that the shipped
+libraries use several times faster and gives the same tree, and hand anything else to
+the grammar.
 """
 
 import threading
@@ -10,7 +13,8 @@ from pathlib import Path
 from lark import Lark, Token, Transformer
 from lark.exceptions import UnexpectedCharacters, UnexpectedInput, UnexpectedToken
 
-from .tree import Attribute, ComplexAttribute, Group, LibertyError
+from . import scanner
+from .tree import Attribute, ComplexAttribute, Group, LibertyError, building
 
 GRAMMAR = r'''// Liberty, for lark's LALR parser with the contextual lexer.
 //
@@ -244,7 +248,15 @@ def _error(error, text, path):
 
 def parse_text(text, path=None):
     """The library `Group` of a Liberty text; `path` only names it in errors."""
-    with _lock:
+    try:
+        return scanner.scan(text)
+    except scanner.Unsupported:
+        return parse_with_grammar(text, path)
+
+
+def parse_with_grammar(text, path=None):
+    """The library `Group` of a Liberty text, by the grammar alone."""
+    with _lock, building():
         parser, builder = _get_parser()
         builder.text = text
         try:

@@ -7,8 +7,10 @@ text, quotes included; `as_float`, `as_string`, `as_floats` and `convert` turn a
 into a number or a string when it is needed.
 """
 
+import gc
 import math
 import re
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 
 
@@ -76,6 +78,22 @@ def convert(text):
 
 
 # the tree
+
+@contextmanager
+def building():
+    """Hold the cyclic garbage collector off while a large tree is built.
+
+    A tree holds no cycles, and the collector would otherwise walk it again and
+    again as it grows, which takes about as long as the parse itself.
+    """
+    enabled = gc.isenabled()
+    gc.disable()
+    try:
+        yield
+    finally:
+        if enabled:
+            gc.enable()
+
 
 @dataclass
 class Attribute:

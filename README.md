@@ -3,16 +3,16 @@
 index-sigma characterises sky130_fd_sc_hd cells in ngspice and writes Liberty with NLDM delay and
 transition tables. Every number in a written library comes from the project's own ngspice runs on
 the kit's plain cell netlists and the kit's combined device models (`libs.tech/combined`). The
-kit's shipped Liberty is read only for its header and for comparison. LVF sigma tables and the
-ring-oscillator predictor are planned and not built yet (see `signoff/pending`).
+kit's shipped Liberty is read only for its header, for round trips and for comparison. LVF sigma
+tables and the ring-oscillator predictor are planned and not built yet (see `signoff/pending`).
 
 ## On a fresh machine
 
     make lib     # characterise and write lib/<corner>/index_sigma__<corner>.lib
     make test    # pytest, a fresh library in build/lib, and signoff run on it
 
-Both commands create `.venv` and install numpy, scipy, lark and pytest into it. `.ci/run` calls
-`make test`.
+Both commands create `.venv` and install numpy, scipy, lark, pytest and liberty-parser (which the
+parse benchmark and its test read) into it. `.ci/run` calls `make test`.
 
 ## Tools the project needs
 
@@ -34,9 +34,10 @@ stands in `signoff/pending` with its reason, and no release is made while that l
 | folder | contents |
 |---|---|
 | `index_sigma/spice/` | libngspice engine, SLiCAP notation, decks, step dictionaries, stepped runs, goal functions, result cache, worker pool |
-| `index_sigma/liberty/` | Liberty grammar, tree, header reader, writer, table lookup |
+| `index_sigma/liberty/` | Liberty statement scanner and grammar, tree, header reader, writer, subset, merge and scale, table lookup |
 | `index_sigma/char/` | cell list, logic and arcs, model sections, benches, NLDM grid, assembly |
-| `index_sigma/studies/` | the project's own checks (max_capacitance, stepped resistor) |
+| `index_sigma/studies/` | the project's own checks (max_capacitance, stepped resistor, Liberty round trip) |
+| `index_sigma/benchmarks/` | the Liberty parse benchmark (`make parse-benchmark`) |
 | `decks/` | the SPICE template of the cell bench and the stepped resistor deck |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `lib/` | the committed library, one folder per corner |
@@ -45,5 +46,5 @@ stands in `signoff/pending` with its reason, and no release is made while that l
 
 The manual in `doc/` describes the method and the grid (`doc/characterisation.rst`, with the
 figures of the last recorded run), the stepped-run layer and its arguments
-(`doc/stepped_runs.rst`), and keeps the table of design review findings
-(`doc/design_review.rst`).
+(`doc/stepped_runs.rst`) and the Liberty toolkit (`doc/liberty.rst`), and keeps the table of
+design review findings (`doc/design_review.rst`).
