@@ -104,16 +104,15 @@ class Deck:
 
     def parameter(self, name):
         """The lower-case name of a .param of this deck; any other name is an error."""
-        key = str(name).lower()
-        if key not in self.params:
-            known = ", ".join(sorted(self.params)) or "none"
-            raise DeckError(f"deck {self.name} has no .param {name} (it has: {known})")
-        return key
+        return self._known(name, self.params, ".param")
 
     def source(self, name):
         """The lower-case name of a top-level independent source; any other name is an error."""
+        return self._known(name, self.sources, "independent source")
+
+    def _known(self, name, names, what):
         key = str(name).lower()
-        if key not in self.sources:
-            known = ", ".join(sorted(self.sources)) or "none"
-            raise DeckError(f"deck {self.name} has no independent source {name} (it has: {known})")
+        if key not in names:
+            known = ", ".join(sorted(names)) or "none"
+            raise DeckError(f"deck {self.name} has no {what} {name} (it has: {known})")
         return key

@@ -226,6 +226,15 @@ def _bound(name, value):
     return None if value is None else _finite(name, value)
 
 
+def _windowed(t, v, start, stop):
+    """Checked (t, v, start, stop), the window defaulting to the whole waveform."""
+    start = _bound("start", start)
+    stop = _bound("stop", stop)
+    t, v = _waveform(t, ("v", v))
+    start, stop = _span(t, start, stop)
+    return t, v, start, stop
+
+
 def integral(t, v, start, stop):
     """Trapezoidal integral of v over [start, stop], the ends interpolated.
 
@@ -245,19 +254,13 @@ def integral(t, v, start, stop):
 
 def mean(t, v, start=None, stop=None):
     """Time-weighted mean of v over [start, stop], by default the whole waveform."""
-    start = _bound("start", start)
-    stop = _bound("stop", stop)
-    t, v = _waveform(t, ("v", v))
-    start, stop = _span(t, start, stop)
+    t, v, start, stop = _windowed(t, v, start, stop)
     return integral(t, v, start, stop) / (stop - start)
 
 
 def rms(t, v, start=None, stop=None):
     """Root mean square of v over [start, stop], exact for a piecewise linear waveform."""
-    start = _bound("start", start)
-    stop = _bound("stop", stop)
-    t, v = _waveform(t, ("v", v))
-    start, stop = _span(t, start, stop)
+    t, v, start, stop = _windowed(t, v, start, stop)
     x, y = _clip(t, v, start, stop)
     y0, y1 = y[:-1], y[1:]
     square = np.sum(np.diff(x) * (y0 * y0 + y0 * y1 + y1 * y1) / 3.0)
@@ -266,19 +269,13 @@ def rms(t, v, start=None, stop=None):
 
 def minimum(t, v, start=None, stop=None):
     """Least value of v over [start, stop], the ends interpolated."""
-    start = _bound("start", start)
-    stop = _bound("stop", stop)
-    t, v = _waveform(t, ("v", v))
-    start, stop = _span(t, start, stop)
+    t, v, start, stop = _windowed(t, v, start, stop)
     return float(np.min(_clip(t, v, start, stop)[1]))
 
 
 def maximum(t, v, start=None, stop=None):
     """Greatest value of v over [start, stop], the ends interpolated."""
-    start = _bound("start", start)
-    stop = _bound("stop", stop)
-    t, v = _waveform(t, ("v", v))
-    start, stop = _span(t, start, stop)
+    t, v, start, stop = _windowed(t, v, start, stop)
     return float(np.max(_clip(t, v, start, stop)[1]))
 
 
