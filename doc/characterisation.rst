@@ -16,23 +16,54 @@ a DC operating point of every input vector, in which each output must lie within
 that the function gives.
 
 The arcs follow from the function. For each input and output, every state of the other inputs in
-which the output depends on the input (the Boolean difference) is a side state of that arc, and
-the output's direction for a rising input gives its sense. An input with a single side state
-gets one timing group without ``when``. Inputs with several side states (a221oi_1, xnor2_1) are
-not built yet.
+which the output depends on the input (the Boolean difference) is a side state, and the output's
+direction for a rising input gives that state's sense. An input with a single side state gets
+one timing group without ``when``. An input with several side states gets one timing group per
+state, with that state as ``when`` and ``sdf_cond`` and the state's own sense, and one more group
+without ``when`` whose entries are, table by table, those of the state that is slowest at that
+index point, simulated there. That group is ``non_unate`` where the states differ in sense.
 
 .. list-table:: Cells built
    :header-rows: 1
 
    * - cell
      - function
-     - arcs
+     - side states
+     - timing groups
    * - sky130_fd_sc_hd__inv_8
      - ``Y = !A``
-     - A to Y, negative unate
+     - 1
+     - 1
    * - sky130_fd_sc_hd__nand3_1
      - ``Y = !(A&B&C)``
-     - A, B and C to Y, negative unate, the other two inputs high
+     - 3
+     - 3
+   * - sky130_fd_sc_hd__a221oi_1
+     - ``Y = !((A1&A2) | (B1&B2) | C1)``
+     - 21
+     - 26
+   * - sky130_fd_sc_hd__mux2_4
+     - ``X = (A0&!S) | (A1&S)``
+     - 6
+     - 9, S to X ``non_unate`` without ``when``
+   * - sky130_fd_sc_hd__xnor2_1
+     - ``Y = !(A^B)``
+     - 4
+     - 6, both inputs ``non_unate`` without ``when``
+   * - sky130_fd_sc_hd__fa_2
+     - ``COUT = (A&B) | (A&CIN) | (B&CIN)``, ``SUM = A^B^CIN``
+     - 18
+     - 24, each input to SUM ``non_unate`` without ``when``
+   * - index_sigma_nand3_1_tied
+     - ``Y = !A``
+     - 1
+     - 1
+
+``index_sigma_nand3_1_tied`` is the ring stage whose three inputs switch together. Its netlist,
+``decks/index_sigma_nand3_1_tied.sp``, places the kit's nand3_1 with A, B and C joined to one
+input A. It is characterised like the kit cells, written with ``dont_use : true`` and the
+nand3_1's area, and ``python -m index_sigma char`` writes its subcircuit with the kit cell's to
+``build/netlists/`` for sign-off to include.
 
 Model section
 -------------
@@ -56,11 +87,12 @@ the table index, which matches the header's ``normalized_driver_waveform``. With
 full ramp is the index divided by 0.6. The input rises, rests, falls and rests again, so one
 transient measures both output edges of a point.
 
-The step is sized in two runs. A coarse run finds the output transitions. The measured run then
-limits the step to 1/40 of the faster output edge and rests the input for five times the slower
-one. The output must lie within 1% of its rail before the second input edge and at the end, or
-the rest is lengthened and the run repeated. A measured run whose faster edge has become shorter
-than the step allows is repeated with the smaller step. On inv_8 this keeps delays and
+The step is sized in two runs. A coarse run finds the output delays and transitions. The
+measured run then limits the step to 1/40 of the faster output edge and rests the input for the
+slower delay plus five times the slower output edge, so a cell with a long internal path
+(fa_2 SUM) settles as well as an inverter. The output must lie within 1% of its rail before the
+second input edge and at the end, or the rest is doubled and the run repeated. A measured run
+whose faster edge has become shorter than the step allows is repeated with the smaller step. On inv_8 this keeps delays and
 transitions within 0.2% of runs with a step ten times smaller, at 10 ps and 1 pF, 1.5 ns and
 0.5 fF, and 100 ps and 30 fF (``tests/test_bench.py``).
 

@@ -30,7 +30,8 @@ First review
      - Every corner's library holds the six kit cells and the derived tied cell, all built
        nominally in CI. The tied cell gets a ``[[cell]]`` ``netlist`` entry and ``dont_use``.
      - ``signoff run`` in CI with five corners and seven cells
-     - open: two cells at one corner are built, and the configuration lists only those
+     - open: all seven cells are built at tt_025C_1v80, with the tied cell judged through its
+       ``[[cell]]`` ``netlist`` entry; the other four corners are not built
    * - DR2
      - high
      - The ring predictor stopped on a lap-to-lap change of 0.01 ps, but an odd ring returns

@@ -8,9 +8,9 @@ from index_sigma.liberty.edit import merge, scale, subset
 from index_sigma.liberty.grammar import parse_file, parse_text
 from index_sigma.liberty.tree import Attribute, Group, LibertyError, as_floats, format_liberty
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-PROJECT = ROOT / "lib" / "tt_025C_1v80" / "index_sigma__tt_025C_1v80.lib"
+# the library of the first-cells landing, as that run wrote it
+PROJECT = CASES / "liberty_first_cells.lib"
 BUF_TEXT = (CASES / "liberty_edit_buf.lib").read_text()
 WHEN_TEXT = (CASES / "liberty_edit_nand3_when.lib").read_text()
 

@@ -3,7 +3,7 @@ import pytest
 
 from index_sigma.char import nldm
 from index_sigma.char.bench import Corner, Thresholds
-from index_sigma.char.logic import Arc
+from index_sigma.char.logic import Arc, timing_groups
 from index_sigma.liberty.table import lookup
 
 SETTINGS = nldm.Settings(Corner("tt_025C_1v80", "tt", 1.8, 25.0), Thresholds(), "unused")
@@ -17,7 +17,7 @@ class FakeBench:
     def __init__(self, function):
         self.function = function
         self.runs = 0
-        self.cell = type("Cell", (), {"arcs": [ARC]})()
+        self.cell = type("Cell", (), {"arcs": [ARC], "groups": timing_groups([ARC])})()
 
     def arc_point(self, arc, slew, load):
         self.runs += 1
@@ -80,10 +80,10 @@ def test_bad_geometric_index_fails(start, stop, count):
         nldm.geometric(start, stop, count)
 
 
-def test_unknown_arc_fails(monkeypatch):
+def test_unknown_timing_group_fails(monkeypatch):
     fake = FakeBench(_curved)
     monkeypatch.setattr(nldm, "bench", lambda entry, settings: fake)
-    with pytest.raises(nldm.CharacterisationError, match="no arc"):
+    with pytest.raises(nldm.CharacterisationError, match="no timing group B_Y"):
         nldm.job_arc({"name": "fake"}, SETTINGS, "B_Y", LOADS)
 
 
@@ -166,7 +166,77 @@ def test_between_error_names_the_table_that_misses_most(order):
 
     slews, loads = [10e-12, 20e-12], [1e-15, 2e-15]
     values = {name: np.full((2, 2), 100e-12) for name in nldm.TABLES}
-    share, name, simulated, table = nldm._between_error(Bench(), ARC, slews, loads, values,
+    [group] = timing_groups([ARC])
+    share, name, simulated, table = nldm._between_error(Bench(), group, slews, loads, values,
                                                         SETTINGS, 15e-12, 1.5e-15)
     assert name == worse
     assert share == pytest.approx(12e-12 / (0.05 * 112e-12))
+
+
+# the slowest side state
+
+SLOW_RISE = {"cell_rise": 3e-12, "cell_fall": 1e-12, "rise_transition": 5e-12,
+             "fall_transition": 2e-12}
+SLOW_FALL = {"cell_rise": 2e-12, "cell_fall": 4e-12, "rise_transition": 5.5e-12,
+             "fall_transition": 1e-12}
+
+
+@pytest.mark.parametrize("points", [[SLOW_RISE, SLOW_FALL], [SLOW_FALL, SLOW_RISE]])
+def test_slowest_takes_each_tables_largest_in_either_order(points):
+    assert nldm.slowest(points) == {"cell_rise": 3e-12, "cell_fall": 4e-12,
+                                    "rise_transition": 5.5e-12, "fall_transition": 2e-12}
+
+
+def test_slowest_of_no_state_fails():
+    with pytest.raises(nldm.CharacterisationError, match="no side state"):
+        nldm.slowest([])
+
+
+LOW_B = Arc("A", "Y", "negative_unate", (("B", False),))
+HIGH_B = Arc("A", "Y", "negative_unate", (("B", True),))
+
+
+def _early(slew, load):
+    return 20e-12 + 0.5 * slew + 1e4 * load
+
+
+def _late(slew, load):
+    return 95e-12 + 0.2 * slew + 1e4 * load
+
+
+class TwoStateBench(FakeBench):
+    """Two side states whose delays cross at a slew of 250 ps."""
+
+    def __init__(self, first, second):
+        super().__init__(None)
+        self.functions = {LOW_B: first, HIGH_B: second}
+        self.cell = type("Cell", (), {"arcs": [LOW_B, HIGH_B],
+                                      "groups": timing_groups([LOW_B, HIGH_B])})()
+
+    def arc_point(self, arc, slew, load):
+        self.function = self.functions[arc]
+        return super().arc_point(arc, slew, load)
+
+
+@pytest.mark.parametrize("functions", [(_early, _late), (_late, _early)])
+def test_group_over_states_follows_the_slowest_where_it_changes(monkeypatch, functions):
+    fake = TwoStateBench(*functions)
+    monkeypatch.setattr(nldm, "bench", lambda entry, settings: fake)
+    [group] = [group for group in fake.cell.groups if not group.conditional]
+    assert group.label == "A_Y" and len(group.arcs) == 2
+    result = nldm.job_arc({"name": "fake"}, SETTINGS, "A_Y", LOADS)
+    assert result.miss is None
+    slews = result.index_1
+    assert slews[0] < 250e-12 < slews[-1]
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(result.index_2):
+            expected = max(_early(slew, load), _late(slew, load))
+            assert result.tables["cell_rise"][i][j] == pytest.approx(expected, rel=1e-12)
+    # off the grid, the slowest state is within the sign-off bound
+    generator = np.random.default_rng(11)
+    for _ in range(200):
+        slew = generator.uniform(10e-12, 1.5e-9)
+        load = generator.uniform(0.5e-15, 100e-15)
+        table = lookup(result.index_1, result.index_2, result.tables["cell_rise"], slew, load)
+        exact = max(_early(slew, load), _late(slew, load))
+        assert abs(table - exact) <= nldm.tolerance(exact, SETTINGS)

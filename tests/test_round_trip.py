@@ -114,9 +114,8 @@ def test_the_kit_ships_eighteen_corners():
     assert len(round_trip.shipped_files()) == 18
 
 
-def test_own_library_is_read_by_the_scanner_and_agrees_with_the_grammar():
-    own = Path(__file__).resolve().parents[1] / "lib/tt_025C_1v80/index_sigma__tt_025C_1v80.lib"
-    row = round_trip.round_trip(own)
+def test_written_library_is_read_by_the_scanner_and_agrees_with_the_grammar():
+    row = round_trip.round_trip(CASES / "liberty_first_cells.lib")
     assert row["reader"] == "scanner"
     assert row["difference"] is None
     assert row["cells"] == 2
@@ -131,5 +130,4 @@ def test_a_scanner_that_differs_from_the_grammar_is_caught(monkeypatch):
         return library
 
     monkeypatch.setattr(scanner, "scan", drifting)
-    own = Path(__file__).resolve().parents[1] / "lib/tt_025C_1v80/index_sigma__tt_025C_1v80.lib"
-    assert round_trip.round_trip(own)["difference"].startswith("scanner against grammar")
+    assert round_trip.round_trip(CASES / "liberty_first_cells.lib")["difference"].startswith("scanner against grammar")

@@ -64,15 +64,42 @@ class CellSpec:
     @classmethod
     def from_kit(cls, name, inputs, outputs, netlist_path=None):
         text, ports = kit.subcircuit(name, netlist_path)
+        return cls._checked(name, inputs, outputs, ports, text)
+
+    @classmethod
+    def from_entry(cls, entry):
+        """A cell of the cell list: a kit cell, or a derived cell around the kit cell it uses."""
+        text, ports = cell_netlist(entry)
+        return cls._checked(entry["name"], entry["inputs"], entry["outputs"], ports, text)
+
+    @classmethod
+    def _checked(cls, name, inputs, outputs, ports, text):
         expected = set(inputs) | set(outputs) | {"VGND", "VNB", "VPB", "VPWR"}
         if set(ports) != expected:
-            raise kit.KitError(f"{name}: the kit's ports {ports} are not the listed ones "
+            raise kit.KitError(f"{name}: the subcircuit's ports {ports} are not the listed ones "
                                f"{sorted(expected)}")
         return cls(name, list(inputs), dict(outputs), ports, text)
 
     @property
     def arcs(self):
         return logic.arcs(self.inputs, self.outputs)
+
+    @property
+    def groups(self):
+        return logic.timing_groups(self.arcs)
+
+
+def cell_netlist(entry):
+    """Subcircuit text and ports of a listed cell.
+
+    A derived cell's own subcircuit (``netlist``, under the project's root) wraps the kit
+    cell that it is ``derived_from``, and its text follows that cell's.
+    """
+    if "netlist" not in entry:
+        return kit.subcircuit(entry["name"])
+    base, _ = kit.subcircuit(entry["derived_from"])
+    wrapper, ports = kit.subcircuit(entry["name"], ROOT / entry["netlist"])
+    return base + wrapper, ports
 
 
 def node(pin):
@@ -186,15 +213,19 @@ class Bench:
         else:
             raise SimulationError("the output never settled in the scout run", self.name, point)
 
+        # the rest after each input edge covers the slower delay and five output edges, and
+        # doubles while the output has not settled
+        stretch = 1.0
         for _ in range(RETRIES):
             edge = min(result["rise_transition"], result["fall_transition"])
             full = max(result["rise_transition"], result["fall_transition"])
+            slowest = max(result["cell_rise"], result["cell_fall"], 0.0)
             share = (self.thresholds.slew_upper_rise - self.thresholds.slew_lower_rise) / 100
             tmax = edge / share / STEPS_PER_EDGE
-            settle = SETTLE_EDGES * full / share + 10e-12
+            settle = stretch * (slowest + SETTLE_EDGES * full / share) + 10e-12
             fine = self._arc_run(arc, ramp, load, settle, tmax, point)
             if fine is None:
-                settle *= 2
+                stretch *= 2
                 continue
             edge_now = min(fine["rise_transition"], fine["fall_transition"])
             if tmax <= 1.25 * edge_now / share / STEPS_PER_EDGE:

@@ -11,7 +11,7 @@ from ..liberty import header as liberty_header
 from ..spice import pool
 from ..spice.engine import SimulationError
 from . import assemble, kit, models, nldm
-from .bench import Bench, CellSpec, Corner, Thresholds
+from .bench import Bench, CellSpec, Corner, Thresholds, cell_netlist
 
 CELLS = Path(__file__).with_name("cells.toml")
 PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
@@ -23,6 +23,8 @@ CORNERS = {
 # the shipped header that every written library follows
 HEADER_CORNER = "tt_025C_1v80"
 
+FIELDS = {"name", "inputs", "outputs", "derived_from", "netlist", "dont_use"}
+
 
 def cell_entries(path=CELLS, names=None):
     data = tomllib.loads(Path(path).read_text())
@@ -33,6 +35,15 @@ def cell_entries(path=CELLS, names=None):
         for field in ("name", "inputs", "outputs"):
             if field not in entry:
                 raise nldm.CharacterisationError(f"{path}: a cell has no '{field}'")
+        unknown = sorted(set(entry) - FIELDS)
+        if unknown:
+            raise nldm.CharacterisationError(f"{path}: cell {entry['name']} has unknown "
+                                             f"fields {', '.join(unknown)}")
+        if ("netlist" in entry) != ("derived_from" in entry):
+            raise nldm.CharacterisationError(f"{path}: cell {entry['name']} needs both netlist "
+                                             "and derived_from, or neither")
+        if not entry["outputs"]:
+            raise nldm.CharacterisationError(f"{path}: cell {entry['name']} has no output")
     if names:
         known = {entry["name"] for entry in entries}
         unknown = sorted(set(names) - known)
@@ -80,7 +91,7 @@ def settings_for(corner_name, build="build", names=None):
     header = liberty_header.read_header(kit.shipped_liberty(HEADER_CORNER))
     devices = set()
     for entry in entries:
-        text, _ = kit.subcircuit(entry["name"])
+        text, _ = cell_netlist(entry)
         devices.update(kit.devices_of(text))
     model_file = models.write_cut_down(corner.section, sorted(devices), build / "models")
     settings = nldm.Settings(corner, thresholds_of(header), str(model_file),
@@ -96,6 +107,18 @@ def sections_agree(whole, cut, relative=1e-6):
             raise nldm.CharacterisationError(
                 f"the cut-down section gives {name} {cut[name]:.9g} s against "
                 f"{whole[name]:.9g} s from the whole library")
+
+
+def write_netlists(entries, folder):
+    """Each derived cell's subcircuit with the kit cell it uses, for sign-off to include."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for entry in entries:
+        if "netlist" in entry:
+            text, _ = cell_netlist(entry)
+            (folder / f"{entry['name']}.sp").write_text(
+                f"* {entry['name']}: {entry['netlist']} around {entry['derived_from']} from the "
+                f"kit, written by python -m index_sigma char\n{text}")
 
 
 def characterise(corner_name, out_folder, build="build", names=None, log=sys.stderr):
@@ -118,25 +141,32 @@ def characterise(corner_name, out_folder, build="build", names=None, log=sys.std
     results = pool.run(jobs, run_root, f"{corner_name} logic and maximum loads", log)
     max_loads = {entry["name"]: load for entry, load in zip(entries, results[len(entries):])}
 
-    # arcs and capacitances
-    jobs, keys = [], []
+    # timing groups of one state and capacitances first, then the groups over several
+    # states, whose first grid and first midpoints the cache then holds
+    single, several = [], []
     for entry in entries:
-        cell = CellSpec(entry["name"], entry["inputs"], entry["outputs"])
-        for arc in cell.arcs:
-            loads = nldm.geometric(settings.min_load, max_loads[entry["name"]][arc.output],
+        cell = CellSpec.from_entry(entry)
+        for group in cell.groups:
+            loads = nldm.geometric(settings.min_load, max_loads[entry["name"]][group.output],
                                    settings.points)
-            jobs.append((nldm.job_arc, (entry, settings, arc.label, loads)))
-            keys.append(("arc", entry["name"], arc.label))
+            job = ((nldm.job_arc, (entry, settings, group.label, loads)),
+                   ("arc", entry["name"], group.label))
+            (several if len(group.arcs) > 1 else single).append(job)
         first_loads = nldm.geometric(settings.min_load,
                                      min(max_loads[entry["name"]].values()), settings.points)
         for pin in entry["inputs"]:
-            jobs.append((nldm.job_capacitance, (entry, settings, pin, first_loads)))
-            keys.append(("capacitance", entry["name"], pin))
-    # longest first, so the pool ends together
-    order = sorted(range(len(jobs)), key=lambda index: keys[index][0] != "arc")
-    results = pool.run([jobs[index] for index in order], run_root,
-                       f"{corner_name} arcs and capacitances", log)
-    measured = {keys[index]: result for index, result in zip(order, results)}
+            single.append(((nldm.job_capacitance, (entry, settings, pin, first_loads)),
+                           ("capacitance", entry["name"], pin)))
+    measured = {}
+    for label, batch in (("timing groups of one state and capacitances", single),
+                         ("timing groups over several states", several)):
+        if not batch:
+            continue
+        # longest first, so the pool ends together
+        batch.sort(key=lambda job: job[1][0] != "arc")
+        results = pool.run([job for job, _ in batch], run_root, f"{corner_name} {label}", log)
+        measured.update({key: result for (_, key), result in zip(batch, results)})
+    write_netlists(entries, build / "netlists")
 
     library, misses = assemble.library(corner, header, entries, max_loads, measured)
     out_folder = Path(out_folder)

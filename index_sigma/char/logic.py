@@ -157,6 +157,54 @@ def arcs(inputs, outputs):
     return result
 
 
+@dataclass(frozen=True)
+class TimingGroup:
+    """One timing group of an output: the side states of one input that it covers.
+
+    A conditional group holds one state and is written with its ``when``.  The group
+    without ``when`` holds every state of its input, and its entries are those of the
+    state that is slowest at each point.
+    """
+
+    input: str
+    output: str
+    sense: str
+    arcs: tuple
+    conditional: bool
+
+    @property
+    def when(self):
+        return self.arcs[0].when if self.conditional else None
+
+    @property
+    def sdf_cond(self):
+        return self.arcs[0].sdf_cond if self.conditional else None
+
+    @property
+    def label(self):
+        if self.conditional or len(self.arcs) == 1:
+            return self.arcs[0].label
+        return f"{self.input}_{self.output}"
+
+
+def timing_groups(arcs):
+    """Groups of each input and output: one alone for a single state, else one per state and
+    one without ``when`` over all of them, non_unate where the states differ in sense."""
+    pairs = {}
+    for arc in arcs:
+        pairs.setdefault((arc.output, arc.input), []).append(arc)
+    groups = []
+    for (output, pin), states in pairs.items():
+        if len(states) == 1:
+            groups.append(TimingGroup(pin, output, states[0].sense, tuple(states), False))
+            continue
+        groups += [TimingGroup(pin, output, arc.sense, (arc,), True) for arc in states]
+        senses = {arc.sense for arc in states}
+        sense = senses.pop() if len(senses) == 1 else "non_unate"
+        groups.append(TimingGroup(pin, output, sense, tuple(states), False))
+    return groups
+
+
 def truth_table(inputs, outputs):
     rows = []
     trees = {name: parse(function) for name, function in outputs.items()}

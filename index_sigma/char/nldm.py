@@ -1,6 +1,7 @@
 """NLDM delay and transition tables, pin capacitance and the DC logic check of a cell."""
 
 import math
+import time
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -53,7 +54,7 @@ _benches = {}
 def bench(entry, settings):
     key = (entry["name"], settings)
     if key not in _benches:
-        cell = CellSpec.from_kit(entry["name"], entry["inputs"], entry["outputs"])
+        cell = CellSpec.from_entry(entry)
         cache = result_cache.Cache(settings.cache)
         _benches[key] = Bench(pool.engine(), cell, settings.corner, settings.models,
                               settings.thresholds, cache)
@@ -131,7 +132,7 @@ def _solve_load(worst, target, name, output):
 @dataclass
 class ArcResult:
     cell: str
-    arc: object
+    group: object
     index_1: list
     index_2: list
     tables: dict
@@ -140,20 +141,33 @@ class ArcResult:
     added: list = field(default_factory=list)
     miss: str = None
     runs: int = 0
+    cpu_seconds: float = 0.0
 
 
-def _grid(deck, arc, slews, loads):
+def slowest(points):
+    """Each table's largest value over the side states' points."""
+    if not points:
+        raise CharacterisationError("no side state to take the slowest of")
+    return {name: max(point[name] for point in points) for name in TABLES}
+
+
+def group_point(deck, group, slew, load):
+    """A timing group's entries at one point: its state's, or the slowest of its states."""
+    return slowest([deck.arc_point(arc, slew, load) for arc in group.arcs])
+
+
+def _grid(deck, group, slews, loads):
     values = {name: np.zeros((len(slews), len(loads))) for name in TABLES}
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
-            point = deck.arc_point(arc, slew, load)
+            point = group_point(deck, group, slew, load)
             for name in TABLES:
                 values[name][i, j] = point[name]
     return values
 
 
-def _between_error(deck, arc, slews, loads, values, settings, slew, load):
-    point = deck.arc_point(arc, slew, load)
+def _between_error(deck, group, slews, loads, values, settings, slew, load):
+    point = group_point(deck, group, slew, load)
     worst = (0.0, None, 0.0, 0.0)
     for name in TABLES:
         table = lookup(slews, loads, values[name].tolist(), slew, load)
@@ -164,27 +178,29 @@ def _between_error(deck, arc, slews, loads, values, settings, slew, load):
     return worst
 
 
-def job_arc(entry, settings, arc_label, loads):
-    """Grid of one arc, with index points added where a direct run between points misses."""
+def job_arc(entry, settings, label, loads):
+    """Grid of one timing group, with index points added where a direct run between points
+    misses."""
+    started = time.process_time()
     deck = bench(entry, settings)
-    arcs = {arc.label: arc for arc in deck.cell.arcs}
-    if arc_label not in arcs:
-        raise CharacterisationError(f"{entry['name']} has no arc {arc_label}")
-    arc = arcs[arc_label]
+    groups = {group.label: group for group in deck.cell.groups}
+    if label not in groups:
+        raise CharacterisationError(f"{entry['name']} has no timing group {label}")
+    group = groups[label]
     slews = geometric(*settings.slew_range, settings.points)
     loads = list(loads)
     runs_before = deck.runs
     checked = set()
-    result = ArcResult(entry["name"], arc, slews, loads, {})
+    result = ArcResult(entry["name"], group, slews, loads, {})
     worst_seen = (0.0, None, 0.0, 0.0, 0.0, 0.0)
 
     while True:
-        values = _grid(deck, arc, slews, loads)
+        values = _grid(deck, group, slews, loads)
         failed = {"slew": set(), "load": set(), "both": set()}
         for i in range(len(slews) - 1):
             for j in range(len(loads)):
                 for slew, load, axis, cell in _checks(slews, loads, i, j):
-                    share, name, simulated, table = _between_error(deck, arc, slews, loads,
+                    share, name, simulated, table = _between_error(deck, group, slews, loads,
                                                                    values, settings, slew, load)
                     checked.add((slew, load))
                     if share > worst_seen[0]:
@@ -222,6 +238,7 @@ def job_arc(entry, settings, arc_label, loads):
     result.worst = {"share": worst_seen[0], "table": worst_seen[1], "simulated": worst_seen[2],
                     "interpolated": worst_seen[3], "slew": worst_seen[4], "load": worst_seen[5]}
     result.runs = deck.runs - runs_before
+    result.cpu_seconds = time.process_time() - started
     return result
 
 

@@ -38,7 +38,7 @@ stands in `signoff/pending` with its reason, and no release is made while that l
 | `index_sigma/char/` | cell list, logic and arcs, model sections, benches, NLDM grid, assembly |
 | `index_sigma/studies/` | the project's own checks (max_capacitance, stepped resistor, Liberty round trip) |
 | `index_sigma/benchmarks/` | the Liberty parse benchmark (`make parse-benchmark`) |
-| `decks/` | the SPICE template of the cell bench and the stepped resistor deck |
+| `decks/` | the SPICE template of the cell bench, the subcircuit of the derived tied nand3_1 and the stepped resistor deck |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `lib/` | the committed library, one folder per corner |
 | `doc/` | reference manual |
