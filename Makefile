@@ -1,11 +1,14 @@
 PYTHON3 ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CORNERS := tt_025C_1v80
+CORNERS := tt_025C_1v80 tt_100C_1v80 tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: lib test pytest built-lib studies signoff pending clean parse-benchmark
+# each long step prints its wall and CPU time, for the budget table of the manual
+TIMED := /usr/bin/time -f "time: %e s wall, %U s user, %S s system: %C"
+
+.PHONY: lib test pytest sample studies signoff pending clean parse-benchmark
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON3) -c 'import sys; sys.exit(sys.version_info < (3, 11) and "python 3.11 or newer is needed")'
@@ -15,13 +18,15 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 lib: $(VENV)/installed
-	$(PYTHON) -m index_sigma char --out lib $(addprefix --corner ,$(CORNERS))
+	$(TIMED) $(PYTHON) -m index_sigma char --out lib $(addprefix --corner ,$(CORNERS))
 
-built-lib: $(VENV)/installed
-	$(PYTHON) -m index_sigma char --out build/lib $(addprefix --corner ,$(CORNERS))
+# the sample cells rebuilt whole, and the same cells cut out of the committed libraries
+sample: $(VENV)/installed
+	$(TIMED) $(PYTHON) -m index_sigma char --sample --out build/lib/sample
+	$(TIMED) $(PYTHON) -m index_sigma subset --sample --lib lib --out build/lib/committed
 
 pytest: $(VENV)/installed
-	$(PYTHON) -m pytest
+	$(TIMED) $(PYTHON) -m pytest
 
 parse-benchmark: $(VENV)/installed
 	$(PYTHON) -m index_sigma benchmark parse --out build/reports
@@ -30,13 +35,14 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-studies: built-lib
-	$(PYTHON) -m index_sigma study stepped_resistor
-	$(PYTHON) -m index_sigma study round_trip --lib build/lib
-	$(PYTHON) -m index_sigma study max_capacitance --lib build/lib $(addprefix --corner ,$(CORNERS))
+studies: sample
+	$(TIMED) $(PYTHON) -m index_sigma study stepped_resistor
+	$(TIMED) $(PYTHON) -m index_sigma study round_trip --lib build/lib
+	$(TIMED) $(PYTHON) -m index_sigma study power --lib lib
+	$(TIMED) $(PYTHON) -m index_sigma study max_capacitance --lib lib $(addprefix --corner ,$(CORNERS))
 
-signoff: built-lib
-	signoff run signoff/index_sigma.toml
+signoff: sample
+	$(TIMED) signoff run signoff/index_sigma.toml
 
 test: pending pytest studies signoff
 	@$(MAKE) --no-print-directory pending

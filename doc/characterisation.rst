@@ -65,6 +65,36 @@ input A. It is characterised like the kit cells, written with ``dont_use : true`
 nand3_1's area, and ``python -m index_sigma char`` writes its subcircuit with the kit cell's to
 ``build/netlists/`` for sign-off to include.
 
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - held by sign-off to
+   * - tt_025C_1v80
+     - 25 C
+     - the shipped tt_025C_1v80 tables
+   * - tt_100C_1v80
+     - 100 C
+     - the shipped tt_100C_1v80 tables
+   * - tt_027C_1v80
+     - 27 C
+     - the shipped tt_025C_1v80 tables, which sign-off matches within 2 C
+   * - tt_n40C_1v80
+     - -40 C
+     - no shipped table (a ring corner)
+   * - tt_125C_1v80
+     - 125 C
+     - no shipped table (a ring corner)
+
+Every corner uses the tt model section at 1.8 V and holds all seven cells. Its library carries
+its own ``operating_conditions``, ``default_operating_conditions`` and ``nom_temperature``.
+``python -m index_sigma char`` hands the jobs of every corner to the worker pool together, phase
+by phase, so the corners share the cores.
+
 Model section
 -------------
 
@@ -113,9 +143,39 @@ transitions within 0.2% of runs with a step ten times smaller, at 10 ps and 1 pF
    * - max_capacitance
      - the load at which the slowest output transition of any arc of that output reaches
        ``default_max_transition`` (1.5 ns) at the largest input transition, found to 0.2%
+   * - internal power
+     - the energy that VPWR and VPB deliver over each output edge's window, less the static
+       power over the window and less C V\ :sup:`2` of every output load that rises in it
+   * - leakage
+     - the power that every source of the deck delivers at an operating point of each input
+       state, with gmin at 1e-15
 
 A failed run, a missing crossing or a non-finite value stops the run with the deck and point in
 the message. Nothing is written for it.
+
+Power
+-----
+
+One transient gives an arc's delays, transitions and energies. The window of the first output
+edge runs from the start of the input's first edge to the start of its second, and the window
+of the second output edge from there to the end of the run. The static power of a window is the
+supply current at its end, when the output has settled, times the supply voltage. The load's
+share is C V\ :sup:`2` on the output's rising edge only, because the supplies give the load no
+charge when the output falls. Energy that the input source couples into VPWR through the gate
+capacitance makes the falling-edge energy negative on inverting cells (inv_8 about -17 fJ at
+79 ps and 8.5 fF, against 37 fJ for the rising edge).
+
+Each timing group of one side state gets an ``internal_power`` group with the same ``when`` and
+``rise_power`` and ``fall_power`` tables, in pJ (the library's capacitance unit times its
+voltage unit squared), on the timing group's index. The group without ``when`` over several
+states has no power group of its own. Each input state gets a ``leakage_power`` group with its
+``when``, and ``cell_leakage_power`` is the mean of the states, in nW.
+
+``python -m index_sigma study power`` reads the written tt_025C_1v80 library and simulates its
+own deck (``decks/power.sp``, through the stepped-run layer) for inv_8 and nand3_1 at the entry
+(2, 2) of the A to Y tables. It integrates the supply current in its own code and holds the
+rise power, the fall power and the first leakage state within 20%. A swapped rise and fall or a
+factor of 2 fails it (``tests/test_studies.py``).
 
 Grid
 ----
@@ -126,33 +186,300 @@ of an interval wherever a direct run at that midpoint, or at the centre of a gri
 differs from the table's bilinear interpolation by more than 0.7 of the sign-off bound (5% or
 2 ps, whichever is larger). A miss at a cell's centre adds the axis whose edges also missed, or
 both axes where neither did, and the grid is checked again after each addition. The four tables
-of an arc share one index. An arc that would need more than 20 points on either axis is left out
-of the library and must stand in ``signoff/pending`` under ``arc:CELL/CORNER/ARC``, or the run
-fails.
+of a timing group, and its power tables, share one index. A group that would need more than 20
+points on either axis is left out of the library and must stand in ``signoff/pending`` under
+``arc:CELL/CORNER/GROUP``, or the run fails.
 
-.. list-table:: Grids at tt_025C_1v80 (``make test`` on a clean clone, 2 cores)
+The grids of every group at tt_025C_1v80 are below. The other corners end with grids of the
+same kind, from 5 by 5 up to 12 by 16 (tt_n40C_1v80), and no group at any corner was left out.
+
+.. list-table:: Grids at tt_025C_1v80, from the ``make lib`` run of the five corners
    :header-rows: 1
 
-   * - arc
+   * - timing group
+     - sense
      - index_1 by index_2
-     - midpoints checked
      - worst midpoint, share of the bound
-   * - inv_8 A to Y
+   * - index_sigma_nand3_1_tied A_Y
+     - negative_unate
+     - 10 by 10
+     - 0.59
+   * - a221oi_1 A1_Y
+     - negative_unate
+     - 10 by 6
+     - 0.68
+   * - a221oi_1 A1_Y_A21_B10_B20_C10
+     - negative_unate
+     - 10 by 6
+     - 0.68
+   * - a221oi_1 A1_Y_A21_B10_B21_C10
+     - negative_unate
+     - 11 by 8
+     - 0.48
+   * - a221oi_1 A1_Y_A21_B11_B20_C10
+     - negative_unate
+     - 10 by 7
+     - 0.69
+   * - a221oi_1 A2_Y
+     - negative_unate
+     - 9 by 6
+     - 0.68
+   * - a221oi_1 A2_Y_A11_B10_B20_C10
+     - negative_unate
+     - 10 by 6
+     - 0.55
+   * - a221oi_1 A2_Y_A11_B10_B21_C10
+     - negative_unate
+     - 9 by 6
+     - 0.63
+   * - a221oi_1 A2_Y_A11_B11_B20_C10
+     - negative_unate
+     - 9 by 6
+     - 0.68
+   * - a221oi_1 B1_Y
+     - negative_unate
+     - 10 by 8
+     - 0.50
+   * - a221oi_1 B1_Y_A10_A20_B21_C10
+     - negative_unate
+     - 10 by 8
+     - 0.53
+   * - a221oi_1 B1_Y_A10_A21_B21_C10
+     - negative_unate
+     - 10 by 8
+     - 0.55
+   * - a221oi_1 B1_Y_A11_A20_B21_C10
+     - negative_unate
+     - 10 by 8
+     - 0.50
+   * - a221oi_1 B2_Y
+     - negative_unate
+     - 9 by 7
+     - 0.65
+   * - a221oi_1 B2_Y_A10_A20_B11_C10
+     - negative_unate
+     - 9 by 7
+     - 0.68
+   * - a221oi_1 B2_Y_A10_A21_B11_C10
+     - negative_unate
+     - 9 by 7
+     - 0.69
+   * - a221oi_1 B2_Y_A11_A20_B11_C10
+     - negative_unate
+     - 9 by 7
+     - 0.65
+   * - a221oi_1 C1_Y
+     - negative_unate
+     - 11 by 11
+     - 0.53
+   * - a221oi_1 C1_Y_A10_A20_B10_B20
+     - negative_unate
+     - 11 by 12
+     - 0.53
+   * - a221oi_1 C1_Y_A10_A20_B10_B21
+     - negative_unate
+     - 11 by 12
+     - 0.58
+   * - a221oi_1 C1_Y_A10_A20_B11_B20
+     - negative_unate
+     - 11 by 11
+     - 0.53
+   * - a221oi_1 C1_Y_A10_A21_B10_B20
+     - negative_unate
+     - 11 by 12
+     - 0.53
+   * - a221oi_1 C1_Y_A10_A21_B10_B21
+     - negative_unate
+     - 11 by 12
+     - 0.53
+   * - a221oi_1 C1_Y_A10_A21_B11_B20
+     - negative_unate
+     - 11 by 11
+     - 0.53
+   * - a221oi_1 C1_Y_A11_A20_B10_B20
+     - negative_unate
+     - 11 by 11
+     - 0.53
+   * - a221oi_1 C1_Y_A11_A20_B10_B21
+     - negative_unate
+     - 11 by 11
+     - 0.53
+   * - a221oi_1 C1_Y_A11_A20_B11_B20
+     - negative_unate
+     - 11 by 11
+     - 0.53
+   * - fa_2 A_COUT
+     - positive_unate
+     - 6 by 5
+     - 0.62
+   * - fa_2 A_COUT_B0_CIN1
+     - positive_unate
+     - 6 by 5
+     - 0.62
+   * - fa_2 A_COUT_B1_CIN0
+     - positive_unate
+     - 6 by 5
+     - 0.62
+   * - fa_2 A_SUM
+     - non_unate
+     - 5 by 5
+     - 0.58
+   * - fa_2 A_SUM_B0_CIN0
+     - positive_unate
+     - 6 by 5
+     - 0.64
+   * - fa_2 A_SUM_B0_CIN1
+     - negative_unate
+     - 6 by 6
+     - 0.37
+   * - fa_2 A_SUM_B1_CIN0
+     - negative_unate
+     - 6 by 6
+     - 0.47
+   * - fa_2 A_SUM_B1_CIN1
+     - positive_unate
+     - 6 by 5
+     - 0.52
+   * - fa_2 B_COUT
+     - positive_unate
+     - 7 by 5
+     - 0.65
+   * - fa_2 B_COUT_A0_CIN1
+     - positive_unate
+     - 6 by 5
+     - 0.68
+   * - fa_2 B_COUT_A1_CIN0
+     - positive_unate
+     - 7 by 5
+     - 0.63
+   * - fa_2 B_SUM
+     - non_unate
+     - 5 by 5
+     - 0.63
+   * - fa_2 B_SUM_A0_CIN0
+     - positive_unate
+     - 6 by 5
+     - 0.68
+   * - fa_2 B_SUM_A0_CIN1
+     - negative_unate
+     - 5 by 5
+     - 0.69
+   * - fa_2 B_SUM_A1_CIN0
+     - negative_unate
+     - 6 by 5
+     - 0.62
+   * - fa_2 B_SUM_A1_CIN1
+     - positive_unate
+     - 6 by 5
+     - 0.57
+   * - fa_2 CIN_COUT
+     - positive_unate
+     - 7 by 5
+     - 0.67
+   * - fa_2 CIN_COUT_A0_B1
+     - positive_unate
+     - 7 by 5
+     - 0.68
+   * - fa_2 CIN_COUT_A1_B0
+     - positive_unate
+     - 7 by 5
+     - 0.67
+   * - fa_2 CIN_SUM
+     - non_unate
+     - 6 by 5
+     - 0.57
+   * - fa_2 CIN_SUM_A0_B0
+     - positive_unate
+     - 7 by 6
+     - 0.58
+   * - fa_2 CIN_SUM_A0_B1
+     - negative_unate
+     - 5 by 5
+     - 0.62
+   * - fa_2 CIN_SUM_A1_B0
+     - negative_unate
+     - 6 by 5
+     - 0.47
+   * - fa_2 CIN_SUM_A1_B1
+     - positive_unate
+     - 6 by 5
+     - 0.69
+   * - inv_8 A_Y
+     - negative_unate
      - 11 by 14
-     - 413
-     - 0.61 (cell_fall, 14.28 ps against 13.06 ps)
-   * - nand3_1 A to Y
+     - 0.61
+   * - mux2_4 A0_X
+     - positive_unate
+     - 7 by 6
+     - 0.69
+   * - mux2_4 A0_X_A10_S0
+     - positive_unate
+     - 7 by 6
+     - 0.69
+   * - mux2_4 A0_X_A11_S0
+     - positive_unate
+     - 8 by 7
+     - 0.48
+   * - mux2_4 A1_X
+     - positive_unate
+     - 7 by 6
+     - 0.69
+   * - mux2_4 A1_X_A00_S1
+     - positive_unate
+     - 7 by 6
+     - 0.69
+   * - mux2_4 A1_X_A01_S1
+     - positive_unate
+     - 8 by 7
+     - 0.48
+   * - mux2_4 S_X
+     - non_unate
+     - 6 by 6
+     - 0.55
+   * - mux2_4 S_X_A00_A11
+     - positive_unate
+     - 7 by 6
+     - 0.55
+   * - mux2_4 S_X_A01_A10
+     - negative_unate
+     - 6 by 6
+     - 0.61
+   * - nand3_1 A_Y_B1_C1
+     - negative_unate
      - 10 by 10
-     - 261
-     - 0.69 (cell_fall, 289.98 ps against 279.99 ps)
-   * - nand3_1 B to Y
+     - 0.69
+   * - nand3_1 B_Y_A1_C1
+     - negative_unate
      - 10 by 10
-     - 261
-     - 0.63 (cell_fall, 383.41 ps against 371.37 ps)
-   * - nand3_1 C to Y
+     - 0.63
+   * - nand3_1 C_Y_A1_B1
+     - negative_unate
      - 10 by 10
-     - 261
-     - 0.60 (cell_fall, 334.97 ps against 324.94 ps)
+     - 0.60
+   * - xnor2_1 A_Y
+     - non_unate
+     - 7 by 5
+     - 0.66
+   * - xnor2_1 A_Y_B0
+     - negative_unate
+     - 9 by 8
+     - 0.67
+   * - xnor2_1 A_Y_B1
+     - positive_unate
+     - 7 by 5
+     - 0.69
+   * - xnor2_1 B_Y
+     - non_unate
+     - 9 by 6
+     - 0.69
+   * - xnor2_1 B_Y_A0
+     - negative_unate
+     - 10 by 10
+     - 0.63
+   * - xnor2_1 B_Y_A1
+     - positive_unate
+     - 7 by 5
+     - 0.70
 
 Results
 -------

@@ -4,8 +4,9 @@ Design review findings
 The plan of index-sigma was read against its requirements, and each finding below is a case
 that fails under the plan as first written. The table gives the project's fix and the test or
 run that covers it. Findings DR1 to DR11 come from the design review of the architecture.
-Findings R1 to R5 come from a second review of the plan, and each was checked with the
-shortest simulation that shows it where the part exists.
+Findings DR12 to DR16 come from the review of the CI sample. Findings R1 to R5 come from a
+second review of the plan, and each was checked with the shortest simulation that shows it
+where the part exists.
 
 A finding is closed when its test or run exists and passes in CI. An open finding has a row in
 ``signoff/pending`` that carries its rule until the part is built.
@@ -30,8 +31,8 @@ First review
      - Every corner's library holds the six kit cells and the derived tied cell, all built
        nominally in CI. The tied cell gets a ``[[cell]]`` ``netlist`` entry and ``dont_use``.
      - ``signoff run`` in CI with five corners and seven cells
-     - open: all seven cells are built at tt_025C_1v80, with the tied cell judged through its
-       ``[[cell]]`` ``netlist`` entry; the other four corners are not built
+     - closed: all seven cells at all five corners are committed and judged, the tied cell
+       through its ``[[cell]]`` ``netlist`` entry, and CI rebuilds the sample of the plan
    * - DR2
      - high
      - The ring predictor stopped on a lap-to-lap change of 0.01 ps, but an odd ring returns
@@ -113,6 +114,64 @@ First review
      - CharLib peer run in CI, with its time in the report
      - open: peer run not built
 
+Review of the CI sample
+-----------------------
+
+The CI section of the plan was changed once the whole library could no longer be rebuilt on
+2 cores within the CI budget. CI now rebuilds a sample of whole cells and signoff judges the
+committed libraries of every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 20 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - DR12
+     - high
+     - ``[[rebuilt]]`` of a subset failed, because the subset kept every template of the header
+       while a fresh write of the sample cells has only the templates they use.
+     - The sample is whole cells rebuilt with every table they have, and the subset drops the
+       templates that nothing left in the tree names.
+     - ``tests/test_liberty_edit.py`` cuts the first-cells library to inv_8 and finds
+       ``del_1_10_10`` gone; ``[[rebuilt]]`` of the five corners in CI
+     - closed for the nominal and power tables
+   * - DR13
+     - high
+     - The sigma grid study needs stored samples for every committed table, which CI does not
+       simulate.
+     - Sample cells are held entry by entry to the samples CI has just simulated, and every
+       other table at one fixed entry to a same-seed rerun.
+     - the sigma grid study in CI on a clean clone
+     - open: LVF not built
+   * - DR14
+     - high
+     - Faults that run a 20 CPU-minute study once clean and once planted push CI past its
+       budget.
+     - Each fault runs its study cut to one sample cell at one corner, and CI time is measured
+       under ``taskset -c 0,1``.
+     - CI time on 2 cores in each closing note
+     - open for the sigma faults; the stepped resistor fault takes about 3 s
+   * - DR15
+     - high
+     - ``[[rebuilt]]`` allows 1% or 0.5 ps, so swapped or zeroed sigma tables of small entries
+       pass it.
+     - LVF is judged by the sigma grid study at the written precision, not by ``[[rebuilt]]``.
+     - the early-late swap and sample-skipped faults planted on inv_8
+     - open: LVF not built
+   * - DR16
+     - medium
+     - LVF refinement at the midpoint of a failing interval could make the off-grid study's
+       point an index point.
+     - ``make lib`` refines at probe points of its own, and the study's points are chosen after
+       the index is final, away from every index value and probe point.
+     - the off-grid sigma study and its test
+     - open: LVF not built
+
 Second review
 -------------
 
@@ -155,8 +214,10 @@ Second review
      - The load's share is CV² on the output's rising edge and nothing on its falling edge,
        because the supply gives the load no charge when the output falls. A study compares
        rise power, fall power and one leakage state with a separate simulation within 20%.
-     - none yet; the rule stands in the ``plan:arc:internal_power`` row
-     - not built
+     - ``python -m index_sigma study power`` in CI, ``tests/test_bench.py`` (an ideal switched
+       load leaves no internal energy on either edge) and ``tests/test_studies.py`` (a swapped
+       rise and fall and a factor of 2 fail)
+     - closed
    * - R4
      - The ring predictor and its reference both leave out the wires, so the ring study passes
        while silicon runs slower than predicted.

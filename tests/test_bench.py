@@ -129,3 +129,59 @@ def test_goal_without_a_crossing_raises_with_deck_and_point(isolated, tmp_path):
     assert status == "error"
     assert "SimulationError" in message and "no fall crossing" in message
     assert "sky130_fd_sc_hd__inv_8 at tt_025C_1v80" in message and "'slew': 3.5e-11" in message
+
+
+# energy and leakage
+
+SWITCHES = """s_up vpwr y 0 a pull_up
+s_down y vgnd a 0 pull_down
+.model pull_up sw vt=-0.9 vh=0 ron=100 roff=1e12
+.model pull_down sw vt=0.9 vh=0 ron=100 roff=1e12"""
+
+
+def _switched_capacitor(folder):
+    # an ideal inverter of two switches: the supply gives the load exactly CV2 on the rising
+    # edge and nothing on the falling one, so no internal energy is left on either
+    cell = CellSpec.from_kit(*INVERTER)
+    bench = Bench(Engine(folder / "run"), cell, CORNER, _section(folder), Thresholds(),
+                  Cache(None), dut=SWITCHES)
+    load = 20e-15
+    return load, [bench.arc_point(cell.arcs[0], slew, load) for slew in (20e-12, 500e-12)]
+
+
+def test_load_cv2_is_taken_off_the_rising_edge_only(isolated, tmp_path):
+    status, value = isolated(_switched_capacitor, tmp_path)
+    assert status == "ok", value
+    load, points = value
+    for point in points:
+        # 1 fJ against the load's CV2 of 64.8 fJ
+        assert abs(point["rise_energy"]) < 1e-15, point
+        assert abs(point["fall_energy"]) < 1e-15, point
+    assert load * 1.8 * 1.8 == pytest.approx(64.8e-15)
+
+
+NAND3 = ("sky130_fd_sc_hd__nand3_1", ["A", "B", "C"], {"Y": "!(A&B&C)"})
+
+
+def _nand3_leakage(folder):
+    cell = CellSpec.from_kit(*NAND3)
+    text, _ = kit.subcircuit(NAND3[0])
+    section = models.write_cut_down("tt", kit.devices_of(text), folder / "models")
+    engine = Engine(folder / "run")
+    bench = Bench(engine, cell, CORNER, section, Thresholds(), Cache(None))
+    state = {"A": False, "B": False, "C": False}
+    leakage = bench.leakage(state)["leakage_power"]
+
+    # the same deck's operating point, read here: supply voltage times supply current
+    engine.run([f"alter @v{pin.lower()}[pulse] = [ 0 0 0 1e-12 1e-12 1 2 ]" for pin in state] +
+               ["option temp=25", "option gmin=1e-15", "op"])
+    current = -(engine.vector("vvpwr#branch")[0] + engine.vector("vvpb#branch")[0])
+    return leakage, 1.8 * current
+
+
+def test_leakage_is_supply_voltage_times_supply_current(isolated, tmp_path):
+    status, value = isolated(_nand3_leakage, tmp_path)
+    assert status == "ok", value
+    leakage, by_hand = value
+    assert by_hand > 0
+    assert leakage == pytest.approx(by_hand, rel=0.01)

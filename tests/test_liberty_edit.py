@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from index_sigma.char import kit
-from index_sigma.liberty.edit import merge, scale, subset
+from index_sigma.liberty.edit import merge, scale, subset, subset_file
 from index_sigma.liberty.grammar import parse_file, parse_text
 from index_sigma.liberty.tree import Attribute, Group, LibertyError, as_floats, format_liberty
 
@@ -287,3 +287,16 @@ def test_edits_leave_their_input_as_it_was(project, buf, when):
     assert format_liberty(project) == text
     assert scale(project) == project
     assert parse_file(PROJECT) == project
+
+
+def test_subset_file_writes_the_cells_under_a_line_that_says_where_from(tmp_path):
+    out = subset_file(PROJECT, [INV], tmp_path / "cut" / "inv.lib")
+    first, rest = out.read_text().split("\n", 1)
+    assert first == f"/* {INV} cut from {PROJECT} by python -m index_sigma subset */"
+    library = parse_text(rest)
+    assert cell_names(library) == [INV]
+    assert "del_1_10_10" not in template_names(library)
+    with pytest.raises(LibertyError, match="no cell sky130_fd_sc_hd__nor9_1"):
+        subset_file(PROJECT, ["sky130_fd_sc_hd__nor9_1"], tmp_path / "none.lib")
+    with pytest.raises(LibertyError, match="no such file"):
+        subset_file(tmp_path / "missing.lib", [INV], tmp_path / "none.lib")

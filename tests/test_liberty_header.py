@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from index_sigma.char import kit
-from index_sigma.liberty.header import Unit, header_text, read_header
+from index_sigma.char import flow, kit
+from index_sigma.liberty.header import OperatingConditions, Unit, header_text, read_header
 from index_sigma.liberty.tree import Group, LibertyError
 
 
@@ -111,10 +111,19 @@ def test_missing_file_fails(tmp_path):
     assert (caught.value.line, caught.value.column) == (0, 0)
 
 
-def test_committed_header_follows_the_shipped_one_field_by_field(header):
-    written = Path(__file__).resolve().parents[1] / "lib/tt_025C_1v80/index_sigma__tt_025C_1v80.lib"
+@pytest.mark.parametrize("corner", sorted(flow.CORNERS))
+def test_committed_header_follows_the_shipped_one_field_by_field(header, corner):
+    name = f"index_sigma__{corner}"
+    written = Path(__file__).resolve().parents[1] / f"lib/{corner}/{name}.lib"
     own = read_header(written)
     differing = {field.name for field in dataclasses.fields(own)
                  if field.compare and getattr(own, field.name) != getattr(header, field.name)}
-    assert differing == {"library_name"}
-    assert own.library_name == "index_sigma__tt_025C_1v80"
+    temperature = flow.CORNERS[corner].temp
+    conditions = [OperatingConditions(corner, 1.0, temperature, 1.8)]
+    # the conditions are the corner's own; tt_025C_1v80 shares them with the shipped header
+    assert differing - {"nom_temperature", "operating_conditions",
+                        "default_operating_conditions"} == {"library_name"}
+    assert own.library_name == name
+    assert own.nom_temperature == temperature
+    assert own.operating_conditions == conditions
+    assert own.default_operating_conditions == corner

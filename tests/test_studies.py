@@ -1,7 +1,7 @@
 import pytest
 
 from index_sigma.char import assemble
-from index_sigma.studies import max_capacitance, stepped_resistor
+from index_sigma.studies import max_capacitance, power, stepped_resistor
 
 
 @pytest.mark.parametrize("worst, passes", [(1.5, True), (1.485, True), (1.515, True),
@@ -71,3 +71,37 @@ def test_stepped_resistor_passes_on_its_deck(tmp_path, capsys):
     assert all(row["pass"] for row in rows)
     assert rows[1]["current"] == pytest.approx(100e-9, rel=1e-9)
     assert "misses" not in capsys.readouterr().out
+
+
+# power
+
+@pytest.mark.parametrize("written, passes", [(10.0, True), (11.999, True), (8.001, True),
+                                             (12.001, False), (7.999, False)])
+def test_power_bound(written, passes):
+    assert power.judge("cell", "rise_power", written * 1e-15, 10e-15)["pass"] is passes
+
+
+def test_power_bound_on_a_negative_energy():
+    assert power.judge("cell", "fall_power", -1.19e-15, -1.0e-15)["pass"] is True
+    assert power.judge("cell", "fall_power", -1.21e-15, -1.0e-15)["pass"] is False
+
+
+@pytest.mark.parametrize("rise, fall", [(36.7e-15, -17.4e-15), (5.3e-15, -0.85e-15)])
+def test_power_fails_on_swapped_edges_and_a_factor_of_two(rise, fall):
+    assert not power.judge("cell", "rise_power", fall, rise)["pass"]
+    assert not power.judge("cell", "fall_power", rise, fall)["pass"]
+    assert not power.judge("cell", "rise_power", 2 * rise, rise)["pass"]
+    assert not power.judge("cell", "fall_power", fall / 2, fall)["pass"]
+
+
+@pytest.mark.parametrize("written, simulated, words", [
+    (None, 1e-15, "no written value"), (1e-15, float("nan"), "no simulated value"),
+    (1e-15, 0.0, "exactly zero")])
+def test_power_without_a_value_fails(written, simulated, words):
+    with pytest.raises(power.StudyError, match=words):
+        power.judge("cell", "rise_power", written, simulated)
+
+
+def test_power_without_its_library_fails(tmp_path):
+    with pytest.raises(power.StudyError, match="no library"):
+        power.run(tmp_path, tmp_path)

@@ -1,4 +1,5 @@
-"""Cell decks and the measurements made on them: arcs, pin capacitance, DC logic."""
+"""Cell decks and the measurements made on them: arcs with their energies, leakage, pin
+capacitance and DC logic."""
 
 import functools
 import hashlib
@@ -7,6 +8,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
+
+import numpy as np
 
 from ..spice import cache as result_cache
 from ..spice import goals
@@ -21,6 +24,11 @@ DECKS = ROOT / "decks"
 STEPS_PER_EDGE = 40
 SETTLE_EDGES = 5
 RETRIES = 4
+
+# gmin of the transients (ngspice's default) and of the leakage operating points; the
+# option stays set between runs, so every run sets its own
+GMIN = 1e-12
+LEAKAGE_GMIN = 1e-15
 
 
 @dataclass(frozen=True)
@@ -174,9 +182,10 @@ class Bench:
             "goals": [[kind, goal_args]],
         }
 
-    def _common(self, held):
+    def _common(self, held, gmin=GMIN):
         commands = [_level(pin, level, self.corner.vdd) for pin, level in held]
         commands.append(f"option temp={spice(self.corner.temp)}")
+        commands.append(f"option gmin={spice(gmin)}")
         return commands
 
     def _run(self, commands, point):
@@ -262,7 +271,10 @@ class Bench:
         t = self.thresholds
         first_out = "rise" if positive else "fall"
         second_out = "fall" if positive else "rise"
-        values = {}
+        side = dict(arc.side)
+        values = self._energies(time, load, ((delay, second, first_out, {**side, arc.input: True}),
+                                             (second, time[-1], second_out,
+                                              {**side, arc.input: False})), point)
         for in_edge, out_edge, start in (("rise", first_out, 0.0), ("fall", second_out, second)):
             in_pct = t.input_rise if in_edge == "rise" else t.input_fall
             out_pct = t.output_rise if out_edge == "rise" else t.output_fall
@@ -278,6 +290,56 @@ class Bench:
             if not math.isfinite(value):
                 raise SimulationError(f"{name} is not finite", self.name, point)
         return values
+
+    def _energies(self, time, load, windows, point):
+        """Internal energy of each output edge: the supplies' energy over its window, less the
+        leakage of the state after the edge over the window and the CV2 of every output load
+        that rose.
+
+        The leakage comes from an operating point of that state, because the supply current
+        at the window's end still carries the last percent of the output's settling.
+        """
+        vdd = self.corner.vdd
+        supply = -(self.engine.vector("vvpwr#branch", point) +
+                   self.engine.vector("vvpb#branch", point))
+        outputs = [self.engine.vector(node(pin), point) for pin in self.cell.outputs]
+        energies = {}
+        for start, stop, out_edge, state in windows:
+            charge = self._goal(point, goals.integral, time, supply, start, stop)
+            rose = sum(1 for vout in outputs
+                       if np.interp(start, time, vout) < vdd / 2 < np.interp(stop, time, vout))
+            energies[f"{out_edge}_energy"] = vdd * charge - rose * load * vdd * vdd
+        # the operating points replace the transient's vectors, so they come last
+        for start, stop, out_edge, state in windows:
+            static = self.leakage(state)["leakage_power"]
+            energies[f"{out_edge}_energy"] = float(energies[f"{out_edge}_energy"]
+                                                   - static * (stop - start))
+        return energies
+
+    # leakage
+
+    def leakage(self, vector):
+        """Static power of one input state (W) from every source, with gmin at 1e-15."""
+        point = {"vector": dict(sorted(vector.items())), "temp": self.corner.temp,
+                 "vdd": self.corner.vdd}
+        key = self._key("leakage", point, {"gmin": LEAKAGE_GMIN})
+        return result_cache.cached_run(self.cache, key,
+                                       lambda: self._measure_leakage(vector, point))
+
+    def _measure_leakage(self, vector, point):
+        vdd = self.corner.vdd
+        commands = self._common(sorted(vector.items()), gmin=LEAKAGE_GMIN)
+        commands.append("op")
+        self._run(commands, point)
+        levels = {"vvpwr": vdd, "vvpb": vdd, "vvgnd": 0.0, "vvnb": 0.0}
+        levels.update({f"v{node(pin)}": vdd if level else 0.0 for pin, level in vector.items()})
+        # each source delivers its voltage times the current out of its positive node
+        power = sum(-level * float(self.engine.vector(f"{source}#branch", point)[0])
+                    for source, level in levels.items())
+        if not power > 0:
+            raise SimulationError(f"the leakage power is {power:g} W, not positive", self.name,
+                                  point)
+        return {"leakage_power": power}
 
     # pin capacitance
 

@@ -14,10 +14,15 @@ from . import assemble, kit, models, nldm
 from .bench import Bench, CellSpec, Corner, Thresholds, cell_netlist
 
 CELLS = Path(__file__).with_name("cells.toml")
+SAMPLE = Path(__file__).with_name("sample.toml")
 PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
 
 CORNERS = {
     "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.8, 25.0),
+    "tt_100C_1v80": Corner("tt_100C_1v80", "tt", 1.8, 100.0),
+    "tt_n40C_1v80": Corner("tt_n40C_1v80", "tt", 1.8, -40.0),
+    "tt_027C_1v80": Corner("tt_027C_1v80", "tt", 1.8, 27.0),
+    "tt_125C_1v80": Corner("tt_125C_1v80", "tt", 1.8, 125.0),
 }
 
 # the shipped header that every written library follows
@@ -121,69 +126,121 @@ def write_netlists(entries, folder):
                 f"kit, written by python -m index_sigma char\n{text}")
 
 
-def characterise(corner_name, out_folder, build="build", names=None, log=sys.stderr):
+def sample_plan(path=SAMPLE):
+    """The cells that CI rebuilds whole, by corner, from the sample list."""
+    data = tomllib.loads(Path(path).read_text())
+    plan = {}
+    for part in data.get("sample", []):
+        unknown = sorted(set(part) - {"cells", "corners"})
+        if unknown or not part.get("cells") or not part.get("corners"):
+            raise nldm.CharacterisationError(f"{path}: a [[sample]] takes cells and corners, "
+                                             f"not {sorted(part)}")
+        for corner in part["corners"]:
+            if corner not in CORNERS:
+                raise nldm.CharacterisationError(f"{path}: unknown corner {corner}")
+            plan.setdefault(corner, [])
+            plan[corner] += [cell for cell in part["cells"] if cell not in plan[corner]]
+    if not plan:
+        raise nldm.CharacterisationError(f"{path} lists no [[sample]]")
+    cell_entries(names=sorted({cell for cells in plan.values() for cell in cells}))
+    return plan
+
+
+def characterise(plan, out_folder, build="build", log=sys.stderr):
+    """Libraries of several corners, each with its own cells (None: every listed cell).
+
+    Every phase hands the jobs of all corners to the pool at once, so the corners share
+    the cores.
+    """
     started = time.monotonic()
-    settings, entries, header = settings_for(corner_name, build, names)
-    corner = settings.corner
     build = Path(build).resolve()
     run_root = build / "run"
+    corners = {}
+    for corner_name, names in plan.items():
+        settings, entries, header = settings_for(corner_name, build, names)
+        corners[corner_name] = (settings, entries, header)
 
-    [check] = pool.run([(compare_sections, (entries[0], settings,
-                                            str(kit.combined_library())))], run_root,
-                       "model section check", log)
-    sections_agree(check["whole"], check["cut"])
-    print(f"model section check: {check['arc']} equal to 1e-6, whole library "
-          f"{check['whole_seconds']:.1f} s, cut-down {check['cut_seconds']:.1f} s", file=log)
+    # one check for each model section, at the first corner that uses it
+    sections = {}
+    for settings, entries, _ in corners.values():
+        sections.setdefault(settings.corner.section, (entries[0], settings))
+    checks = pool.run([(compare_sections, (entry, settings, str(kit.combined_library())))
+                       for entry, settings in sections.values()], run_root,
+                      "model section check", log)
+    for section, check in zip(sections, checks):
+        sections_agree(check["whole"], check["cut"])
+        print(f"model section check of {section}: {check['arc']} equal to 1e-6, whole library "
+              f"{check['whole_seconds']:.1f} s, cut-down {check['cut_seconds']:.1f} s", file=log)
+    checks = dict(zip(sections, checks))
 
-    # logic and maximum loads
-    jobs = [(nldm.job_logic, (entry, settings)) for entry in entries]
-    jobs += [(nldm.job_max_capacitance, (entry, settings)) for entry in entries]
-    results = pool.run(jobs, run_root, f"{corner_name} logic and maximum loads", log)
-    max_loads = {entry["name"]: load for entry, load in zip(entries, results[len(entries):])}
+    # logic, maximum loads and leakage
+    jobs, keys = [], []
+    for corner_name, (settings, entries, _) in corners.items():
+        for kind, job in (("logic", nldm.job_logic), ("max_load", nldm.job_max_capacitance),
+                          ("leakage", nldm.job_leakage)):
+            for entry in entries:
+                jobs.append((job, (entry, settings)))
+                keys.append((corner_name, kind, entry["name"]))
+    results = dict(zip(keys, pool.run(jobs, run_root, "logic, maximum loads and leakage", log)))
 
     # timing groups of one state and capacitances first, then the groups over several
     # states, whose first grid and first midpoints the cache then holds
     single, several = [], []
-    for entry in entries:
-        cell = CellSpec.from_entry(entry)
-        for group in cell.groups:
-            loads = nldm.geometric(settings.min_load, max_loads[entry["name"]][group.output],
-                                   settings.points)
-            job = ((nldm.job_arc, (entry, settings, group.label, loads)),
-                   ("arc", entry["name"], group.label))
-            (several if len(group.arcs) > 1 else single).append(job)
-        first_loads = nldm.geometric(settings.min_load,
-                                     min(max_loads[entry["name"]].values()), settings.points)
-        for pin in entry["inputs"]:
-            single.append(((nldm.job_capacitance, (entry, settings, pin, first_loads)),
-                           ("capacitance", entry["name"], pin)))
+    for corner_name, (settings, entries, _) in corners.items():
+        for entry in entries:
+            name = entry["name"]
+            max_loads = results[(corner_name, "max_load", name)]
+            for group in CellSpec.from_entry(entry).groups:
+                loads = nldm.geometric(settings.min_load, max_loads[group.output],
+                                       settings.points)
+                job = ((nldm.job_arc, (entry, settings, group.label, loads)),
+                       (corner_name, "arc", name, group.label))
+                (several if len(group.arcs) > 1 else single).append(job)
+            first_loads = nldm.geometric(settings.min_load, min(max_loads.values()),
+                                         settings.points)
+            for pin in entry["inputs"]:
+                single.append(((nldm.job_capacitance, (entry, settings, pin, first_loads)),
+                               (corner_name, "capacitance", name, pin)))
     measured = {}
     for label, batch in (("timing groups of one state and capacitances", single),
                          ("timing groups over several states", several)):
         if not batch:
             continue
         # longest first, so the pool ends together
-        batch.sort(key=lambda job: job[1][0] != "arc")
-        results = pool.run([job for job, _ in batch], run_root, f"{corner_name} {label}", log)
-        measured.update({key: result for (_, key), result in zip(batch, results)})
-    write_netlists(entries, build / "netlists")
+        batch.sort(key=lambda job: job[1][1] != "arc")
+        done = pool.run([job for job, _ in batch], run_root, label, log)
+        measured.update({key: result for (_, key), result in zip(batch, done)})
+    write_netlists([entry for _, entries, _ in corners.values() for entry in entries],
+                   build / "netlists")
 
-    library, misses = assemble.library(corner, header, entries, max_loads, measured)
-    out_folder = Path(out_folder)
-    out_folder.mkdir(parents=True, exist_ok=True)
-    path = out_folder / f"index_sigma__{corner_name}.lib"
-    assemble.write(library, path)
-    report = assemble.report(corner, entries, max_loads, measured, misses, check,
-                             time.monotonic() - started)
-    reports = build / "reports"
-    reports.mkdir(parents=True, exist_ok=True)
-    (reports / f"char_{corner_name}.json").write_text(json.dumps(report, indent=1, default=str))
-    print(f"{corner_name}: wrote {path} in {time.monotonic() - started:.0f} s", file=log)
-    for key, reason in misses:
-        print(f"left out: {key} {reason}", file=log)
-    missing = assemble.unlisted(misses, PENDING.read_text() if PENDING.is_file() else "")
-    if missing:
-        rows = "\n".join(f"  {key}  {reason}" for key, reason in missing)
-        raise nldm.CharacterisationError(f"these were left out of {path} and are not in "
-                                         f"{PENDING}:\n{rows}")
-    return path, report
+    written = []
+    pending = PENDING.read_text() if PENDING.is_file() else ""
+    for corner_name, (settings, entries, header) in corners.items():
+        max_loads = {entry["name"]: results[(corner_name, "max_load", entry["name"])]
+                     for entry in entries}
+        leakages = {entry["name"]: results[(corner_name, "leakage", entry["name"])]
+                    for entry in entries}
+        mine = {key[1:]: result for key, result in measured.items() if key[0] == corner_name}
+        library, misses = assemble.library(settings.corner, header, entries, max_loads, mine,
+                                           leakages)
+        folder = Path(out_folder) / corner_name
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"index_sigma__{corner_name}.lib"
+        assemble.write(library, path)
+        report = assemble.report(settings.corner, entries, max_loads, mine, misses,
+                                 checks[settings.corner.section], time.monotonic() - started,
+                                 leakages)
+        reports = build / "reports"
+        reports.mkdir(parents=True, exist_ok=True)
+        (reports / f"char_{corner_name}.json").write_text(json.dumps(report, indent=1,
+                                                                      default=str))
+        print(f"{corner_name}: wrote {path} at {time.monotonic() - started:.0f} s", file=log)
+        for key, reason in misses:
+            print(f"left out: {key} {reason}", file=log)
+        missing = assemble.unlisted(misses, pending)
+        if missing:
+            rows = "\n".join(f"  {key}  {reason}" for key, reason in missing)
+            raise nldm.CharacterisationError(f"these were left out of {path} and are not in "
+                                             f"{PENDING}:\n{rows}")
+        written.append((path, report))
+    return written

@@ -13,6 +13,8 @@ from ..spice import pool
 from .bench import Bench, CellSpec, Corner, Thresholds
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# internal energy of each output edge, kept for groups of one side state
+ENERGIES = ("rise_energy", "fall_energy")
 
 # own bound for the between-point check, tighter than the sign-off limit so that
 # points away from the checked midpoints stay inside it too
@@ -153,16 +155,18 @@ def slowest(points):
 
 def group_point(deck, group, slew, load):
     """A timing group's entries at one point: its state's, or the slowest of its states."""
-    return slowest([deck.arc_point(arc, slew, load) for arc in group.arcs])
+    points = [deck.arc_point(arc, slew, load) for arc in group.arcs]
+    return points[0] if len(points) == 1 else slowest(points)
 
 
 def _grid(deck, group, slews, loads):
-    values = {name: np.zeros((len(slews), len(loads))) for name in TABLES}
+    values = {}
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             point = group_point(deck, group, slew, load)
-            for name in TABLES:
-                values[name][i, j] = point[name]
+            for name in TABLES + ENERGIES:
+                if name in point:
+                    values.setdefault(name, np.zeros((len(slews), len(loads))))[i, j] = point[name]
     return values
 
 
@@ -233,7 +237,7 @@ def job_arc(entry, settings, label, loads):
         worst_seen = (0.0, None, 0.0, 0.0, 0.0, 0.0)
 
     result.index_1, result.index_2 = slews, loads
-    result.tables = {name: values[name].tolist() for name in TABLES}
+    result.tables = {name: table.tolist() for name, table in values.items()}
     result.checked = len(checked)
     result.worst = {"share": worst_seen[0], "table": worst_seen[1], "simulated": worst_seen[2],
                     "interpolated": worst_seen[3], "slew": worst_seen[4], "load": worst_seen[5]}
@@ -257,6 +261,14 @@ def _checks(slews, loads, i, j):
         yield slew, load, "both", (i, j)
         if i + 2 == len(slews):
             yield slews[i + 1], load, "load", (i, j)
+
+
+def job_leakage(entry, settings):
+    """Static power (W) of every input state, as (state, power) pairs."""
+    from .logic import truth_table
+    deck = bench(entry, settings)
+    return [(vector, deck.leakage(vector)["leakage_power"])
+            for vector, _ in truth_table(deck.cell.inputs, deck.cell.outputs)]
 
 
 def job_capacitance(entry, settings, pin, loads):

@@ -7,12 +7,14 @@ and the like read exactly as before.
 
 import re
 from fractions import Fraction
+from pathlib import Path
 
+from . import grammar
 from .header import format_number
 from .tree import (Attribute, ComplexAttribute, Group, LibertyError, as_float, as_floats,
-                   as_string, is_quoted)
+                   as_string, format_liberty, is_quoted)
 
-__all__ = ["subset", "merge", "scale"]
+__all__ = ["subset", "subset_file", "merge", "scale"]
 
 
 # tree helpers
@@ -571,3 +573,17 @@ def scale(library, time_unit=None, capacitive_load_unit=None, leakage_power_unit
             args = [number, _quoted_like(item.args[1], as_string(unit))]
             result.items[index] = ComplexAttribute(item.name, args, item.line, item.column)
     return result
+
+
+def subset_file(path, cells, out):
+    """Write the named cells of a Liberty file, with its header, to out; returns out.
+
+    The first line says which file and cells it was cut from.
+    """
+    library = grammar.parse_file(path)
+    text = format_liberty(subset(library, cells))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"/* {', '.join(cells)} cut from {path} by python -m index_sigma subset */\n"
+                   + text)
+    return out

@@ -3,17 +3,18 @@
 `cell_tables` gives the cell as the writer's data classes (`writer.Cell` with its
 `Pin`s, `Timing`s and `Table`s), in ns and pF whatever the library's units, so a study
 can compare what was written with what was meant, or look values up with `table`.
-Only NLDM delay and transition tables over input_net_transition and
+Only NLDM delay, transition and internal power tables over the input transition and
 total_output_net_capacitance are read; a ``scalar`` table comes back as None, and
-timing groups with none of those tables (setup, hold, ...) are left out.
+timing or internal_power groups with none of those tables (setup, hold, ...) are left
+out.  Internal power comes back in pJ and leakage in nW.
 """
 
 from .grammar import parse_file
 from .header import read_unit
 from .tree import LibertyError
-from .writer import TABLES, Cell, Pin, Table, Timing
+from .writer import TABLES, Cell, InternalPower, Leakage, Pin, Table, Timing
 
-TRANSITION = "input_net_transition"
+TRANSITIONS = ("input_net_transition", "input_transition_time")
 LOAD = "total_output_net_capacitance"
 
 
@@ -33,7 +34,12 @@ class _Context:
         cap = read_unit(tree, "capacitive_load_unit", path)
         self.ns = time.size("time_unit") / 1e-9
         self.pf = cap.size("capacitive_load_unit") / 1e-12
+        volts = read_unit(tree, "voltage_unit", path).size("voltage_unit")
+        self.pj = self.pf * volts * volts
+        self.nw = read_unit(tree, "leakage_power_unit", path).size("leakage_power_unit") / 1e-9
         self.templates = {group.name: group for group in tree.groups("lu_table_template")}
+        self.templates.update({group.name: group
+                               for group in tree.groups("power_lut_template")})
 
     def error(self, message, node):
         return LibertyError(message, self.path, node.line, node.column)
@@ -44,7 +50,7 @@ def _index(group, name, context):
     return None if attribute is None else attribute.floats(context.path)
 
 
-def _table(group, context):
+def _table(group, context, values_scale=None):
     if group.name == "scalar":
         # Liberty's built-in template of one value: not a table over transition and load
         return None
@@ -54,26 +60,29 @@ def _table(group, context):
                             f"library doesn't have", group)
     variables = [template.value("variable_1"), template.value("variable_2"),
                  template.value("variable_3")]
-    if variables[2] is not None or sorted(map(str, variables[:2])) != sorted([TRANSITION, LOAD]):
-        raise context.error(f"{group.type}: only tables over {TRANSITION} and {LOAD} are read; "
-                            f"template {group.name} has {', '.join(map(str, filter(None, variables)))}",
-                            group)
+    kinds = [LOAD if variable == LOAD else "transition" if variable in TRANSITIONS else None
+             for variable in variables[:2]]
+    if variables[2] is not None or sorted(map(str, kinds)) != sorted([LOAD, "transition"]):
+        raise context.error(f"{group.type}: only tables over the input transition and {LOAD} "
+                            f"are read; template {group.name} has "
+                            f"{', '.join(map(str, filter(None, variables)))}", group)
     index_1 = _index(group, "index_1", context) or _index(template, "index_1", context)
     index_2 = _index(group, "index_2", context) or _index(template, "index_2", context)
     values = group.complex_one("values")
     if not index_1 or not index_2 or values is None:
         raise context.error(f"{group.type} has no index_1, index_2 or values", group)
     rows = values.rows(context.path)
-    if variables[0] == LOAD:
+    if kinds[0] == LOAD:
         # stored as [load][transition]: turn it round
         index_1, index_2 = index_2, index_1
         if len({len(row) for row in rows}) > 1:
             raise context.error(f"{group.type}: the rows of values differ in length", group)
         rows = [list(column) for column in zip(*rows)]
     try:
+        scale = context.ns if values_scale is None else values_scale
         return Table([value * context.ns for value in index_1],
                      [value * context.pf for value in index_2],
-                     [[value * context.ns for value in row] for row in rows])
+                     [[value * scale for value in row] for row in rows])
     except ValueError as error:
         raise context.error(f"{group.type}: {error}", group) from None
 
@@ -105,8 +114,23 @@ def _timing(group, context):
         raise context.error(f"timing: {error}", group) from None
 
 
+def _internal_power(group, context):
+    tables = {}
+    for name in ("rise_power", "fall_power"):
+        found = group.groups(name)
+        tables[name] = _table(found[-1], context, context.pj) if found else None
+    if any(table is None for table in tables.values()):
+        return None
+    try:
+        return InternalPower(related_pin=_string(group, "related_pin") or "",
+                             when=_string(group, "when"), **tables)
+    except ValueError as error:
+        raise context.error(f"internal_power: {error}", group) from None
+
+
 def _pin(group, context):
     timings = [_timing(timing, context) for timing in group.groups("timing")]
+    powers = [_internal_power(power, context) for power in group.groups("internal_power")]
     try:
         return Pin(name=group.name,
                    direction=_string(group, "direction") or "",
@@ -116,7 +140,8 @@ def _pin(group, context):
                    max_transition=_number(group, "max_transition", context, context.ns),
                    max_capacitance=_number(group, "max_capacitance", context, context.pf),
                    function=_string(group, "function"),
-                   timings=[timing for timing in timings if timing is not None])
+                   timings=[timing for timing in timings if timing is not None],
+                   internal_powers=[power for power in powers if power is not None])
     except ValueError as error:
         raise context.error(f"pin {group.name}: {error}", group) from None
 
@@ -133,10 +158,15 @@ def cell_tables(tree, cell, path=None):
     if area is None:
         raise context.error(f"cell {cell} has no area", group)
     try:
+        leakages = [Leakage(_string(leakage, "when") or "",
+                            _number(leakage, "value", context, context.nw))
+                    for leakage in group.groups("leakage_power")]
         return Cell(name=cell, area=area.float(path),
                     pins=[_pin(pin, context) for pin in group.groups("pin")],
                     dont_use=str(group.value("dont_use", "false")).lower() == "true",
-                    footprint=_string(group, "cell_footprint"))
+                    footprint=_string(group, "cell_footprint"),
+                    leakage_power=_number(group, "cell_leakage_power", context, context.nw),
+                    leakages=leakages)
     except ValueError as error:
         if isinstance(error, LibertyError):
             raise

@@ -16,8 +16,8 @@ from typing import Optional
 from .header import Header, OperatingConditions, format_number
 from .tree import Attribute, ComplexAttribute, Group, format_liberty
 
-__all__ = ["Table", "Timing", "Pin", "Cell", "OperatingConditions", "Library",
-           "library_tree", "library_text", "write_library", "template_name"]
+__all__ = ["Table", "Timing", "InternalPower", "Leakage", "Pin", "Cell", "OperatingConditions",
+           "Library", "library_tree", "library_text", "write_library", "template_name"]
 
 DIRECTIONS = ("input", "output", "inout", "internal")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -135,6 +135,40 @@ class Timing:
 
 
 @dataclass
+class InternalPower:
+    """An internal_power group of an output pin: energy per output edge (pJ) on the index of
+    its timing group."""
+
+    related_pin: str
+    rise_power: Table
+    fall_power: Table
+    when: Optional[str] = None
+
+    def __post_init__(self):
+        _text(self.related_pin, "internal_power related_pin")
+        _text(self.when, "internal_power when", required=False)
+        for name in ("rise_power", "fall_power"):
+            if not isinstance(getattr(self, name), Table):
+                raise ValueError(f"internal_power from {self.related_pin}: {name} must be a "
+                                 f"Table, not {type(getattr(self, name)).__name__}")
+
+
+@dataclass
+class Leakage:
+    """A leakage_power group: the static power (nW) of the input state that ``when`` names."""
+
+    when: str
+    value: float
+
+    def __post_init__(self):
+        _text(self.when, "leakage_power when")
+        (self.value,) = _floats([self.value], f"leakage_power when {self.when}")
+        if not self.value > 0:
+            raise ValueError(f"leakage_power when {self.when} is {self.value}: it must be "
+                             "positive")
+
+
+@dataclass
 class Pin:
     """A signal pin; capacitances in pF, max_transition in ns."""
 
@@ -147,6 +181,7 @@ class Pin:
     max_capacitance: Optional[float] = None
     function: Optional[str] = None
     timings: list = field(default_factory=list)
+    internal_powers: list = field(default_factory=list)
 
     def __post_init__(self):
         _text(self.name, "pin name")
@@ -161,6 +196,10 @@ class Pin:
         for timing in self.timings:
             if not isinstance(timing, Timing):
                 raise ValueError(f"pin {self.name}: {timing!r} is not a Timing")
+        self.internal_powers = list(self.internal_powers)
+        for power in self.internal_powers:
+            if not isinstance(power, InternalPower):
+                raise ValueError(f"pin {self.name}: {power!r} is not an InternalPower")
 
 
 @dataclass
@@ -172,9 +211,17 @@ class Cell:
     pins: list
     dont_use: bool = False
     footprint: Optional[str] = None
+    leakage_power: Optional[float] = None
+    leakages: list = field(default_factory=list)
 
     def __post_init__(self):
         _text(self.name, "cell name")
+        self.leakage_power = _optional_number(self.leakage_power,
+                                              f"cell {self.name} leakage power")
+        self.leakages = list(self.leakages)
+        for leakage in self.leakages:
+            if not isinstance(leakage, Leakage):
+                raise ValueError(f"cell {self.name}: {leakage!r} is not a Leakage")
         self.area = _optional_number(self.area, f"cell {self.name} area")
         if self.area is None:
             raise ValueError(f"cell {self.name} needs an area")
@@ -193,8 +240,8 @@ class Cell:
             if pin.name in power:
                 raise ValueError(f"cell {self.name}: {pin.name} is a power pin, written "
                                  f"by the writer itself")
-            for timing in pin.timings:
-                for related in timing.related_pin.split():
+            for group in pin.timings + pin.internal_powers:
+                for related in group.related_pin.split():
                     if related not in names:
                         raise ValueError(f"cell {self.name} pin {pin.name}: related_pin "
                                          f"{related} is not a pin of the cell")
@@ -250,14 +297,21 @@ def _list(values):
     return _q(", ".join(format_number(value) for value in values))
 
 
-def template_name(table):
+def template_name(table, kind="delay"):
     rows, columns = table.shape
-    return f"del_1_{rows}_{columns}"
+    return f"del_1_{rows}_{columns}" if kind == "delay" else f"power_1_{rows}_{columns}"
 
 
-def _template(rows, columns):
-    return Group("lu_table_template", [_q(f"del_1_{rows}_{columns}")], [
-        Attribute("variable_1", "input_net_transition"),
+# group type and first variable of the templates of delay and power tables
+_TEMPLATES = {"delay": ("lu_table_template", "input_net_transition"),
+              "power": ("power_lut_template", "input_transition_time")}
+
+
+def _template(rows, columns, kind="delay"):
+    group, variable = _TEMPLATES[kind]
+    name = "del_1" if kind == "delay" else "power_1"
+    return Group(group, [_q(f"{name}_{rows}_{columns}")], [
+        Attribute("variable_1", variable),
         Attribute("variable_2", "total_output_net_capacitance"),
         ComplexAttribute("index_1", [_list(range(1, rows + 1))]),
         ComplexAttribute("index_2", [_list(range(1, columns + 1))]),
@@ -265,11 +319,15 @@ def _template(rows, columns):
 
 
 class _Scale:
-    """ns and pF into the library's units."""
+    """ns, pF, pJ and nW into the library's units."""
 
     def __init__(self, header):
         self.time = header.ns_per_time_unit
         self.cap = header.pf_per_capacitive_load_unit
+        # internal energy is in capacitance times voltage squared, as OpenSTA reads it
+        volts = header.voltage_unit.size("voltage_unit")
+        self.energy = self.cap * volts * volts
+        self.power = header.leakage_power_unit.size("leakage_power_unit") * 1e9
 
     def times(self, values):
         return [value / self.time for value in values]
@@ -277,13 +335,34 @@ class _Scale:
     def caps(self, values):
         return [value / self.cap for value in values]
 
+    def energies(self, values):
+        return [value / self.energy for value in values]
 
-def _table(name, table, scale):
-    return Group(name, [_q(template_name(table))], [
+    def powers(self, values):
+        return [value / self.power for value in values]
+
+
+def _table(name, table, scale, kind="delay"):
+    values = scale.times if kind == "delay" else scale.energies
+    return Group(name, [_q(template_name(table, kind))], [
         ComplexAttribute("index_1", [_list(scale.times(table.index_1))]),
         ComplexAttribute("index_2", [_list(scale.caps(table.index_2))]),
-        ComplexAttribute("values", [_list(scale.times(row)) for row in table.values]),
+        ComplexAttribute("values", [_list(values(row)) for row in table.values]),
     ])
+
+
+def _internal_power(power, scale):
+    items = [_attr("related_pin", power.related_pin)]
+    if power.when is not None:
+        items.append(_attr("when", power.when))
+    items += [_table("rise_power", power.rise_power, scale, "power"),
+              _table("fall_power", power.fall_power, scale, "power")]
+    return Group("internal_power", [], items)
+
+
+def _leakage(leakage, scale):
+    return Group("leakage_power", [], [_attr("value", scale.powers([leakage.value])[0]),
+                                       _attr("when", leakage.when)])
 
 
 def _timing(timing, scale):
@@ -311,6 +390,7 @@ def _pin(pin, scale):
         items.append(_attr("function", pin.function))
     items += [_attr("related_power_pin", POWER_PIN), _attr("related_ground_pin", GROUND_PIN)]
     items += [_timing(timing, scale) for timing in pin.timings]
+    items += [_internal_power(power, scale) for power in pin.internal_powers]
     return Group("pin", [_q(pin.name)], items)
 
 
@@ -330,6 +410,9 @@ def _cell(cell, waveform_name, scale):
         items.append(_attr("cell_footprint", cell.footprint))
     if cell.dont_use:
         items.append(Attribute("dont_use", "true"))
+    if cell.leakage_power is not None:
+        items.append(_attr("cell_leakage_power", scale.powers([cell.leakage_power])[0]))
+    items += [_leakage(leakage, scale) for leakage in cell.leakages]
     if waveform_name is not None:
         items += [_attr("driver_waveform_rise", waveform_name),
                   _attr("driver_waveform_fall", waveform_name)]
@@ -394,6 +477,10 @@ def library_tree(library):
     shapes = sorted({table.shape for cell in library.cells for pin in cell.pins
                      for timing in pin.timings for _, table in timing.tables()})
     templates = [_template(rows, columns) for rows, columns in shapes]
+    power_shapes = sorted({table.shape for cell in library.cells for pin in cell.pins
+                           for power in pin.internal_powers
+                           for table in (power.rise_power, power.fall_power)})
+    templates += [_template(rows, columns, "power") for rows, columns in power_shapes]
     taken = {group.name for group in templates}
     if header.driver_waveform_template is not None and \
             header.driver_waveform_template.name in taken:

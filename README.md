@@ -1,15 +1,16 @@
 # index-sigma
 
-index-sigma characterises sky130_fd_sc_hd cells in ngspice and writes Liberty with NLDM delay and
-transition tables. Every number in a written library comes from the project's own ngspice runs on
-the kit's plain cell netlists and the kit's combined device models (`libs.tech/combined`). The
-kit's shipped Liberty is read only for its header, for round trips and for comparison. LVF sigma
-tables and the ring-oscillator predictor are planned and not built yet (see `signoff/pending`).
+index-sigma characterises sky130_fd_sc_hd cells in ngspice and writes Liberty with NLDM delay,
+transition and internal power tables and leakage, at five tt corners. Every number in a written
+library comes from the project's own ngspice runs on the kit's plain cell netlists and the kit's
+combined device models (`libs.tech/combined`). The kit's shipped Liberty is read only for its
+header, for round trips and for comparison. LVF sigma tables and the ring-oscillator predictor
+are planned and not built yet (see `signoff/pending`).
 
 ## On a fresh machine
 
     make lib     # characterise and write lib/<corner>/index_sigma__<corner>.lib
-    make test    # pytest, a fresh library in build/lib, and signoff run on it
+    make test    # pytest, the studies, the CI sample rebuilt in build/lib, and signoff run
 
 Both commands create `.venv` and install numpy, scipy, lark, pytest and liberty-parser (which the
 parse benchmark and its test read) into it. `.ci/run` calls `make test`.
@@ -24,10 +25,12 @@ parse benchmark and its test read) into it. `.ci/run` calls `make test`.
 | `signoff` | the project's sign-off for the Liberty files |
 | Python 3.11 or newer | the package, with numpy, scipy and lark |
 
-`signoff run signoff/index_sigma.toml` re-simulates delays and slews on and between grid points,
-compares the tt medians with the kit's tables and reads each library with OpenSTA and Yosys. Only
-a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item
-stands in `signoff/pending` with its reason, and no release is made while that list holds a row.
+`signoff run signoff/index_sigma.toml` re-simulates delays and slews on and between grid points
+of the committed libraries, compares the tt medians with the kit's tables, reads each library with
+OpenSTA and Yosys, and holds the CI sample (inv_8 and the tied nand3_1 at every corner, xnor2_1 at
+tt_025C_1v80), rebuilt whole, to the same cells cut out of the committed libraries. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands
+in `signoff/pending` with its reason, and no release is made while that list holds a row.
 
 ## Layout
 
@@ -35,10 +38,10 @@ stands in `signoff/pending` with its reason, and no release is made while that l
 |---|---|
 | `index_sigma/spice/` | libngspice engine, SLiCAP notation, decks, step dictionaries, stepped runs, goal functions, result cache, worker pool |
 | `index_sigma/liberty/` | Liberty statement scanner and grammar, tree, header reader, writer, subset, merge and scale, table lookup |
-| `index_sigma/char/` | cell list, logic and arcs, model sections, benches, NLDM grid, assembly |
-| `index_sigma/studies/` | the project's own checks (max_capacitance, stepped resistor, Liberty round trip) |
+| `index_sigma/char/` | cell list, CI sample list, logic and arcs, model sections, benches, NLDM grid, power and leakage, assembly |
+| `index_sigma/studies/` | the project's own checks (max_capacitance, power, stepped resistor, Liberty round trip) |
 | `index_sigma/benchmarks/` | the Liberty parse benchmark (`make parse-benchmark`) |
-| `decks/` | the SPICE template of the cell bench, the subcircuit of the derived tied nand3_1 and the stepped resistor deck |
+| `decks/` | the SPICE templates of the cell bench and the power check, the subcircuit of the derived tied nand3_1 and the stepped resistor deck |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `lib/` | the committed library, one folder per corner |
 | `doc/` | reference manual |
