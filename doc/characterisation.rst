@@ -484,11 +484,37 @@ same kind, from 5 by 5 up to 12 by 16 (tt_n40C_1v80), and no group at any corner
 Results
 -------
 
-In the same run, ``signoff run signoff/index_sigma.toml`` ended in SIGNOFF PASS, and a second
-clean-clone run gave the same library and the same figures. The median error
-of the tt_025C_1v80 delays and slews against the kit's tables was 7.94% over 1772 entries, with
-inv_8 furthest at 8.81%. Its largest between-point difference was 1.43 ps (1.28%) on the nand3_1
-A to Y rise transition, 0.26 of the bound.
+The figures below come from the ``make lib`` run that wrote the committed libraries (8 workers,
+1421 s of wall time, 180 CPU minutes for the five corners, of which the timing-group jobs took
+34, 32, 38, 35 and 36 CPU minutes at tt_025C, tt_100C, tt_n40C, tt_027C and tt_125C_1v80), and
+from the ``make test`` run on the same host after it. No timing group was left out at any
+corner, and ``signoff run signoff/index_sigma.toml`` ended in SIGNOFF PASS with all 3152 arcs
+items, 125 liberty items, 40 logic items and the five ``[[rebuilt]]`` pairs passing.
+
+.. list-table:: Median error of delays and slews against the kit's tables (sign-off's bound 25%)
+   :header-rows: 1
+
+   * - corner
+     - entries
+     - median
+     - furthest cell
+   * - tt_025C_1v80
+     - 16720
+     - 14.75%
+     - fa_2, 19.2%
+   * - tt_027C_1v80 (against the shipped tt_025C tables)
+     - 16720
+     - 14.74%
+     - fa_2, 19.2%
+   * - tt_100C_1v80
+     - 16208
+     - 16.03%
+     - fa_2, 20.3%
+
+At tt_025C_1v80 the medians by cell were 7.46% (nand3_1), 8.81% (inv_8), 9.51% (xnor2_1),
+11.34% (mux2_4), 17.21% (a221oi_1) and 19.16% (fa_2). The largest between-point difference that
+sign-off found was 0.95 of its bound, on the fa_2 B to SUM fall delay with ``!A&!CIN`` at
+tt_125C_1v80 (394.4 ps against 414.0 ps at 22.5 ps and 37.3 fF).
 
 .. list-table:: Figures that sign-off does not re-simulate closely
    :header-rows: 1
@@ -497,13 +523,64 @@ A to Y rise transition, 0.26 of the bound.
      - second look
      - result
    * - max_capacitance
-     - ``python -m index_sigma study max_capacitance`` runs every arc again at the written load
-       with the cache bypassed
-     - inv_8 1127.78 fF gives 1497.9 ps, nand3_1 139.23 fF gives 1499.3 ps, bound 1% of 1.5 ns
+     - ``python -m index_sigma study max_capacitance`` runs every arc of each output again at
+       the written load with the cache bypassed, at every corner
+     - all 40 outputs within 0.19% of 1.5 ns, bound 1%
+   * - internal power and leakage
+     - ``python -m index_sigma study power``, a deck of its own
+     - inv_8 at 78.7 ps and 8.52 fF -17.36 fJ and 36.69 fJ against -17.36 fJ and 36.68 fJ, at
+       1.5 ns and 1128 fF -11.51 fJ and 41.40 fJ against -11.52 fJ and 41.03 fJ, nand3_1 at
+       78.7 ps and 2.04 fF -0.854 fJ and 5.323 fJ against -0.854 fJ and 5.322 fJ, leakage
+       1.799 pW and 0.0593 pW equal, bound 20%
    * - pin capacitance
      - the bench measures a plain 5 fF capacitor put in place of the cell
        (``tests/test_bench.py``)
      - within 1% on both edges
+
+CI sample and budget
+--------------------
+
+``make lib`` writes every cell at every corner, and those libraries are committed. ``make test``
+does not rebuild them. It rebuilds the sample of ``index_sigma/char/sample.toml`` whole into
+``build/lib/sample/CORNER/`` (inv_8 and the tied nand3_1 at every corner, xnor2_1 at
+tt_025C_1v80), cuts the same cells out of the committed libraries with
+``python -m index_sigma subset`` into ``build/lib/committed/CORNER/``, and ``signoff run`` holds
+each pair with a ``[[rebuilt]]`` entry while it judges the committed libraries of all five
+corners. The subset keeps only the templates that the kept cells use, as a fresh write does.
+
+.. list-table:: CI steps, clean clone under ``taskset -c 0,1`` (820 s in all)
+   :header-rows: 1
+
+   * - step
+     - wall s
+     - CPU s
+   * - virtual environment and packages
+     - about 30
+     -
+   * - pytest (513 tests)
+     - 22
+     - 22
+   * - the sample, ``char --sample``
+     - 558
+     - 1040
+   * - ``subset --sample``
+     - 0.5
+     - 0.5
+   * - study stepped_resistor
+     - 0.5
+     - 0.5
+   * - study round_trip (18 shipped corners and 15 own libraries)
+     - 88
+     - 175
+   * - study power
+     - 3
+     - 5
+   * - study max_capacitance, five corners
+     - 35
+     - 56
+   * - ``signoff run``, five corners and one fault
+     - 84
+     - 152
 
 Results are cached under ``build/cache`` by the deck text, the point, the goal functions with
 their thresholds, the content of every included model file, the ngspice version and hashes of the

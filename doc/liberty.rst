@@ -28,8 +28,9 @@ comments between statements. Anything else, such as a statement closed by the en
 or by ``}``, an expression as a value, a comment inside a statement or any error, makes the
 scanner give up, and the whole text then goes to the lark LALR grammar (``grammar.py``). The
 grammar reads every form of the shipped files, ``define()`` and the ccsnoise groups included,
-and gives each error with its line and column. The cyclic garbage collector is held off while
-either builds a tree, because it would otherwise walk the growing tree again and again.
+and gives each error with its line and column. lark is imported only when the grammar is first
+needed. The cyclic garbage collector is held off while either reader builds a tree, because it
+would otherwise walk the growing tree again and again, and the tree's classes have slots.
 
 .. list-table:: Errors of the grammar
    :header-rows: 1
@@ -139,7 +140,8 @@ times, and writes the median times, peak memories and ratios to
 target is this toolkit within 2 times OpenSTA's time. It is not a test, and a reader that fails
 or warns stops it.
 
-.. list-table:: Run of ``python -m index_sigma benchmark parse`` on this project's 8-core host
+.. list-table:: Two runs of ``python -m index_sigma benchmark parse --repeats 7`` on one core of
+   this project's 8-core host, with nothing else running
    :header-rows: 1
 
    * - reader
@@ -147,16 +149,18 @@ or warns stops it.
      - peak MiB
      - ratio to OpenSTA
    * - index_sigma
-     - 0.82
-     - 82
-     - 1.76
+     - 0.847 and 0.888
+     - 67
+     - 1.68 and 2.03
    * - liberty-parser 0.0.29
-     - 6.84
-     - 136
-     - 14.7
+     - 8.16 and 7.44
+     - 134
+     - 16.2 and 17.0
    * - OpenSTA 3.1.0 ``read_liberty``
-     - 0.46
+     - 0.504 and 0.437
      - 49
      - 1.00
 
-OpenSTA's start-up alone took 0.05 s. The ccsnoise file took 3.35 s and 300 MiB.
+OpenSTA's start-up alone took 0.05 s. The ccsnoise file took 3.3 s and 270 MiB. The target was
+met in the first run and missed in the second, so it stands in ``signoff/pending`` until it is
+met with a margin.

@@ -1,8 +1,9 @@
 import pytest
 
 from index_sigma.benchmarks.parse import (OPENSTA, BenchmarkError, cell_count, cpu_model,
-                                          failure, median, opensta_cells, ratio,
-                                          read_liberty_parser, run_reader, target_met)
+                                          failure, median, opensta_cells, ratio, run_reader,
+                                          target_met)
+from index_sigma.benchmarks.read import read_liberty_parser
 
 TINY = """library(tiny) {
   time_unit : "1ns" ;

@@ -144,7 +144,7 @@ def opensta_script(text, scratch, name):
 
 def command_of(reader, path, scratch):
     if reader in PYTHON_READERS:
-        return [sys.executable, "-m", "index_sigma.benchmarks.parse", "--read", reader, str(path)]
+        return [sys.executable, "-m", "index_sigma.benchmarks.read", reader, str(path)]
     if reader == OPENSTA:
         return opensta_script(f"read_liberty {{{path}}}\n", scratch, "read")
     if reader == STARTUP:
@@ -176,21 +176,6 @@ def opensta_cells(path, scratch):
         return cell_count(child.stdout)
     except BenchmarkError as error:
         raise BenchmarkError(f"{OPENSTA} on {path}: {error}") from None
-
-
-# readers, in the child
-
-def read_own(path):
-    from ..liberty.grammar import parse_file
-    return len(parse_file(path).groups("cell"))
-
-
-def read_liberty_parser(path):
-    from liberty.parser import parse_liberty
-    return len(parse_liberty(Path(path).read_text()).get_groups("cell"))
-
-
-CHILD_READERS = {"index_sigma": read_own, "liberty-parser": read_liberty_parser}
 
 
 # the machine and the tools
@@ -314,13 +299,8 @@ def main(argv=None):
                         help="runs of each reader (default: 3)")
     parser.add_argument("--out", default="build/reports",
                         help=f"folder of {REPORT} (default: build/reports)")
-    parser.add_argument("--read", nargs=2, metavar=("READER", "FILE"), help=argparse.SUPPRESS)
     arguments = parser.parse_args(argv)
 
-    if arguments.read:
-        reader, path = arguments.read
-        print(f"cells {CHILD_READERS[reader](path)}")
-        return 0
     try:
         run(arguments.repeats, arguments.out)
     except (BenchmarkError, kit.KitError) as error:

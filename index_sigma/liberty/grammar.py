@@ -10,9 +10,6 @@ the grammar.
 import threading
 from pathlib import Path
 
-from lark import Lark, Token, Transformer
-from lark.exceptions import UnexpectedCharacters, UnexpectedInput, UnexpectedToken
-
 from . import scanner
 from .tree import Attribute, ComplexAttribute, Group, LibertyError, building
 
@@ -103,14 +100,14 @@ class _Span:
 
 
 def _start(node):
-    return node.start_pos if isinstance(node, Token) else node.start
+    return node.start if isinstance(node, _Span) else node.start_pos
 
 
 def _end(node):
-    return node.end_pos if isinstance(node, Token) else node.end
+    return node.end if isinstance(node, _Span) else node.end_pos
 
 
-class _Builder(Transformer):
+class _Builder:
     """Called by the parser as it reduces: builds the tree with the values' source text."""
 
     def __init__(self):
@@ -149,9 +146,12 @@ _builder = None
 
 
 def _get_parser():
+    # lark is imported on first use, since the scanner reads most files without it
     global _parser, _builder
     if _parser is None:
-        _builder = _Builder()
+        from lark import Lark, Transformer
+
+        _builder = type("Builder", (_Builder, Transformer), {})()
         _parser = Lark(GRAMMAR, parser="lalr", lexer="contextual",
                        maybe_placeholders=True, transformer=_builder)
     return _parser, _builder
@@ -165,6 +165,8 @@ def _end_of(text):
 
 def _open_groups(error):
     """The groups still open when the parser stopped, outermost first: (type, args, line)."""
+    from lark import Token
+
     stack = getattr(getattr(error, "state", None), "value_stack", None) or []
     found = []
     for index, value in enumerate(stack):
@@ -180,6 +182,8 @@ def _open_groups(error):
 
 def _last_name(error):
     """The name of the statement the parser was in when it stopped, if it can tell."""
+    from lark import Token
+
     stack = getattr(getattr(error, "state", None), "value_stack", None) or []
     for value in reversed(stack):
         if isinstance(value, Token) and value.type == "NAME":
@@ -202,6 +206,8 @@ def _expected(names):
 
 def _error(error, text, path):
     """A LibertyError, with line and column, for lark's exception."""
+    from lark.exceptions import UnexpectedCharacters, UnexpectedToken
+
     if isinstance(error, UnexpectedToken) and error.token.type == "$END":
         line, column = _end_of(text)
         if not error.state or not error.state.value_stack:
@@ -258,6 +264,7 @@ def parse_with_grammar(text, path=None):
     """The library `Group` of a Liberty text, by the grammar alone."""
     with _lock, building():
         parser, builder = _get_parser()
+        from lark.exceptions import UnexpectedInput
         builder.text = text
         try:
             return parser.parse(text)

@@ -95,7 +95,7 @@ def building():
             gc.enable()
 
 
-@dataclass
+@dataclass(slots=True)
 class Attribute:
     """``name : value ;`` with the value's source text."""
 
@@ -117,7 +117,7 @@ class Attribute:
             raise LibertyError(f"{self.name}: {error}", path, self.line, self.column) from None
 
 
-@dataclass
+@dataclass(slots=True)
 class ComplexAttribute:
     """``name (arg, ...) ;`` with each argument's source text."""
 
@@ -144,7 +144,7 @@ class ComplexAttribute:
         return [value for row in self.rows(path) for value in row]
 
 
-@dataclass
+@dataclass(slots=True)
 class Group:
     """``type (args) { items }``; items are in file order."""
 
