@@ -548,7 +548,7 @@ tt_025C_1v80), cuts the same cells out of the committed libraries with
 each pair with a ``[[rebuilt]]`` entry while it judges the committed libraries of all five
 corners. The subset keeps only the templates that the kept cells use, as a fresh write does.
 
-.. list-table:: CI steps, clean clone under ``taskset -c 0,1`` (820 s in all)
+.. list-table:: CI steps, clean clone under ``taskset -c 0,1`` (623 s in all)
    :header-rows: 1
 
    * - step
@@ -558,29 +558,31 @@ corners. The subset keeps only the templates that the kept cells use, as a fresh
      - about 30
      -
    * - pytest (513 tests)
-     - 22
+     - 23
      - 22
    * - the sample, ``char --sample``
-     - 558
-     - 1040
+     - 406
+     - 768
    * - ``subset --sample``
-     - 0.5
+     - 0.6
      - 0.5
    * - study stepped_resistor
-     - 0.5
-     - 0.5
+     - 0.4
+     - 0.4
    * - study round_trip (18 shipped corners and 15 own libraries)
-     - 88
-     - 175
+     - 67
+     - 134
    * - study power
-     - 3
-     - 5
+     - 2
+     - 4
    * - study max_capacitance, five corners
-     - 35
-     - 56
+     - 29
+     - 46
    * - ``signoff run``, five corners and one fault
-     - 84
-     - 152
+     - 64
+     - 117
+
+An earlier clean-clone run of the same steps, while other work shared the host, took 820 s.
 
 Results are cached under ``build/cache`` by the deck text, the point, the goal functions with
 their thresholds, the content of every included model file, the ngspice version and hashes of the
