@@ -1,5 +1,6 @@
 """One corner of the library: models, logic, maximum loads, arcs, capacitances, assembly."""
 
+import functools
 import json
 import sys
 import time
@@ -85,6 +86,12 @@ def compare_sections(entry, settings, whole_library):
             "whole_seconds": whole_seconds, "cut_seconds": cut_seconds}
 
 
+@functools.lru_cache(maxsize=1)
+def shipped_header():
+    """The shipped tt header that every written library follows, read once per process."""
+    return liberty_header.read_header(kit.shipped_liberty(HEADER_CORNER))
+
+
 def settings_for(corner_name, build="build", names=None):
     """Settings of a corner, with its cut-down model section written, the cells and the header."""
     if corner_name not in CORNERS:
@@ -93,7 +100,7 @@ def settings_for(corner_name, build="build", names=None):
     corner = CORNERS[corner_name]
     build = Path(build).resolve()
     entries = cell_entries(names=names)
-    header = liberty_header.read_header(kit.shipped_liberty(HEADER_CORNER))
+    header = shipped_header()
     devices = set()
     for entry in entries:
         text, _ = cell_netlist(entry)
