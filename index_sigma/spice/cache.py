@@ -1,11 +1,3 @@
-"""Results of simulated points, keyed by everything that was sent to ngspice.
-
-A key covers the deck text, the commands sent for the point, the bytes of
-every included file, the ngspice version, the goals asked for with their
-arguments and the source of this package, so any change to one of them is a
-miss.  Entries are JSON files ``folder/<key[:2]>/<key>.json``.
-"""
-
 import functools
 import hashlib
 import json
@@ -16,7 +8,7 @@ import re
 import tempfile
 from pathlib import Path
 
-# the parts a key is made of; key() takes exactly these
+# key parts and format
 PARTS = ("deck", "commands", "includes", "ngspice_version", "goals")
 FORMAT = 1
 
@@ -50,10 +42,11 @@ def source_hash() -> str:
 
 
 def _plain(value, where, whole_numbers=False):
-    """value as plain JSON types, refusing non-finite numbers and anything without a JSON form.
+    """value in plain JSON types.
 
-    Numbers become floats, so a threshold of 30 and of 30.0 key alike; with
-    whole_numbers, integers stay integers (for stored values).
+    Numbers become floats, so that a threshold of 30 and of 30.0 key alike. With
+    whole_numbers (for stored values) integers stay integers. A non-finite number or
+    a value without a JSON form raises CacheError.
     """
     if value is None or isinstance(value, (bool, str)):
         return value
@@ -86,15 +79,18 @@ def _check_key(key):
 def key(parts: dict) -> str:
     """The cache key (64 hex digits) of one simulated point.
 
-    parts holds exactly:
+    parts holds exactly these entries:
       deck            the deck text (str)
       commands        the commands sent for the point, in order (list of str):
                       overrides, options, seed, temperature, analysis
-      includes        paths of every file the deck includes; their bytes are
-                      hashed, and a missing file raises CacheError
+      includes        paths of every file the deck includes, whose bytes are
+                      hashed (a missing file raises CacheError)
       ngspice_version the version string ngspice reported (str)
-      goals           the goals asked for: a list of [name, {argument: value}]
+      goals           the goals asked for, as a list of [name, {argument: value}]
+    The key also covers the source of this package, so a change to any of these
+    or to the code is a miss.
     """
+    # check the parts
     if not isinstance(parts, dict):
         raise CacheError(f"parts must be a dict, not {type(parts).__name__}")
     missing = [name for name in PARTS if name not in parts]
@@ -117,12 +113,16 @@ def key(parts: dict) -> str:
     goals = parts["goals"]
     if not isinstance(goals, (list, tuple)):
         raise CacheError(f"goals must be a list of [name, {{arguments}}], not {goals!r}")
+
+    # canonical goals
     canonical_goals = []
     for index, goal in enumerate(goals):
         if (not isinstance(goal, (list, tuple)) or len(goal) != 2
                 or not isinstance(goal[0], str) or not isinstance(goal[1], dict)):
             raise CacheError(f"goals[{index}] must be [name, {{arguments}}], not {goal!r}")
         canonical_goals.append([goal[0], _plain(goal[1], f"goals[{index}]")])
+
+    # hash one canonical document
     document = {
         "format": FORMAT,
         "deck": deck,
@@ -142,7 +142,10 @@ def _refuse_constant(name):
 
 
 class Cache:
-    """JSON results under folder; Cache(None) or bypass=True never hits and never stores."""
+    """JSON results under folder, one file per key.
+
+    Cache(None) or bypass=True never hits and never stores.
+    """
 
     def __init__(self, folder, bypass=False):
         self.folder = None if folder is None else Path(folder)
@@ -159,7 +162,7 @@ class Cache:
         return self.folder / key[:2] / f"{key}.json"
 
     def get(self, key) -> "dict | None":
-        """The stored value, or None; a corrupt entry is removed and is a miss."""
+        """The stored value, or None on a miss. A corrupt entry is removed and is a miss."""
         _check_key(key)
         if not self.enabled:
             return None
@@ -172,7 +175,7 @@ class Cache:
             value = json.loads(data.decode("utf-8"), parse_constant=_refuse_constant)
             if not isinstance(value, dict):
                 raise ValueError("not a JSON object")
-        except ValueError:  # bad UTF-8, bad JSON, NaN, or not an object
+        except ValueError:  # corrupt entry
             try:
                 path.unlink()
             except FileNotFoundError:
@@ -181,7 +184,10 @@ class Cache:
         return value
 
     def put(self, key, value: dict):
-        """Store value atomically; refuses values with non-finite floats, even when bypassed."""
+        """Store value atomically.
+
+        A value holding a non-finite float raises CacheError, even when the cache is bypassed.
+        """
         _check_key(key)
         if not isinstance(value, dict):
             raise CacheError(f"a cached value must be a dict, not {type(value).__name__}")
@@ -189,6 +195,8 @@ class Cache:
                           allow_nan=False, ensure_ascii=False)
         if not self.enabled:
             return
+
+        # temporary file, then rename
         path = self.path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
         descriptor, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{key}.",
@@ -210,7 +218,7 @@ class Cache:
 def cached_run(cache, parts, compute):
     """compute()'s value for parts, from the cache when it holds one.
 
-    The value is stored only when compute() returns; if it raises, nothing is
+    The value is stored only when compute() returns. When it raises, nothing is
     stored and the exception propagates.
     """
     point = key(parts)

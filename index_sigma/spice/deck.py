@@ -1,5 +1,3 @@
-"""A SPICE deck as the stepped-run layer needs it: its text, its .param values and its sources."""
-
 import hashlib
 import re
 from dataclasses import dataclass
@@ -10,13 +8,18 @@ class DeckError(ValueError):
     """A deck that can't be read, or a name that it does not hold."""
 
 
+# .param assignments
 _ASSIGNMENT = re.compile(r"([A-Za-z_][\w.]*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=]+)")
-# ngspice starts an inline comment at '$' or ';' after white space
+
+# ngspice inline comments
 _INLINE_COMMENT = re.compile(r"\s[$;].*$")
 
 
 def _logical_lines(text):
-    """Lines without the title and comments, continuation lines joined to the line above."""
+    """(line number, text) of each line after the title, without comments.
+
+    A '+' continuation line is joined to the line above.
+    """
     lines = []
     for number, raw in enumerate(text.splitlines()[1:], start=2):
         line = _INLINE_COMMENT.sub("", raw).strip()
@@ -45,10 +48,9 @@ def _parameters(number, line):
 class Deck:
     """Deck text with the names that runs may override.
 
-    params maps each top-level .param name (lower case, as ngspice keeps it)
-    to its value as written, and sources holds the top-level independent
-    voltage and current sources.  Sources inside a subcircuit are not reachable
-    by name and are left out.
+    params maps each top-level .param name (lower case, as ngspice keeps it) to its
+    value as written. sources holds the top-level independent voltage and current
+    sources, because those inside a subcircuit can't be reached by name.
     """
 
     name: str
@@ -63,6 +65,8 @@ class Deck:
         params, sources = {}, set()
         depth = 0
         control = False
+
+        # top-level names
         for number, line in _logical_lines(text):
             word = line.split()[0].lower()
             if control:
@@ -83,6 +87,8 @@ class Deck:
                     params[parameter] = value
             elif word[0] in "vi" and not word.startswith("."):
                 sources.add(word)
+
+        # unclosed blocks
         if depth:
             raise DeckError(f"{name}: a .subckt has no .ends")
         if control:
@@ -103,11 +109,11 @@ class Deck:
         return hashlib.sha256(self.text.encode()).hexdigest()
 
     def parameter(self, name):
-        """The lower-case name of a .param of this deck; any other name is an error."""
+        """The lower-case name of a .param of this deck. Other names raise DeckError."""
         return self._known(name, self.params, ".param")
 
     def source(self, name):
-        """The lower-case name of a top-level independent source; any other name is an error."""
+        """The lower-case name of a top-level independent source. Other names raise DeckError."""
         return self._known(name, self.sources, "independent source")
 
     def _known(self, name, names, what):

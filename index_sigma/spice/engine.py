@@ -1,5 +1,3 @@
-"""libngspice driven in process through ctypes."""
-
 import ctypes
 import ctypes.util
 import os
@@ -26,6 +24,7 @@ class SimulationError(RuntimeError):
         super().__init__(text)
 
 
+# vector info structures
 class _Complex(ctypes.Structure):
     _fields_ = [("real", ctypes.c_double), ("imag", ctypes.c_double)]
 
@@ -41,6 +40,7 @@ class _VectorInfo(ctypes.Structure):
     ]
 
 
+# callback prototypes
 _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
@@ -50,7 +50,8 @@ _SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctype
 _SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
 _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
-# every line on stderr voids the run but these, which only say that no deck is loaded yet
+# any stderr line voids the run except these two, because they only say that no deck is
+# loaded yet.
 _HARMLESS = re.compile(r"^stderr (Warning: there is no circuit loaded\.|Command 'remcirc' is ignored\.)$")
 
 
@@ -69,10 +70,10 @@ def library_path():
 
 
 class Engine:
-    """One ngspice instance for this process.
+    """The one ngspice instance of this process.
 
-    libngspice keeps global state, so a process holds exactly one engine,
-    one run folder and one thread.
+    libngspice keeps global state, so a process holds one engine, one run folder
+    and one thread. A second Engine with another run folder raises SimulationError.
     """
 
     _instance = None
@@ -92,6 +93,7 @@ class Engine:
         pass
 
     def _start(self, run_folder):
+        # run folder and state
         self.run_folder = run_folder
         self.run_folder.mkdir(parents=True, exist_ok=True)
         os.chdir(self.run_folder)
@@ -103,6 +105,7 @@ class Engine:
         self.library = ctypes.CDLL(library_path())
         library = self.library
 
+        # ngspice callbacks
         def send_char(text, ident, user):
             self.log.append(text.decode(errors="replace"))
             return 0
@@ -123,9 +126,11 @@ class Engine:
         def bg_running(running, ident, user):
             return 0
 
-        # keep the callbacks alive as long as the library can call them
+        # keep the callbacks referenced, because the library calls them for as long as it is loaded.
         self._callbacks = (_SEND_CHAR(send_char), _SEND_STAT(send_stat), _EXIT(controlled_exit),
                            _SEND_DATA(send_data), _SEND_INIT(send_init), _BG_RUNNING(bg_running))
+
+        # function prototypes
         library.ngSpice_Init.argtypes = [_SEND_CHAR, _SEND_STAT, _EXIT, _SEND_DATA, _SEND_INIT,
                                          _BG_RUNNING, ctypes.c_void_p]
         library.ngSpice_Command.argtypes = [ctypes.c_char_p]
@@ -135,6 +140,8 @@ class Engine:
         library.ngSpice_CurPlot.restype = ctypes.c_char_p
         library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+
+        # start single threaded
         library.ngSpice_Init(*self._callbacks, None)
         self.command("set num_threads=1")
         self.version = self._version()
@@ -161,11 +168,17 @@ class Engine:
                 if line.startswith("stderr") and not _HARMLESS.match(line)]
 
     def load(self, text, name):
-        """Parse a deck; any error while parsing voids it."""
+        """Parse deck text, adding .end when it lacks one.
+
+        Any line on stderr while parsing raises SimulationError.
+        """
+        # drop the last deck
         self.command("destroy all")
         self.command("remcirc")
         self.deck = name
         self.text = None
+
+        # parse the deck
         start = len(self.log)
         lines = text.splitlines()
         if not lines or lines[-1].strip().lower() != ".end":
@@ -182,14 +195,18 @@ class Engine:
         self.text = text
 
     def run(self, commands, point=None):
-        """Send commands that end in an analysis; a complaint from ngspice voids the run."""
+        """Send commands that end in an analysis, after destroying every plot.
+
+        A nonzero return or a line on stderr raises SimulationError.
+        """
         self.command("destroy all")
         self.output(commands, point)
 
     def output(self, commands, point=None):
         """Send commands on the current plot, such as let or fourier after an analysis.
 
-        Returns what ngspice wrote to stdout; a complaint voids the run as in run().
+        Returns the lines ngspice wrote to stdout, without their prefix. A complaint
+        raises SimulationError as in run().
         """
         start = len(self.log)
         for text in commands:
@@ -201,7 +218,10 @@ class Engine:
         return [line[len("stdout "):] for line in self.log[start:] if line.startswith("stdout ")]
 
     def vector(self, name, point=None):
-        """A vector of the current plot; an ac analysis gives complex values."""
+        """A copy of a vector of the current plot, complex after an ac analysis.
+
+        A missing or empty vector, or one with a non-finite value, raises SimulationError.
+        """
         info = self.library.ngGet_Vec_Info(name.encode())
         if not info:
             raise SimulationError(f"no vector '{name}' in the current plot", self.deck, point)

@@ -1,10 +1,3 @@
-"""Goal functions on sampled waveforms: crossings, delays, transition, integral,
-window statistics and the fundamental.
-
-Every function takes a time vector t (strictly increasing) and value vectors of
-the same length, and interpolates linearly between samples.
-"""
-
 import math
 import numbers
 
@@ -16,6 +9,8 @@ EDGES = ("rise", "fall")
 class GoalError(ValueError):
     """A goal that can't be measured on the waveform it was given."""
 
+
+# argument checks
 
 def _finite(name, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
@@ -64,7 +59,11 @@ def _vector(name, values):
 
 
 def _waveform(t, *vectors):
-    """Checked float arrays (t, v1, v2, ...)."""
+    """Checked float arrays (t, v1, v2, ...).
+
+    t must be strictly increasing, and every vector must be as long as t. Every goal
+    interpolates linearly between these samples.
+    """
     t = _vector("t", t)
     if t.size < 2:
         raise GoalError(f"a waveform needs at least 2 samples, t has {t.size}")
@@ -88,6 +87,8 @@ def _window(t, after):
     return f"[{start:.6g}, {end:.6g}]"
 
 
+# crossings and edges
+
 def _crossings(t, v, level, edge):
     """Times of every crossing of level in direction edge, in order.
 
@@ -104,7 +105,7 @@ def _crossings(t, v, level, edge):
     t0, t1 = t[index], t[index + 1]
     d0, d1 = d[index], d[index + 1]
     times = t0 + (t1 - t0) * (-d0 / (d1 - d0))
-    # a sample on the level is the crossing itself; don't lose it to rounding
+    # take the sample time when it lies on the level, because the interpolation can round it off.
     return np.where(d1 == 0, t1, times)
 
 
@@ -154,9 +155,8 @@ def delay(t, vin, vout, vdd, in_edge, out_edge, in_pct, out_pct, after=None):
     """Output crossing time minus input crossing time.
 
     Both are the first crossing in their direction at or after `after`, which
-    should be the start of the input edge.  The output is not required to
-    cross after the input does: with a slow input and a light load it crosses
-    first, and the delay is negative.
+    should be the start of the input edge. The output may cross before the input
+    does (a slow input and a light load), and the delay is then negative.
     """
     vdd = _vdd(vdd)
     in_edge = _edge("in_edge", in_edge)
@@ -172,16 +172,14 @@ def delay(t, vin, vout, vdd, in_edge, out_edge, in_pct, out_pct, after=None):
 def transition(t, v, vdd, edge, lower_pct, upper_pct, derate=1.0, after=None):
     """Liberty transition time of the first edge at or after `after`.
 
-    The measured time between the slew thresholds (rising: lower then upper;
-    falling: upper then lower) divided by the slew derate.
+    The measured time between the slew thresholds (lower then upper on a rising edge,
+    upper then lower on a falling one), divided by the slew derate.
     """
-    # Liberty Reference Manual, Chapter 1 "Library Group Description and Syntax",
-    # "slew_derate_from_library Simple Attribute" (section 1.6.29 in Version
-    # 2007.03): the derate (0.0 to 1.0, default 1.0) says how the transition
-    # times found in the library are derated to match the times between the
-    # characterisation trip points, i.e. table * derate = measured.  So
-    # table = measured / derate (30-70 % thresholds with derate 0.5 give the
-    # 10-90 % equivalent of a linear edge).
+    # divide by the derate, because the library's transition times are derated to the
+    # trip points so that table * derate = measured (Liberty Reference Manual, Chapter 1
+    # "Library Group Description and Syntax", "slew_derate_from_library Simple Attribute",
+    # section 1.6.29 in Version 2007.03). 30-70 % trip points with derate 0.5 give the
+    # 10-90 % equivalent of a linear edge.
     vdd = _vdd(vdd)
     edge = _edge("edge", edge)
     lower_pct = _pct("lower_pct", lower_pct)
@@ -193,6 +191,8 @@ def transition(t, v, vdd, edge, lower_pct, upper_pct, derate=1.0, after=None):
         raise GoalError(f"derate must be within (0, 1], not {derate!r}")
     after = _after(after)
     t, v = _waveform(t, ("v", v))
+
+    # trip points in edge order
     lower = vdd * lower_pct / 100.0
     upper = vdd * upper_pct / 100.0
     first, second = (lower, upper) if edge == "rise" else (upper, lower)
@@ -200,6 +200,8 @@ def transition(t, v, vdd, edge, lower_pct, upper_pct, derate=1.0, after=None):
     end = crossing(t, v, second, edge, start)
     return (end - start) / derate
 
+
+# window statistics
 
 def _span(t, start, stop):
     """The window [start, stop] checked against t, defaulting to the whole waveform."""
@@ -238,7 +240,7 @@ def _windowed(t, v, start, stop):
 def integral(t, v, start, stop):
     """Trapezoidal integral of v over [start, stop], the ends interpolated.
 
-    Exact for a piecewise linear waveform; the charge when v is a current.
+    Exact for a piecewise linear waveform, and the charge when v is a current.
     """
     start = _finite("start", start)
     stop = _finite("stop", stop)
@@ -279,6 +281,8 @@ def maximum(t, v, start=None, stop=None):
     return float(np.max(_clip(t, v, start, stop)[1]))
 
 
+# first harmonic
+
 def _shape(x):
     """(sin x - x cos x) / x**2 for x > 0, by its series where it cancels."""
     result = np.empty_like(x)
@@ -302,20 +306,24 @@ def fundamental(t, v, frequency, periods=1):
     if isinstance(periods, bool) or not isinstance(periods, numbers.Integral) or periods < 1:
         raise GoalError(f"periods must be a whole number from 1, not {periods!r}")
     t, v = _waveform(t, ("v", v))
+
+    # last whole periods
     span = periods / frequency
     start = t[-1] - span
-    # a run that is exactly the window long can come out a few ulps short
-    # after the subtraction, so take t[0] when the shortfall is only rounding
+    # take t[0] when start falls short of it by rounding only, because a run exactly one
+    # window long can lose a few ulps in the subtraction.
     if t[0] - 8.0 * np.spacing(max(abs(t[-1]), span)) <= start < t[0]:
         start = t[0]
     if start < t[0]:
         raise GoalError(f"{periods} period(s) of {1.0 / frequency:.6g} need "
                         f"[{start:.6g}, {t[-1]:.6g}], longer than the waveform "
                         f"[{t[0]:.6g}, {t[-1]:.6g}]")
+
+    # clip and remove the dc
     x, y = _clip(t, v, start, t[-1])
     y = y - np.sum(np.diff(x) * (y[:-1] + y[1:]) / 2.0) / (x[-1] - x[0])
 
-    # exact integral of y*exp(-jwt) on every linear segment
+    # exact segment integrals of y*exp(-jwt)
     omega = 2.0 * math.pi * frequency
     half = np.diff(x) / 2.0
     middle = (x[:-1] + x[1:]) / 2.0

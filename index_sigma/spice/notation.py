@@ -1,15 +1,8 @@
-"""Numbers in SLiCAP notation, and the plain text they reach ngspice as.
-
-SLiCAP suffixes are case sensitive and unlike SPICE's: ``M`` is mega and
-``m`` is milli (SPICE reads ``M`` as milli and needs ``MEG`` for mega).  So a
-number is never handed to ngspice with a suffix: ``spice()`` writes it as a
-plain decimal or exponent that ngspice and SLiCAP read alike.
-"""
-
 import math
 import numbers
 import re
 
+# numbers reach ngspice without a suffix, because SPICE reads M as milli and SLiCAP as mega.
 SUFFIXES = {
     "f": -15, "p": -12, "n": -9, "u": -6, "m": -3,
     "k": 3, "M": 6, "G": 9, "T": 12,
@@ -25,11 +18,13 @@ class NotationError(ValueError):
 
 
 def to_float(value) -> float:
-    """The float a SLiCAP number stands for: '10M' is 1e7, '10m' is 0.01.
+    """The float of a SLiCAP number ('10M' is 1e7, '10m' is 0.01).
 
-    Takes a string (plain number, optionally with an exponent, optionally with
-    one suffix of f p n u m k M G T), or a Python int or float (not a bool).
+    value is a string (a plain number with an optional exponent and at most one
+    suffix of f p n u m k M G T) or a Python int or float other than a bool.
+    Anything else raises NotationError.
     """
+    # python numbers
     if isinstance(value, bool):
         raise NotationError(f"{value!r} is a bool, not a number")
     if isinstance(value, numbers.Real):
@@ -40,6 +35,8 @@ def to_float(value) -> float:
         if not math.isfinite(result):
             raise NotationError(f"{value!r} is not finite")
         return result
+
+    # text in SLiCAP notation
     if not isinstance(value, str):
         raise NotationError(f"{value!r} ({type(value).__name__}) is not a number "
                             "in SLiCAP notation")
@@ -49,6 +46,8 @@ def to_float(value) -> float:
     match = _NUMBER.fullmatch(text)
     if not match:
         raise NotationError(f"{value!r} is not a number in SLiCAP notation")
+
+    # scale suffix
     rest = match.group("rest")
     shift = 0
     if rest:
@@ -63,8 +62,9 @@ def to_float(value) -> float:
         else:
             raise NotationError(f"{value!r} is not a number in SLiCAP notation: "
                                 f"{rest!r} follows {text[:len(text) - len(rest)]!r}")
+
+    # convert the text once, so that '1.5k' rounds exactly as float('1.5e3') does.
     exponent = int(match.group("exponent") or 0) + shift
-    # one correctly rounded conversion, so '1.5k' is exactly float('1.5e3')
     result = float(f"{match.group('mantissa')}e{exponent}")
     if not math.isfinite(result):
         raise NotationError(f"{value!r} is out of the range of a float")
@@ -72,12 +72,12 @@ def to_float(value) -> float:
 
 
 def spice(value) -> str:
-    """The value as plain text for ngspice: the shortest '%g' text that reads back exactly.
+    """The value as plain text for ngspice, never with a suffix, that reads back exactly.
 
-    Of the texts '{:.{n}g}' for n in 1..17 that parse back to the same float,
-    the shortest is taken (the smallest n among equally short ones): '10M' ->
-    '1e+07', '10m' -> '0.01', '2p' -> '2e-12', '1.5k' -> '1500' (shorter than
-    '1.5e+03', which n=2 gives).  Never a suffix.
+    The shortest of the texts '{:.{n}g}' for n from 1 to 17 that parse back to the
+    same float is taken, the smallest n among equally short ones. '10M' gives '1e+07',
+    '10m' gives '0.01', '2p' gives '2e-12' and '1.5k' gives '1500' (shorter than the
+    '1.5e+03' of n=2).
     """
     number = to_float(value)
     best = None
@@ -85,6 +85,5 @@ def spice(value) -> str:
         text = f"{number:.{digits}g}"
         if float(text) == number and (best is None or len(text) < len(best)):
             best = text
-    # 17 significant digits always read back a double exactly
     assert best is not None
     return best

@@ -1,5 +1,3 @@
-"""Worker processes of one thread each, one ngspice instance and one run folder apiece."""
-
 import multiprocessing
 import os
 import sys
@@ -7,7 +5,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-# a long run prints about this many progress lines
+# progress lines per run
 PROGRESS_LINES = 20
 
 _state = {}
@@ -20,6 +18,7 @@ def _start(run_root):
 
 def engine():
     """This worker's engine, made on first use in its own run folder."""
+    # import on first use, because jobs without a simulator (Liberty reads) need no numpy.
     from .engine import Engine
     if "engine" not in _state:
         root = _state.get("run_root") or Path("build/run")
@@ -33,19 +32,21 @@ def workers():
         if not count.isdigit() or int(count) < 1:
             raise ValueError(f"INDEX_SIGMA_WORKERS must be a whole number above 0, not '{count}'")
         return int(count)
-    # the cores this process may use, which under taskset or a container are fewer than the machine's
+    # count the cores this process may use, because taskset or a container can leave it fewer
+    # than the machine has.
     return len(os.sched_getaffinity(0))
 
 
 def progress_due(done, total):
-    """Whether job number done of total gets a progress line: the last and about every 1/20th."""
+    """Whether job number done of total gets a progress line (the last, and about every 1/20th)."""
     return done == total or done % max(1, total // PROGRESS_LINES) == 0
 
 
 def run(jobs, run_root, label, log=sys.stderr):
-    """Run (function, args) jobs on the pool and return their results in order.
+    """Run (function, args) jobs on the pool and return their results in job order.
 
-    A job that raises stops the whole run with that error, after the others end.
+    A job that raises stops the run. Jobs not yet started are cancelled, and the first
+    error is raised after the running ones end.
     """
     run_root = Path(run_root).resolve()
     run_root.mkdir(parents=True, exist_ok=True)
@@ -55,6 +56,8 @@ def run(jobs, run_root, label, log=sys.stderr):
     with ProcessPoolExecutor(max_workers=min(workers(), max(1, len(jobs))), mp_context=context,
                              initializer=_start, initargs=(str(run_root),)) as pool:
         futures = {pool.submit(function, *args): index for index, (function, args) in enumerate(jobs)}
+
+        # results by job index
         done = 0
         failure = None
         for future in as_completed(futures):

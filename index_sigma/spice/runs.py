@@ -1,10 +1,3 @@
-"""Runs of a deck per analysis, stepped over a .param or the temperature, with per-run overrides.
-
-The calls follow SLiCAP's ngspice interface (op, dc, ac and tran with step,
-params and stimuli).  Numbers given to them are in SLiCAP notation and reach
-ngspice as plain exponents.
-"""
-
 import keyword
 import math
 import numbers
@@ -24,7 +17,7 @@ class RunError(ValueError):
     """Arguments of a run that ngspice must never see."""
 
 
-# independent source waveforms a stimulus may give, with their argument counts
+# stimulus kinds and argument counts
 STIMULI = {"pulse": (2, 7), "sin": (2, 6), "exp": (2, 6), "pwl": (2, None), "dc": (1, 1)}
 AC_MODES = ("lin", "dec", "oct")
 
@@ -32,18 +25,22 @@ _BRACED = re.compile(r"\{\s*([A-Za-z_][\w.]*)\s*\}")
 _FOURIER_TITLE = re.compile(r"Fourier analysis for (\S+):$")
 _FOURIER_HEAD = re.compile(r"No\. Harmonics: (\d+), THD: (\S+) %")
 
-# the deck this process has loaded and the .params that runs have altered since
+# loaded deck and altered params
 _loaded = {"text": None, "altered": set()}
 
 
 @dataclass(frozen=True)
 class Fourier:
-    """ngspice's fourier table of one vector: one row per harmonic, from 0 (DC)."""
+    """ngspice's fourier table of one vector, one row per harmonic from 0 (DC).
+
+    The columns of harmonics are harmonic, frequency, magnitude, phase, norm mag and
+    norm phase.
+    """
 
     vector: str
     frequency: float
     thd_pct: float
-    harmonics: np.ndarray   # columns: harmonic, frequency, magnitude, phase, norm mag, norm phase
+    harmonics: np.ndarray
     text: str
 
     @property
@@ -80,7 +77,7 @@ class Result:
         return self.vectors[self.key(name)][index]
 
     def array(self, name):
-        """All rows of a vector as one 2-D array; rows of unequal length are an error."""
+        """All rows of a vector as one 2-D array. Rows of unequal length raise RunError."""
         rows = self.vectors[self.key(name)]
         lengths = {len(row) for row in rows}
         if len(lengths) != 1:
@@ -121,7 +118,7 @@ class Result:
 
 
 def measure(result, goal, variables, **arguments):
-    """goal on every row, with the named vectors as keyword arguments; one value per row."""
+    """goal on every row, with the named vectors as keyword arguments, as an array by row."""
     values = []
     for index, value in enumerate(result.values):
         try:
@@ -175,6 +172,8 @@ def _stimuli(deck, stimuli):
         if isinstance(waveform, (str, bytes)) or not isinstance(waveform, (list, tuple)) \
                 or not waveform or not isinstance(waveform[0], str):
             raise RunError(f"stimulus of {source} is [kind, arguments...], not {waveform!r}")
+
+        # kind and argument count
         kind = waveform[0].lower()
         if kind not in STIMULI:
             raise RunError(f"stimulus of {source} has kind {waveform[0]!r}; "
@@ -186,6 +185,8 @@ def _stimuli(deck, stimuli):
             wanted = "an even number of" if kind == "pwl" else f"{least} to {most}"
             raise RunError(f"stimulus {kind.upper()} of {source} takes {wanted} arguments, "
                            f"not {count}")
+
+        # numbers or {param}
         for argument in waveform[1:]:
             if not (isinstance(argument, str) and _BRACED.fullmatch(argument.strip())):
                 _number(f"stimulus of {source}", argument)
@@ -214,7 +215,10 @@ def _resolve(deck, argument, values):
 
 
 def _stimulus_commands(source, kind, arguments):
-    """alter commands for one source; the DC value becomes the waveform's value at t = 0."""
+    """alter commands for one source.
+
+    DC is written as a constant pulse, and the DC value of a waveform is its value at t = 0.
+    """
     if kind == "dc":
         level = spice(arguments[0])
         return [f"alter @{source}[pulse] = [ {level} {level} 0 1 1 1 2 ]",
@@ -234,7 +238,7 @@ def _stimulus_commands(source, kind, arguments):
 
 
 def _save(save):
-    """(lets, names): 'name = expression' entries become let commands after the analysis."""
+    """(lets, names), each 'name = expression' entry becoming a let command after the analysis."""
     if save is None:
         return [], []
     if isinstance(save, (str, bytes)) or not isinstance(save, (list, tuple)):
@@ -281,6 +285,8 @@ def parse_fourier(lines, vectors):
     tables = {}
     index = 0
     lines = [line.strip() for line in lines if line.strip()]
+
+    # each table: title, harmonics line, column heads, rule, then one row per harmonic
     while index < len(lines):
         title = _FOURIER_TITLE.match(lines[index])
         if not title:
@@ -339,12 +345,16 @@ def _run(analysis, command, deck, step=None, params=None, stimuli=None, temp=Non
     param = None
     if step is not None:
         param = steps.TEMPERATURE if step.temperature else deck.parameter(step.param)
+
+    # engine with the deck
     engine = engine or pool.engine()
     _load(engine, deck)
 
+    # one run per step value
     values = step.values if step is not None else (None,)
     vectors, tables = {}, []
     for value in values:
+        # point values
         point_params = dict(overrides)
         point_temp = temp
         if param == steps.TEMPERATURE:
@@ -355,10 +365,13 @@ def _run(analysis, command, deck, step=None, params=None, stimuli=None, temp=Non
         if point_temp is not None:
             point["temp"] = point_temp
 
-        # restore what earlier runs changed, then this point's overrides
+        # restore the .params that earlier points altered, because a value set by alterparam
+        # stays in the deck after reset.
         commands = [f"alterparam {name} = {deck.params[name]}"
                     for name in sorted(_loaded["altered"] - set(point_params))]
         commands += [f"alterparam {name} = {spice(number)}" for name, number in point_params.items()]
+
+        # set temp and stimuli after reset, because reset drops every alter and option temp.
         commands.append("reset")
         if point_temp is not None:
             commands.append(f"option temp={spice(point_temp)}")
@@ -367,13 +380,15 @@ def _run(analysis, command, deck, step=None, params=None, stimuli=None, temp=Non
             commands += _stimulus_commands(source, kind, resolved)
         commands.append(command)
 
-        # reset drops alters and option temp, and restores every .param named above
+        # count the params as altered before the run, so that a point after a failed run
+        # restores them.
         _loaded["altered"] |= set(point_params)
         engine.run(commands, point)
         _loaded["altered"] = set(point_params)
         if lets:
             engine.output(lets, point)
 
+        # vectors and fourier tables
         for name in engine.vector_names():
             data = engine.vector(name, point)
             if name == "frequency":
@@ -391,8 +406,10 @@ def _run(analysis, command, deck, step=None, params=None, stimuli=None, temp=Non
     return Result(analysis, deck.name, param, values, vectors, tables)
 
 
+# the analyses read numbers in SLiCAP notation (M is mega), as SLiCAP's ngspice interface does.
+
 def op(deck, **keywords):
-    """Operating point; each vector holds one value per row."""
+    """Operating point. Each vector holds one value per row."""
     return _run("op", "op", deck, **keywords)
 
 
@@ -417,7 +434,7 @@ def dc(deck, source, start, stop, increment, **keywords):
 
 
 def ac(deck, mode, points, start, stop, **keywords):
-    """Small-signal sweep; its vectors are complex, and frequency is real."""
+    """Small-signal sweep. Its vectors are complex, and frequency is real."""
     if mode not in AC_MODES:
         raise RunError(f"ac mode must be one of {', '.join(AC_MODES)}, not {mode!r}")
     if isinstance(points, bool) or not isinstance(points, numbers.Integral) or points < 1:
@@ -431,7 +448,7 @@ def ac(deck, mode, points, start, stop, **keywords):
 
 
 def tran(deck, tstep, tstop, tstart=0, tmax=None, **keywords):
-    """Transient; fourier (a frequency or {freq, nfreqs}) analyses the vectors in save."""
+    """Transient. fourier (a frequency or {freq, nfreqs}) analyses the vectors in save."""
     tstep, tstop = _number("tran tstep", tstep), _number("tran tstop", tstop)
     tstart = _number("tran tstart", tstart)
     if not (tstep > 0 and 0 <= tstart < tstop):
@@ -461,6 +478,8 @@ def spread(analysis, deck, *arguments, step, run_root, label=None, log=sys.stder
     parsed = steps.parse(step)
     if parsed is None:
         raise RunError("spread needs a step")
+
+    # one job per step value
     jobs = [(_one, (analysis, deck, arguments,
                     {**keywords, "step": {"param": parsed.param, "method": "list",
                                           "values": [value]}}))

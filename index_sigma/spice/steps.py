@@ -1,5 +1,3 @@
-"""Step dictionaries of the stepped-run layer, after SLiCAP's ngspice interface."""
-
 import numbers
 from dataclasses import dataclass
 
@@ -8,6 +6,7 @@ from .notation import NotationError, to_float
 METHODS = ("lin", "log", "list")
 TEMPERATURE = "TEMP"
 
+# keys of each method
 _KEYS = {
     "lin": ("param", "method", "start", "stop", "num"),
     "log": ("param", "method", "start", "stop", "num"),
@@ -49,11 +48,16 @@ def _count(step):
 
 
 def parse(step):
-    """The Step a dictionary stands for; None stays None (an unstepped run)."""
+    """The Step of a step dictionary as SLiCAP's ngspice interface writes it.
+
+    None stays None (an unstepped run). A lin or log step ends exactly on stop.
+    """
     if step is None:
         return None
     if not isinstance(step, dict):
         raise StepError(f"a step is a dictionary, not {type(step).__name__}")
+
+    # method and keys
     method = step.get("method")
     if method not in METHODS:
         raise StepError(f"step method must be one of {', '.join(METHODS)}, not {method!r}")
@@ -64,11 +68,14 @@ def parse(step):
         raise StepError(f"a {method} step takes {', '.join(wanted)}; "
                         f"missing: {', '.join(missing) or 'none'}, "
                         f"unknown: {', '.join(unknown) or 'none'}")
+
+    # parameter name
     param = step["param"]
     if not isinstance(param, str) or not param.strip() or " " in param.strip():
         raise StepError(f"step param must be a name, not {param!r}")
     param = param.strip()
 
+    # listed values
     if method == "list":
         values = step["values"]
         if isinstance(values, (str, bytes)) or not isinstance(values, (list, tuple)):
@@ -81,6 +88,7 @@ def parse(step):
             raise StepError(f"step values of {param} repeat {', '.join(f'{v:g}' for v in repeated)}")
         return Step(param, tuple(parsed))
 
+    # lin and log ranges
     start = _number(step, "start", step["start"])
     stop = _number(step, "stop", step["stop"])
     num = _count(step)
