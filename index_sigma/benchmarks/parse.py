@@ -1,5 +1,3 @@
-"""Time to read the kit's Liberty with this project's parser, liberty-parser and OpenSTA."""
-
 import argparse
 import json
 import os
@@ -45,7 +43,7 @@ class Child:
     stderr: str
 
 
-# figures
+# report figures
 
 def median(times):
     if not times:
@@ -79,7 +77,7 @@ def failure(exit_code, stdout, stderr):
     complaints = [line for line in lines if COMPLAINT.match(line)]
     if exit_code:
         how = f"signal {-exit_code}" if exit_code < 0 else f"exit code {exit_code}"
-        # a Python exception ends its traceback on stderr with the error itself
+        # take the last stderr line, because a Python traceback ends with the error itself.
         errors = [line.strip() for line in stderr.splitlines() if line.strip()]
         detail = (complaints or errors[-1:] or lines[-1:] or ["no output"])[0]
         return f"{how}: {detail}"
@@ -110,19 +108,23 @@ def child_environment():
     environment = dict(os.environ)
     environment["PYTHONPATH"] = os.pathsep.join(
         filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
-    # numpy's idle thread pool adds CPU time to liberty-parser's child otherwise
+    # limit OpenMP to one thread, because numpy's idle thread pool adds CPU time to
+    # liberty-parser's child.
     environment.setdefault("OMP_NUM_THREADS", "1")
     return environment
 
 
 def spawn(command, scratch):
     """Run one child to its end, with its own wall time, CPU time and peak memory."""
+    # output to scratch files
     stdout = Path(scratch) / "stdout"
     stderr = Path(scratch) / "stderr"
     writing = os.O_WRONLY | os.O_CREAT | os.O_TRUNC
     actions = [(os.POSIX_SPAWN_OPEN, 0, os.devnull, os.O_RDONLY, 0),
                (os.POSIX_SPAWN_OPEN, 1, str(stdout), writing, 0o644),
                (os.POSIX_SPAWN_OPEN, 2, str(stderr), writing, 0o644)]
+
+    # run and wait
     start = time.perf_counter()
     try:
         pid = os.posix_spawnp(command[0], command, child_environment(), file_actions=actions)
@@ -130,7 +132,8 @@ def spawn(command, scratch):
         raise BenchmarkError(f"{command[0]} can't be started: {error.strerror or error}") from None
     _, status, usage = os.wait4(pid, 0)
     wall = time.perf_counter() - start
-    # ru_maxrss is in KiB on Linux
+
+    # ru_maxrss in KiB on Linux
     return Child(wall, usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1024,
                  os.waitstatus_to_exitcode(status),
                  stdout.read_text(errors="replace"), stderr.read_text(errors="replace"))
@@ -166,7 +169,8 @@ def run_reader(reader, path, scratch):
 
 
 def opensta_cells(path, scratch):
-    # counted apart from the timed runs so that these time read_liberty alone
+    # count the cells in a run of its own, because the timed runs must measure read_liberty
+    # alone.
     script = f'read_liberty {{{path}}}\nputs "cells [llength [get_lib_cells */*]]"\n'
     child = spawn(opensta_script(script, scratch, "count"), scratch)
     message = failure(child.exit_code, child.stdout, child.stderr)
@@ -232,7 +236,7 @@ def run(repeats=3, out="build/reports", log=sys.stdout):
         children = {row: [] for row in ROWS}
         cells = {}
 
-        # interleaved so that a busy spell on the machine falls on every reader alike
+        # interleave the readers, so that a busy spell on the machine falls on all of them alike.
         for _ in range(repeats):
             for row in ROWS:
                 child, count = run_reader(row, library, scratch)
@@ -241,12 +245,15 @@ def run(repeats=3, out="build/reports", log=sys.stdout):
                     cells.setdefault(row, set()).add(count)
         cells[OPENSTA] = {opensta_cells(library, scratch)}
 
+        # large library, once
         large_child, large_cells = run_reader("index_sigma", large, scratch)
 
+    # cell counts agree
     if len(set().union(*cells.values())) != 1:
         found = ", ".join(f"{row} {sorted(counts)}" for row, counts in cells.items())
         raise BenchmarkError(f"the readers disagree on the cell count of {library}: {found}")
 
+    # figures against OpenSTA
     opensta = summary(children[OPENSTA], None)
     rows = {row: summary(children[row], opensta) for row in ROWS}
     own_ratio = rows["index_sigma"]["cpu_ratio_to_opensta"]
@@ -259,6 +266,7 @@ def run(repeats=3, out="build/reports", log=sys.stdout):
                                "wall_s": large_child.wall_s, "cpu_s": large_child.cpu_s,
                                "peak_mib": large_child.peak_mib}
 
+    # report file and table
     path = Path(out) / REPORT
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(report, indent=2) + "\n")

@@ -1,12 +1,9 @@
-"""One reader of the parse benchmark, in a process of its own: it prints the cells it read.
-
-It imports nothing but its reader, so the benchmark times the reader and not itself.
-"""
-
 import sys
 from pathlib import Path
 
 
+# each reader imports its parser when called, because the benchmark times this whole
+# process and must not count the other reader's import.
 def read_own(path):
     from ..liberty.grammar import parse_file
     return len(parse_file(path).groups("cell"))

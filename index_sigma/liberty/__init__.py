@@ -1,7 +1,3 @@
-"""Liberty for index_sigma: parse (scanner and grammar), the shipped header (header), write
-(writer), read back (reader), edit (subset, merge, scale) and look tables up as OpenSTA does
-(table)."""
-
 from .edit import merge, scale, subset
 from .grammar import parse_file, parse_text
 from .header import Header, OperatingConditions, Unit, read_header

@@ -1,10 +1,3 @@
-"""Edits of a parsed library: cut it down to some cells, merge in another, change its units.
-
-Every function returns a new `Group` tree and leaves its input as it was.  A value that
-an edit does not touch keeps its source text, so ``related_pin``, ``when``, ``function``
-and the like read exactly as before.
-"""
-
 import re
 from fractions import Fraction
 from pathlib import Path
@@ -68,10 +61,10 @@ def _first_index(items, test):
     return next((index for index, item in enumerate(items) if test(item)), None)
 
 
-# subset
+# cell subset
 
 def subset(library, cells):
-    """The library with only the named cells (in library order) and the templates they use."""
+    """A new library with only the named cells (in library order) and the templates they use."""
     if isinstance(cells, str):
         cells = [cells]
     wanted = list(cells)
@@ -83,6 +76,7 @@ def subset(library, cells):
         raise LibertyError(f"library {_library_name(library)} has no cell "
                            f"{', '.join(missing)}")
 
+    # kept cells and used templates
     wanted = set(wanted)
     kept = [item for item in library.items if not _is_cell(item) or item.name in wanted]
     used = _references(item for item in kept if not _is_template(item))
@@ -91,7 +85,7 @@ def subset(library, cells):
                  library.line, library.column)
 
 
-# merge
+# library merge
 
 SIMPLE_UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
                 "leakage_power_unit")
@@ -113,6 +107,7 @@ def _capacitive_unit(library):
 
 
 def _check_units(base, other):
+    # simple unit attributes
     for name in SIMPLE_UNITS:
         mine, theirs = base.attribute(name), other.attribute(name)
         mine = mine.string() if mine is not None else None
@@ -121,6 +116,8 @@ def _check_units(base, other):
             raise LibertyError(
                 f"{name} differs: library {_library_name(base)} has {mine or 'none'}, "
                 f"library {_library_name(other)} has {theirs or 'none'}")
+
+    # capacitive load unit
     mine, theirs = _capacitive_unit(base), _capacitive_unit(other)
     if mine != theirs:
         def show(unit):
@@ -164,6 +161,7 @@ def _merge_cells(result, other, replace):
             appended.append(copy)
         added.append(copy)
 
+    # append after last cell
     last = _last_index(result.items, _is_cell)
     place = len(result.items) if last is None else last + 1
     result.items[place:place] = appended
@@ -196,6 +194,7 @@ def _merge_timing(result, other, cell_names, replace):
                 raise LibertyError(f"cell {name} of timing_of is not in library "
                                    f"{_library_name(library)}")
 
+        # timing groups by key
         for pin in other_cell.groups("pin"):
             base_pin = base_cell.group("pin", pin.name)
             if base_pin is None:
@@ -240,6 +239,7 @@ def _bring_templates(result, other, added, replace):
                                    f"{_library_name(other)} (replace=True takes the second)")
             result.items[index] = _copy(template)
 
+    # insert after last template
     if brought:
         last = _last_index(result.items, _is_template)
         if last is not None:
@@ -251,8 +251,8 @@ def _bring_templates(result, other, added, replace):
 
 
 def merge(base, other, replace=False, timing_of=None):
-    """Base with the cells of other added, or with their timing groups when timing_of names
-    cells; the templates they use come along."""
+    """A new library, base with the cells of other added, or with only their timing groups
+    when timing_of names cells. The templates they use come along."""
     _check_units(base, other)
     result = _copy(base)
     if timing_of is None:
@@ -263,12 +263,12 @@ def merge(base, other, replace=False, timing_of=None):
     return result
 
 
-# scale
+# unit scaling
 
 _UNIT_TEXT = re.compile(
     r"\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*([A-Za-z]+)\s*")
 
-# the units scale takes, in seconds, farads and watts
+# unit sizes (s, F, W)
 TIME_UNITS = {"1ps": Fraction(1, 10**12), "10ps": Fraction(1, 10**11),
               "100ps": Fraction(1, 10**10), "1ns": Fraction(1, 10**9),
               "1us": Fraction(1, 10**6)}
@@ -277,10 +277,12 @@ CAPACITANCE_UNITS = {"ff": Fraction(1, 10**15), "pf": Fraction(1, 10**12),
 POWER_UNITS = {"1pW": Fraction(1, 10**12), "1nW": Fraction(1, 10**9),
                "1uW": Fraction(1, 10**6), "1mW": Fraction(1, 10**3), "1W": Fraction(1)}
 
+# scaled quantities
 TIME = "time"
 CAPACITANCE = "capacitance"
 LEAKAGE = "leakage"
 
+# quantity of each attribute
 ATTRIBUTE_UNITS = {
     **dict.fromkeys(("max_transition", "min_transition", "default_max_transition",
                      "min_period", "min_pulse_width_high", "min_pulse_width_low",
@@ -294,6 +296,7 @@ ATTRIBUTE_UNITS = {
 }
 RANGE_UNITS = {"rise_capacitance_range": CAPACITANCE, "fall_capacitance_range": CAPACITANCE}
 
+# quantity of each template variable
 VARIABLE_UNITS = {
     **dict.fromkeys(("input_net_transition", "constrained_pin_transition",
                      "related_pin_transition", "input_transition_time", "time",
@@ -305,7 +308,8 @@ VARIABLE_UNITS = {
                      "normalized_voltage"), None),
 }
 
-# internal energy goes with the capacitance unit, as OpenSTA reads it
+# scale internal power with the capacitance unit, because OpenSTA reads the energy as
+# capacitance times voltage squared.
 TABLE_UNITS = {
     **dict.fromkeys(("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                      "rise_constraint", "fall_constraint", "normalized_driver_waveform"), TIME),
@@ -330,9 +334,10 @@ def _table_unit(kind):
 
 
 def _read_unit(text, units, what, any_number=False):
-    """The size of a unit such as "1ns" in seconds (farads, watts), from the units scale takes.
+    """The size of a unit such as "1ns" in seconds, farads or watts, from `units`.
 
-    With any_number, units holds bare units and any positive number goes before one."""
+    With any_number, `units` holds bare units (ff, pf) and any positive number may go
+    before one."""
     shown = repr(as_string(text)) if isinstance(text, str) else repr(text)
     match = _UNIT_TEXT.fullmatch(as_string(text)) if isinstance(text, str) else None
     if match is None:
@@ -363,7 +368,7 @@ def _read_capacitance(value, what):
 
 
 def _where(where, group):
-    """Where a group is, for error messages: cell X pin Y timing (related_pin A) cell_rise."""
+    """Where a group is, for error messages (cell X pin Y timing (related_pin A) cell_rise)."""
     words = [where, group.type]
     if group.type == "timing" and group.attribute("related_pin") is not None:
         words.append(f"(related_pin {group.attribute('related_pin').string()})")
@@ -383,9 +388,11 @@ class _Scaler:
     def factor(self, unit):
         return Fraction(1) if unit is None else self.factors[unit]
 
-    # numbers
+    # number scaling
 
     def number(self, value, factor):
+        # multiply or divide by a whole number where the factor allows, because the result
+        # is then rounded once.
         if factor.denominator == 1:
             value *= factor.numerator
         elif factor.numerator == 1:
@@ -405,7 +412,7 @@ class _Scaler:
         body = ", ".join(self.number(value, factor) for value in numbers)
         return f'"{body}"' if is_quoted(text) else body
 
-    # groups
+    # group scaling
 
     def template(self, template, where):
         where = _where(where, template)
@@ -441,7 +448,7 @@ class _Scaler:
         return ComplexAttribute(item.name, args, item.line, item.column)
 
     def lookup(self, group, where):
-        """The variables of the template a table group names."""
+        """The variables of the template a table group names, or None for ``scalar``."""
         if not group.args:
             raise LibertyError(f"{where}: the table names no template")
         name = group.name
@@ -451,6 +458,9 @@ class _Scaler:
         if not found:
             raise LibertyError(f"{where}: the table names template {name}, which is not in "
                                f"the library")
+
+        # take the template of the table's own kind, because a delay template and a power
+        # template may share a name.
         if len(found) > 1:
             preferred = "power_lut_template" if group.type in ("rise_power", "fall_power",
                                                               "power") else "lu_table_template"
@@ -541,7 +551,11 @@ def _quoted_like(old_text, text):
 
 
 def scale(library, time_unit=None, capacitive_load_unit=None, leakage_power_unit=None):
-    """The library in new units, with every value that carries one of them rescaled."""
+    """A new library in new units, with every value that carries one of them rescaled.
+
+    Values that are not rescaled keep their source text.
+    """
+    # old over new unit sizes
     factors = {TIME: Fraction(1), CAPACITANCE: Fraction(1), LEAKAGE: Fraction(1)}
     rewrites = {}
     if time_unit is not None:
@@ -558,6 +572,7 @@ def scale(library, time_unit=None, capacitive_load_unit=None, leakage_power_unit
         factors[LEAKAGE] = _old_unit(library, "leakage_power_unit", POWER_UNITS) / new
         rewrites["leakage_power_unit"] = _unit_name(POWER_UNITS, new)
 
+    # rescaled values
     result = _Scaler(library, factors).library(library)
 
     # new unit attributes
@@ -576,7 +591,7 @@ def scale(library, time_unit=None, capacitive_load_unit=None, leakage_power_unit
 
 
 def subset_file(path, cells, out):
-    """Write the named cells of a Liberty file, with its header, to out; returns out.
+    """Write the named cells of a Liberty file, with its header, to out, and return out.
 
     The first line says which file and cells it was cut from.
     """

@@ -1,18 +1,10 @@
-"""Liberty text into a `Group` tree, with lark's LALR parser and contextual lexer.
-
-`GRAMMAR` is the grammar.  `parse_text` and `parse_file` return the library group;
-anything that isn't Liberty fails with a `LibertyError` that gives the line and column.
-They try the statement scanner first, which reads the plain forms that the shipped
-libraries use several times faster and gives the same tree, and hand anything else to
-the grammar.
-"""
-
 import threading
 from pathlib import Path
 
 from . import scanner
 from .tree import Attribute, ComplexAttribute, Group, LibertyError, building
 
+# group: name ( args ) { statements }
 GRAMMAR = r'''// Liberty, for lark's LALR parser with the contextual lexer.
 //
 // A statement ends at ';', at the end of its line, or (the last one of a group) at '}'.
@@ -69,7 +61,7 @@ COMMENT: /\/\*(?:.|\n)*?\*\//
 %ignore COMMENT
 '''
 
-# how the parser's terminals read in an error message
+# terminals in error messages
 _TERMINAL_WORDS = {
     "SEMICOLON": "';'",
     "_NL": "the end of the line",
@@ -90,7 +82,7 @@ _TERMINAL_WORDS = {
 
 
 class _Span:
-    """Where a value is in the source text (start and end offsets)."""
+    """A value's start and end offsets in the source text."""
 
     __slots__ = ("start", "end")
 
@@ -108,7 +100,8 @@ def _end(node):
 
 
 class _Builder:
-    """Called by the parser as it reduces: builds the tree with the values' source text."""
+    """Callbacks that build the tree as the parser reduces, keeping each value's source
+    text (set `text` before a parse)."""
 
     def __init__(self):
         super().__init__()
@@ -140,15 +133,16 @@ class _Builder:
     open_complex_attr = complex_attr
 
 
+# shared parser and its lock
 _lock = threading.Lock()
 _parser = None
 _builder = None
 
 
 def _get_parser():
-    # lark is imported on first use, since the scanner reads most files without it
     global _parser, _builder
     if _parser is None:
+        # import lark on first use, because the scanner reads most files without it.
         from lark import Lark, Transformer
 
         _builder = type("Builder", (_Builder, Transformer), {})()
@@ -164,7 +158,7 @@ def _end_of(text):
 
 
 def _open_groups(error):
-    """The groups still open when the parser stopped, outermost first: (type, args, line)."""
+    """The groups still open when the parser stopped, outermost first, as (type, args, line)."""
     from lark import Token
 
     stack = getattr(getattr(error, "state", None), "value_stack", None) or []
@@ -181,7 +175,7 @@ def _open_groups(error):
 
 
 def _last_name(error):
-    """The name of the statement the parser was in when it stopped, if it can tell."""
+    """The name of the statement the parser was in when it stopped, or None."""
     from lark import Token
 
     stack = getattr(getattr(error, "state", None), "value_stack", None) or []
@@ -191,6 +185,7 @@ def _last_name(error):
     return None
 
 
+# terminals that start a value
 _VALUE_START = {"STRING", "NUMBER", "WORD", "BANG", "LPAR"}
 
 
@@ -208,6 +203,7 @@ def _error(error, text, path):
     """A LibertyError, with line and column, for lark's exception."""
     from lark.exceptions import UnexpectedCharacters, UnexpectedToken
 
+    # file ends early
     if isinstance(error, UnexpectedToken) and error.token.type == "$END":
         line, column = _end_of(text)
         if not error.state or not error.state.value_stack:
@@ -220,6 +216,8 @@ def _error(error, text, path):
                 f"{opened}: a '}}' is missing", path, line, column)
         return LibertyError(f"the file ends early: expected {_expected(error.expected)}",
                             path, line, column)
+
+    # unexpected token
     if isinstance(error, UnexpectedToken):
         token = error.token
         expected = set(error.expected)
@@ -236,6 +234,8 @@ def _error(error, text, path):
                                 path, error.line, error.column)
         return LibertyError(f"unexpected {str(token)!r}: expected {_expected(expected)}",
                             path, error.line, error.column)
+
+    # unexpected character
     if isinstance(error, UnexpectedCharacters):
         char = text[error.pos_in_stream] if error.pos_in_stream < len(text) else ""
         if char == '"':
@@ -249,11 +249,17 @@ def _error(error, text, path):
         wanted = f": expected {_expected(expected)}" if expected else ""
         return LibertyError(f"unexpected character {char!r}{wanted}",
                             path, error.line, error.column)
+
     return LibertyError(str(error), path, getattr(error, "line", 0), getattr(error, "column", 0))
 
 
 def parse_text(text, path=None):
-    """The library `Group` of a Liberty text; `path` only names it in errors."""
+    """The library `Group` of a Liberty text.
+
+    The statement scanner reads the plain forms of the shipped libraries several times
+    faster than the grammar and gives the same tree, and the grammar reads anything else.
+    Raises `LibertyError` with the line and column. `path` only names the text in errors.
+    """
     try:
         return scanner.scan(text)
     except scanner.Unsupported:
@@ -275,7 +281,7 @@ def parse_with_grammar(text, path=None):
 
 
 def read_text(path):
-    """A Liberty file's text; a LibertyError (line 0, column 0) if it can't be read."""
+    """A Liberty file's text. Raises `LibertyError` at line 0, column 0 if it can't be read."""
     path = Path(path)
     try:
         return path.read_text(encoding="utf-8", errors="replace")

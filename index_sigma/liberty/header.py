@@ -1,11 +1,3 @@
-"""The header of a shipped Liberty library: units, thresholds, waveform, voltages.
-
-`read_header` parses only the part of the file before the first ``cell (`` group (the
-shipped sky130_fd_sc_hd files are 12.8 MB, nearly all cells), closing the library
-group itself, and returns a `Header`.  A field that a written library's header must
-carry and that is missing or malformed is a `LibertyError` naming it.
-"""
-
 import math
 import re
 from dataclasses import dataclass, field
@@ -15,7 +7,7 @@ from typing import NamedTuple, Optional
 from .grammar import parse_text, read_text
 from .tree import Group, LibertyError, as_float, as_string
 
-# the units Liberty has for each kind, lower case; the value is the size in the base unit
+# base unit and unit sizes
 _UNITS = {
     "time_unit": ("s", {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}),
     "voltage_unit": ("V", {"v": 1.0, "mv": 1e-3, "uv": 1e-6}),
@@ -33,7 +25,7 @@ THRESHOLDS = (
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
 )
 
-# simple attributes a written header may carry over when the shipped one has them
+# optional header attributes
 OPTIONAL_NUMBERS = (
     "default_fanout_load", "default_input_pin_cap", "default_output_pin_cap",
     "default_inout_pin_cap", "default_cell_leakage_power", "default_leakage_power_density",
@@ -88,7 +80,7 @@ class OperatingConditions:
 
 @dataclass
 class Header:
-    """What a library's header holds, as read from a shipped library."""
+    """What a library's header holds, as read from a shipped library, in its own units."""
 
     library_name: str
     delay_model: str
@@ -111,9 +103,9 @@ class Header:
     nom_process: float
     nom_temperature: float
     nom_voltage: float
-    # ("VPWR", 1.8), ... in file order
+    # (name, volts) in file order
     voltage_map: list
-    # the normalized_driver_waveform group and the lu_table_template it names, as parsed
+    # parsed waveform and its template
     driver_waveform: Optional[Group] = None
     driver_waveform_template: Optional[Group] = None
     technology: Optional[str] = None
@@ -125,7 +117,7 @@ class Header:
     default_inout_pin_cap: Optional[float] = None
     default_cell_leakage_power: Optional[float] = None
     default_leakage_power_density: Optional[float] = None
-    # the shipped library's own operating conditions, for reference
+    # shipped operating conditions
     operating_conditions: list = field(default_factory=list)
     default_operating_conditions: Optional[str] = None
     path: Optional[str] = field(default=None, compare=False)
@@ -153,13 +145,13 @@ class Header:
         return self.capacitive_load_unit.size("capacitive_load_unit") / 1e-12
 
 
-# reading
+# header reading
 
 def header_text(path):
     """The file's text before its first ``cell (`` line, with the library group closed."""
     path = Path(path)
     if not path.is_file():
-        # the same error read_text gives, for a missing file or a folder
+        # let read_text raise its own error for a missing file or a folder.
         read_text(path)
         raise LibertyError("not a file", path, 0, 0)
     lines = []
@@ -173,7 +165,12 @@ def header_text(path):
 
 
 def read_header(path):
-    """The `Header` of a Liberty library; only the part before its first cell is parsed."""
+    """The `Header` of a Liberty library.
+
+    Only the text before the first ``cell (`` line is parsed, because the shipped
+    sky130_fd_sc_hd files are 12.8 MB and nearly all cells. Raises `LibertyError` naming
+    a required field that is missing or malformed.
+    """
     text = header_text(path)
     return header_from_tree(parse_text(text, path), path)
 
@@ -195,8 +192,11 @@ def _number(group, name, path, required=True):
 
 
 def read_unit(group, name, path=None):
-    """A unit attribute of a library group (capacitive_load_unit is a complex one)."""
+    """A unit attribute of a library group as a `Unit` (capacitive_load_unit is a complex
+    attribute)."""
     kind_base, sizes = _UNITS[name]
+
+    # value and unit text
     if name == "capacitive_load_unit":
         complex_attribute = group.complex_one(name)
         if complex_attribute is None:
@@ -213,6 +213,8 @@ def read_unit(group, name, path=None):
         if not match:
             raise LibertyError(f"{name} is not a number and a unit: {attribute.value_text}", *where)
         value_text, unit = match.groups()
+
+    # value and unit checks
     try:
         value = as_float(value_text)
     except ValueError as error:
@@ -282,10 +284,14 @@ def header_from_tree(group, path=None):
     if group.type != "library" or not group.args:
         raise LibertyError(f"the top group is {group.type} ({', '.join(group.args)}), "
                            f"not library (name)", path, group.line, group.column)
+
+    # name, delay model and units
     values = {"library_name": group.name, "path": str(path) if path else None}
     values["delay_model"] = _simple(group, "delay_model", path).string()
     for name in _UNITS:
         values[name] = read_unit(group, name, path)
+
+    # threshold percentages
     for name in THRESHOLDS:
         attribute = _simple(group, name, path)
         value = attribute.float(path)
@@ -301,6 +307,8 @@ def header_from_tree(group, path=None):
             raise LibertyError(f"slew_upper_threshold_pct_{edge} ({upper}) is not above "
                                f"slew_lower_threshold_pct_{edge} ({lower})",
                                path, attribute.line, attribute.column)
+
+    # derate, limit and nominal conditions
     for name in ("slew_derate_from_library", "default_max_transition",
                  "nom_process", "nom_temperature", "nom_voltage"):
         values[name] = _number(group, name, path)
@@ -309,8 +317,12 @@ def header_from_tree(group, path=None):
             attribute = group.attribute(name)
             raise LibertyError(f"{name} must be above 0, not {attribute.value_text}",
                                path, attribute.line, attribute.column)
+
+    # voltages and driver waveform
     values["voltage_map"] = _voltage_map(group, path)
     values["driver_waveform"], values["driver_waveform_template"] = _driver_waveform(group, path)
+
+    # optional attributes
     technology = group.complex_one("technology")
     if technology is not None and technology.args:
         values["technology"] = as_string(technology.args[0])
@@ -319,6 +331,8 @@ def header_from_tree(group, path=None):
         values[name] = attribute.string() if attribute else None
     for name in OPTIONAL_NUMBERS:
         values[name] = _number(group, name, path, required=False)
+
+    # shipped operating conditions
     values["operating_conditions"] = _operating_conditions(group, path)
     attribute = group.attribute("default_operating_conditions")
     values["default_operating_conditions"] = attribute.string() if attribute else None

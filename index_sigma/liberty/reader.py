@@ -1,14 +1,3 @@
-"""Reading a written library back: its tree, and one cell's pins and tables as floats.
-
-`cell_tables` gives the cell as the writer's data classes (`writer.Cell` with its
-`Pin`s, `Timing`s and `Table`s), in ns and pF whatever the library's units, so a study
-can compare what was written with what was meant, or look values up with `table`.
-Only NLDM delay, transition and internal power tables over the input transition and
-total_output_net_capacitance are read; a ``scalar`` table comes back as None, and
-timing or internal_power groups with none of those tables (setup, hold, ...) are left
-out.  Internal power comes back in pJ and leakage in nW.
-"""
-
 from .grammar import parse_file
 from .header import read_unit
 from .tree import LibertyError
@@ -30,6 +19,8 @@ def cell_names(tree):
 class _Context:
     def __init__(self, tree, path):
         self.path = path
+
+        # unit factors
         time = read_unit(tree, "time_unit", path)
         cap = read_unit(tree, "capacitive_load_unit", path)
         self.ns = time.size("time_unit") / 1e-9
@@ -37,6 +28,8 @@ class _Context:
         volts = read_unit(tree, "voltage_unit", path).size("voltage_unit")
         self.pj = self.pf * volts * volts
         self.nw = read_unit(tree, "leakage_power_unit", path).size("leakage_power_unit") / 1e-9
+
+        # templates by name
         self.templates = {group.name: group for group in tree.groups("lu_table_template")}
         self.templates.update({group.name: group
                                for group in tree.groups("power_lut_template")})
@@ -52,8 +45,10 @@ def _index(group, name, context):
 
 def _table(group, context, values_scale=None):
     if group.name == "scalar":
-        # Liberty's built-in template of one value: not a table over transition and load
+        # built-in one-value template
         return None
+
+    # template variables
     template = context.templates.get(group.name)
     if template is None:
         raise context.error(f"{group.type} names lu_table_template {group.name}, which the "
@@ -66,18 +61,23 @@ def _table(group, context, values_scale=None):
         raise context.error(f"{group.type}: only tables over the input transition and {LOAD} "
                             f"are read; template {group.name} has "
                             f"{', '.join(map(str, filter(None, variables)))}", group)
+
+    # indexes and values
     index_1 = _index(group, "index_1", context) or _index(template, "index_1", context)
     index_2 = _index(group, "index_2", context) or _index(template, "index_2", context)
     values = group.complex_one("values")
     if not index_1 or not index_2 or values is None:
         raise context.error(f"{group.type} has no index_1, index_2 or values", group)
     rows = values.rows(context.path)
+
+    # transpose [load][transition] tables
     if kinds[0] == LOAD:
-        # stored as [load][transition]: turn it round
         index_1, index_2 = index_2, index_1
         if len({len(row) for row in rows}) > 1:
             raise context.error(f"{group.type}: the rows of values differ in length", group)
         rows = [list(column) for column in zip(*rows)]
+
+    # scaled table
     try:
         scale = context.ns if values_scale is None else values_scale
         return Table([value * context.ns for value in index_1],
@@ -147,8 +147,13 @@ def _pin(group, context):
 
 
 def cell_tables(tree, cell, path=None):
-    """One cell of a parsed library as a `writer.Cell`: pins' capacitances (pF), limits,
-    and each timing group's tables (ns, pF), in file order."""
+    """One cell of a parsed library as a `writer.Cell`, in file order and in ns, pF, pJ
+    and nW whatever the library's units.
+
+    Only NLDM delay, transition and internal power tables over the input transition and
+    total_output_net_capacitance are read. A ``scalar`` table comes back as None, and
+    timing or internal_power groups with none of those tables (setup, hold) are left out.
+    """
     found = tree.groups("cell", cell)
     if not found:
         raise LibertyError(f"the library has no cell {cell}", path, tree.line, tree.column)

@@ -1,32 +1,26 @@
-"""A statement scanner for the Liberty forms that the shipped libraries use.
-
-It takes only statements that end in ';' or '{', whose values are single
-strings, names or numbers, so its tree is the one the grammar would give.
-Anything else, an error included, raises `Unsupported`, and the text goes to
-the lark grammar instead.
-"""
-
 import re
 
 from .tree import Attribute, ComplexAttribute, Group, building
 
 
 class Unsupported(Exception):
-    """A form the scanner does not take; the grammar reads the text instead."""
+    """A form the scanner does not take, an error included, left for the grammar to read."""
 
 
-# the grammar's terminals for a single-term value; a number may not run into a word
-# unrolled, so a long quoted list is one run of a character class
+# keep these terms equal to the grammar's STRING, NUMBER and WORD, so that both give one tree.
+# the string is unrolled, because a long quoted list then matches as one character class run.
 _STRING = r'"[^"\\\n]*(?:\\(?:\r?\n|.)[^"\\\n]*)*"'
 _NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?(?![A-Za-z0-9_.$\[])"
 _WORD = r"[A-Za-z0-9_.$][A-Za-z0-9_.$]*(?:\[[0-9]+(?::[0-9]+)?\])?"
 _TERM = rf"{_STRING}|{_NUMBER}|{_WORD}"
 _ARGUMENT = re.compile(_TERM)
 
+# statement parts
 _SPACE = r"(?:[ \t\f\r\n]|\\[ \t\f\r]*\n)*"
 _NAME = r"[A-Za-z_][A-Za-z0-9_.]*"
 _ARGUMENTS = rf"{_SPACE}(?:(?:{_TERM}){_SPACE}(?:,{_SPACE}(?:{_TERM}){_SPACE})*)?"
 
+# statement: name : term ;  |  name ( terms ) ;  |  name ( terms ) {  |  }
 _STATEMENT = re.compile(
     r"(?:[ \t\f\r\n]+|\\[ \t\f\r]*\n|/\*.*?\*/)*"
     r"(?:(?P<close>\})"
@@ -36,7 +30,11 @@ _STATEMENT = re.compile(
 
 
 def scan(text):
-    """The library `Group` of a Liberty text, or `Unsupported`."""
+    """The library `Group` of a Liberty text.
+
+    Raises `Unsupported` for any statement outside the scanner's forms (values of more than
+    one term, statements without ';' or '{', errors), which the grammar then reads.
+    """
     with building():
         return _scan(text)
 
@@ -53,18 +51,22 @@ def _scan(text):
             raise Unsupported(position)
         position = match.end()
         close, name, value, arguments, _, brace, finish = match.groups()
+
+        # closing brace
         if close is not None:
             if not stack:
                 raise Unsupported(position)
             stack.pop()
             append = stack[-1].items.append if stack else None
             continue
+
+        # end of text
         if finish is not None:
             if stack or root is None:
                 raise Unsupported(position)
             return root
 
-        # line and column of the statement's name
+        # name's line and column
         start = match.start("name")
         newlines = text.count("\n", counted, start)
         if newlines:
@@ -73,6 +75,7 @@ def _scan(text):
         counted = start
         column = start - line_start + 1
 
+        # attribute, group or complex attribute
         if value is not None:
             if append is None:
                 raise Unsupported(position)

@@ -1,11 +1,3 @@
-"""Table lookup as OpenSTA does it for NLDM tables.
-
-Inside the grid a value is interpolated (bilinearly in two dimensions); outside it,
-it is extrapolated linearly from the last two index points on that side: the same
-formula with the interval nearest to the point.  Both axes need at least 2 points,
-strictly increasing.
-"""
-
 import math
 from bisect import bisect_right
 
@@ -40,13 +32,17 @@ def _finite(values, name):
 
 
 def _interval(index, value):
-    """The i of the interval [index[i], index[i+1]] used for value: the outermost one
+    """The i of the interval [index[i], index[i+1]] used for value, the outermost one
     when value is off the grid."""
     return min(max(bisect_right(index, value) - 1, 0), len(index) - 2)
 
 
 def lookup1(index, values, x):
-    """values(x) for a 1-D table, linear inside the index and extrapolated outside."""
+    """values(x) for a 1-D table, as OpenSTA looks it up.
+
+    The value is interpolated inside the index and extrapolated linearly from the two
+    outermost points outside it. The index needs at least 2 strictly increasing points.
+    """
     index = _axis(index, "index")
     values = _finite(values, "values")
     if len(values) != len(index):
@@ -58,7 +54,13 @@ def lookup1(index, values, x):
 
 
 def lookup(index_1, index_2, values, x1, x2):
-    """values(x1, x2) for a 2-D table: values[i][j] is at (index_1[i], index_2[j])."""
+    """values(x1, x2) for a 2-D table with values[i][j] at (index_1[i], index_2[j]).
+
+    As OpenSTA does for NLDM tables, the value is interpolated bilinearly inside the grid
+    and extrapolated linearly from the outermost interval outside it. Each index needs at
+    least 2 strictly increasing points.
+    """
+    # grid checks
     index_1 = _axis(index_1, "index_1")
     index_2 = _axis(index_2, "index_2")
     rows = [_finite(row, "values") for row in values]
@@ -68,12 +70,16 @@ def lookup(index_1, index_2, values, x1, x2):
         if len(row) != len(index_2):
             raise ValueError(f"row {number} has {len(row)} values for an index_2 of "
                              f"{len(index_2)} points")
+
+    # interval and fraction
     x1 = _point(x1, "x1")
     x2 = _point(x2, "x2")
     i = _interval(index_1, x1)
     j = _interval(index_2, x2)
     t = (x1 - index_1[i]) / (index_1[i + 1] - index_1[i])
     u = (x2 - index_2[j]) / (index_2[j + 1] - index_2[j])
+
+    # bilinear blend
     return ((1.0 - t) * (1.0 - u) * rows[i][j]
             + t * (1.0 - u) * rows[i + 1][j]
             + (1.0 - t) * u * rows[i][j + 1]

@@ -1,12 +1,3 @@
-"""The parsed form of a Liberty file, its values on demand, and its text.
-
-A file is one `Group` (the library).  A group's items are in file order and are
-`Attribute` (``name : value ;``), `ComplexAttribute` (``name (arg, ...) ;``) and
-sub-`Group` (``name (arg, ...) { ... }``).  Values and arguments keep their source
-text, quotes included; `as_float`, `as_string`, `as_floats` and `convert` turn a text
-into a number or a string when it is needed.
-"""
-
 import gc
 import math
 import re
@@ -17,8 +8,8 @@ from dataclasses import dataclass, field
 class LibertyError(ValueError):
     """A Liberty file that can't be read, or a value in it that doesn't fit.
 
-    `path`, `line` and `column` say where (line and column count from 1; both are 0
-    when the error is about the file as a whole, such as a file that isn't there).
+    `path`, `line` and `column` say where. Line and column count from 1, and both are 0
+    when the error concerns the file as a whole (a file that isn't there, for example).
     """
 
     def __init__(self, message, path=None, line=None, column=None):
@@ -32,7 +23,7 @@ class LibertyError(ValueError):
         super().__init__(f"{where}: {message}")
 
 
-# values
+# value conversion
 
 _CONTINUATION = re.compile(r"\\[ \t\f\r]*\n")
 _NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
@@ -51,7 +42,7 @@ def as_string(text):
 
 
 def as_float(text):
-    """A value (quoted or not) as a float; ValueError if it is not one finite number."""
+    """A value, quoted or not, as a float. Raises ValueError unless it is one finite number."""
     body = as_string(text).strip()
     if not _NUMBER.fullmatch(body):
         raise ValueError(f"{text!r} is not a number")
@@ -83,8 +74,8 @@ def convert(text):
 def building():
     """Hold the cyclic garbage collector off while a large tree is built.
 
-    A tree holds no cycles, and the collector would otherwise walk it again and
-    again as it grows, which takes about as long as the parse itself.
+    A tree holds no cycles, and the collector would walk it again and again as it
+    grows, which takes about as long as the parse itself.
     """
     enabled = gc.isenabled()
     gc.disable()
@@ -97,7 +88,7 @@ def building():
 
 @dataclass(slots=True)
 class Attribute:
-    """``name : value ;`` with the value's source text."""
+    """``name : value ;``, the value kept as source text with any quotes."""
 
     name: str
     value_text: str
@@ -119,7 +110,7 @@ class Attribute:
 
 @dataclass(slots=True)
 class ComplexAttribute:
-    """``name (arg, ...) ;`` with each argument's source text."""
+    """``name (arg, ...) ;``, each argument kept as source text with any quotes."""
 
     name: str
     args: list
@@ -146,7 +137,7 @@ class ComplexAttribute:
 
 @dataclass(slots=True)
 class Group:
-    """``type (args) { items }``; items are in file order."""
+    """``type (args) { items }``, with items in file order."""
 
     type: str
     args: list = field(default_factory=list)
@@ -190,7 +181,7 @@ class Group:
         return found[0] if found else None
 
 
-# text
+# Liberty text
 
 INDENT = "    "
 

@@ -1,11 +1,3 @@
-"""Cells, pins and NLDM timing tables written as a Liberty library.
-
-The data classes hold what characterisation found, in ns and pF; `write_library`
-writes them under the header of a shipped library (see `header.read_header`), in the
-library's own units.  The text is built as a `Group` tree and printed by
-`tree.format_liberty`, so it reads back with this package's own grammar.
-"""
-
 import math
 import os
 import tempfile
@@ -24,7 +16,7 @@ TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_PIN = "VPWR"
 GROUND_PIN = "VGND"
-# (name, pg_type, related_bias_pin, physical_connection), as the shipped libraries have them
+# pg_pins (name, pg_type, related_bias_pin, physical_connection)
 PG_PINS = (
     ("VGND", "primary_ground", "VNB", None),
     ("VNB", "pwell", None, "device_layer"),
@@ -102,7 +94,7 @@ class Table:
 
 @dataclass
 class Timing:
-    """A timing group of an output pin; tables are `Table` (or None to leave one out)."""
+    """A timing group of an output pin, with None for a table left out."""
 
     related_pin: str
     timing_sense: str
@@ -204,7 +196,8 @@ class Pin:
 
 @dataclass
 class Cell:
-    """A cell with the sky130 power pins VGND, VNB, VPB, VPWR; area in um^2."""
+    """A cell of signal pins, area in um^2. The writer adds the sky130 power pins VGND,
+    VNB, VPB and VPWR."""
 
     name: str
     area: float
@@ -216,17 +209,23 @@ class Cell:
 
     def __post_init__(self):
         _text(self.name, "cell name")
+
+        # leakage power
         self.leakage_power = _optional_number(self.leakage_power,
                                               f"cell {self.name} leakage power")
         self.leakages = list(self.leakages)
         for leakage in self.leakages:
             if not isinstance(leakage, Leakage):
                 raise ValueError(f"cell {self.name}: {leakage!r} is not a Leakage")
+
+        # area and footprint
         self.area = _optional_number(self.area, f"cell {self.name} area")
         if self.area is None:
             raise ValueError(f"cell {self.name} needs an area")
         _text(self.footprint, f"cell {self.name} footprint", required=False)
         self.dont_use = bool(self.dont_use)
+
+        # signal pins
         self.pins = list(self.pins)
         names = set()
         for pin in self.pins:
@@ -235,6 +234,8 @@ class Cell:
             if pin.name in names:
                 raise ValueError(f"cell {self.name} has pin {pin.name} twice")
             names.add(pin.name)
+
+        # power pins and related pins
         power = {name for name, *_ in PG_PINS}
         for pin in self.pins:
             if pin.name in power:
@@ -255,7 +256,7 @@ class Cell:
 
 @dataclass
 class Library:
-    """A library to write: its name, the shipped header, its own conditions, the cells."""
+    """A library to write, with the header of a shipped library and its own conditions."""
 
     name: str
     header: Header
@@ -278,14 +279,14 @@ class Library:
             names.add(cell.name)
 
 
-# the tree
+# tree building
 
 def _q(text):
     return f'"{text}"'
 
 
 def _attr(name, value):
-    """A simple attribute; a str is quoted, a number is written with 10 digits."""
+    """A simple attribute, with a str quoted and a number written to 10 significant digits."""
     if isinstance(value, str):
         return Attribute(name, _q(value))
     if isinstance(value, bool):
@@ -302,7 +303,7 @@ def template_name(table, kind="delay"):
     return f"del_1_{rows}_{columns}" if kind == "delay" else f"power_1_{rows}_{columns}"
 
 
-# group type and first variable of the templates of delay and power tables
+# template group and variable_1
 _TEMPLATES = {"delay": ("lu_table_template", "input_net_transition"),
               "power": ("power_lut_template", "input_transition_time")}
 
@@ -324,7 +325,8 @@ class _Scale:
     def __init__(self, header):
         self.time = header.ns_per_time_unit
         self.cap = header.pf_per_capacitive_load_unit
-        # internal energy is in capacitance times voltage squared, as OpenSTA reads it
+        # take the energy unit as capacitance times voltage squared, because that is how
+        # OpenSTA reads internal power.
         volts = header.voltage_unit.size("voltage_unit")
         self.energy = self.cap * volts * volts
         self.power = header.leakage_power_unit.size("leakage_power_unit") * 1e9
@@ -425,6 +427,8 @@ def _header_items(library):
     header = library.header
     conditions = library.operating_conditions
     items = []
+
+    # technology, delay model and units
     if header.technology is not None:
         items.append(ComplexAttribute("technology", [_q(header.technology)]))
     items.append(_attr("delay_model", header.delay_model))
@@ -436,6 +440,8 @@ def _header_items(library):
     cap = header.capacitive_load_unit
     items.append(ComplexAttribute("capacitive_load_unit",
                                   [format_number(cap.value), _q(cap.unit)]))
+
+    # thresholds and defaults
     for name in ("input_threshold_pct_rise", "input_threshold_pct_fall",
                  "output_threshold_pct_rise", "output_threshold_pct_fall",
                  "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
@@ -449,6 +455,8 @@ def _header_items(library):
             items.append(_attr(name, getattr(header, name)))
     if header.in_place_swap_mode is not None:
         items.append(_attr("in_place_swap_mode", header.in_place_swap_mode))
+
+    # nominal and operating conditions
     items += [_attr("nom_process", conditions.process),
               _attr("nom_temperature", conditions.temperature),
               _attr("nom_voltage", conditions.voltage)]
@@ -458,6 +466,8 @@ def _header_items(library):
         _attr("voltage", conditions.voltage),
     ]))
     items.append(_attr("default_operating_conditions", conditions.name))
+
+    # voltages and driver waveform
     items += [ComplexAttribute("voltage_map", [_q(name), format_number(voltage)])
               for name, voltage in header.voltage_map]
     if header.driver_waveform is not None:
@@ -466,13 +476,17 @@ def _header_items(library):
 
 
 def library_tree(library):
-    """The library as a `Group` tree, ready to print."""
+    """The library as a `Group` tree, ready to print, in the header's units."""
     header = library.header
+
+    # pg_pin voltages
     mapped = {name for name, _ in header.voltage_map}
     missing = [name for name, *_ in PG_PINS if name not in mapped]
     if missing:
         raise ValueError(f"the header's voltage_map has no {', '.join(missing)}, which the "
                          f"cells' pg_pins name")
+
+    # delay and power templates
     scale = _Scale(header)
     shapes = sorted({table.shape for cell in library.cells for pin in cell.pins
                      for timing in pin.timings for _, table in timing.tables()})
@@ -486,6 +500,8 @@ def library_tree(library):
             header.driver_waveform_template.name in taken:
         raise ValueError(f"the driver waveform's template {header.driver_waveform_template.name} "
                          f"has the name of a delay template")
+
+    # header, templates and cells
     waveform_name = header.driver_waveform_name
     items = _header_items(library) + templates
     items += [_cell(cell, waveform_name, scale) for cell in library.cells]
@@ -507,10 +523,11 @@ def library_text(library, generator):
 
 
 def write_library(library, path, generator):
-    """Write the library to path (replaced whole, never left half written); returns path.
+    """Write the library to path in the header's units, and return path.
 
-    `generator` is the first line's comment: either the whole comment
-    (``/* generated by ...; do not edit */``) or its text, which gets the comment marks.
+    The file is replaced whole and never left half written. `generator` is the first
+    line's comment, given whole (``/* generated by ...; do not edit */``) or as its text,
+    which gets the comment marks.
     """
     text = library_text(library, generator)
     path = Path(path)
@@ -519,6 +536,8 @@ def write_library(library, path, generator):
     try:
         with os.fdopen(handle, "w", encoding="utf-8") as stream:
             stream.write(text)
+
+        # set the usual mode, because mkstemp makes the file readable by its owner alone.
         os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
