@@ -1,5 +1,3 @@
-"""Paths into the sky130A kit and the cell netlists it ships."""
-
 import os
 import re
 from pathlib import Path
@@ -12,6 +10,7 @@ class KitError(RuntimeError):
 
 
 def pdk_root():
+    """Kit folder $PDK_ROOT/$PDK, by default /opt/pdk/sky130A."""
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
     if not root.is_dir():
         raise KitError(f"no process kit at {root}; set PDK_ROOT and PDK")
@@ -43,7 +42,7 @@ def lef_file():
 
 
 def subcircuit(name, path=None):
-    """Text of one .subckt from the kit's cell netlists, with its port list."""
+    """Text of one .subckt (from the kit's cell netlists unless path is given) and its ports."""
     path = path or cell_netlist_file()
     text = Path(path).read_text()
     match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends\b.*?$",
@@ -55,7 +54,7 @@ def subcircuit(name, path=None):
 
 
 def devices_of(subcircuit_text):
-    """Device subcircuits that a cell instantiates."""
+    """Sorted names of the sky130_fd_pr__ subcircuits that a cell instantiates."""
     names = set()
     for line in subcircuit_text.splitlines():
         if line[:1].lower() == "x":
@@ -72,6 +71,7 @@ def cell_area(name):
                       text, re.MULTILINE | re.DOTALL)
     if not match:
         raise KitError(f"cell {name} is not in the kit's LEF")
+
     size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(1))
     if not size:
         raise KitError(f"the LEF macro of {name} has no SIZE")

@@ -1,5 +1,3 @@
-"""Boolean functions in Liberty syntax, and the arcs that follow from them."""
-
 import itertools
 import re
 from dataclasses import dataclass
@@ -23,7 +21,8 @@ def _tokens(text):
 
 
 class _Parser:
-    # precedence from low to high: | (or +), ^, & (or * or juxtaposition), ! and postfix '
+    """Precedence from low to high: | (or +), ^, & (or * or juxtaposition), ! and postfix '"""
+
     def __init__(self, text):
         self.text = text
         self.tokens = _tokens(text)
@@ -86,6 +85,7 @@ class _Parser:
 
 
 def parse(text):
+    """Tree of tuples ("pin", name), ("not", node) and ("and" | "or" | "xor", left, right)."""
     return _Parser(text).parse()
 
 
@@ -113,7 +113,10 @@ def evaluate(tree, values):
 
 @dataclass(frozen=True)
 class Arc:
-    """One input to one output, with the side inputs held at one sensitising state."""
+    """One input to one output, with the side inputs held at one sensitising state.
+
+    side holds (name, level) pairs sorted by name.
+    """
 
     input: str
     output: str
@@ -159,9 +162,9 @@ def arcs(inputs, outputs):
 
 @dataclass(frozen=True)
 class TimingGroup:
-    """One timing group of an output: the side states of one input that it covers.
+    """One timing group of an output, covering side states of one input.
 
-    A conditional group holds one state and is written with its ``when``.  The group
+    A conditional group holds one state and is written with its ``when``. The group
     without ``when`` holds every state of its input, and its entries are those of the
     state that is slowest at each point.
     """
@@ -188,8 +191,12 @@ class TimingGroup:
 
 
 def timing_groups(arcs):
-    """Groups of each input and output: one alone for a single state, else one per state and
-    one without ``when`` over all of them, non_unate where the states differ in sense."""
+    """Timing groups of each input and output.
+
+    An input with a single side state gets one group. Otherwise each state gets a conditional
+    group, and one more group without ``when`` covers them all, non_unate where the states
+    differ in sense.
+    """
     pairs = {}
     for arc in arcs:
         pairs.setdefault((arc.output, arc.input), []).append(arc)
@@ -206,6 +213,7 @@ def timing_groups(arcs):
 
 
 def truth_table(inputs, outputs):
+    """Rows of (input vector, output levels) in counting order, the first input the slowest."""
     rows = []
     trees = {name: parse(function) for name, function in outputs.items()}
     for levels in itertools.product((False, True), repeat=len(inputs)):

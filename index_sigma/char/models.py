@@ -1,5 +1,3 @@
-"""Cut-down model sections: one section of the combined library, with only the devices used."""
-
 import re
 from pathlib import Path
 
@@ -7,6 +5,7 @@ from . import kit
 
 
 def _section(library_text, section):
+    """Body between .lib and .endl of one section of the combined library."""
     match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\b",
                       library_text, re.MULTILINE | re.DOTALL)
     if not match:
@@ -27,13 +26,15 @@ def _device_blocks(path, wanted):
 def cut_down(section, devices, library=None):
     """Text of a model section that holds the section's parameters and the named devices only.
 
-    The parameter and global files are kept whole.  Of the device files only the
-    subcircuits of the named devices are kept, and every one must be found.
+    The parameter and global files are kept whole. Of the device files only the subcircuits of
+    the named devices are kept, and KitError is raised if one is not found.
     """
     library = Path(library or kit.combined_library())
     base = library.parent
     body = _section(library.read_text(), section)
     lines = [f"* cut-down section {section} of {library}", f"* devices: {' '.join(devices)}"]
+
+    # section body
     found = {}
     for line in body.splitlines():
         stripped = line.strip()
@@ -53,6 +54,7 @@ def cut_down(section, devices, library=None):
                 found[device] = block
                 lines.append(f"* {device} from {path}")
                 lines.append(block.rstrip())
+
     missing = sorted(set(devices) - set(found))
     if missing:
         raise kit.KitError(f"section {section} has no subcircuit for {', '.join(missing)}")
@@ -60,6 +62,7 @@ def cut_down(section, devices, library=None):
 
 
 def write_cut_down(section, devices, folder, library=None):
+    """Path of folder/SECTION.spice, which is written only when its text has changed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{section}.spice"

@@ -1,5 +1,3 @@
-"""NLDM delay and transition tables, pin capacitance and the DC logic check of a cell."""
-
 import math
 import time
 from dataclasses import dataclass, field
@@ -11,19 +9,22 @@ from ..spice import cache as result_cache
 from ..spice.engine import SimulationError
 from ..spice import pool
 from .bench import Bench, CellSpec, Corner, Thresholds
+from .logic import truth_table
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-# internal energy of each output edge, kept for groups of one side state
+# internal energy per output edge
 ENERGIES = ("rise_energy", "fall_energy")
 
-# own bound for the between-point check, tighter than the sign-off limit so that
-# points away from the checked midpoints stay inside it too
+# midpoints are held to a share of the sign-off bound, so that points away from them stay
+# inside the full bound.
 BETWEEN_SHARE = 0.7
 MAX_INDEX_POINTS = 20
 
 
 @dataclass(frozen=True)
 class Settings:
+    """Times in seconds and loads in farads."""
+
     corner: Corner
     thresholds: Thresholds
     models: str
@@ -47,9 +48,11 @@ def geometric(start, stop, count):
 
 
 def tolerance(value, settings, share=1.0):
+    """Error bound of a value, the larger of error_pct of it and error_abs, times share."""
     return share * max(settings.error_pct / 100.0 * abs(value), settings.error_abs)
 
 
+# benches per cell and settings
 _benches = {}
 
 
@@ -64,8 +67,8 @@ def bench(entry, settings):
 
 
 def job_logic(entry, settings):
-    """Every input vector gives each output within 10% of the rail that the function says."""
-    from .logic import truth_table
+    """Check that every input vector gives each output within 10% of the rail that the
+    function says, and return the number of vectors."""
     deck = bench(entry, settings)
     vdd = settings.corner.vdd
     for vector, expected in truth_table(deck.cell.inputs, deck.cell.outputs):
@@ -80,7 +83,8 @@ def job_logic(entry, settings):
 
 
 def job_max_capacitance(entry, settings):
-    """Load at which the slowest output edge of any arc reaches the maximum transition."""
+    """Load (F) of each output at which, at the largest slew, the slowest output edge of any
+    arc reaches the maximum transition."""
     deck = bench(entry, settings)
     slew = settings.slew_range[1]
     target = settings.max_transition
@@ -98,6 +102,7 @@ def job_max_capacitance(entry, settings):
 
 def _solve_load(worst, target, name, output):
     """Load where worst(load) reaches target, by bracketing and the Illinois method."""
+    # bracket the target
     low, low_value = 0.0, None
     high = 10e-15
     for _ in range(20):
@@ -112,6 +117,8 @@ def _solve_load(worst, target, name, output):
     if low_value is None:
         raise CharacterisationError(f"{name}: {output} passes a {target:g} s transition at "
                                     f"{high:g} F already")
+
+    # Illinois steps
     side = 0
     for _ in range(40):
         guess = high - (high_value - target) * (high - low) / (high_value - low_value)
@@ -133,6 +140,8 @@ def _solve_load(worst, target, name, output):
 
 @dataclass
 class ArcResult:
+    """Tables of one timing group in SI units, on index_1 slews and index_2 loads."""
+
     cell: str
     group: object
     index_1: list
@@ -147,7 +156,7 @@ class ArcResult:
 
 
 def slowest(points):
-    """Each table's largest value over the side states' points."""
+    """Each table's largest value over the side states' points, without the energies."""
     if not points:
         raise CharacterisationError("no side state to take the slowest of")
     return {name: max(point[name] for point in points) for name in TABLES}
@@ -171,6 +180,7 @@ def _grid(deck, group, slews, loads):
 
 
 def _between_error(deck, group, slews, loads, values, settings, slew, load):
+    """Worst (share of the bound, table, simulated, interpolated) over the tables at a point."""
     point = group_point(deck, group, slew, load)
     worst = (0.0, None, 0.0, 0.0)
     for name in TABLES:
@@ -199,6 +209,7 @@ def job_arc(entry, settings, label, loads):
     worst_seen = (0.0, None, 0.0, 0.0, 0.0, 0.0)
 
     while True:
+        # grid and midpoint checks
         values = _grid(deck, group, slews, loads)
         failed = {"slew": set(), "load": set(), "both": set()}
         for i in range(len(slews) - 1):
@@ -212,7 +223,7 @@ def job_arc(entry, settings, label, loads):
                     if share > BETWEEN_SHARE:
                         failed[axis].add(cell)
 
-        # a miss at a cell's centre adds the axis whose edges missed too, else both
+        # a centre miss splits both axes of its cell, unless an edge miss already splits one.
         add_slews = {i for i, _ in failed["slew"]}
         add_loads = {j for _, j in failed["load"]}
         for i, j in failed["both"]:
@@ -226,13 +237,15 @@ def job_arc(entry, settings, label, loads):
             result.miss = (f"between-point error {worst_seen[0]:.2f} of the bound on "
                            f"{worst_seen[1]} after {len(slews)} by {len(loads)} points")
             break
+
+        # split the missed intervals
         new_slews = [(slews[i] + slews[i + 1]) / 2 for i in sorted(add_slews)]
         new_loads = [(loads[j] + loads[j + 1]) / 2 for j in sorted(add_loads)]
         result.added += [("index_1", value) for value in new_slews]
         result.added += [("index_2", value) for value in new_loads]
         slews = sorted(slews + new_slews)
         loads = sorted(loads + new_loads)
-        # a changed grid changes the interpolated values, so every midpoint is checked again
+        # every midpoint is checked again, because a changed grid changes the interpolation.
         checked = set()
         worst_seen = (0.0, None, 0.0, 0.0, 0.0, 0.0)
 
@@ -265,14 +278,14 @@ def _checks(slews, loads, i, j):
 
 def job_leakage(entry, settings):
     """Static power (W) of every input state, as (state, power) pairs."""
-    from .logic import truth_table
     deck = bench(entry, settings)
     return [(vector, deck.leakage(vector)["leakage_power"])
             for vector, _ in truth_table(deck.cell.inputs, deck.cell.outputs)]
 
 
 def job_capacitance(entry, settings, pin, loads):
-    """Rise and fall capacitance of an input, with the side inputs at its first sensitising state."""
+    """Rise and fall capacitance of an input, with the side inputs at its first sensitising
+    state, the middle slew and the first load."""
     deck = bench(entry, settings)
     arcs = [arc for arc in deck.cell.arcs if arc.input == pin]
     if not arcs:
