@@ -1,7 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
+from index_sigma.char import bench as bench_module
 from index_sigma.char import kit, models
 from index_sigma.char.bench import Bench, CellSpec, Corner, Thresholds
 from index_sigma.spice.cache import Cache
@@ -44,8 +46,8 @@ def _inverter_truth(folder):
 def test_capacitance_bench_measures_a_plain_capacitor(isolated, tmp_path):
     status, value = isolated(_plain_capacitor, tmp_path)
     assert status == "ok", value
-    assert value["rise_capacitance"] == pytest.approx(5e-15, rel=0.01)
-    assert value["fall_capacitance"] == pytest.approx(5e-15, rel=0.01)
+    assert value["rise_capacitance"] == pytest.approx(5e-15, rel=0.01, abs=0)
+    assert value["fall_capacitance"] == pytest.approx(5e-15, rel=0.01, abs=0)
 
 
 def test_cut_down_section_gives_the_whole_library_delay(isolated, tmp_path):
@@ -83,10 +85,96 @@ def test_unknown_section_fails():
         models.cut_down("nokit", ["sky130_fd_pr__nfet_01v8"])
 
 
-def test_ramp_follows_the_slew_thresholds_and_derate():
-    assert Thresholds().ramp(60e-12) == pytest.approx(100e-12)
+def test_full_swing_follows_the_slew_thresholds_and_derate():
+    assert Thresholds().full_swing(60e-12, "rise") == pytest.approx(100e-12, rel=1e-9, abs=0)
     narrow = Thresholds(slew_lower_rise=30, slew_upper_rise=70, slew_derate=0.5)
-    assert narrow.ramp(60e-12) == pytest.approx(75e-12)
+    assert narrow.full_swing(60e-12, "rise") == pytest.approx(75e-12, rel=1e-9, abs=0)
+    assert narrow.full_swing(60e-12, "fall") == pytest.approx(50e-12, rel=1e-9, abs=0)
+
+
+def test_full_swing_of_each_edge_uses_that_edge_s_thresholds():
+    thresholds = Thresholds(slew_lower_fall=10, slew_upper_fall=90)
+    assert thresholds.full_swing(60e-12, "rise") == pytest.approx(100e-12, rel=1e-9, abs=0)
+    assert thresholds.full_swing(60e-12, "fall") == pytest.approx(75e-12, rel=1e-9, abs=0)
+    swapped = Thresholds(slew_lower_rise=10, slew_upper_rise=90)
+    assert swapped.full_swing(60e-12, "rise") == pytest.approx(75e-12, rel=1e-9, abs=0)
+    assert swapped.full_swing(60e-12, "fall") == pytest.approx(100e-12, rel=1e-9, abs=0)
+
+
+def test_full_swing_of_an_unknown_edge_fails():
+    with pytest.raises(ValueError, match="rise' or 'fall"):
+        Thresholds().full_swing(60e-12, "up")
+
+
+class FakeEngine:
+    """An ideal inverter in place of ngspice, whose output edges are straight ramps of fixed
+    full-swing times centred a fixed delay after the input's 50% crossings."""
+
+    version = "fake"
+
+    def __init__(self, rise_swing, fall_swing, delay, vdd=1.8):
+        self.rise_swing, self.fall_swing, self.delay, self.vdd = rise_swing, fall_swing, delay, vdd
+        self.deck = None
+        self.runs = []
+        self.vectors = {}
+
+    def load(self, text, name):
+        self.deck = name
+
+    def run(self, commands, point=None):
+        self.runs.append(list(commands))
+        if commands[-1] == "op":
+            self.vectors = {"vvpwr#branch": np.array([-1e-12]),
+                            "vvpb#branch": np.array([-1e-12]),
+                            "vvgnd#branch": np.array([0.0]), "vvnb#branch": np.array([0.0]),
+                            "va#branch": np.array([0.0])}
+            return
+        [pulse] = [command for command in commands if command.startswith("alter @va[pulse]")]
+        _, vdd, start, rise, fall, width, _ = (float(word) for word in
+                                               pulse.split("= [ ")[1].rstrip(" ]").split())
+        stop = float(commands[-1].split()[2])
+        time = np.linspace(0.0, stop, 200001)
+        falls_at = start + rise + width
+        vin = np.interp(time, [0.0, start, start + rise, falls_at, falls_at + fall, stop],
+                        [0.0, 0.0, vdd, vdd, 0.0, 0.0])
+        out_fall = start + rise / 2 + self.delay
+        out_rise = falls_at + fall / 2 + self.delay
+        vout = np.interp(time, [0.0, out_fall - self.fall_swing / 2,
+                                out_fall + self.fall_swing / 2, out_rise - self.rise_swing / 2,
+                                out_rise + self.rise_swing / 2, stop],
+                         [vdd, vdd, 0.0, 0.0, vdd, vdd])
+        zero = np.zeros_like(time)
+        self.vectors = {"time": time, "a": vin, "y": vout, "vvpwr#branch": zero,
+                        "vvpb#branch": zero}
+
+    def vector(self, name, point=None):
+        return self.vectors[name]
+
+
+def test_arc_bench_uses_each_edge_s_own_thresholds(tmp_path):
+    models = tmp_path / "models.spice"
+    models.write_text("* no devices\n")
+    cell = CellSpec("fake_inverter", ["A"], {"Y": "!A"},
+                    ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+    thresholds = Thresholds(slew_lower_fall=10, slew_upper_fall=90)
+    engine = FakeEngine(rise_swing=120e-12, fall_swing=60e-12, delay=30e-12)
+    bench = Bench(engine, cell, CORNER, models, thresholds, Cache(None), dut="")
+    values = bench.measure_arc(cell.arcs[0], 60e-12, 1e-15, {"case": "unequal thresholds"})
+
+    # input ramps: 60 ps over 60% and over 80% of the swing
+    transients = [run for run in engine.runs if run[-1].startswith("tran ")]
+    [pulse] = [command for command in transients[-1] if command.startswith("alter @va[pulse]")]
+    words = pulse.split("= [ ")[1].split()
+    assert float(words[3]) == pytest.approx(100e-12, rel=1e-9, abs=0)
+    assert float(words[4]) == pytest.approx(75e-12, rel=1e-9, abs=0)
+
+    # output transitions, and a step from the shorter full swing
+    assert values["fall_transition"] == pytest.approx(0.8 * 60e-12, rel=1e-3, abs=0)
+    assert values["rise_transition"] == pytest.approx(0.6 * 120e-12, rel=1e-3, abs=0)
+    assert values["cell_fall"] == pytest.approx(30e-12, rel=1e-3, abs=0)
+    assert values["cell_rise"] == pytest.approx(30e-12, rel=1e-3, abs=0)
+    assert values["steps"] == pytest.approx(60e-12 / bench_module.STEPS_PER_EDGE, rel=1e-3, abs=0)
+    assert transients[-1][-1].endswith(" " + bench_module.spice(values["steps"]))
 
 
 def _step_study(folder):
@@ -157,7 +245,7 @@ def test_load_cv2_is_taken_off_the_rising_edge_only(isolated, tmp_path):
         # 1 fJ against the load's CV2 of 64.8 fJ
         assert abs(point["rise_energy"]) < 1e-15, point
         assert abs(point["fall_energy"]) < 1e-15, point
-    assert load * 1.8 * 1.8 == pytest.approx(64.8e-15)
+    assert load * 1.8 * 1.8 == pytest.approx(64.8e-15, rel=1e-9, abs=0)
 
 
 NAND3 = ("sky130_fd_sc_hd__nand3_1", ["A", "B", "C"], {"Y": "!(A&B&C)"})
@@ -184,4 +272,4 @@ def test_leakage_is_supply_voltage_times_supply_current(isolated, tmp_path):
     assert status == "ok", value
     leakage, by_hand = value
     assert by_hand > 0
-    assert leakage == pytest.approx(by_hand, rel=0.01)
+    assert leakage == pytest.approx(by_hand, rel=0.01, abs=0)

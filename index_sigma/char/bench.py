@@ -1,10 +1,8 @@
-"""Cell decks and the measurements made on them: arcs with their energies, leakage, pin
-capacitance and DC logic."""
-
 import functools
 import hashlib
 import json
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -20,15 +18,38 @@ from . import kit, logic
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "decks"
 
-# steps per output edge; 40 keeps the interpolated crossings within about 0.1%
+# 40 steps per output edge keep the interpolated crossings within about 0.1%.
 STEPS_PER_EDGE = 40
 SETTLE_EDGES = 5
 RETRIES = 4
+RAIL_TOLERANCE = 0.01
 
-# gmin of the transients (ngspice's default) and of the leakage operating points; the
-# option stays set between runs, so every run sets its own
+# input pulse
+INPUT_DELAY = 10e-12
+REST_MARGIN = 10e-12
+
+# the scout run only sizes the measured run, so it takes 50 steps over its window and rests for
+# the load times 20 kOhm, at least 50 ps. its rest grows fourfold while the output has not
+# settled.
+SCOUT_STEPS = 50
+SCOUT_OHMS = 20e3
+SCOUT_MIN_REST = 50e-12
+SCOUT_GROWTH = 4
+
+# a measured run is kept while its step is within 1.25 times the step that its own faster edge
+# asks for, so that a small change from the scout's coarse edges does not repeat it.
+STEP_SLACK = 1.25
+
+# capacitance bench rest
+CAPACITANCE_MIN_REST = 200e-12
+CAPACITANCE_REST_RAMPS = 10
+
+# the transients run at ngspice's default gmin. every run sets its own gmin, because the option
+# stays set between runs.
 GMIN = 1e-12
 LEAKAGE_GMIN = 1e-15
+
+EDGES = ("rise", "fall")
 
 
 @dataclass(frozen=True)
@@ -54,11 +75,21 @@ class Thresholds:
     def as_dict(self):
         return dict(self.__dict__)
 
-    def ramp(self, slew):
-        """Full-swing time of a straight ramp whose slew-threshold time is slew."""
-        share = (self.slew_upper_rise - self.slew_lower_rise) / 100.0
-        # table slew times the derate is the time between the slew thresholds
-        return slew * self.slew_derate / share
+    def slew(self, edge):
+        """Lower and upper slew threshold (%) of a rise or fall edge."""
+        if edge == "rise":
+            return self.slew_lower_rise, self.slew_upper_rise
+        if edge == "fall":
+            return self.slew_lower_fall, self.slew_upper_fall
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+    def full_swing(self, slew, edge):
+        """Full-swing time (s) of a straight edge whose Liberty transition is slew (s).
+
+        The table value times the derate is the time between the edge's slew thresholds.
+        """
+        lower, upper = self.slew(edge)
+        return slew * self.slew_derate / ((upper - lower) / 100.0)
 
 
 @dataclass
@@ -76,7 +107,7 @@ class CellSpec:
 
     @classmethod
     def from_entry(cls, entry):
-        """A cell of the cell list: a kit cell, or a derived cell around the kit cell it uses."""
+        """A kit cell of the cell list, or a derived cell around the kit cell that it uses."""
         text, ports = cell_netlist(entry)
         return cls._checked(entry["name"], entry["inputs"], entry["outputs"], ports, text)
 
@@ -126,7 +157,7 @@ def deck_text(cell, corner, models, dut=None):
 
 
 def model_line(models, section):
-    """A cut-down section file is included; the whole combined library is read by section."""
+    """Include line of a cut-down section file, or of one section of the whole library."""
     if Path(models).name == "sky130.lib.spice":
         return f'.lib "{models}" {section}'
     return f'.include "{models}"'
@@ -137,10 +168,27 @@ def _level(pin, level, vdd):
     return f"alter @v{node(pin)}[pulse] = [ {value} {value} 0 1e-12 1e-12 1 2 ]"
 
 
-def _pulse(pin, vdd, delay, ramp, width):
-    period = 2 * (width + ramp) + delay
-    return (f"alter @v{node(pin)}[pulse] = [ 0 {spice(vdd)} {spice(delay)} {spice(ramp)} "
-            f"{spice(ramp)} {spice(width)} {spice(2 * period)} ]")
+def _pulse(pin, vdd, ramps, rest):
+    """Alter of one input to a single pulse, the start of its falling ramp and the stop time.
+
+    The input rises over ramps[0], rests for the longer ramp and rest, falls over ramps[1] and
+    rests as long again.
+    """
+    rise, fall = ramps
+    width = max(rise, fall) + rest
+    period = 2 * (width + max(rise, fall)) + INPUT_DELAY
+    command = (f"alter @v{node(pin)}[pulse] = [ 0 {spice(vdd)} {spice(INPUT_DELAY)} "
+               f"{spice(rise)} {spice(fall)} {spice(width)} {spice(2 * period)} ]")
+    return command, INPUT_DELAY + rise + width, INPUT_DELAY + (rise + fall) + 2 * width
+
+
+def _model_includes(models):
+    paths = []
+    for line in Path(models).read_text().splitlines():
+        match = re.match(r'\.include\s+"([^"]+)"', line.strip(), re.IGNORECASE)
+        if match:
+            paths.append(Path(match.group(1)))
+    return paths
 
 
 @functools.lru_cache(maxsize=None)
@@ -174,7 +222,7 @@ class Bench:
             self._loaded = True
 
     def _key(self, kind, point, goal_args):
-        # the commands of a point follow from its definition and the bench source
+        # the point and the bench source stand for the commands, which follow from them.
         return {
             "deck": self.text,
             "commands": [kind, json.dumps(point, sort_keys=True), f"bench {_source_hash()}"],
@@ -199,58 +247,63 @@ class Bench:
         except goals.GoalError as error:
             raise SimulationError(f"{function.__name__}: {error}", self.name, point) from None
 
-    # arcs
+    def _input_ramps(self, slew):
+        return tuple(self.thresholds.full_swing(slew, edge) for edge in EDGES)
+
+    def _output_swings(self, values):
+        """Shorter and longer full-swing time of the two output edges of a run."""
+        swings = [self.thresholds.full_swing(values[f"{edge}_transition"], edge)
+                  for edge in EDGES]
+        return min(swings), max(swings)
+
+    # arc points
 
     def arc_point(self, arc, slew, load):
         point = {"arc": arc.label, "slew": slew, "load": load, "temp": self.corner.temp,
                  "vdd": self.corner.vdd}
         key = self._key("arc", point, self.thresholds.as_dict())
         return result_cache.cached_run(self.cache, key,
-                                       lambda: self._measure_arc(arc, slew, load, point))
+                                       lambda: self.measure_arc(arc, slew, load, point))
 
-    def _measure_arc(self, arc, slew, load, point):
-        vdd = self.corner.vdd
-        ramp = self.thresholds.ramp(slew)
+    def measure_arc(self, arc, slew, load, point):
+        """Delays, transitions and energies of one arc point, simulated without the cache."""
+        ramps = self._input_ramps(slew)
 
-        # scout run with coarse steps, to size the fine run
-        settle = max(50e-12, load * 2e4)
+        # scout run
+        rest = max(SCOUT_MIN_REST, load * SCOUT_OHMS)
         for _ in range(RETRIES):
-            result = self._arc_run(arc, ramp, load, settle, (ramp + settle) / 50, point)
+            result = self._arc_run(arc, ramps, load, rest, (max(ramps) + rest) / SCOUT_STEPS,
+                                   point)
             if result is not None:
                 break
-            settle *= 4
+            rest *= SCOUT_GROWTH
         else:
             raise SimulationError("the output never settled in the scout run", self.name, point)
 
-        # the rest after each input edge covers the slower delay and five output edges, and
-        # doubles while the output has not settled
+        # measured run
         stretch = 1.0
         for _ in range(RETRIES):
-            edge = min(result["rise_transition"], result["fall_transition"])
-            full = max(result["rise_transition"], result["fall_transition"])
+            shortest, longest = self._output_swings(result)
             slowest = max(result["cell_rise"], result["cell_fall"], 0.0)
-            share = (self.thresholds.slew_upper_rise - self.thresholds.slew_lower_rise) / 100
-            tmax = edge / share / STEPS_PER_EDGE
-            settle = stretch * (slowest + SETTLE_EDGES * full / share) + 10e-12
-            fine = self._arc_run(arc, ramp, load, settle, tmax, point)
+            tmax = shortest / STEPS_PER_EDGE
+            rest = stretch * (slowest + SETTLE_EDGES * longest) + REST_MARGIN
+            fine = self._arc_run(arc, ramps, load, rest, tmax, point)
             if fine is None:
                 stretch *= 2
                 continue
-            edge_now = min(fine["rise_transition"], fine["fall_transition"])
-            if tmax <= 1.25 * edge_now / share / STEPS_PER_EDGE:
+            if tmax <= STEP_SLACK * self._output_swings(fine)[0] / STEPS_PER_EDGE:
                 fine["steps"] = tmax
                 return fine
             result = fine
         raise SimulationError("the fine run did not settle on a step size", self.name, point)
 
-    def _arc_run(self, arc, ramp, load, settle, tmax, point):
+    def _arc_run(self, arc, ramps, load, rest, tmax, point):
+        """Figures of one transient of both input edges, or None where the output has not
+        settled at a rail before the second edge and at the end."""
         vdd = self.corner.vdd
-        delay = 10e-12
-        width = ramp + settle
-        stop = delay + 2 * ramp + 2 * width
-        held = [(pin, level) for pin, level in arc.side]
-        commands = self._common(held)
-        commands.append(_pulse(arc.input, vdd, delay, ramp, width))
+        pulse, second, stop = _pulse(arc.input, vdd, ramps, rest)
+        commands = self._common(list(arc.side))
+        commands.append(pulse)
         commands += [f"alter c{node(pin)} = {spice(load)}" for pin in self.cell.outputs]
         commands.append(f"tran {spice(tmax)} {spice(stop)} 0 {spice(tmax)}")
         self._run(commands, point)
@@ -258,46 +311,44 @@ class Bench:
         vin = self.engine.vector(node(arc.input), point)
         vout = self.engine.vector(node(arc.output), point)
 
-        # the output must rest at a rail before the second edge and at the end
-        second = delay + ramp + width
+        # settling at the rails
         index = max(0, int((time <= second).sum()) - 1)
         positive = arc.sense == "positive_unate"
-        high_after_first = positive
-        settled = (abs(vout[index] - (vdd if high_after_first else 0.0)) < 0.01 * vdd and
-                   abs(vout[-1] - (0.0 if high_after_first else vdd)) < 0.01 * vdd)
+        settled = (abs(vout[index] - (vdd if positive else 0.0)) < RAIL_TOLERANCE * vdd and
+                   abs(vout[-1] - (0.0 if positive else vdd)) < RAIL_TOLERANCE * vdd)
         if not settled:
             return None
 
-        t = self.thresholds
+        # energies, delays and transitions
+        thresholds = self.thresholds
         first_out = "rise" if positive else "fall"
         second_out = "fall" if positive else "rise"
         side = dict(arc.side)
-        values = self._energies(time, load, ((delay, second, first_out, {**side, arc.input: True}),
-                                             (second, time[-1], second_out,
-                                              {**side, arc.input: False})), point)
+        values = self._energies(time, load, (
+            (INPUT_DELAY, second, first_out, {**side, arc.input: True}),
+            (second, time[-1], second_out, {**side, arc.input: False})), point)
         for in_edge, out_edge, start in (("rise", first_out, 0.0), ("fall", second_out, second)):
-            in_pct = t.input_rise if in_edge == "rise" else t.input_fall
-            out_pct = t.output_rise if out_edge == "rise" else t.output_fall
+            in_pct = thresholds.input_rise if in_edge == "rise" else thresholds.input_fall
+            out_pct = thresholds.output_rise if out_edge == "rise" else thresholds.output_fall
             values[f"cell_{out_edge}"] = self._goal(point, goals.delay, time, vin, vout, vdd,
                                                     in_edge, out_edge, in_pct, out_pct,
                                                     after=start)
-            lower = t.slew_lower_rise if out_edge == "rise" else t.slew_lower_fall
-            upper = t.slew_upper_rise if out_edge == "rise" else t.slew_upper_fall
+            lower, upper = thresholds.slew(out_edge)
             values[f"{out_edge}_transition"] = self._goal(
-                point, goals.transition, time, vout, vdd, out_edge, lower, upper, t.slew_derate,
-                after=start)
+                point, goals.transition, time, vout, vdd, out_edge, lower, upper,
+                thresholds.slew_derate, after=start)
         for name, value in values.items():
             if not math.isfinite(value):
                 raise SimulationError(f"{name} is not finite", self.name, point)
         return values
 
     def _energies(self, time, load, windows, point):
-        """Internal energy of each output edge: the supplies' energy over its window, less the
-        leakage of the state after the edge over the window and the CV2 of every output load
-        that rose.
+        """Internal energy (J) of each output edge.
 
-        The leakage comes from an operating point of that state, because the supply current
-        at the window's end still carries the last percent of the output's settling.
+        That is the supplies' energy over the edge's window, less the leakage of the state
+        after the edge over the window and the CV2 of every output load that rose. The leakage
+        comes from an operating point of that state, because the supply current at the
+        window's end still carries the last percent of the output's settling.
         """
         vdd = self.corner.vdd
         supply = -(self.engine.vector("vvpwr#branch", point) +
@@ -309,17 +360,18 @@ class Bench:
             rose = sum(1 for vout in outputs
                        if np.interp(start, time, vout) < vdd / 2 < np.interp(stop, time, vout))
             energies[f"{out_edge}_energy"] = vdd * charge - rose * load * vdd * vdd
-        # the operating points replace the transient's vectors, so they come last
+
+        # the operating points replace the transient's vectors, so they must come last.
         for start, stop, out_edge, state in windows:
             static = self.leakage(state)["leakage_power"]
             energies[f"{out_edge}_energy"] = float(energies[f"{out_edge}_energy"]
                                                    - static * (stop - start))
         return energies
 
-    # leakage
+    # leakage states
 
     def leakage(self, vector):
-        """Static power of one input state (W) from every source, with gmin at 1e-15."""
+        """Static power (W) of one input state from every source, with gmin at 1e-15."""
         point = {"vector": dict(sorted(vector.items())), "temp": self.corner.temp,
                  "vdd": self.corner.vdd}
         key = self._key("leakage", point, {"gmin": LEAKAGE_GMIN})
@@ -333,7 +385,8 @@ class Bench:
         self._run(commands, point)
         levels = {"vvpwr": vdd, "vvpb": vdd, "vvgnd": 0.0, "vvnb": 0.0}
         levels.update({f"v{node(pin)}": vdd if level else 0.0 for pin, level in vector.items()})
-        # each source delivers its voltage times the current out of its positive node
+
+        # a source's branch current flows into its positive node.
         power = sum(-level * float(self.engine.vector(f"{source}#branch", point)[0])
                     for source, level in levels.items())
         if not power > 0:
@@ -353,22 +406,19 @@ class Bench:
 
     def _measure_capacitance(self, pin, held, slew, load, point):
         vdd = self.corner.vdd
-        ramp = self.thresholds.ramp(slew)
-        delay = 10e-12
-        settle = max(200e-12, 10 * ramp)
-        width = ramp + settle
-        stop = delay + 2 * ramp + 2 * width
-        tmax = ramp / STEPS_PER_EDGE
+        ramps = self._input_ramps(slew)
+        rest = max(CAPACITANCE_MIN_REST, CAPACITANCE_REST_RAMPS * max(ramps))
+        pulse, second, stop = _pulse(pin, vdd, ramps, rest)
+        tmax = min(ramps) / STEPS_PER_EDGE
         commands = self._common(held)
-        commands.append(_pulse(pin, vdd, delay, ramp, width))
+        commands.append(pulse)
         commands += [f"alter c{node(name)} = {spice(load)}" for name in self.cell.outputs]
         commands.append(f"tran {spice(tmax)} {spice(stop)} 0 {spice(tmax)}")
         self._run(commands, point)
         time = self.engine.vector("time", point)
         current = self.engine.vector(f"v{node(pin)}#branch", point)
 
-        # the source's branch current flows out of the pin into the source
-        second = delay + ramp + width
+        # the source's branch current flows out of the pin into the source.
         rise = -self._goal(point, goals.integral, time, current, 0.0, second) / vdd
         fall = self._goal(point, goals.integral, time, current, second, time[-1]) / vdd
         if rise <= 0 or fall <= 0:
@@ -376,20 +426,10 @@ class Bench:
                                   self.name, point)
         return {"rise_capacitance": rise, "fall_capacitance": fall}
 
-    # logic
+    # logic levels
 
     def dc_levels(self, vector):
         commands = self._common(sorted(vector.items()))
         commands.append("op")
         self._run(commands, {"vector": vector})
         return {pin: float(self.engine.vector(node(pin))[0]) for pin in self.cell.outputs}
-
-
-def _model_includes(models):
-    import re
-    paths = []
-    for line in Path(models).read_text().splitlines():
-        match = re.match(r'\.include\s+"([^"]+)"', line.strip(), re.IGNORECASE)
-        if match:
-            paths.append(Path(match.group(1)))
-    return paths

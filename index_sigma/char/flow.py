@@ -1,5 +1,3 @@
-"""One corner of the library: models, logic, maximum loads, arcs, capacitances, assembly."""
-
 import functools
 import json
 import sys
@@ -26,7 +24,7 @@ CORNERS = {
     "tt_125C_1v80": Corner("tt_125C_1v80", "tt", 1.8, 125.0),
 }
 
-# the shipped header that every written library follows
+# shipped header of every library
 HEADER_CORNER = "tt_025C_1v80"
 
 FIELDS = {"name", "inputs", "outputs", "derived_from", "netlist", "dont_use"}
@@ -71,16 +69,16 @@ def thresholds_of(header):
 
 
 def compare_sections(entry, settings, whole_library):
-    """One arc point with the cut-down section and with the whole library section."""
+    """One arc point simulated with the cut-down section and with the whole library."""
     cut = nldm.bench(entry, settings)
     arc = cut.cell.arcs[0]
     slews = nldm.geometric(*settings.slew_range, settings.points)
     whole = Bench(pool.engine(), cut.cell, settings.corner, whole_library, settings.thresholds)
     started = time.monotonic()
-    whole_value = whole._measure_arc(arc, slews[1], 10e-15, {"check": "whole library"})
+    whole_value = whole.measure_arc(arc, slews[1], 10e-15, {"check": "whole library"})
     whole_seconds = time.monotonic() - started
     started = time.monotonic()
-    cut_value = cut._measure_arc(arc, slews[1], 10e-15, {"check": "cut-down section"})
+    cut_value = cut.measure_arc(arc, slews[1], 10e-15, {"check": "cut-down section"})
     cut_seconds = time.monotonic() - started
     return {"arc": arc.label, "whole": whole_value, "cut": cut_value,
             "whole_seconds": whole_seconds, "cut_seconds": cut_seconds}
@@ -93,7 +91,10 @@ def shipped_header():
 
 
 def settings_for(corner_name, build="build", names=None):
-    """Settings of a corner, with its cut-down model section written, the cells and the header."""
+    """Settings, cell entries and shipped header of a corner.
+
+    The corner's cut-down model section is written to build/models on the way.
+    """
     if corner_name not in CORNERS:
         raise nldm.CharacterisationError(f"unknown corner {corner_name}; "
                                          f"known: {', '.join(CORNERS)}")
@@ -134,7 +135,7 @@ def write_netlists(entries, folder):
 
 
 def sample_plan(path=SAMPLE):
-    """The cells that CI rebuilds whole, by corner, from the sample list."""
+    """Cells that CI rebuilds whole, by corner name."""
     data = tomllib.loads(Path(path).read_text())
     plan = {}
     for part in data.get("sample", []):
@@ -154,20 +155,23 @@ def sample_plan(path=SAMPLE):
 
 
 def characterise(plan, out_folder, build="build", log=sys.stderr):
-    """Libraries of several corners, each with its own cells (None: every listed cell).
+    """Write the library of each corner of plan, a mapping of corner name to cell names
+    (None for every listed cell), and return each path with its report.
 
-    Every phase hands the jobs of all corners to the pool at once, so the corners share
-    the cores.
+    Every phase hands the jobs of all corners to the pool at once, so the corners share the
+    cores.
     """
     started = time.monotonic()
     build = Path(build).resolve()
     run_root = build / "run"
+
+    # corner settings
     corners = {}
     for corner_name, names in plan.items():
         settings, entries, header = settings_for(corner_name, build, names)
         corners[corner_name] = (settings, entries, header)
 
-    # one check for each model section, at the first corner that uses it
+    # model section checks
     sections = {}
     for settings, entries, _ in corners.values():
         sections.setdefault(settings.corner.section, (entries[0], settings))
@@ -190,8 +194,8 @@ def characterise(plan, out_folder, build="build", log=sys.stderr):
                 keys.append((corner_name, kind, entry["name"]))
     results = dict(zip(keys, pool.run(jobs, run_root, "logic, maximum loads and leakage", log)))
 
-    # timing groups of one state and capacitances first, then the groups over several
-    # states, whose first grid and first midpoints the cache then holds
+    # timing groups of one state and capacitances run first, because the groups over several
+    # states then find their first grid and first midpoints in the cache.
     single, several = [], []
     for corner_name, (settings, entries, _) in corners.items():
         for entry in entries:
@@ -213,13 +217,14 @@ def characterise(plan, out_folder, build="build", log=sys.stderr):
                          ("timing groups over several states", several)):
         if not batch:
             continue
-        # longest first, so the pool ends together
+        # longest jobs first
         batch.sort(key=lambda job: job[1][1] != "arc")
         done = pool.run([job for job, _ in batch], run_root, label, log)
         measured.update({key: result for (_, key), result in zip(batch, done)})
     write_netlists([entry for _, entries, _ in corners.values() for entry in entries],
                    build / "netlists")
 
+    # libraries and reports
     written = []
     pending = PENDING.read_text() if PENDING.is_file() else ""
     for corner_name, (settings, entries, header) in corners.items():
