@@ -92,10 +92,10 @@ def test_a_file_that_does_not_parse_fails():
 
 # the file list
 
-def test_own_library_must_exist(tmp_path):
+def test_written_library_must_exist(tmp_path):
     with pytest.raises(round_trip.StudyError, match="no library"):
         round_trip.run([tmp_path / "none.lib"], tmp_path)
-    with pytest.raises(round_trip.StudyError, match="no own library"):
+    with pytest.raises(round_trip.StudyError, match="no written library"):
         round_trip.run([], tmp_path)
 
 

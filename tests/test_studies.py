@@ -69,7 +69,7 @@ def test_stepped_resistor_passes_on_its_deck(tmp_path, capsys):
     rows = stepped_resistor.run(tmp_path)
     assert [row["rload"] for row in rows] == ["1k", "10M"]
     assert all(row["pass"] for row in rows)
-    assert rows[1]["current"] == pytest.approx(100e-9, rel=1e-9)
+    assert rows[1]["current"] == pytest.approx(100e-9, rel=1e-9, abs=0)
     assert "misses" not in capsys.readouterr().out
 
 

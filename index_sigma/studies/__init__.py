@@ -1,0 +1,31 @@
+import importlib
+import pkgutil
+
+
+class StudyError(RuntimeError):
+    """A study that cannot judge: a missing library, deck or table, or a figure that is not a
+    number. A study's misses are rows with pass False, never this error."""
+
+
+_STUDIES = {}
+
+
+def study(name):
+    """Register a function as the study called name.
+
+    The function takes the library folder, the build folder and the corner names (None for
+    every corner) as keywords, and returns one row per figure with a boolean "pass".
+    """
+    def register(function):
+        if name in _STUDIES and _STUDIES[name] is not function:
+            raise StudyError(f"two studies are called {name}")
+        _STUDIES[name] = function
+        return function
+    return register
+
+
+def studies():
+    """Every registered study by name, with every module of this package imported."""
+    for module in pkgutil.iter_modules(__path__):
+        importlib.import_module(f"{__name__}.{module.name}")
+    return dict(sorted(_STUDIES.items()))

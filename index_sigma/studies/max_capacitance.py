@@ -1,18 +1,13 @@
-"""Second simulation of each written max_capacitance: the slowest edge there is the maximum transition."""
-
 import sys
 from pathlib import Path
 
 from ..char import flow, nldm
-from ..spice import pool
 from ..liberty import reader
+from ..spice import pool
+from . import StudyError, study
 
-# own bound: the search stops within 0.2%, so 1% leaves room for nothing but a wrong load
+# the search stops within 0.2%, so a 1% bound leaves room for nothing but a wrong load.
 BOUND = 0.01
-
-
-class StudyError(RuntimeError):
-    pass
 
 
 def judge(cell, pin, written_pf, worst_ns, target_ns, bound=BOUND):
@@ -24,7 +19,7 @@ def judge(cell, pin, written_pf, worst_ns, target_ns, bound=BOUND):
 
 
 def _simulate(entry, settings, output, load):
-    # re-simulation checks a written figure, so it bypasses the cache
+    # the second simulation bypasses the cache, because it checks a written figure.
     settings = nldm.Settings(**{**settings.__dict__, "cache": None})
     deck = nldm.bench(entry, settings)
     slew = settings.slew_range[1]
@@ -32,6 +27,14 @@ def _simulate(entry, settings, output, load):
     if not values:
         raise StudyError(f"{entry['name']} has no arc to {output}")
     return max(max(value["rise_transition"], value["fall_transition"]) for value in values)
+
+
+@study("max_capacitance")
+def main(library="build/lib", build="build", corners=None):
+    results = []
+    for corner in corners or list(flow.CORNERS):
+        results += run(f"{library}/{corner}/index_sigma__{corner}.lib", corner, build)
+    return results
 
 
 def run(library_path, corner_name, build="build", log=sys.stdout):

@@ -1,5 +1,3 @@
-"""Internal power and leakage of written libraries against a simulation of the study's own."""
-
 import sys
 from pathlib import Path
 from string import Template
@@ -12,24 +10,22 @@ from ..liberty.reader import cell_tables, read_library
 from ..spice import pool, runs
 from ..spice.deck import Deck
 from ..spice.notation import spice
+from . import StudyError, study
 
 DECK = Path(__file__).resolve().parents[2] / "decks" / "power.sp"
 CORNER = "tt_025C_1v80"
 BOUND = 0.20
-# cell, switching input, output, side inputs held, entry (index_1, index_2) of the table; the
-# far corner of inv_8 is where the output settles slowest within its window
+# each case names the cell, the switching input, the output, the side inputs held and the
+# table entry (index_1, index_2). the far corner of inv_8 is where the output settles slowest
+# within its window.
 CASES = (
     ("sky130_fd_sc_hd__inv_8", "A", "Y", {}, (2, 2)),
     ("sky130_fd_sc_hd__inv_8", "A", "Y", {}, (-1, -1)),
     ("sky130_fd_sc_hd__nand3_1", "A", "Y", {"B": True, "C": True}, (2, 2)),
 )
-# the input rises here, and falls after the output has long settled
+# input timing
 START = 1e-9
 SETTLE = 6e-9
-
-
-class StudyError(RuntimeError):
-    pass
 
 
 def judge(cell, figure, written, simulated, bound=BOUND):
@@ -68,22 +64,22 @@ def _leakage(entry, settings, levels, output, load):
 def _simulate(entry, settings, pin, output, side, slew, load, state):
     """Energy of the output's falling and rising edge (J), and the leakage (W) of state."""
     vdd = settings.corner.vdd
-    thresholds = settings.thresholds
-    ramp = slew * thresholds.slew_derate / ((thresholds.slew_upper_rise -
-                                             thresholds.slew_lower_rise) / 100)
+    rise, fall = (settings.thresholds.full_swing(slew, edge) for edge in ("rise", "fall"))
     levels = {**{name: False for name in entry["inputs"]}, **side}
     deck = _deck(entry, settings, levels, output)
-    fall_at = START + ramp + SETTLE
-    stop = fall_at + ramp + SETTLE
-    waveform = ["PWL", 0, 0, START, 0, START + ramp, vdd, fall_at, vdd, fall_at + ramp, 0]
-    step = min(ramp, 20e-12) / 20
+
+    # input ramps
+    fall_at = START + rise + SETTLE
+    stop = fall_at + fall + SETTLE
+    waveform = ["PWL", 0, 0, START, 0, START + rise, vdd, fall_at, vdd, fall_at + fall, 0]
+    step = min(rise, fall, 20e-12) / 20
     result = runs.tran(deck, step, stop, tmax=step, params=[("cload", load)],
                        stimuli={f"v{pin.lower()}": waveform}, temp=settings.corner.temp)
     time = result.row("time")
     supply = -(result.row("i(vvpwr)") + result.row("i(vvpb)"))
     vout = result.row(f"v({output.lower()})")
 
-    # each window's supply energy, less the leakage of the state its input edge leads to
+    # window energies less leakage
     energies = {}
     for start, end, high in ((START, fall_at, True), (fall_at, time[-1], False)):
         inside = (time >= start) & (time <= end)
@@ -98,6 +94,13 @@ def _simulate(entry, settings, pin, output, side, slew, load, state):
 
     leakage = _leakage(entry, settings, {**levels, **state}, output, load)
     return energies["fall"], energies["rise"], leakage
+
+
+@study("power")
+def main(library="build/lib", build="build", corners=None):
+    if corners and corners != [CORNER]:
+        raise StudyError(f"the power study runs at {CORNER} only")
+    return run(library, build)
 
 
 def run(library_folder="lib", build="build", log=sys.stdout):

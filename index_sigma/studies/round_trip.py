@@ -1,5 +1,3 @@
-"""Parse, write and parse again of every shipped sky130_fd_sc_hd corner and the own libraries."""
-
 import sys
 import time
 from pathlib import Path
@@ -7,13 +5,10 @@ from pathlib import Path
 from ..char import kit
 from ..liberty import grammar, scanner, tree
 from ..spice import pool
+from . import StudyError, study
 
-# the kit ships 16 NLDM corners and 2 ccsnoise corners of sky130_fd_sc_hd
+# 16 NLDM and 2 ccsnoise corners
 SHIPPED = 18
-
-
-class StudyError(RuntimeError):
-    pass
 
 
 def shipped_files():
@@ -97,15 +92,22 @@ def round_trip(path):
     }
 
 
-def run(own, build="build", log=sys.stdout):
-    own = [Path(path) for path in own]
-    missing = [str(path) for path in own if not path.is_file()]
+@study("round_trip")
+def main(library="build/lib", build="build", corners=None):
+    written = sorted(Path("lib").glob("*/*.lib")) + sorted(Path(library).rglob("*.lib"))
+    return run(written, build)
+
+
+def run(written, build="build", log=sys.stdout):
+    written = [Path(path) for path in written]
+    missing = [str(path) for path in written if not path.is_file()]
     if missing:
         raise StudyError(f"no library at {', '.join(missing)}")
-    if not own:
-        raise StudyError("no own library to read")
-    files = shipped_files() + own
-    # largest first, so the pool ends together
+    if not written:
+        raise StudyError("no written library to read")
+    files = shipped_files() + written
+
+    # largest files first
     files.sort(key=lambda path: path.stat().st_size, reverse=True)
     results = pool.run([(round_trip, (str(path),)) for path in files], Path(build) / "run",
                        "round_trip study", sys.stderr)

@@ -1,20 +1,15 @@
-"""Currents of a stepped resistor across 1 V, against their hand values."""
-
 import math
 import sys
 from pathlib import Path
 
 from ..spice import pool, runs
+from . import StudyError, study
 
 DECK = Path(__file__).resolve().parents[2] / "decks" / "resistor.sp"
 
-# step values as written, with 1 V / R worked out by hand
+# step values with 1 V / R by hand
 CASES = (("1k", 1e-3), ("10M", 100e-9))
 BOUND_PCT = 1.0
-
-
-class StudyError(RuntimeError):
-    pass
 
 
 def judge(text, measured, expected, bound_pct=BOUND_PCT):
@@ -27,8 +22,13 @@ def judge(text, measured, expected, bound_pct=BOUND_PCT):
 
 def _measure(deck, values):
     result = runs.op(deck, step={"param": "rload", "method": "list", "values": values})
-    # the source's branch current flows into its positive node
+    # a source's branch current flows into its positive node.
     return [-float(current) for current in result.array("i(vsupply)")[:, 0]]
+
+
+@study("stepped_resistor")
+def main(library=None, build="build", corners=None):
+    return run(build)
 
 
 def run(build="build", deck=DECK, log=sys.stdout):
