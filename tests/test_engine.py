@@ -83,7 +83,7 @@ def test_alters_of_one_point_do_not_reach_the_next(isolated, tmp_path):
     assert status == "ok", values
     first, larger, again = values
     assert again == first
-    assert larger == pytest.approx(10 * first, rel=0.02)
+    assert larger == pytest.approx(10 * first, rel=0.02, abs=0)
 
 
 def test_one_instance_and_one_folder_per_process(isolated, tmp_path):

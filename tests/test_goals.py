@@ -249,11 +249,11 @@ def test_integral_of_a_known_pulse():
     # a 1 mA trapezoid: 1 ns up, 2 ns flat, 1 ns down: 3 pC
     t = np.array([0.0, 1.0, 2.0, 4.0, 5.0, 6.0]) * NS
     i = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0]) * 1e-3
-    assert integral(t, i, 0.0, 6 * NS) == pytest.approx(3e-12, rel=1e-12)
+    assert integral(t, i, 0.0, 6 * NS) == pytest.approx(3e-12, rel=1e-12, abs=0)
     # ends between samples are interpolated: 0.375 + 2 + 0.375 pC
-    assert integral(t, i, 1.5 * NS, 4.5 * NS) == pytest.approx(2.75e-12, rel=1e-12)
+    assert integral(t, i, 1.5 * NS, 4.5 * NS) == pytest.approx(2.75e-12, rel=1e-12, abs=0)
     # inside one segment of the rising ramp: 1.25 ns .. 1.75 ns, mean 0.5 mA
-    assert integral(t, i, 1.25 * NS, 1.75 * NS) == pytest.approx(0.25e-12, rel=1e-12)
+    assert integral(t, i, 1.25 * NS, 1.75 * NS) == pytest.approx(0.25e-12, rel=1e-12, abs=0)
     assert integral(t, i, 3 * NS, 3 * NS) == 0.0
 
 

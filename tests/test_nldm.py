@@ -69,9 +69,9 @@ def test_step_that_no_grid_follows_is_a_miss(monkeypatch):
 
 
 def test_tolerance_is_the_larger_of_percentage_and_time():
-    assert nldm.tolerance(10e-12, SETTINGS) == pytest.approx(2e-12)
-    assert nldm.tolerance(100e-12, SETTINGS) == pytest.approx(5e-12)
-    assert nldm.tolerance(-100e-12, SETTINGS) == pytest.approx(5e-12)
+    assert nldm.tolerance(10e-12, SETTINGS) == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert nldm.tolerance(100e-12, SETTINGS) == pytest.approx(5e-12, rel=1e-9, abs=0)
+    assert nldm.tolerance(-100e-12, SETTINGS) == pytest.approx(5e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("start, stop, count", [(0, 1, 5), (1, 1, 5), (2, 1, 5), (1, 2, 1)])
@@ -92,7 +92,7 @@ def test_load_for_the_maximum_transition_is_found_on_a_bent_curve():
         return 100e-12 + 1.4e3 * load + 2e-10 * np.tanh(load / 50e-15)
 
     load = nldm._solve_load(worst, 1.5e-9, "fake", "Y")
-    assert worst(load) == pytest.approx(1.5e-9, rel=0.002)
+    assert worst(load) == pytest.approx(1.5e-9, rel=0.002, abs=0)
 
 
 def test_load_search_fails_where_the_transition_never_grows():
@@ -129,7 +129,7 @@ def test_max_capacitance_follows_the_slowest_edge_of_any_arc(monkeypatch, first_
     monkeypatch.setattr(nldm, "bench", lambda entry, settings: fake)
     load = nldm.job_max_capacitance({"name": "fake"}, SETTINGS)["Y"]
     slowest = 1.3 * 1.2 * (50e-12 + 1e4 * load)
-    assert slowest == pytest.approx(1.5e-9, rel=0.002)
+    assert slowest == pytest.approx(1.5e-9, rel=0.002, abs=0)
 
 
 class LevelBench:
@@ -231,7 +231,7 @@ def test_group_over_states_follows_the_slowest_where_it_changes(monkeypatch, fun
     for i, slew in enumerate(slews):
         for j, load in enumerate(result.index_2):
             expected = max(_early(slew, load), _late(slew, load))
-            assert result.tables["cell_rise"][i][j] == pytest.approx(expected, rel=1e-12)
+            assert result.tables["cell_rise"][i][j] == pytest.approx(expected, rel=1e-12, abs=0)
     # off the grid, the slowest state is within the sign-off bound
     generator = np.random.default_rng(11)
     for _ in range(200):

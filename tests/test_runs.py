@@ -117,7 +117,7 @@ def test_params_hold_for_their_run_only(isolated, tmp_path):
     assert status == "ok", value
     first, larger, again = value
     assert first == pytest.approx(1e-3, rel=1e-9)
-    assert larger == pytest.approx(100e-9, rel=1e-9)
+    assert larger == pytest.approx(100e-9, rel=1e-9, abs=0)
     assert again == first
 
 
@@ -145,12 +145,12 @@ def test_rc_step_delay_against_rc_ln2_and_the_deck_waveform_after(isolated, tmp_
     status, value = isolated(_rc_delays, tmp_path / "run")
     assert status == "ok", value
     capacitances, delays, starts, plain_start, plain_peak = value
-    assert capacitances == pytest.approx([1e-12, 2e-12, 3e-12], rel=1e-12)
+    assert capacitances == pytest.approx([1e-12, 2e-12, 3e-12], rel=1e-12, abs=0)
     # 50% of a 1 ps ramp into 1k and C: RC ln 2, the ramp shifting it by well under 0.1%
-    assert delays == pytest.approx([1e3 * c * math.log(2) for c in capacitances], rel=1e-3)
+    assert delays == pytest.approx([1e3 * c * math.log(2) for c in capacitances], rel=1e-3, abs=0)
     # the stimulus started at 2 ns; the next run is at the deck's own 1 ns pulse of 1 V
-    assert starts == pytest.approx([2e-9 + 0.5e-12] * 3, rel=1e-6)
-    assert plain_start == pytest.approx(1e-9 + 0.5e-12, rel=1e-6)
+    assert starts == pytest.approx([2e-9 + 0.5e-12] * 3, rel=1e-6, abs=0)
+    assert plain_start == pytest.approx(1e-9 + 0.5e-12, rel=1e-6, abs=0)
     assert plain_peak == pytest.approx(1.0, rel=1e-9)
 
 

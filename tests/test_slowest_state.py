@@ -40,6 +40,6 @@ def test_group_without_when_holds_the_slowest_state_of_a_second_simulation(isola
         largest = first[name] if first[name] > second[name] else second[name]
         table = getattr(group, name)
         assert table.index_1[i] * 1e-9 == slew and table.index_2[j] * 1e-12 == load
-        assert table.values[i][j] * 1e-9 == pytest.approx(largest, rel=1e-6), name
+        assert table.values[i][j] * 1e-9 == pytest.approx(largest, rel=1e-6, abs=0), name
     # the states differ, so taking the other would show
     assert first["cell_rise"] != pytest.approx(second["cell_rise"], rel=1e-3)

@@ -17,7 +17,7 @@ def test_lin_runs_both_ends_in_slicap_notation():
     step = parse(lin("2p", "20p", 10))
     assert step.param == "cval" and len(step) == 10
     assert step.values[0] == 2e-12 and step.values[-1] == 20e-12
-    assert step.values[1] == pytest.approx(4e-12, rel=1e-12)
+    assert step.values[1] == pytest.approx(4e-12, rel=1e-12, abs=0)
 
 
 def test_lin_downward_and_mega():
