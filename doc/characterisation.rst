@@ -4,8 +4,7 @@ Characterisation
 Every table of a written library comes from ngspice runs of the kit's plain cell netlist
 (``libs.ref/sky130_fd_sc_hd/spice``) with the kit's combined device models
 (``libs.tech/combined``). The shipped tt_025C_1v80 Liberty is read for its header only. Its
-units, thresholds, slew derate, driver waveform and voltage map are written into every library,
-which carries its own operating conditions.
+units, thresholds, slew derate, driver waveform and voltage map are written into every library.
 
 Cells
 -----
@@ -19,9 +18,10 @@ The arcs follow from the function. For each input and output, every state of the
 which the output depends on the input (the Boolean difference) is a side state, and the output's
 direction for a rising input gives that state's sense. An input with a single side state gets
 one timing group without ``when``. An input with several side states gets one timing group per
-state, with that state as ``when`` and ``sdf_cond`` and the state's own sense, and one more group
-without ``when`` whose entries are, table by table, those of the state that is slowest at that
-index point, simulated there. That group is ``non_unate`` where the states differ in sense.
+state, with that state as ``when`` and ``sdf_cond`` and with the sense of that state. It also
+gets one group without ``when`` whose entries are, table by table, those of the state that is
+slowest at that index point, simulated there. That group is ``non_unate`` where the states
+differ in sense.
 
 .. list-table:: Cells built
    :header-rows: 1
@@ -61,9 +61,9 @@ index point, simulated there. That group is ``non_unate`` where the states diffe
 
 ``index_sigma_nand3_1_tied`` is the ring stage whose three inputs switch together. Its netlist,
 ``decks/index_sigma_nand3_1_tied.sp``, places the kit's nand3_1 with A, B and C joined to one
-input A. It is characterised like the kit cells, written with ``dont_use : true`` and the
-nand3_1's area, and ``python -m index_sigma char`` writes its subcircuit with the kit cell's to
-``build/netlists/`` for sign-off to include.
+input A. It is characterised like the kit cells and written with ``dont_use : true`` and the
+nand3_1's area. ``python -m index_sigma char`` writes its subcircuit, with those of the kit
+cells, to ``build/netlists/`` for sign-off to include.
 
 Corners
 -------
@@ -90,19 +90,19 @@ Corners
      - 125 C
      - no shipped table (a ring corner)
 
-Every corner uses the tt model section at 1.8 V and holds all seven cells. Its library carries
-its own ``operating_conditions``, ``default_operating_conditions`` and ``nom_temperature``.
-``python -m index_sigma char`` hands the jobs of every corner to the worker pool together, phase
-by phase, so the corners share the cores.
+Every corner uses the tt model section at 1.8 V and holds all seven cells. The library of a
+corner carries that corner's ``operating_conditions``, ``default_operating_conditions`` and
+``nom_temperature``. ``python -m index_sigma char`` hands the jobs of every corner to the worker
+pool together, phase by phase, so the corners share the cores.
 
 Model section
 -------------
 
 The model section of a corner (``tt`` for tt_025C_1v80) is cut down to the section's parameter
 files, ``models_global.spice`` and the subcircuits of the devices that the cells instantiate, and
-written to ``build/models/``. It loads in about 0.2 s where the whole combined library took
-4 to 6 s in the runs recorded here. Before each ``char`` run, one arc point is simulated with
-both, and every delay and transition must agree to 1e-6 relative.
+written to ``build/models/``. In the runs that this manual records, the cut-down section loaded
+in about 0.2 s and the whole combined library in 4 to 6 s. Before each ``char`` run, one arc
+point is simulated with both, and every delay and transition must agree to 1e-6 relative.
 
 Bench
 -----
@@ -114,17 +114,20 @@ one point carries over to the next.
 
 The input is a straight ramp whose time between the slew thresholds, times the slew derate, is
 the table index, which matches the header's ``normalized_driver_waveform``. With 20% and 80% the
-full ramp is the index divided by 0.6. The input rises, rests, falls and rests again, so one
+full ramp is the index divided by 0.6. A rising edge takes the rise thresholds and a falling
+edge the fall thresholds, at the input and at the output alike. The input rises, rests, falls and rests again, and one
 transient measures both output edges of a point.
 
-The step is sized in two runs. A coarse run finds the output delays and transitions. The
-measured run then limits the step to 1/40 of the faster output edge and rests the input for the
-slower delay plus five times the slower output edge, so a cell with a long internal path
-(fa_2 SUM) settles as well as an inverter. The output must lie within 1% of its rail before the
-second input edge and at the end, or the rest is doubled and the run repeated. A measured run
-whose faster edge has become shorter than the step allows is repeated with the smaller step. On inv_8 this keeps delays and
-transitions within 0.2% of runs with a step ten times smaller, at 10 ps and 1 pF, 1.5 ns and
-0.5 fF, and 100 ps and 30 fF (``tests/test_bench.py``).
+The time step is sized in two runs. A scout run with a coarse step finds the output delays and
+transitions. The measured run then limits the step to 1/40 of the faster output edge of the
+scout run, and it rests the input for the slower delay plus five times the slower output edge.
+A cell with a long internal path (fa_2 SUM) therefore settles as well as an inverter. The output
+must lie within 1% of its rail before the second input edge and at the end of the run, or the
+rest is doubled and the measured run is repeated. The measured run is accepted when its step is
+no more than 1.25 times 1/40 of its own faster output edge. Otherwise it is repeated with the
+step and rest taken from its edges. On inv_8 these rules keep delays and transitions within
+0.2% of runs with a step ten times smaller, at 10 ps and 1 pF, 1.5 ns and 0.5 fF, and 100 ps
+and 30 fF (``tests/test_bench.py``).
 
 .. list-table:: Measurements
    :header-rows: 1
@@ -158,24 +161,26 @@ Power
 
 One transient gives an arc's delays, transitions and energies. The window of the first output
 edge runs from the start of the input's first edge to the start of its second, and the window
-of the second output edge from there to the end of the run. The static power of a window is the
-supply current at its end, when the output has settled, times the supply voltage. The load's
-share is C V\ :sup:`2` on the output's rising edge only, because the supplies give the load no
-charge when the output falls. Energy that the input source couples into VPWR through the gate
+of the second output edge from there to the end of the run. The static energy of a window is
+the leakage of the input state that its edge leads to, from an operating point of that state,
+times the window's length. The supply current at the window's end is not used, because it still
+carries the last percent of the output's settling at high loads. The load's share is
+C V\ :sup:`2` on the output's rising edge only, because the supplies give the load no charge
+when the output falls. Energy that the input source couples into VPWR through the gate
 capacitance makes the falling-edge energy negative on inverting cells (inv_8 about -17 fJ at
 79 ps and 8.5 fF, against 37 fJ for the rising edge).
 
 Each timing group of one side state gets an ``internal_power`` group with the same ``when`` and
 ``rise_power`` and ``fall_power`` tables, in pJ (the library's capacitance unit times its
 voltage unit squared), on the timing group's index. The group without ``when`` over several
-states has no power group of its own. Each input state gets a ``leakage_power`` group with its
-``when``, and ``cell_leakage_power`` is the mean of the states, in nW.
+states has no power group. Each input state gets a ``leakage_power`` group with its ``when``,
+and ``cell_leakage_power`` is the mean of the states, in nW.
 
-``python -m index_sigma study power`` reads the written tt_025C_1v80 library and simulates its
-own deck (``decks/power.sp``, through the stepped-run layer) for inv_8 and nand3_1 at the entry
-(2, 2) of the A to Y tables. It integrates the supply current in its own code and holds the
-rise power, the fall power and the first leakage state within 20%. A swapped rise and fall or a
-factor of 2 fails it (``tests/test_studies.py``).
+``python -m index_sigma study power`` reads the written tt_025C_1v80 library and simulates a
+separate deck (``decks/power.sp``, through the stepped-run layer) for inv_8 and nand3_1 at the
+entry (2, 2) of the A to Y tables. It integrates the supply current without the bench's code
+and holds the rise power, the fall power and the first leakage state within 20%. A swapped rise
+and fall or a factor of 2 fails it (``tests/test_studies.py``).
 
 Grid
 ----
@@ -190,306 +195,55 @@ of a timing group, and its power tables, share one index. A group that would nee
 points on either axis is left out of the library and must stand in ``signoff/pending`` under
 ``arc:CELL/CORNER/GROUP``, or the run fails.
 
-The grids of every group at tt_025C_1v80 are below. The other corners end with grids of the
-same kind, from 5 by 5 up to 12 by 16 (tt_n40C_1v80), and no group at any corner was left out.
+In the ``make lib`` run that wrote the committed libraries (see Results), the 70 timing groups
+at tt_025C_1v80 ended with grids from 5 by 5 to 11 by 14. The other corners ended with grids
+from 5 by 5 up to 12 by 16 (tt_n40C_1v80), and no group at any corner was left out.
 
-.. list-table:: Grids at tt_025C_1v80, from the ``make lib`` run of the five corners
+``python -m index_sigma char`` writes a report of each corner to
+``build/reports/char_CORNER.json``, which holds the grid of every timing group.
+
+.. list-table:: Report of one corner
    :header-rows: 1
 
-   * - timing group
-     - sense
-     - index_1 by index_2
-     - worst midpoint, share of the bound
-   * - index_sigma_nand3_1_tied A_Y
-     - negative_unate
-     - 10 by 10
-     - 0.59
-   * - a221oi_1 A1_Y
-     - negative_unate
-     - 10 by 6
-     - 0.68
-   * - a221oi_1 A1_Y_A21_B10_B20_C10
-     - negative_unate
-     - 10 by 6
-     - 0.68
-   * - a221oi_1 A1_Y_A21_B10_B21_C10
-     - negative_unate
-     - 11 by 8
-     - 0.48
-   * - a221oi_1 A1_Y_A21_B11_B20_C10
-     - negative_unate
-     - 10 by 7
-     - 0.69
-   * - a221oi_1 A2_Y
-     - negative_unate
-     - 9 by 6
-     - 0.68
-   * - a221oi_1 A2_Y_A11_B10_B20_C10
-     - negative_unate
-     - 10 by 6
-     - 0.55
-   * - a221oi_1 A2_Y_A11_B10_B21_C10
-     - negative_unate
-     - 9 by 6
-     - 0.63
-   * - a221oi_1 A2_Y_A11_B11_B20_C10
-     - negative_unate
-     - 9 by 6
-     - 0.68
-   * - a221oi_1 B1_Y
-     - negative_unate
-     - 10 by 8
-     - 0.50
-   * - a221oi_1 B1_Y_A10_A20_B21_C10
-     - negative_unate
-     - 10 by 8
-     - 0.53
-   * - a221oi_1 B1_Y_A10_A21_B21_C10
-     - negative_unate
-     - 10 by 8
-     - 0.55
-   * - a221oi_1 B1_Y_A11_A20_B21_C10
-     - negative_unate
-     - 10 by 8
-     - 0.50
-   * - a221oi_1 B2_Y
-     - negative_unate
-     - 9 by 7
-     - 0.65
-   * - a221oi_1 B2_Y_A10_A20_B11_C10
-     - negative_unate
-     - 9 by 7
-     - 0.68
-   * - a221oi_1 B2_Y_A10_A21_B11_C10
-     - negative_unate
-     - 9 by 7
-     - 0.69
-   * - a221oi_1 B2_Y_A11_A20_B11_C10
-     - negative_unate
-     - 9 by 7
-     - 0.65
-   * - a221oi_1 C1_Y
-     - negative_unate
-     - 11 by 11
-     - 0.53
-   * - a221oi_1 C1_Y_A10_A20_B10_B20
-     - negative_unate
-     - 11 by 12
-     - 0.53
-   * - a221oi_1 C1_Y_A10_A20_B10_B21
-     - negative_unate
-     - 11 by 12
-     - 0.58
-   * - a221oi_1 C1_Y_A10_A20_B11_B20
-     - negative_unate
-     - 11 by 11
-     - 0.53
-   * - a221oi_1 C1_Y_A10_A21_B10_B20
-     - negative_unate
-     - 11 by 12
-     - 0.53
-   * - a221oi_1 C1_Y_A10_A21_B10_B21
-     - negative_unate
-     - 11 by 12
-     - 0.53
-   * - a221oi_1 C1_Y_A10_A21_B11_B20
-     - negative_unate
-     - 11 by 11
-     - 0.53
-   * - a221oi_1 C1_Y_A11_A20_B10_B20
-     - negative_unate
-     - 11 by 11
-     - 0.53
-   * - a221oi_1 C1_Y_A11_A20_B10_B21
-     - negative_unate
-     - 11 by 11
-     - 0.53
-   * - a221oi_1 C1_Y_A11_A20_B11_B20
-     - negative_unate
-     - 11 by 11
-     - 0.53
-   * - fa_2 A_COUT
-     - positive_unate
-     - 6 by 5
-     - 0.62
-   * - fa_2 A_COUT_B0_CIN1
-     - positive_unate
-     - 6 by 5
-     - 0.62
-   * - fa_2 A_COUT_B1_CIN0
-     - positive_unate
-     - 6 by 5
-     - 0.62
-   * - fa_2 A_SUM
-     - non_unate
-     - 5 by 5
-     - 0.58
-   * - fa_2 A_SUM_B0_CIN0
-     - positive_unate
-     - 6 by 5
-     - 0.64
-   * - fa_2 A_SUM_B0_CIN1
-     - negative_unate
-     - 6 by 6
-     - 0.37
-   * - fa_2 A_SUM_B1_CIN0
-     - negative_unate
-     - 6 by 6
-     - 0.47
-   * - fa_2 A_SUM_B1_CIN1
-     - positive_unate
-     - 6 by 5
-     - 0.52
-   * - fa_2 B_COUT
-     - positive_unate
-     - 7 by 5
-     - 0.65
-   * - fa_2 B_COUT_A0_CIN1
-     - positive_unate
-     - 6 by 5
-     - 0.68
-   * - fa_2 B_COUT_A1_CIN0
-     - positive_unate
-     - 7 by 5
-     - 0.63
-   * - fa_2 B_SUM
-     - non_unate
-     - 5 by 5
-     - 0.63
-   * - fa_2 B_SUM_A0_CIN0
-     - positive_unate
-     - 6 by 5
-     - 0.68
-   * - fa_2 B_SUM_A0_CIN1
-     - negative_unate
-     - 5 by 5
-     - 0.69
-   * - fa_2 B_SUM_A1_CIN0
-     - negative_unate
-     - 6 by 5
-     - 0.62
-   * - fa_2 B_SUM_A1_CIN1
-     - positive_unate
-     - 6 by 5
-     - 0.57
-   * - fa_2 CIN_COUT
-     - positive_unate
-     - 7 by 5
-     - 0.67
-   * - fa_2 CIN_COUT_A0_B1
-     - positive_unate
-     - 7 by 5
-     - 0.68
-   * - fa_2 CIN_COUT_A1_B0
-     - positive_unate
-     - 7 by 5
-     - 0.67
-   * - fa_2 CIN_SUM
-     - non_unate
-     - 6 by 5
-     - 0.57
-   * - fa_2 CIN_SUM_A0_B0
-     - positive_unate
-     - 7 by 6
-     - 0.58
-   * - fa_2 CIN_SUM_A0_B1
-     - negative_unate
-     - 5 by 5
-     - 0.62
-   * - fa_2 CIN_SUM_A1_B0
-     - negative_unate
-     - 6 by 5
-     - 0.47
-   * - fa_2 CIN_SUM_A1_B1
-     - positive_unate
-     - 6 by 5
-     - 0.69
-   * - inv_8 A_Y
-     - negative_unate
-     - 11 by 14
-     - 0.61
-   * - mux2_4 A0_X
-     - positive_unate
-     - 7 by 6
-     - 0.69
-   * - mux2_4 A0_X_A10_S0
-     - positive_unate
-     - 7 by 6
-     - 0.69
-   * - mux2_4 A0_X_A11_S0
-     - positive_unate
-     - 8 by 7
-     - 0.48
-   * - mux2_4 A1_X
-     - positive_unate
-     - 7 by 6
-     - 0.69
-   * - mux2_4 A1_X_A00_S1
-     - positive_unate
-     - 7 by 6
-     - 0.69
-   * - mux2_4 A1_X_A01_S1
-     - positive_unate
-     - 8 by 7
-     - 0.48
-   * - mux2_4 S_X
-     - non_unate
-     - 6 by 6
-     - 0.55
-   * - mux2_4 S_X_A00_A11
-     - positive_unate
-     - 7 by 6
-     - 0.55
-   * - mux2_4 S_X_A01_A10
-     - negative_unate
-     - 6 by 6
-     - 0.61
-   * - nand3_1 A_Y_B1_C1
-     - negative_unate
-     - 10 by 10
-     - 0.69
-   * - nand3_1 B_Y_A1_C1
-     - negative_unate
-     - 10 by 10
-     - 0.63
-   * - nand3_1 C_Y_A1_B1
-     - negative_unate
-     - 10 by 10
-     - 0.60
-   * - xnor2_1 A_Y
-     - non_unate
-     - 7 by 5
-     - 0.66
-   * - xnor2_1 A_Y_B0
-     - negative_unate
-     - 9 by 8
-     - 0.67
-   * - xnor2_1 A_Y_B1
-     - positive_unate
-     - 7 by 5
-     - 0.69
-   * - xnor2_1 B_Y
-     - non_unate
-     - 9 by 6
-     - 0.69
-   * - xnor2_1 B_Y_A0
-     - negative_unate
-     - 10 by 10
-     - 0.63
-   * - xnor2_1 B_Y_A1
-     - positive_unate
-     - 7 by 5
-     - 0.70
+   * - entry
+     - contents
+   * - ``arcs``
+     - one entry per timing group, with its cell, label, sense, ``when``, number of side states,
+       ``index_1`` in ns and ``index_2`` in pF, the index points added on each axis, the number
+       of midpoints checked, the worst midpoint (its share of the bound, table, simulated and
+       interpolated values, transition and load), the reason when it was left out, its number
+       of ngspice runs and its CPU seconds
+   * - ``max_capacitance_pf``
+     - ``max_capacitance`` of each output of each cell, in pF
+   * - ``capacitance_pf``
+     - rise and fall capacitance of each input, in pF
+   * - ``leakage_nw``
+     - leakage of each input state, by its ``when``, in nW
+   * - ``model_section_check``
+     - the arc point of the model section check, its values with the whole library and with the
+       cut-down section, and both run times
+   * - ``misses``
+     - the timing groups left out, each with its reason
+   * - ``corner``, ``seconds``
+     - the corner, and the wall time of the ``char`` run when the report was written
+
+Result cache
+------------
+
+Results are cached under ``build/cache`` by the deck text, the point, the goal functions with
+their thresholds, the content of every included model file, the ngspice version and hashes of the
+stepped-run layer's source and the bench's source. A failed run leaves no entry, and a study that
+re-simulates a figure bypasses the cache.
 
 Results
 -------
 
-The figures below come from the ``make lib`` run that wrote the committed libraries (8 workers,
-1421 s of wall time, 180 CPU minutes for the five corners, of which the timing-group jobs took
-34, 32, 38, 35 and 36 CPU minutes at tt_025C, tt_100C, tt_n40C, tt_027C and tt_125C_1v80), and
-from the ``make test`` run on the same host after it. No timing group was left out at any
-corner, and ``signoff run signoff/index_sigma.toml`` ended in SIGNOFF PASS with all 3152 arcs
-items, 125 liberty items, 40 logic items and the five ``[[rebuilt]]`` pairs passing.
+The figures of this section come from the ``make lib`` run that wrote the committed libraries
+and from the ``make test`` run on the same host after it. The ``make lib`` run used 8 workers
+and took 1421 s of wall time and 180 CPU minutes for the five corners. Its timing-group jobs
+took 34, 32, 38, 35 and 36 CPU minutes at tt_025C, tt_100C, tt_n40C, tt_027C and tt_125C_1v80.
+In the ``make test`` run, ``signoff run signoff/index_sigma.toml`` ended in SIGNOFF PASS, with all 3152 arcs items,
+125 liberty items, 40 logic items and the five ``[[rebuilt]]`` pairs passing.
 
 .. list-table:: Median error of delays and slews against the kit's tables (sign-off's bound 25%)
    :header-rows: 1
@@ -527,7 +281,7 @@ tt_125C_1v80 (394.4 ps against 414.0 ps at 22.5 ps and 37.3 fF).
        the written load with the cache bypassed, at every corner
      - all 40 outputs within 0.19% of 1.5 ns, bound 1%
    * - internal power and leakage
-     - ``python -m index_sigma study power``, a deck of its own
+     - ``python -m index_sigma study power``, on a separate deck
      - inv_8 at 78.7 ps and 8.52 fF -17.36 fJ and 36.69 fJ against -17.36 fJ and 36.68 fJ, at
        1.5 ns and 1128 fF -11.51 fJ and 41.40 fJ against -11.52 fJ and 41.03 fJ, nand3_1 at
        78.7 ps and 2.04 fF -0.854 fJ and 5.323 fJ against -0.854 fJ and 5.322 fJ, leakage
@@ -543,8 +297,8 @@ CI sample and budget
 ``make lib`` writes every cell at every corner, and those libraries are committed. ``make test``
 does not rebuild them. It rebuilds the sample of ``index_sigma/char/sample.toml`` whole into
 ``build/lib/sample/CORNER/`` (inv_8 and the tied nand3_1 at every corner, xnor2_1 at
-tt_025C_1v80), cuts the same cells out of the committed libraries with
-``python -m index_sigma subset`` into ``build/lib/committed/CORNER/``, and ``signoff run`` holds
+tt_025C_1v80) and cuts the same cells out of the committed libraries with
+``python -m index_sigma subset`` into ``build/lib/committed/CORNER/``. ``signoff run`` then holds
 each pair with a ``[[rebuilt]]`` entry while it judges the committed libraries of all five
 corners. The subset keeps only the templates that the kept cells use, as a fresh write does.
 
@@ -569,7 +323,7 @@ corners. The subset keeps only the templates that the kept cells use, as a fresh
    * - study stepped_resistor
      - 0.4
      - 0.4
-   * - study round_trip (18 shipped corners and 15 own libraries)
+   * - study round_trip (18 shipped corners and 15 written libraries)
      - 67
      - 134
    * - study power
@@ -583,8 +337,3 @@ corners. The subset keeps only the templates that the kept cells use, as a fresh
      - 117
 
 An earlier clean-clone run of the same steps, while other work shared the host, took 820 s.
-
-Results are cached under ``build/cache`` by the deck text, the point, the goal functions with
-their thresholds, the content of every included model file, the ngspice version and hashes of the
-stepped-run layer's source and the bench's source. A failed run leaves no entry, and a study that
-re-simulates a figure bypasses the cache.

@@ -1,12 +1,11 @@
 Design review findings
 ======================
 
-The plan of index-sigma was read against its requirements, and each finding below is a case
-that fails under the plan as first written. The table gives the project's fix and the test or
-run that covers it. Findings DR1 to DR11 come from the design review of the architecture.
-Findings DR12 to DR16 come from the review of the CI sample. Findings R1 to R5 come from a
-second review of the plan, and each was checked with the shortest simulation that shows it
-where the part exists.
+The plan of index-sigma was read against its requirements. Each finding is a case that fails
+under the plan as first written, and it is given with its fix and the test or run that covers
+it. Findings DR1 to DR11 come from the design review of the architecture, and DR12 to DR16 from
+the review of the CI sample. Findings R1 to R5 come from a second review of the plan, and each
+was checked with the shortest simulation that shows it where the part exists.
 
 A finding is closed when its test or run exists and passes in CI. An open finding has a row in
 ``signoff/pending`` that carries its rule until the part is built.
@@ -31,7 +30,7 @@ First review
      - Every corner's library holds the six kit cells and the derived tied cell, all built
        nominally in CI. The tied cell gets a ``[[cell]]`` ``netlist`` entry and ``dont_use``.
      - ``signoff run`` in CI with five corners and seven cells
-     - closed: all seven cells at all five corners are committed and judged, the tied cell
+     - closed. All seven cells at all five corners are committed and judged, the tied cell
        through its ``[[cell]]`` ``netlist`` entry, and CI rebuilds the sample of the plan
    * - DR2
      - high
@@ -40,7 +39,7 @@ First review
      - One iteration walks two laps (26 edges). Rising-input and falling-input transitions
        converge separately, with at most 50 iterations.
      - unit test on a ring with different rise and fall tables, fixed point by hand
-     - open: ring predictor not built
+     - open until the ring predictor is built
    * - DR3
      - high
      - Ring sigma reads LVF at the ring corners, which CI did not build, and a missing table
@@ -49,7 +48,7 @@ First review
        missing delay or sigma table is an error.
      - ring study in CI at three temperatures, and a test that a library without sigma tables
        raises
-     - open: LVF and ring not built
+     - open until LVF and the ring are built
    * - DR4
      - high
      - A model load per deck costs 9.6 s each time, 45 to 83 loads in the CI sample.
@@ -63,8 +62,8 @@ First review
      - A 5 by 5 grid misses 5% or 2 ps between points on most inv_8 and nand3_1 tables.
      - Nominal tables gain index points where a direct run between two points misses. Each
        table carries its own index, so LVF keeps 5 by 5.
-     - ``tests/test_nldm.py``, the between-point items of ``signoff run``, and the grid
-       section of the characterisation manual
+     - ``tests/test_nldm.py``, the between-point items of ``signoff run``, and
+       Characterisation, section Grid
      - closed for the nominal tables
    * - DR6
      - medium
@@ -73,7 +72,7 @@ First review
      - Every written LVF entry is compared with the stored samples reduced again, and a
        cache-bypassing rerun at each table's largest-sigma entry is compared sample by sample.
      - the three sigma faults as ``[[fault]]`` entries
-     - open: LVF not built
+     - open until LVF is built
    * - DR7
      - medium
      - The cache key held only the deck text, so a corrected goal function or threshold was a
@@ -90,7 +89,7 @@ First review
        too few crossings or a spread over 1%, and ``fourier`` must put the largest magnitude
        on the first harmonic.
      - ring reference tests on a ring that does not start and on a synthetic waveform
-     - open: ring not built
+     - open until the ring is built
    * - DR9
      - medium
      - OpenSTA times the slowest side state of an arc without ``when``, while ngspice
@@ -98,28 +97,28 @@ First review
      - The timed-path study sets the simulated side inputs with ``set_case_analysis`` and
        ``sta_cond_default_arcs_enabled`` at 0.
      - timed-path study in CI
-     - open: timed-path study not built
+     - open until the timed-path study is built
    * - DR10
      - medium
      - The Monte Carlo count took arcs for edges, which doubles the runs.
      - One transient measures both edges of a point, with the stop time and the largest step
        scaled to the input and output transitions.
      - the arc bench (``decks/cell.sp``, ``index_sigma/char/bench.py``) and the CI time
-     - closed for the nominal tables; the LVF count is open with LVF
+     - closed for the nominal tables, and open for the LVF count until LVF is built
    * - DR11
      - medium
      - CharLib was missing from the CI budget although it is the largest single cost.
-     - CharLib gets its own budget line, is measured on 2 cores before it joins CI, and uses
+     - CharLib gets a separate budget line, is measured on 2 cores before it joins CI, and uses
        the cut-down model section.
      - CharLib peer run in CI, with its time in the report
-     - open: peer run not built
+     - open until the peer run is built
 
 Review of the CI sample
 -----------------------
 
 The CI section of the plan was changed once the whole library could no longer be rebuilt on
-2 cores within the CI budget. CI now rebuilds a sample of whole cells and signoff judges the
-committed libraries of every corner.
+2 cores within the CI budget. CI now rebuilds a sample of whole cells, and ``signoff run``
+judges the committed libraries of every corner.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +137,7 @@ committed libraries of every corner.
      - The sample is whole cells rebuilt with every table they have, and the subset drops the
        templates that nothing left in the tree names.
      - ``tests/test_liberty_edit.py`` cuts the first-cells library to inv_8 and finds
-       ``del_1_10_10`` gone; ``[[rebuilt]]`` of the five corners in CI
+       ``del_1_10_10`` gone, and ``[[rebuilt]]`` of the five corners runs in CI
      - closed for the nominal and power tables
    * - DR13
      - high
@@ -147,7 +146,7 @@ committed libraries of every corner.
      - Sample cells are held entry by entry to the samples CI has just simulated, and every
        other table at one fixed entry to a same-seed rerun.
      - the sigma grid study in CI on a clean clone
-     - open: LVF not built
+     - open until LVF is built
    * - DR14
      - high
      - Faults that run a 20 CPU-minute study once clean and once planted push CI past its
@@ -155,14 +154,14 @@ committed libraries of every corner.
      - Each fault runs its study cut to one sample cell at one corner, and CI time is measured
        under ``taskset -c 0,1``.
      - CI time on 2 cores in each closing note
-     - open for the sigma faults; the stepped resistor fault takes about 3 s
+     - open for the sigma faults. The stepped resistor fault takes about 3 s.
    * - DR15
      - high
      - ``[[rebuilt]]`` allows 1% or 0.5 ps, so swapped or zeroed sigma tables of small entries
        pass it.
      - LVF is judged by the sigma grid study at the written precision, not by ``[[rebuilt]]``.
      - the early-late swap and sample-skipped faults planted on inv_8
-     - open: LVF not built
+     - open until LVF is built
    * - DR16
      - medium
      - LVF refinement at the midpoint of a failing interval could make the off-grid study's
@@ -170,7 +169,7 @@ committed libraries of every corner.
      - ``make lib`` refines at probe points of its own, and the study's points are chosen after
        the index is final, away from every index value and probe point.
      - the off-grid sigma study and its test
-     - open: LVF not built
+     - open until LVF is built
 
 Second review
 -------------
@@ -189,7 +188,8 @@ Second review
        any other arc ships unchecked.
      - In CI every committed LVF table is held at one fixed entry to a same-seed rerun of its
        early, late, rise and fall sigma, with the temperature stepped within each sample.
-     - none yet; the rule stands in the ``plan:study:sigma_grid`` row
+     - none yet, and the rule stands in the ``plan:study:sigma_grid`` row of
+       ``signoff/pending``
      - not built
    * - R2
      - An override applied by ``alterparam`` and ``reset`` stays in the stored deck, so the
@@ -205,7 +205,7 @@ Second review
        ``tests/test_runs.py::test_params_hold_for_their_run_only`` runs default, ``10M``,
        default, ``test_param_step_keeps_its_temperature_after_reset`` steps a ``.param`` at
        125 C, and ``test_rc_step_delay_against_rc_ln2_and_the_deck_waveform_after`` runs the
-       deck's own pulse after a replaced one.
+       deck's pulse after a replaced one.
      - closed. The layer restores every ``.param`` changed by an earlier point, then issues
        ``reset`` and applies the temperature and stimuli after it. Its runs are not cached.
    * - R3
@@ -223,7 +223,7 @@ Second review
        while silicon runs slower than predicted.
      - Each ring stage has a wire capacitance input, added to the predictor's load and to the
        reference deck, run with a non-zero and unequal set and given in each report.
-     - none yet; the rule stands in the ``plan:ring`` row
+     - none yet, and the rule stands in the ``plan:ring`` row of ``signoff/pending``
      - not built
    * - R5
      - The same seed draws different devices when the netlist text differs, so CI's shared
@@ -233,4 +233,4 @@ Second review
      - A probe on the cut-down ``tt_mm`` section with ``setseed 1001`` gave an inv_8 fall delay
        of 19.414 ps with the inv_8 alone and 19.314 ps with a nand3_1 placed first in the same
        deck, each repeated exactly on a second load.
-     - not built (the rule stands in the ``plan:lvf`` row)
+     - not built (the rule stands in the ``plan:lvf`` row of ``signoff/pending``)

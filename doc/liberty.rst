@@ -30,7 +30,7 @@ scanner give up, and the whole text then goes to the lark LALR grammar (``gramma
 grammar reads every form of the shipped files, ``define()`` and the ccsnoise groups included,
 and gives each error with its line and column. lark is imported only when the grammar is first
 needed. The cyclic garbage collector is held off while either reader builds a tree, because it
-would otherwise walk the growing tree again and again, and the tree's classes have slots.
+would otherwise walk the growing tree again and again. The tree's classes use slots.
 
 .. list-table:: Errors of the grammar
    :header-rows: 1
@@ -66,7 +66,7 @@ Edits
        the tree names are dropped
      - a cell that is not there, or no cell
    * - ``merge(base, other, replace=False)``
-     - base with other's cells added after its own, and the templates that they use
+     - base with the cells of other added after those of base, and the templates that they use
      - units that differ, a cell of the same name, or a template of the same name that differs,
        unless ``replace`` is given
    * - ``merge(base, other, timing_of=cells)``
@@ -107,9 +107,9 @@ Header and tables
 -----------------
 
 ``header.py`` reads the shipped tt_025C_1v80 header: units, thresholds, slew derate, driver
-waveform, voltage map and operating conditions. Every written library carries it with its own
-name and operating conditions, and ``tests/test_liberty_header.py`` compares the committed
-library's header with the shipped one field by field.
+waveform, voltage map and operating conditions. Every written library carries it with the
+library's name and the operating conditions of its corner, and ``tests/test_liberty_header.py``
+compares the committed library's header with the shipped one field by field.
 
 ``table.py`` looks a value up bilinearly inside the grid and extrapolates linearly from the
 outermost interval outside it, as OpenSTA does. ``tests/test_liberty_table.py`` holds it to
@@ -120,11 +120,12 @@ Round trip
 ----------
 
 ``python -m index_sigma study round_trip`` reads each of the 18 shipped sky130_fd_sc_hd
-corners and every own library twice, once by the scanner (or the grammar where the scanner
-gives up) and once by the grammar alone, and the two trees must be equal. It then writes the
-tree and reads the text again, and that tree must be equal too. Any difference or parse error
-is a miss, and the study runs in ``make test``. A kit folder that does not hold exactly 18
-files fails it.
+corners, the committed libraries in ``lib/`` and every written library under ``build/lib`` (or
+the folder given with ``--lib``) twice. One read is by the scanner (or the grammar where the
+scanner gives up) and one by the grammar alone, and the two trees must be equal. The study then
+writes the tree and reads the text again, and that tree must be equal too. Any difference or
+parse error is a miss, and the study runs in ``make test``. A kit folder that does not hold
+exactly 18 files fails it.
 
 A run of the study on 8 cores read all 20 files in 29 s of wall time and 2.6 CPU minutes.
 The scanner read every shipped file. The tt_025C_1v80 file took 0.9 s in the scanner and

@@ -66,6 +66,8 @@ before anything is sent to ngspice, and so are a stepped and a given temperature
 Step dictionaries
 -----------------
 
+A step dictionary gives its values by one of three methods.
+
 .. list-table::
    :header-rows: 1
 
@@ -74,8 +76,8 @@ Step dictionaries
      - refused
    * - ``lin``
      - ``num`` values from ``start`` to ``stop``, both included
-     - ``num`` below 1 or not a whole number; ``num`` 1 with ``stop`` other than ``start``;
-       ``start`` equal to ``stop`` with ``num`` above 1
+     - ``num`` below 1 or not a whole number, ``num`` of 1 with ``stop`` other than ``start``,
+       and ``start`` equal to ``stop`` with ``num`` above 1
    * - ``log``
      - ``num`` values in a geometric series from ``start`` to ``stop``
      - as ``lin``, and a series that starts at, ends at or passes through zero
@@ -91,7 +93,7 @@ Stimuli
 A stimulus gives ``PULSE``, ``SIN``, ``EXP`` or ``PWL`` with ngspice's arguments, or ``DC``
 with one level. An argument may be a number or ``{name}``, where ``name`` is a ``.param`` of
 the deck. It takes the value that the run gives it through ``params`` or ``step``, else the
-deck's own value when that is a plain number. The waveform is set by ``alter`` of the source's
+deck's value when that is a plain number. The waveform is set by ``alter`` of the source's
 function, and its DC value is set to the waveform's value at time zero, as a source written
 with that waveform alone would have. ``DC`` is written as a constant pulse.
 
@@ -102,7 +104,7 @@ Each point sends the commands below, in order.
 
 1. ``alterparam`` of every ``.param`` that an earlier point changed and this one does not set,
    back to its text in the deck.
-2. ``alterparam`` of the point's own parameters.
+2. ``alterparam`` of the parameters that the point sets.
 3. ``reset``.
 4. ``option temp`` when the point has a temperature.
 5. ``alter`` of each stimulus.
@@ -110,7 +112,7 @@ Each point sends the commands below, in order.
 
 Two properties of ngspice 45 set this order. A value set by ``alterparam`` stays in the stored
 deck after any later ``reset``, so the layer restores it itself. ``reset`` drops every
-``alter`` and every ``option temp`` and returns to the deck's own ``.temp``, so the temperature
+``alter`` and every ``option temp`` and returns to the deck's ``.temp``, so the temperature
 and the stimuli are applied after it. ``tests/test_runs.py`` runs a default, an override and a
 default again for parameters and stimuli, and a parameter step at a given temperature.
 
@@ -122,7 +124,8 @@ array per step value. An unstepped call has one row. ``row(name, index)`` reads 
 and ``array(name)`` stacks rows of equal length. Names are ngspice's, and ``v(out)`` and
 ``i(v2)`` are read as ``out`` and ``v2#branch``. ``named(variables)`` maps vector names
 onto Python identifiers, and ``measure(result, goal, variables, **arguments)`` applies a goal
-function to every row. A goal that can't be measured on a row raises with the step value.
+function to every row. A goal that cannot be measured on a row raises an error that gives the
+step value.
 
 .. list-table:: Goal functions (``index_sigma/spice/goals.py``)
    :header-rows: 1

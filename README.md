@@ -1,11 +1,11 @@
 # index-sigma
 
 index-sigma characterises sky130_fd_sc_hd cells in ngspice and writes Liberty with NLDM delay,
-transition and internal power tables and leakage, at five tt corners. Every number in a written
-library comes from the project's own ngspice runs on the kit's plain cell netlists and the kit's
-combined device models (`libs.tech/combined`). The kit's shipped Liberty is read only for its
-header, for round trips and for comparison. LVF sigma tables and the ring-oscillator predictor
-are planned and not built yet (see `signoff/pending`).
+transition and internal power tables and leakage, at five tt corners. Every delay, transition,
+capacitance, power and leakage figure of a written library comes from ngspice runs of the kit's
+plain cell netlists with the kit's combined device models (`libs.tech/combined`). The kit's
+shipped Liberty is read only for its header, for round trips and for comparison. LVF sigma
+tables and the ring-oscillator predictor are planned and not built yet (see `signoff/pending`).
 
 ## On a fresh machine
 
@@ -39,15 +39,10 @@ in `signoff/pending` with its reason, and no release is made while that list hol
 | `index_sigma/spice/` | libngspice engine, SLiCAP notation, decks, step dictionaries, stepped runs, goal functions, result cache, worker pool |
 | `index_sigma/liberty/` | Liberty statement scanner and grammar, tree, header reader, writer, subset, merge and scale, table lookup |
 | `index_sigma/char/` | cell list, CI sample list, logic and arcs, model sections, benches, NLDM grid, power and leakage, assembly |
-| `index_sigma/studies/` | the project's own checks (max_capacitance, power, stepped resistor, Liberty round trip) |
+| `index_sigma/studies/` | the studies that `python -m index_sigma study NAME` runs (max_capacitance, power, stepped_resistor, round_trip) |
 | `index_sigma/benchmarks/` | the Liberty parse benchmark (`make parse-benchmark`) |
 | `decks/` | the SPICE templates of the cell bench and the power check, the subcircuit of the derived tied nand3_1 and the stepped resistor deck |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `lib/` | the committed library, one folder per corner |
-| `doc/` | reference manual |
-| `tests/` | pytest tests, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere), `tests/faults/` (planted test bugs) |
-
-The manual in `doc/` describes the method and the grid (`doc/characterisation.rst`, with the
-figures of the last recorded run), the stepped-run layer and its arguments
-(`doc/stepped_runs.rst`) and the Liberty toolkit (`doc/liberty.rst`), and keeps the table of
-design review findings (`doc/design_review.rst`).
+| `doc/` | the reference manual: Characterisation, Stepped runs, Liberty toolkit and Design review findings |
+| `tests/` | pytest tests, `tests/cases/` (inputs written for the tests), `tests/faults/` (planted faults) |
