@@ -37,6 +37,8 @@ def _main(capsys, *words):
     (("study", "power", "--lib", "nowhere"), "no library at nowhere"),
     (("study", "max_capacitance", "--lib", "lib", "--corner", "nokit"), "no library at"),
     (("study", "power", "--corner", "tt_100C_1v80"), "runs at tt_025C_1v80 only"),
+    (("study", "stepped_resistor", "--corner", "tt_025C_1v80"), "takes no corner"),
+    (("study", "round_trip", "--corner", "tt_025C_1v80"), "takes no corner"),
     (("char", "--corner", "nokit", "--out", "nowhere"), "unknown corner nokit"),
     (("subset", "--lib", "nowhere", "--out", "nowhere", "--cell", "x",
       "--corner", "tt_025C_1v80"), "no such file"),

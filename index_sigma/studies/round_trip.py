@@ -94,6 +94,8 @@ def round_trip(path):
 
 @study("round_trip")
 def main(library="build/lib", build="build", corners=None):
+    if corners:
+        raise StudyError("the round_trip study reads every corner and takes no corner")
     written = sorted(Path("lib").glob("*/*.lib")) + sorted(Path(library).rglob("*.lib"))
     return run(written, build)
 

@@ -28,6 +28,8 @@ def _measure(deck, values):
 
 @study("stepped_resistor")
 def main(library=None, build="build", corners=None):
+    if corners:
+        raise StudyError("the stepped_resistor study takes no corner")
     return run(build)
 
 
