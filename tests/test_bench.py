@@ -65,6 +65,8 @@ def test_inverter_levels(isolated, tmp_path):
     assert high > 0.99 * 1.8 and low < 0.01 * 1.8
 
 
+# kit and section errors
+
 def test_cell_whose_ports_differ_from_the_list_fails():
     with pytest.raises(kit.KitError, match="ports"):
         CellSpec.from_kit("sky130_fd_sc_hd__inv_8", ["A", "B"], {"Y": "!A"})
@@ -84,6 +86,8 @@ def test_unknown_section_fails():
     with pytest.raises(kit.KitError, match="section"):
         models.cut_down("nokit", ["sky130_fd_pr__nfet_01v8"])
 
+
+# full swing of an edge
 
 def test_full_swing_follows_the_slew_thresholds_and_derate():
     assert Thresholds().full_swing(60e-12, "rise") == pytest.approx(100e-12, rel=1e-9, abs=0)
@@ -105,6 +109,8 @@ def test_full_swing_of_an_unknown_edge_fails():
     with pytest.raises(ValueError, match="rise' or 'fall"):
         Thresholds().full_swing(60e-12, "up")
 
+
+# thresholds on an ideal inverter
 
 class FakeEngine:
     """An ideal inverter in place of ngspice, whose output edges are straight ramps of fixed
@@ -161,14 +167,14 @@ def test_arc_bench_uses_each_edge_s_own_thresholds(tmp_path):
     bench = Bench(engine, cell, CORNER, models, thresholds, Cache(None), dut="")
     values = bench.measure_arc(cell.arcs[0], 60e-12, 1e-15, {"case": "unequal thresholds"})
 
-    # input ramps: 60 ps over 60% and over 80% of the swing
+    # 60 ps over 60% of the swing is a 100 ps rise, and over 80% a 75 ps fall
     transients = [run for run in engine.runs if run[-1].startswith("tran ")]
     [pulse] = [command for command in transients[-1] if command.startswith("alter @va[pulse]")]
     words = pulse.split("= [ ")[1].split()
     assert float(words[3]) == pytest.approx(100e-12, rel=1e-9, abs=0)
     assert float(words[4]) == pytest.approx(75e-12, rel=1e-9, abs=0)
 
-    # output transitions, and a step from the shorter full swing
+    # output edges, and steps from the shorter full swing
     assert values["fall_transition"] == pytest.approx(0.8 * 60e-12, rel=1e-3, abs=0)
     assert values["rise_transition"] == pytest.approx(0.6 * 120e-12, rel=1e-3, abs=0)
     assert values["cell_fall"] == pytest.approx(30e-12, rel=1e-3, abs=0)
@@ -176,6 +182,8 @@ def test_arc_bench_uses_each_edge_s_own_thresholds(tmp_path):
     assert values["steps"] == pytest.approx(60e-12 / bench_module.STEPS_PER_EDGE, rel=1e-3, abs=0)
     assert transients[-1][-1].endswith(" " + bench_module.spice(values["steps"]))
 
+
+# step size
 
 def _step_study(folder):
     from index_sigma.char import bench as bench_module
@@ -198,6 +206,8 @@ def test_step_size_keeps_figures_within_a_fifth_of_a_percent(isolated, tmp_path)
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             assert abs(normal[name] - fine[name]) <= 0.002 * abs(fine[name]), name
 
+
+# goal failures
 
 def _no_crossing(folder):
     from index_sigma.spice import goals
@@ -228,8 +238,8 @@ s_down y vgnd a 0 pull_down
 
 
 def _switched_capacitor(folder):
-    # an ideal inverter of two switches: the supply gives the load exactly CV2 on the rising
-    # edge and nothing on the falling one, so no internal energy is left on either
+    # with two switches as an ideal inverter, the supply gives the load exactly CV2 on the
+    # rising edge and nothing on the falling one, which leaves no internal energy on either.
     cell = CellSpec.from_kit(*INVERTER)
     bench = Bench(Engine(folder / "run"), cell, CORNER, _section(folder), Thresholds(),
                   Cache(None), dut=SWITCHES)
@@ -242,7 +252,7 @@ def test_load_cv2_is_taken_off_the_rising_edge_only(isolated, tmp_path):
     assert status == "ok", value
     load, points = value
     for point in points:
-        # 1 fJ against the load's CV2 of 64.8 fJ
+        # within 1 fJ, where the load CV2 is 64.8 fJ
         assert abs(point["rise_energy"]) < 1e-15, point
         assert abs(point["fall_energy"]) < 1e-15, point
     assert load * 1.8 * 1.8 == pytest.approx(64.8e-15, rel=1e-9, abs=0)
@@ -260,7 +270,7 @@ def _nand3_leakage(folder):
     state = {"A": False, "B": False, "C": False}
     leakage = bench.leakage(state)["leakage_power"]
 
-    # the same deck's operating point, read here: supply voltage times supply current
+    # by hand, supply voltage times supply current at the operating point of the same deck
     engine.run([f"alter @v{pin.lower()}[pulse] = [ 0 0 0 1e-12 1e-12 1 2 ]" for pin in state] +
                ["option temp=25", "option gmin=1e-15", "op"])
     current = -(engine.vector("vvpwr#branch")[0] + engine.vector("vvpb#branch")[0])

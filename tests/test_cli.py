@@ -10,6 +10,8 @@ from index_sigma.studies import StudyError, max_capacitance, power, round_trip, 
 from conftest import ROOT
 
 
+# study registry
+
 def test_every_study_module_is_registered():
     assert sorted(registry.studies()) == ["max_capacitance", "power", "round_trip",
                                           "stepped_resistor"]
@@ -24,6 +26,8 @@ def test_a_second_study_of_one_name_fails():
     with pytest.raises(StudyError, match="two studies are called power"):
         registry.study("power")(lambda **keywords: [])
 
+
+# user mistakes
 
 def _main(capsys, *words):
     try:

@@ -42,7 +42,7 @@ def _missing_vector(folder):
 
 
 def _order(folder):
-    # default, override, default: the second default must match the first
+    # default, override, then default again, which must match the first run
     engine = Engine(folder)
     engine.load(STEP, "divider")
     results = []

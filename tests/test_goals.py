@@ -8,7 +8,7 @@ from index_sigma.spice.goals import (GoalError, crossing, crossing_delay, delay,
 
 NS = 1e-9
 VDD = 1.8
-# 1 fs: far below anything a Liberty table holds, far above float rounding at ns
+# 1 fs is far below anything a Liberty table holds and far above float rounding at ns.
 EXACT = dict(abs=1e-15)
 
 
@@ -26,21 +26,21 @@ def t():
 # delay and transition
 
 def test_rising_input_falling_output(t):
-    # input rises 1 ns .. 3 ns: 50 % at 2.0 ns
+    # input rising 1 ns .. 3 ns crosses 50 % at 2.0 ns
     vin = piecewise(t, [(0, 0), (1 * NS, 0), (3 * NS, VDD), (10 * NS, VDD)])
-    # output falls 2.5 ns .. 3.5 ns: 50 % at 3.0 ns, 80 % at 2.7 ns, 20 % at 3.3 ns
+    # output falling 2.5 ns .. 3.5 ns crosses 50 % at 3.0 ns, 80 % at 2.7 ns and 20 % at 3.3 ns
     vout = piecewise(t, [(0, VDD), (2.5 * NS, VDD), (3.5 * NS, 0), (10 * NS, 0)])
     assert delay(t, vin, vout, VDD, "rise", "fall", 50, 50, after=1 * NS) == \
         pytest.approx(1.0 * NS, **EXACT)
     assert transition(t, vout, VDD, "fall", 20, 80) == pytest.approx(0.6 * NS, **EXACT)
-    # input: 20 % at 1.4 ns, 80 % at 2.6 ns
+    # input crosses 20 % at 1.4 ns and 80 % at 2.6 ns
     assert transition(t, vin, VDD, "rise", 20, 80) == pytest.approx(1.2 * NS, **EXACT)
 
 
 def test_falling_input_rising_output(t):
-    # input falls 1 ns .. 3 ns: 50 % at 2.0 ns
+    # input falling 1 ns .. 3 ns crosses 50 % at 2.0 ns
     vin = piecewise(t, [(0, VDD), (1 * NS, VDD), (3 * NS, 0), (10 * NS, 0)])
-    # output rises 2.5 ns .. 4.5 ns: 50 % at 3.5 ns, 10 % at 2.7 ns, 90 % at 4.3 ns
+    # output rising 2.5 ns .. 4.5 ns crosses 50 % at 3.5 ns, 10 % at 2.7 ns and 90 % at 4.3 ns
     vout = piecewise(t, [(0, 0), (2.5 * NS, 0), (4.5 * NS, VDD), (10 * NS, VDD)])
     assert delay(t, vin, vout, VDD, "fall", "rise", 50, 50) == pytest.approx(1.5 * NS, **EXACT)
     assert transition(t, vout, VDD, "rise", 10, 90) == pytest.approx(1.6 * NS, **EXACT)
@@ -48,16 +48,17 @@ def test_falling_input_rising_output(t):
 
 
 def test_uneven_thresholds_pick_the_right_levels(t):
-    # output rises 2 ns .. 4 ns; in at 40 % of a 1 -> 3 ns fall = 2.2 ns; out 60 % = 3.2 ns
+    # input falling 1 ns .. 3 ns crosses 40 % at 2.2 ns, and output rising 2 ns .. 4 ns
+    # crosses 60 % at 3.2 ns
     vin = piecewise(t, [(0, VDD), (1 * NS, VDD), (3 * NS, 0), (10 * NS, 0)])
     vout = piecewise(t, [(0, 0), (2 * NS, 0), (4 * NS, VDD), (10 * NS, VDD)])
     assert delay(t, vin, vout, VDD, "fall", "rise", 40, 60) == pytest.approx(1.0 * NS, **EXACT)
 
 
 def test_slew_derate_divides_the_measured_time(t):
-    # a linear edge 2 ns .. 4 ns: 30-70 % takes 0.8 ns, 10-90 % takes 1.6 ns.
-    # Liberty: table * slew_derate_from_library = time between the trip points,
-    # so 30-70 % with derate 0.5 gives the 10-90 % figure
+    # on a linear edge 2 ns .. 4 ns, 30-70 % takes 0.8 ns and 10-90 % takes 1.6 ns. Liberty
+    # has table * slew_derate_from_library = time between the trip points, so 30-70 % with
+    # derate 0.5 gives the 10-90 % figure.
     rising = piecewise(t, [(0, 0), (2 * NS, 0), (4 * NS, VDD), (10 * NS, VDD)])
     falling = VDD - rising
     for edge, v in (("rise", rising), ("fall", falling)):
@@ -72,7 +73,7 @@ def test_slew_derate_divides_the_measured_time(t):
 
 
 def test_negative_delay_slow_input_light_load(t):
-    # the input creeps up over 0 .. 10 ns (50 % at 5 ns); the output has already
+    # the input creeps up over 0 .. 10 ns (50 % at 5 ns), and the output has already
     # fallen at 3 .. 4 ns (50 % at 3.5 ns)
     vin = piecewise(t, [(0, 0), (10 * NS, VDD)])
     vout = piecewise(t, [(0, VDD), (3 * NS, VDD), (4 * NS, 0), (10 * NS, 0)])
@@ -98,7 +99,7 @@ def test_transition_measures_the_first_edge_in_the_window(t):
     assert transition(t, v, VDD, "rise", 10, 90, after=5 * NS) == pytest.approx(1.6 * NS, **EXACT)
 
 
-# crossing
+# level crossings
 
 def test_crossing_interpolates_between_samples():
     t = np.array([0.0, 1.0, 2.0, 3.0])
@@ -143,15 +144,15 @@ def test_no_crossing_says_which_level_edge_and_window():
 def test_crossing_limits():
     t = np.array([0.0, 1.0, 2.0])
     v = np.array([0.0, 1.0, 1.0])
-    # a ramp that ends exactly on the level reaches it; just above it does not
+    # a ramp that ends exactly on the level reaches it, but not a level just above
     assert crossing(t, v, 1.0, "rise") == 1.0
     with pytest.raises(GoalError, match="no rise crossing"):
         crossing(t, v, np.nextafter(1.0, 2.0), "rise")
-    # a crossing exactly at `after` is in the window; just after it is not
+    # a crossing exactly at `after` is in the window, but not one just before it
     assert crossing(t, v, 0.5, "rise", after=0.5) == 0.5
     with pytest.raises(GoalError, match="no rise crossing"):
         crossing(t, v, 0.5, "rise", after=np.nextafter(0.5, 1.0))
-    # number starts at 1
+    # numbers count from 1
     with pytest.raises(GoalError, match="number"):
         crossing(t, v, 0.5, "rise", number=0)
 
@@ -197,7 +198,7 @@ def test_unknown_edge():
 
 
 def test_sample_count_limit():
-    # two samples are enough; one is not
+    # two samples are enough, but one is not
     assert crossing([0.0, 1.0], [0.0, 1.0], 0.25, "rise") == 0.25
     with pytest.raises(GoalError, match="at least 2"):
         crossing([0.0], [0.0], 0.5, "rise")
@@ -243,16 +244,16 @@ def test_other_bad_arguments():
         crossing(t, v, None, "rise")
 
 
-# integral
+# integral over a window
 
 def test_integral_of_a_known_pulse():
-    # a 1 mA trapezoid: 1 ns up, 2 ns flat, 1 ns down: 3 pC
+    # a 1 mA trapezoid of 1 ns up, 2 ns flat and 1 ns down holds 3 pC
     t = np.array([0.0, 1.0, 2.0, 4.0, 5.0, 6.0]) * NS
     i = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0]) * 1e-3
     assert integral(t, i, 0.0, 6 * NS) == pytest.approx(3e-12, rel=1e-12, abs=0)
     # ends between samples are interpolated: 0.375 + 2 + 0.375 pC
     assert integral(t, i, 1.5 * NS, 4.5 * NS) == pytest.approx(2.75e-12, rel=1e-12, abs=0)
-    # inside one segment of the rising ramp: 1.25 ns .. 1.75 ns, mean 0.5 mA
+    # 1.25 ns .. 1.75 ns lies inside one segment of the rising ramp, with a mean of 0.5 mA
     assert integral(t, i, 1.25 * NS, 1.75 * NS) == pytest.approx(0.25e-12, rel=1e-12, abs=0)
     assert integral(t, i, 3 * NS, 3 * NS) == 0.0
 
@@ -269,29 +270,29 @@ def test_integral_window_limits():
         integral(t, v, 1.5, 0.5)
 
 
-# crossing_delay
+# delay between two crossings
 
 def test_crossing_delay_at_any_levels():
     t = np.arange(7.0)
-    # first rises 1 .. 3 (0.25 at 1.5), second falls 2 .. 4 (0.5 at 3.0)
+    # first rises 1 .. 3 (0.25 at 1.5) and second falls 2 .. 4 (0.5 at 3.0)
     rising = piecewise(t, [(0, 0), (1, 0), (3, 1), (6, 1)])
     falling = piecewise(t, [(0, 1), (2, 1), (4, 0), (6, 0)])
     assert crossing_delay(t, rising, 0.25, "rise", falling, 0.5, "fall") == pytest.approx(1.5)
-    # the other way round: falling 0.75 at 2.5, rising 0.5 at 2.0
+    # the other way round, falling crosses 0.75 at 2.5 and rising crosses 0.5 at 2.0
     assert crossing_delay(t, falling, 0.75, "fall", rising, 0.5, "rise") == pytest.approx(-0.5)
 
 
 def test_crossing_delay_window():
     t = np.arange(11.0)
-    # pulses 1 .. 3 and 6 .. 8 on first, 2 .. 4 and 7 .. 9 on second
+    # first pulses at 1 .. 3 and 6 .. 8, and second at 2 .. 4 and 7 .. 9
     first = piecewise(t, [(0, 0), (1, 0), (2, 1), (3, 0), (6, 0), (7, 1), (8, 0), (10, 0)])
     second = piecewise(t, [(0, 0), (2, 0), (3, 1), (4, 0), (7, 0), (8, 1), (9, 0), (10, 0)])
-    # rise 0.5 of first at 1.5, fall 0.5 of second at 3.5
+    # first rises through 0.5 at 1.5 and second falls through 0.5 at 3.5
     assert crossing_delay(t, first, 0.5, "rise", second, 0.5, "fall") == pytest.approx(2.0)
-    # from 5 on: first rises through 0.5 at 6.5, second falls through 0.5 at 8.5
+    # from 5 on, first rises through 0.5 at 6.5 and second falls through 0.5 at 8.5
     assert crossing_delay(t, first, 0.5, "rise", second, 0.5, "fall", after=5.0) == \
         pytest.approx(2.0)
-    # from 4 on: second pulses rising through 0.5 at 6.5 and 7.5
+    # from 4 on, the second pulses rise through 0.5 at 6.5 (first) and 7.5 (second)
     assert crossing_delay(t, first, 0.5, "rise", second, 0.5, "rise", after=4.0) == \
         pytest.approx(1.0)
 
@@ -334,7 +335,8 @@ def trapezoid():
 
 def test_statistics_of_the_whole_waveform(trapezoid):
     t, v = trapezoid
-    # area 3 over 6; square area 2 + 2 * 1/3 = 8/3, mean square 4/9
+    # area 3 over 6 gives a mean of 0.5, and square area 2 + 2 * 1/3 = 8/3 gives a
+    # mean square of 4/9
     assert mean(t, v) == pytest.approx(0.5, rel=1e-12)
     assert rms(t, v) == pytest.approx(2.0 / 3.0, rel=1e-12)
     assert minimum(t, v) == 0.0
@@ -344,14 +346,15 @@ def test_statistics_of_the_whole_waveform(trapezoid):
 
 def test_statistics_of_a_window_between_samples(trapezoid):
     t, v = trapezoid
-    # [1.5, 4.5]: area 0.375 + 2 + 0.375 = 11/4 over 3
+    # over [1.5, 4.5] the area is 0.375 + 2 + 0.375 = 11/4 over 3
     assert mean(t, v, 1.5, 4.5) == pytest.approx(11.0 / 12.0, rel=1e-12)
-    # square area of each ramp 0.5 .. 1 over 0.5 is 0.5 * (0.25 + 0.5 + 1) / 3 = 7/24,
+    # the square area of each ramp 0.5 .. 1 over 0.5 is 0.5 * (0.25 + 0.5 + 1) / 3 = 7/24,
     # so 2 + 7/12 = 31/12 over 3
     assert rms(t, v, 1.5, 4.5) == pytest.approx(math.sqrt(31.0) / 6.0, rel=1e-12)
     assert minimum(t, v, 1.5, 4.5) == pytest.approx(0.5)
     assert maximum(t, v, 1.5, 4.5) == 1.0
-    # inside one ramp segment: 0.25 .. 0.75, mean 0.5, rms sqrt(0.25 + 0.25 ** 2 / 3)
+    # inside one ramp segment v runs 0.25 .. 0.75, with mean 0.5 and
+    # rms sqrt(0.25 + 0.25 ** 2 / 3)
     assert mean(t, v, 1.25, 1.75) == pytest.approx(0.5, rel=1e-12)
     assert rms(t, v, 1.25, 1.75) == pytest.approx(math.sqrt(0.25 + 0.0625 / 3.0), rel=1e-12)
     assert minimum(t, v, 1.25, 1.75) == pytest.approx(0.25)
@@ -359,7 +362,7 @@ def test_statistics_of_a_window_between_samples(trapezoid):
 
 
 def test_rms_of_a_sign_changing_ramp():
-    # -1 .. 1 over 2: mean 0, mean square 1/3
+    # a ramp from -1 to 1 over 2 has mean 0 and mean square 1/3
     t = np.array([0.0, 2.0])
     v = np.array([-1.0, 1.0])
     assert mean(t, v) == pytest.approx(0.0, abs=1e-15)
@@ -372,14 +375,14 @@ def test_minimum_and_maximum_in_either_order():
     v = np.array([3.0, 1.0, 2.0, -1.0])
     assert maximum(t, v) == 3.0
     assert minimum(t, v) == -1.0
-    # [0.25, 2.5]: 2.5 at the start, 0.5 at the end
+    # over [0.25, 2.5] the maximum 2.5 is at the start and the minimum 0.5 at the end
     assert maximum(t, v, 0.25, 2.5) == pytest.approx(2.5)
     assert minimum(t, v, 0.25, 2.5) == pytest.approx(0.5)
     # lowest first, highest last
     v = np.array([-1.0, 2.0, 1.0, 3.0])
     assert minimum(t, v) == -1.0
     assert maximum(t, v) == 3.0
-    # [0.5, 2.75]: 0.5 at the start, 2.5 at the end
+    # over [0.5, 2.75] the minimum 0.5 is at the start and the maximum 2.5 at the end
     assert minimum(t, v, 0.5, 2.75) == pytest.approx(0.5)
     assert maximum(t, v, 0.5, 2.75) == pytest.approx(2.5)
 
@@ -417,7 +420,7 @@ def test_statistics_reject_a_garbled_vector(goal, trapezoid):
         goal(t, np.vstack([v, v]))
 
 
-# fundamental
+# fundamental harmonic
 
 MHZ = 1e6
 
@@ -433,14 +436,14 @@ def test_fundamental_of_a_sine_with_an_offset():
         t = np.linspace(0.3 * period, 3.3 * period, 601)
         plain = fundamental(t, sine(t, 0.7, degrees), MHZ)
         shifted = fundamental(t, sine(t, 0.7, degrees, dc=5.0), MHZ)
-        # linear interpolation scales the harmonic of N samples a period by
-        # sinc(1/N) ** 2, 1 - 8.2e-5 at N = 200
+        # linear interpolation at N samples a period scales the harmonic by sinc(1/N) ** 2,
+        # which is 1 - 8.2e-5 at N = 200.
         x = math.pi / 200
         assert plain[0] == pytest.approx(0.7 * (math.sin(x) / x) ** 2, rel=1e-9)
         assert plain[1] == pytest.approx(degrees, abs=1e-9)
         assert shifted[0] == pytest.approx(plain[0], rel=1e-12)
         assert shifted[1] == pytest.approx(degrees, abs=1e-9)
-    # 2000 samples a period: 0.7 and 30 degrees within 1e-6
+    # at 2000 samples a period, 0.7 and 30 degrees hold within 1e-6
     t = np.linspace(0.0, 2 * period, 4001)
     magnitude, phase = fundamental(t, sine(t, 0.7, 30.0, dc=5.0), MHZ)
     assert magnitude == pytest.approx(0.7, rel=1e-6)
@@ -448,7 +451,7 @@ def test_fundamental_of_a_sine_with_an_offset():
 
 
 def test_fundamental_uses_the_last_periods():
-    # 0.5 for two periods, then 1.0 for two; the step falls on a zero of the sine
+    # amplitude 0.5 for two periods and 1.0 for two more, with the step on a zero of the sine
     period = 1 / MHZ
     t = np.linspace(0.0, 4 * period, 801)
     v = sine(t, 1.0, 0.0) * np.where(t < 2 * period, 0.5, 1.0)
@@ -460,8 +463,8 @@ def test_fundamental_uses_the_last_periods():
 
 
 def test_fundamental_of_a_square_wave():
-    # levels -1 and +1 with edges of 1/1000 period centred on 0 and T/2; the edge
-    # time tr multiplies 4/pi by sinc(tr/T), 1 - 1.6e-6
+    # levels -1 and +1 with edges of 1/1000 period centred on 0 and T/2. The edge time tr
+    # multiplies 4/pi by sinc(tr/T), which is 1 - 1.6e-6.
     period = 1 / MHZ
     edge = period / 1000
     times, values = [], []
@@ -480,7 +483,7 @@ def test_fundamental_of_a_square_wave():
 
 
 def test_fundamental_window_limits():
-    # 1e-7 + 1 / 7e6 - 1 / 7e6 rounds below 1e-7; that is still one period
+    # 1e-7 + 1 / 7e6 - 1 / 7e6 rounds below 1e-7, and the window still counts as one period.
     frequency = 7 * MHZ
     period = 1 / frequency
     t = np.linspace(1e-7, 1e-7 + period, 201)

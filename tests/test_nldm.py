@@ -36,6 +36,8 @@ def _arc(monkeypatch, function):
     return nldm.job_arc({"name": "fake"}, SETTINGS, ARC.label, LOADS), fake
 
 
+# grid of one arc
+
 def test_grid_gains_slew_points_where_the_curve_bends(monkeypatch):
     result, _ = _arc(monkeypatch, _curved)
     assert result.miss is None
@@ -87,6 +89,8 @@ def test_unknown_timing_group_fails(monkeypatch):
         nldm.job_arc({"name": "fake"}, SETTINGS, "B_Y", LOADS)
 
 
+# load search and max_capacitance
+
 def test_load_for_the_maximum_transition_is_found_on_a_bent_curve():
     def worst(load):
         return 100e-12 + 1.4e3 * load + 2e-10 * np.tanh(load / 50e-15)
@@ -132,6 +136,8 @@ def test_max_capacitance_follows_the_slowest_edge_of_any_arc(monkeypatch, first_
     assert slowest == pytest.approx(1.5e-9, rel=0.002, abs=0)
 
 
+# logic levels
+
 class LevelBench:
     def __init__(self, high, low):
         self.cell = type("Cell", (), {"inputs": ["A"], "outputs": {"Y": "!A"}})()
@@ -151,6 +157,8 @@ def test_logic_levels_within_ten_percent_of_the_rail(monkeypatch, high, low, pas
         with pytest.raises(nldm.CharacterisationError, match="function gives"):
             nldm.job_logic({"name": "fake"}, SETTINGS)
 
+
+# between-point error
 
 @pytest.mark.parametrize("order", [("cell_rise", "rise_transition"),
                                    ("rise_transition", "cell_rise")])
@@ -232,6 +240,7 @@ def test_group_over_states_follows_the_slowest_where_it_changes(monkeypatch, fun
         for j, load in enumerate(result.index_2):
             expected = max(_early(slew, load), _late(slew, load))
             assert result.tables["cell_rise"][i][j] == pytest.approx(expected, rel=1e-12, abs=0)
+
     # off the grid, the slowest state is within the sign-off bound
     generator = np.random.default_rng(11)
     for _ in range(200):

@@ -114,6 +114,8 @@ def test_the_kit_ships_eighteen_corners():
     assert len(round_trip.shipped_files()) == 18
 
 
+# scanner against grammar
+
 def test_written_library_is_read_by_the_scanner_and_agrees_with_the_grammar():
     row = round_trip.round_trip(CASES / "liberty_first_cells.lib")
     assert row["reader"] == "scanner"

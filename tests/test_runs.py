@@ -14,7 +14,7 @@ TC_RESISTOR = CASES / "tc_resistor.cir"
 RC_STEP = CASES / "rc_step.cir"
 RC_SINE = CASES / "rc_sine.cir"
 
-# tc_resistor.cir: 1 V across 1k with tc1 = 2e-3 and tc2 = 1e-6 about the nominal 27 C
+# tc_resistor.cir puts 1 V across 1k with tc1 = 2e-3 and tc2 = 1e-6 about the nominal 27 C
 TC1, TC2, TNOM = 2e-3, 1e-6, 27.0
 
 
@@ -38,7 +38,7 @@ def _engine(folder):
     return Engine(folder)
 
 
-# example: dc sweep of a supply
+# dc sweep of a supply
 
 def _divider(folder):
     engine = _engine(folder)
@@ -57,7 +57,7 @@ def test_dc_sweep_of_the_supply_and_the_divider_value(isolated, tmp_path):
     assert operating[0] == pytest.approx(9.0, rel=1e-9)
 
 
-# example: temperature
+# temperature sweep and step
 
 def _temperature_sweep(folder):
     engine = _engine(folder)
@@ -121,7 +121,7 @@ def test_params_hold_for_their_run_only(isolated, tmp_path):
     assert again == first
 
 
-# example: stepped transient with a changed stimulus
+# transient with a changed stimulus
 
 def _rc_delays(folder):
     engine = _engine(folder)
@@ -146,18 +146,19 @@ def test_rc_step_delay_against_rc_ln2_and_the_deck_waveform_after(isolated, tmp_
     assert status == "ok", value
     capacitances, delays, starts, plain_start, plain_peak = value
     assert capacitances == pytest.approx([1e-12, 2e-12, 3e-12], rel=1e-12, abs=0)
-    # 50% of a 1 ps ramp into 1k and C: RC ln 2, the ramp shifting it by well under 0.1%
+    # the 50% delay of a 1 ps ramp into 1k and C is RC ln 2, and the ramp shifts it by well
+    # under 0.1%.
     assert delays == pytest.approx([1e3 * c * math.log(2) for c in capacitances], rel=1e-3, abs=0)
-    # the stimulus started at 2 ns; the next run is at the deck's own 1 ns pulse of 1 V
+    # the stimulus starts at 2 ns, and the next run is back at the 1 ns pulse of 1 V in the deck
     assert starts == pytest.approx([2e-9 + 0.5e-12] * 3, rel=1e-6, abs=0)
     assert plain_start == pytest.approx(1e-9 + 0.5e-12, rel=1e-6, abs=0)
     assert plain_peak == pytest.approx(1.0, rel=1e-9)
 
 
-# example: fundamental of a sine whose amplitude is stepped
+# fundamental of a stepped sine
 
 FREQUENCY = 100e3
-# rc_sine.cir: 1k and 1n
+# rc_sine.cir holds 1k and 1n
 OMEGA_RC = 2 * math.pi * FREQUENCY * 1e3 * 1e-9
 
 
@@ -186,6 +187,8 @@ def test_fundamental_of_a_stepped_sine_against_hand_and_ngspice(isolated, tmp_pa
         assert table_angle == pytest.approx(phase, abs=0.05)
     assert largest == [1, 1]
 
+
+# ac analysis
 
 def _ac(folder):
     engine = _engine(folder)
@@ -270,7 +273,7 @@ def test_missing_deck_fails():
         runs.op(CASES / "none.cir", engine=NoEngine())
 
 
-# results
+# stored results
 
 def result(rows):
     return runs.Result("tran", "deck", "cval", tuple(range(len(rows))),

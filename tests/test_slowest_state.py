@@ -28,7 +28,7 @@ def test_group_without_when_holds_the_slowest_state_of_a_second_simulation(isola
                if timing.related_pin == "A" and timing.when is None]
     assert group.timing_sense == "non_unate"
 
-    # one entry inside the table, simulated in each state of A with the cache bypassed
+    # one entry inside the table, simulated in both side states of A with the cache bypassed
     i, j = 1, 2
     slew = group.cell_rise.index_1[i] * 1e-9
     load = group.cell_rise.index_2[j] * 1e-12
@@ -41,5 +41,5 @@ def test_group_without_when_holds_the_slowest_state_of_a_second_simulation(isola
         table = getattr(group, name)
         assert table.index_1[i] * 1e-9 == slew and table.index_2[j] * 1e-12 == load
         assert table.values[i][j] * 1e-9 == pytest.approx(largest, rel=1e-6, abs=0), name
-    # the states differ, so taking the other would show
+    # the two states differ, so taking the faster one would show.
     assert first["cell_rise"] != pytest.approx(second["cell_rise"], rel=1e-3)

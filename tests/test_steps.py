@@ -11,7 +11,7 @@ def log(start, stop, num, param="cval"):
     return {"param": param, "method": "log", "start": start, "stop": stop, "num": num}
 
 
-# lin
+# linear steps
 
 def test_lin_runs_both_ends_in_slicap_notation():
     step = parse(lin("2p", "20p", 10))
@@ -55,7 +55,7 @@ def test_two_points_are_start_and_stop():
     assert parse(lin(-1, 1, 2)).values == (-1.0, 1.0)
 
 
-# log
+# logarithmic steps
 
 def test_log_is_geometric_and_ends_on_stop():
     step = parse(log(1, "1k", 4))
@@ -73,7 +73,7 @@ def test_log_through_or_from_zero_fails(start, stop):
         parse(log(start, stop, 3))
 
 
-# list
+# list of values
 
 def test_list_keeps_its_order():
     step = parse({"param": "rload", "method": "list", "values": ["10M", "1k", 5]})
@@ -100,7 +100,7 @@ def test_list_that_is_not_a_list_fails(values):
         parse({"param": "rload", "method": "list", "values": values})
 
 
-# temperature
+# temperature as the param
 
 def test_temp_is_the_temperature_in_any_case():
     assert parse(lin(-55, 125, 37, param="TEMP")).temperature

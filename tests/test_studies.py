@@ -4,6 +4,8 @@ from index_sigma.char import assemble
 from index_sigma.studies import max_capacitance, power, stepped_resistor
 
 
+# maximum capacitance
+
 @pytest.mark.parametrize("worst, passes", [(1.5, True), (1.485, True), (1.515, True),
                                            (1.4849, False), (1.5151, False), (0.75, False)])
 def test_max_capacitance_bound(worst, passes):
@@ -19,6 +21,8 @@ def test_missing_library_fails(tmp_path):
     with pytest.raises(max_capacitance.StudyError, match="no library"):
         max_capacitance.run(tmp_path / "none.lib", "tt_025C_1v80", tmp_path)
 
+
+# flow checks
 
 def test_miss_without_a_pending_row_is_reported():
     misses = [("arc:cell_a/tt_025C_1v80/A_Y", "between-point error 1.20"),
@@ -73,7 +77,7 @@ def test_stepped_resistor_passes_on_its_deck(tmp_path, capsys):
     assert "misses" not in capsys.readouterr().out
 
 
-# power
+# internal power
 
 @pytest.mark.parametrize("written, passes", [(10.0, True), (11.999, True), (8.001, True),
                                              (12.001, False), (7.999, False)])
