@@ -250,9 +250,13 @@ class Bench:
     def _input_ramps(self, slew):
         return tuple(self.thresholds.full_swing(slew, edge) for edge in EDGES)
 
-    def _output_swings(self, values):
-        """Shorter and longer full-swing time of the two output edges of a run."""
-        swings = [self.thresholds.full_swing(values[f"{edge}_transition"], edge)
+    def _output_swings(self, values, edges=1):
+        """Shorter and longer full-swing time of a number of output edges of each direction.
+
+        The count scales each transition before the division by the share, which is the
+        rounding that the committed tables were made with.
+        """
+        swings = [self.thresholds.full_swing(edges * values[f"{edge}_transition"], edge)
                   for edge in EDGES]
         return min(swings), max(swings)
 
@@ -283,15 +287,14 @@ class Bench:
         # measured run
         stretch = 1.0
         for _ in range(RETRIES):
-            shortest, longest = self._output_swings(result)
             slowest = max(result["cell_rise"], result["cell_fall"], 0.0)
-            tmax = shortest / STEPS_PER_EDGE
-            rest = stretch * (slowest + SETTLE_EDGES * longest) + REST_MARGIN
+            tmax = self._output_swings(result)[0] / STEPS_PER_EDGE
+            rest = stretch * (slowest + self._output_swings(result, SETTLE_EDGES)[1]) + REST_MARGIN
             fine = self._arc_run(arc, ramps, load, rest, tmax, point)
             if fine is None:
                 stretch *= 2
                 continue
-            if tmax <= STEP_SLACK * self._output_swings(fine)[0] / STEPS_PER_EDGE:
+            if tmax <= self._output_swings(fine, STEP_SLACK)[0] / STEPS_PER_EDGE:
                 fine["steps"] = tmax
                 return fine
             result = fine
