@@ -16,11 +16,12 @@ def write_list(folder, text):
     return path
 
 
-def test_the_cell_list_holds_the_seven_cells_of_the_plan():
+def test_the_cell_list_holds_the_nine_cells_of_the_plan():
     names = [entry["name"] for entry in flow.cell_entries()]
     assert names == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_1",
                      "sky130_fd_sc_hd__a221oi_1", "sky130_fd_sc_hd__mux2_4",
                      "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__fa_2",
+                     "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_2",
                      "index_sigma_nand3_1_tied"]
     for entry in flow.cell_entries():
         CellSpec.from_entry(entry)
