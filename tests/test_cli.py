@@ -5,7 +5,8 @@ import pytest
 
 from index_sigma import __main__ as cli
 from index_sigma import studies as registry
-from index_sigma.studies import StudyError, max_capacitance, power, round_trip, stepped_resistor
+from index_sigma.studies import (StudyError, max_capacitance, power, round_trip, sdf,
+                                 stepped_resistor, timed_path)
 
 from conftest import ROOT
 
@@ -13,12 +14,12 @@ from conftest import ROOT
 # study registry
 
 def test_every_study_module_is_registered():
-    assert sorted(registry.studies()) == ["max_capacitance", "power", "round_trip",
-                                          "stepped_resistor"]
+    assert sorted(registry.studies()) == ["max_capacitance", "power", "round_trip", "sdf",
+                                          "stepped_resistor", "timed_path"]
 
 
 def test_studies_share_one_error_class():
-    for module in (max_capacitance, power, round_trip, stepped_resistor):
+    for module in (max_capacitance, power, round_trip, sdf, stepped_resistor, timed_path):
         assert module.StudyError is StudyError
 
 
@@ -39,7 +40,8 @@ def _main(capsys, *words):
 
 @pytest.mark.parametrize("words, message", [
     (("study", "power", "--lib", "nowhere"), "no library at nowhere"),
-    (("study", "max_capacitance", "--lib", "lib", "--corner", "nokit"), "no library at"),
+    (("study", "max_capacitance", "--lib", "lib", "--corner", "nokit"), "unknown corner nokit"),
+    (("study", "timed_path", "--lib", "nowhere", "--corner", "tt_025C_1v80"), "no library at"),
     (("study", "power", "--corner", "tt_100C_1v80"), "runs at tt_025C_1v80 only"),
     (("study", "stepped_resistor", "--corner", "tt_025C_1v80"), "takes no corner"),
     (("study", "round_trip", "--corner", "tt_025C_1v80"), "takes no corner"),

@@ -1,5 +1,8 @@
 import importlib
 import pkgutil
+from pathlib import Path
+
+from ..char.flow import CORNERS
 
 
 class StudyError(RuntimeError):
@@ -29,3 +32,15 @@ def studies():
     for module in pkgutil.iter_modules(__path__):
         importlib.import_module(f"{__name__}.{module.name}")
     return dict(sorted(_STUDIES.items()))
+
+
+def per_corner(run, library, build, corners):
+    """Rows of run(library file, corner name, build) over the corners named, or over every
+    corner for None, with the library file of each corner under the folder library."""
+    unknown = sorted(set(corners or []) - set(CORNERS))
+    if unknown:
+        raise StudyError(f"unknown corner {', '.join(unknown)}; known: {', '.join(CORNERS)}")
+    results = []
+    for corner in corners or list(CORNERS):
+        results += run(Path(library) / corner / f"index_sigma__{corner}.lib", corner, build)
+    return results

@@ -4,7 +4,7 @@ from pathlib import Path
 from ..char import flow, nldm
 from ..liberty import reader
 from ..spice import pool
-from . import StudyError, study
+from . import StudyError, per_corner, study
 
 # the search stops within 0.2%, so a 1% bound leaves room for nothing but a wrong load.
 BOUND = 0.01
@@ -31,9 +31,7 @@ def _simulate(entry, settings, output, load):
 
 @study("max_capacitance")
 def main(library="build/lib", build="build", corners=None):
-    results = []
-    for corner in corners or list(flow.CORNERS):
-        results += run(f"{library}/{corner}/index_sigma__{corner}.lib", corner, build)
+    results = per_corner(run, library, build, corners)
     return results
 
 
