@@ -74,3 +74,10 @@ def test_garbled_cell_list_fails(tmp_path, text, words):
 def test_unknown_cell_name_fails():
     with pytest.raises(nldm.CharacterisationError, match="nokit_inv_1"):
         flow.cell_entries(names=["nokit_inv_1"])
+
+
+def test_sample_reports_do_not_replace_the_library_reports(tmp_path):
+    library = flow.report_path(tmp_path, "lib", "tt_025C_1v80")
+    sample = flow.report_path(tmp_path, tmp_path / "build" / "lib" / "sample", "tt_025C_1v80")
+    assert library == tmp_path / "reports" / "lib" / "char_tt_025C_1v80.json"
+    assert sample == tmp_path / "reports" / "sample" / "char_tt_025C_1v80.json"

@@ -134,6 +134,12 @@ def write_netlists(entries, folder):
                 f"kit, written by python -m index_sigma char\n{text}")
 
 
+def report_path(build, out_folder, corner_name):
+    """Report of one corner of a char run, in a folder named after the library folder, so
+    that the CI sample never replaces the reports of make lib."""
+    return Path(build) / "reports" / Path(out_folder).resolve().name / f"char_{corner_name}.json"
+
+
 def sample_plan(path=SAMPLE):
     """Cells that CI rebuilds whole, by corner name."""
     data = tomllib.loads(Path(path).read_text())
@@ -242,10 +248,9 @@ def characterise(plan, out_folder, build="build", log=sys.stderr):
         report = assemble.report(settings.corner, entries, max_loads, mine, misses,
                                  checks[settings.corner.section], time.monotonic() - started,
                                  leakages)
-        reports = build / "reports"
-        reports.mkdir(parents=True, exist_ok=True)
-        (reports / f"char_{corner_name}.json").write_text(json.dumps(report, indent=1,
-                                                                      default=str))
+        path = report_path(build, out_folder, corner_name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(report, indent=1, default=str))
         print(f"{corner_name}: wrote {path} at {time.monotonic() - started:.0f} s", file=log)
         for key, reason in misses:
             print(f"left out: {key} {reason}", file=log)
