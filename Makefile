@@ -40,6 +40,8 @@ studies: sample
 	$(TIMED) $(PYTHON) -m index_sigma study round_trip --lib build/lib
 	$(TIMED) $(PYTHON) -m index_sigma study power --lib lib
 	$(TIMED) $(PYTHON) -m index_sigma study max_capacitance --lib lib $(addprefix --corner ,$(CORNERS))
+	$(TIMED) $(PYTHON) -m index_sigma study timed_path --lib lib $(addprefix --corner ,$(CORNERS))
+	$(TIMED) $(PYTHON) -m index_sigma study sdf --lib lib $(addprefix --corner ,$(CORNERS))
 
 signoff: sample
 	$(TIMED) signoff run signoff/index_sigma.toml

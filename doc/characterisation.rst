@@ -54,10 +54,21 @@ differ in sense.
      - ``COUT = (A&B) | (A&CIN) | (B&CIN)``, ``SUM = A^B^CIN``
      - 18
      - 24, each input to SUM ``non_unate`` without ``when``
+   * - sky130_fd_sc_hd__nand2_1
+     - ``Y = !(A&B)``
+     - 2
+     - 2
+   * - sky130_fd_sc_hd__buf_2
+     - ``X = A``
+     - 1
+     - 1
    * - index_sigma_nand3_1_tied
      - ``Y = !A``
      - 1
      - 1
+
+``nand2_1`` and ``buf_2`` are in the library because ABC cannot map onto a library without a
+buffer and a two-input AND or NAND (see Timed paths, section Design and mapping).
 
 ``index_sigma_nand3_1_tied`` is the ring stage whose three inputs switch together. Its netlist,
 ``decks/index_sigma_nand3_1_tied.sp``, places the kit's nand3_1 with A, B and C joined to one
@@ -90,7 +101,7 @@ Corners
      - 125 C
      - no shipped table (a ring corner)
 
-Every corner uses the tt model section at 1.8 V and holds all seven cells. The library of a
+Every corner uses the tt model section at 1.8 V and holds all nine cells. The library of a
 corner carries that corner's ``operating_conditions``, ``default_operating_conditions`` and
 ``nom_temperature``. ``python -m index_sigma char`` hands the jobs of every corner to the worker
 pool together, phase by phase, so the corners share the cores.
@@ -195,12 +206,14 @@ of a timing group, and its power tables, share one index. A group that would nee
 points on either axis is left out of the library and must stand in ``signoff/pending`` under
 ``arc:CELL/CORNER/GROUP``, or the run fails.
 
-In the ``make lib`` run that wrote the committed libraries (see Results), the 70 timing groups
+In the ``make lib`` run that wrote the committed libraries (see Results), the 73 timing groups
 at tt_025C_1v80 ended with grids from 5 by 5 to 11 by 14. The other corners ended with grids
 from 5 by 5 up to 12 by 16 (tt_n40C_1v80), and no group at any corner was left out.
 
 ``python -m index_sigma char`` writes a report of each corner to
-``build/reports/char_CORNER.json``, which holds the grid of every timing group.
+``build/reports/OUT/char_CORNER.json``, where ``OUT`` is the name of the library folder
+(``lib`` for ``make lib``, ``sample`` for the CI sample), so the sample never replaces the
+reports of the whole library. The report holds the grid of every timing group.
 
 .. list-table:: Report of one corner
    :header-rows: 1
@@ -239,36 +252,63 @@ Results
 -------
 
 The figures of this section come from the ``make lib`` run that wrote the committed libraries
-and from the ``make test`` run on the same host after it. The ``make lib`` run used 8 workers
-and took 1421 s of wall time and 180 CPU minutes for the five corners. Its timing-group jobs
-took 34, 32, 38, 35 and 36 CPU minutes at tt_025C, tt_100C, tt_n40C, tt_027C and tt_125C_1v80.
-In the ``make test`` run, ``signoff run signoff/index_sigma.toml`` ended in SIGNOFF PASS, with all 3152 arcs items,
-125 liberty items, 40 logic items and the five ``[[rebuilt]]`` pairs passing.
+of nine cells and from the ``make test`` run on the same host after it. The ``make lib`` run
+used 6 workers (``taskset -c 2-7``) and took 2891 s of wall time and 276 CPU minutes for the
+five corners. The seven cells that an earlier run had written came out identical to the last
+written digit, and nand2_1 and buf_2 were added. In the ``make test`` run,
+``signoff run signoff/index_sigma.toml`` ended in SIGNOFF PASS, with all 3330 arcs items, 155
+liberty items, 50 logic items and the five ``[[rebuilt]]`` pairs passing.
 
 .. list-table:: Median error of delays and slews against the kit's tables (sign-off's bound 25%)
    :header-rows: 1
 
-   * - corner
-     - entries
-     - median
-     - furthest cell
-   * - tt_025C_1v80
-     - 16720
-     - 14.75%
-     - fa_2, 19.2%
-   * - tt_027C_1v80 (against the shipped tt_025C tables)
-     - 16720
-     - 14.74%
-     - fa_2, 19.2%
-   * - tt_100C_1v80
-     - 16208
-     - 16.03%
-     - fa_2, 20.3%
+   * - cell
+     - tt_025C_1v80
+     - tt_027C_1v80 (against the shipped tt_025C tables)
+     - tt_100C_1v80
+   * - nand2_1
+     - 6.61%
+     - 6.56%
+     - 6.54%
+   * - nand3_1
+     - 7.46%
+     - 7.50%
+     - 6.56%
+   * - buf_2
+     - 7.88%
+     - 7.62%
+     - 8.07%
+   * - inv_8
+     - 8.81%
+     - 8.93%
+     - 9.61%
+   * - xnor2_1
+     - 9.51%
+     - 9.52%
+     - 13.04%
+   * - mux2_4
+     - 11.34%
+     - 11.21%
+     - 11.75%
+   * - a221oi_1
+     - 17.21%
+     - 17.31%
+     - 18.98%
+   * - fa_2
+     - 19.16%
+     - 19.17%
+     - 20.30%
+   * - all cells
+     - 14.09% of 17924 entries
+     - 14.04% of 17924 entries
+     - 15.23% of 17324 entries
 
-At tt_025C_1v80 the medians by cell were 7.46% (nand3_1), 8.81% (inv_8), 9.51% (xnor2_1),
-11.34% (mux2_4), 17.21% (a221oi_1) and 19.16% (fa_2). The largest between-point difference that
-sign-off found was 0.95 of its bound, on the fa_2 B to SUM fall delay with ``!A&!CIN`` at
-tt_125C_1v80 (394.4 ps against 414.0 ps at 22.5 ps and 37.3 fF).
+The medians by cell are taken from sign-off's ``models/reference.CORNER.csv`` of that run, as
+the median of the absolute error of each cell's entries, and the figures for all cells are
+sign-off's own. The tied nand3_1 has no shipped table, and tt_n40C_1v80 and tt_125C_1v80 have
+no shipped corner. The largest between-point difference that sign-off found was 0.95 of its
+bound, on the fa_2 B to SUM fall delay with ``!A&!CIN`` at tt_125C_1v80 (394.4 ps against
+414.0 ps at 22.5 ps and 37.3 fF). The largest on nand2_1 and buf_2 was 0.60 of the bound.
 
 .. list-table:: Figures that sign-off does not re-simulate closely
    :header-rows: 1
@@ -279,7 +319,7 @@ tt_125C_1v80 (394.4 ps against 414.0 ps at 22.5 ps and 37.3 fF).
    * - max_capacitance
      - ``python -m index_sigma study max_capacitance`` runs every arc of each output again at
        the written load with the cache bypassed, at every corner
-     - all 40 outputs within 0.19% of 1.5 ns, bound 1%
+     - all 50 outputs within 0.19% of 1.5 ns, bound 1%
    * - internal power and leakage
      - ``python -m index_sigma study power``, on a separate deck
      - inv_8 at 78.7 ps and 8.52 fF -17.36 fJ and 36.69 fJ against -17.36 fJ and 36.68 fJ, at

@@ -29,9 +29,10 @@ First review
        that CI does not build fail as absent, and the tied cell is not in the kit's SPICE.
      - Every corner's library holds the six kit cells and the derived tied cell, all built
        nominally in CI. The tied cell gets a ``[[cell]]`` ``netlist`` entry and ``dont_use``.
-     - ``signoff run`` in CI with five corners and seven cells
-     - closed. All seven cells at all five corners are committed and judged, the tied cell
-       through its ``[[cell]]`` ``netlist`` entry, and CI rebuilds the sample of the plan
+     - ``signoff run`` in CI with five corners and every listed cell
+     - closed. Every listed cell (nine since nand2_1 and buf_2 joined for mapping) is committed
+       and judged at all five corners, the tied cell through its ``[[cell]]`` ``netlist``
+       entry, and CI rebuilds the sample of the plan
    * - DR2
      - high
      - The ring predictor stopped on a lap-to-lap change of 0.01 ps, but an odd ring returns
@@ -96,8 +97,8 @@ First review
        simulates the actual side inputs, which uses up the 10% path bound.
      - The timed-path study sets the simulated side inputs with ``set_case_analysis`` and
        ``sta_cond_default_arcs_enabled`` at 0.
-     - timed-path study in CI
-     - open until the timed-path study is built
+     - ``python -m index_sigma study timed_path`` in CI at every corner
+     - closed
    * - DR10
      - medium
      - The Monte Carlo count took arcs for edges, which doubles the runs.

@@ -21,7 +21,7 @@ parse benchmark and its test read) into it. `.ci/run` calls `make test`.
 |---|---|
 | ngspice 45 with libngspice | every simulation, driven in process through ctypes |
 | the sky130A PDK in `$PDK_ROOT` | cell netlists, combined device models, LEF areas, the shipped tt header |
-| OpenSTA (`sta`) and Yosys | read every written library |
+| OpenSTA (`sta`) and Yosys | read every written library, map the small design onto it and time its paths |
 | `signoff` | the project's sign-off for the Liberty files |
 | Python 3.11 or newer | the package, with numpy, scipy and lark |
 
@@ -39,10 +39,12 @@ in `signoff/pending` with its reason, and no release is made while that list hol
 | `index_sigma/spice/` | libngspice engine, SLiCAP notation, decks, step dictionaries, stepped runs, goal functions, result cache, worker pool |
 | `index_sigma/liberty/` | Liberty statement scanner and grammar, tree, header reader, writer, subset, merge and scale, table lookup |
 | `index_sigma/char/` | cell list, CI sample list, logic and arcs, model sections, benches, NLDM grid, power and leakage, assembly |
-| `index_sigma/studies/` | the studies that `python -m index_sigma study NAME` runs (max_capacitance, power, stepped_resistor, round_trip) |
+| `index_sigma/studies/` | the studies that `python -m index_sigma study NAME` runs (max_capacitance, power, stepped_resistor, round_trip, timed_path, sdf) |
 | `index_sigma/benchmarks/` | the Liberty parse benchmark (`make parse-benchmark`) |
 | `decks/` | the SPICE templates of the cell bench and the power check, the subcircuit of the derived tied nand3_1 and the stepped resistor deck |
+| `synth/` | the small design of the timed path study, its Yosys script and its list of timed paths |
+| `sta/` | OpenSTA scripts that time the mapped design and write and read its SDF |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `lib/` | the committed library, one folder per corner |
-| `doc/` | the reference manual: Characterisation, Stepped runs, Liberty toolkit and Design review findings |
+| `doc/` | the reference manual: Characterisation, Timed paths, Stepped runs, Liberty toolkit and Design review findings |
 | `tests/` | pytest tests, `tests/cases/` (inputs written for the tests), `tests/faults/` (planted faults) |
