@@ -127,6 +127,13 @@ def test_a_path_that_its_side_levels_block_fails():
         design.stages(_netlist(), FUNCTIONS, design.TimedPath("inside", "a", "n1", ("b",)))
 
 
+def test_a_path_whose_side_input_switches_too_fails():
+    instances = [design.Instance("u1", "nand2", {"A": "a", "B": "a", "Y": "y"})]
+    netlist = design.Netlist(ROOT / "none.lib", ROOT / "none.v", ["a"], ["y"], instances)
+    with pytest.raises(StudyError, match="side input B of u1 switches with a"):
+        design.stages(netlist, FUNCTIONS, design.TimedPath("tied", "a", "y", ()))
+
+
 def test_path_list_is_checked(tmp_path):
     listed = design.paths(inputs=[f"{name}" for name in "abcdefghkmp"] + [
         f"{bus}[{index}]" for bus in "xy" for index in range(4)] + ["cin"])

@@ -288,7 +288,13 @@ def stages(netlist, functions, path):
                     target = instance.pins[output]
                     if low[target] == high[target] or target in seen:
                         continue
-                    side = {name: low[instance.pins[name]] for name in inputs if name != pin}
+                    others = [name for name in inputs if name != pin]
+                    moving = [name for name in others
+                              if low[instance.pins[name]] != high[instance.pins[name]]]
+                    if moving:
+                        raise StudyError(f"path {path.name}: side input {moving[0]} of "
+                                         f"{instance.name} switches with {path.start}")
+                    side = {name: low[instance.pins[name]] for name in others}
                     found += [[(instance, pin, output, side)] + rest
                               for rest in routes(target, seen | {target})]
         return found
