@@ -342,38 +342,46 @@ tt_025C_1v80) and cuts the same cells out of the committed libraries with
 each pair with a ``[[rebuilt]]`` entry while it judges the committed libraries of all five
 corners. The subset keeps only the templates that the kept cells use, as a fresh write does.
 
-.. list-table:: CI steps, clean clone under ``taskset -c 0,1`` (623 s in all)
+.. list-table:: CI steps under ``taskset -c 0,1``, clean clone of the timed path landing (853 s)
    :header-rows: 1
 
    * - step
      - wall s
      - CPU s
    * - virtual environment and packages
-     - about 30
+     - about 25
      -
-   * - pytest (513 tests)
+   * - pytest (576 tests)
      - 23
-     - 22
+     - 23
    * - the sample, ``char --sample``
-     - 406
-     - 768
+     - 461
+     - 873
    * - ``subset --sample``
-     - 0.6
-     - 0.5
+     - 0.4
+     - 0.4
    * - study stepped_resistor
-     - 0.4
-     - 0.4
+     - 0.3
+     - 0.3
    * - study round_trip (18 shipped corners and 15 written libraries)
-     - 67
-     - 134
+     - 76
+     - 150
    * - study power
-     - 2
-     - 4
+     - 3
+     - 5
    * - study max_capacitance, five corners
-     - 29
-     - 46
+     - 35
+     - 57
+   * - study timed_path, five corners
+     - 124
+     - 235
+   * - study sdf, five corners
+     - 3
+     - 3
    * - ``signoff run``, five corners and one fault
-     - 64
-     - 117
+     - 102
+     - 191
 
-An earlier clean-clone run of the same steps, while other work shared the host, took 820 s.
+The host of this run is slower than the host of the earlier figures in this manual. The same CI
+without the timed path and SDF studies took 806 s here, while ``make lib`` ran on the other six
+cores, against 623 s there.
