@@ -105,6 +105,14 @@ def test_full_swing_of_each_edge_uses_that_edge_s_thresholds():
     assert swapped.full_swing(60e-12, "fall") == pytest.approx(100e-12, rel=1e-9, abs=0)
 
 
+def test_delay_thresholds_follow_each_edge_in_either_order():
+    thresholds = Thresholds(input_rise=40, input_fall=60, output_rise=45, output_fall=55)
+    assert thresholds.delay("rise", "fall") == (40, 55)
+    assert thresholds.delay("fall", "rise") == (60, 45)
+    with pytest.raises(ValueError, match="rise' or 'fall"):
+        thresholds.delay("rise", "up")
+
+
 def test_full_swing_of_an_unknown_edge_fails():
     with pytest.raises(ValueError, match="rise' or 'fall"):
         Thresholds().full_swing(60e-12, "up")

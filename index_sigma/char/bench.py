@@ -83,6 +83,14 @@ class Thresholds:
             return self.slew_lower_fall, self.slew_upper_fall
         raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
 
+    def delay(self, in_edge, out_edge):
+        """Input and output delay threshold (%) of an input edge and an output edge."""
+        for edge in (in_edge, out_edge):
+            if edge not in EDGES:
+                raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+        return (self.input_rise if in_edge == "rise" else self.input_fall,
+                self.output_rise if out_edge == "rise" else self.output_fall)
+
     def full_swing(self, slew, edge):
         """Full-swing time (s) of a straight edge whose Liberty transition is slew (s).
 
@@ -331,8 +339,7 @@ class Bench:
             (INPUT_DELAY, second, first_out, {**side, arc.input: True}),
             (second, time[-1], second_out, {**side, arc.input: False})), point)
         for in_edge, out_edge, start in (("rise", first_out, 0.0), ("fall", second_out, second)):
-            in_pct = thresholds.input_rise if in_edge == "rise" else thresholds.input_fall
-            out_pct = thresholds.output_rise if out_edge == "rise" else thresholds.output_fall
+            in_pct, out_pct = thresholds.delay(in_edge, out_edge)
             values[f"cell_{out_edge}"] = self._goal(point, goals.delay, time, vin, vout, vdd,
                                                     in_edge, out_edge, in_pct, out_pct,
                                                     after=start)

@@ -110,9 +110,8 @@ def _simulate(text, name, start, end, vdd, thresholds, temp, out_edges, step, re
                              f"{edge} rail")
     delays = {}
     for in_edge, after in (("rise", START), ("fall", fall_at)):
-        in_pct = thresholds.input_rise if in_edge == "rise" else thresholds.input_fall
         out_edge = out_edges[in_edge]
-        out_pct = thresholds.output_rise if out_edge == "rise" else thresholds.output_fall
+        in_pct, out_pct = thresholds.delay(in_edge, out_edge)
         try:
             delays[in_edge] = goals.delay(time, vin, vout, vdd, in_edge, out_edge, in_pct,
                                           out_pct, after=after)
