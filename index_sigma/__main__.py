@@ -1,6 +1,5 @@
 import argparse
 import sys
-from pathlib import Path
 
 from .benchmarks import parse as parse_benchmark
 from .benchmarks.parse import BenchmarkError
@@ -90,9 +89,8 @@ def run(parser, arguments):
     for corner, cells in plan.items():
         if not cells:
             parser.error("subset needs --cell or --sample")
-        name = f"index_sigma__{corner}.lib"
-        edit.subset_file(Path(arguments.lib) / corner / name, cells,
-                         Path(arguments.out) / corner / name)
+        edit.subset_file(flow.library_file(arguments.lib, corner), cells,
+                         flow.library_file(arguments.out, corner))
     return 0
 
 

@@ -109,3 +109,14 @@ def test_power_without_a_value_fails(written, simulated, words):
 def test_power_without_its_library_fails(tmp_path):
     with pytest.raises(power.StudyError, match="no library"):
         power.run(tmp_path, tmp_path)
+
+
+# shared stimulus
+
+def test_ramp_pulse_rises_rests_falls_and_rests_again():
+    from index_sigma.studies import ramp_pulse
+    waveform, fall_at, stop = ramp_pulse(1.8, 1e-9, (2e-10, 1e-10), 3e-9)
+    assert fall_at == pytest.approx(4.2e-9, rel=1e-12, abs=0)
+    assert stop == pytest.approx(7.3e-9, rel=1e-12, abs=0)
+    assert waveform == ["PWL", 0, 0, 1e-9, 0, 1e-9 + 2e-10, 1.8, fall_at, 1.8,
+                        fall_at + 1e-10, 0]

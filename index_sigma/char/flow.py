@@ -134,6 +134,11 @@ def write_netlists(entries, folder):
                 f"kit, written by python -m index_sigma char\n{text}")
 
 
+def library_file(folder, corner_name):
+    """The Liberty file of one corner under a library folder (lib, build/lib/sample)."""
+    return Path(folder) / corner_name / f"index_sigma__{corner_name}.lib"
+
+
 def report_path(build, out_folder, corner_name):
     """Report of one corner of a char run, in a folder named after the library folder, so
     that the CI sample never replaces the reports of make lib."""
@@ -241,9 +246,8 @@ def characterise(plan, out_folder, build="build", log=sys.stderr):
         mine = {key[1:]: result for key, result in measured.items() if key[0] == corner_name}
         library, misses = assemble.library(settings.corner, header, entries, max_loads, mine,
                                            leakages)
-        folder = Path(out_folder) / corner_name
-        folder.mkdir(parents=True, exist_ok=True)
-        path = folder / f"index_sigma__{corner_name}.lib"
+        path = library_file(out_folder, corner_name)
+        path.parent.mkdir(parents=True, exist_ok=True)
         assemble.write(library, path)
         report = assemble.report(settings.corner, entries, max_loads, mine, misses,
                                  checks[settings.corner.section], time.monotonic() - started,

@@ -1,8 +1,7 @@
 import importlib
 import pkgutil
-from pathlib import Path
 
-from ..char.flow import CORNERS
+from ..char.flow import CORNERS, library_file
 
 
 class StudyError(RuntimeError):
@@ -34,6 +33,18 @@ def studies():
     return dict(sorted(_STUDIES.items()))
 
 
+def ramp_pulse(vdd, start, ramps, rest):
+    """PWL stimulus of one input pulse (V, s), with the time its fall starts and the stop time.
+
+    The input rises at start over ramps[0], rests for rest, falls over ramps[1] and rests for
+    rest again.
+    """
+    rise, fall = ramps
+    fall_at = start + rise + rest
+    return (["PWL", 0, 0, start, 0, start + rise, vdd, fall_at, vdd, fall_at + fall, 0],
+            fall_at, fall_at + fall + rest)
+
+
 def per_corner(run, library, build, corners):
     """Rows of run(library file, corner name, build) over the corners named, or over every
     corner for None, with the library file of each corner under the folder library."""
@@ -42,5 +53,5 @@ def per_corner(run, library, build, corners):
         raise StudyError(f"unknown corner {', '.join(unknown)}; known: {', '.join(CORNERS)}")
     results = []
     for corner in corners or list(CORNERS):
-        results += run(Path(library) / corner / f"index_sigma__{corner}.lib", corner, build)
+        results += run(library_file(library, corner), corner, build)
     return results

@@ -10,7 +10,7 @@ from ..liberty.reader import cell_tables, read_library
 from ..spice import pool, runs
 from ..spice.deck import Deck
 from ..spice.notation import spice
-from . import StudyError, study
+from . import StudyError, ramp_pulse, study
 
 DECK = Path(__file__).resolve().parents[2] / "decks" / "power.sp"
 CORNER = "tt_025C_1v80"
@@ -64,15 +64,11 @@ def _leakage(entry, settings, levels, output, load):
 def _simulate(entry, settings, pin, output, side, slew, load, state):
     """Energy of the output's falling and rising edge (J), and the leakage (W) of state."""
     vdd = settings.corner.vdd
-    rise, fall = (settings.thresholds.full_swing(slew, edge) for edge in ("rise", "fall"))
+    ramps = tuple(settings.thresholds.full_swing(slew, edge) for edge in ("rise", "fall"))
     levels = {**{name: False for name in entry["inputs"]}, **side}
     deck = _deck(entry, settings, levels, output)
-
-    # input ramps
-    fall_at = START + rise + SETTLE
-    stop = fall_at + fall + SETTLE
-    waveform = ["PWL", 0, 0, START, 0, START + rise, vdd, fall_at, vdd, fall_at + fall, 0]
-    step = min(rise, fall, 20e-12) / 20
+    waveform, fall_at, stop = ramp_pulse(vdd, START, ramps, SETTLE)
+    step = min(*ramps, 20e-12) / 20
     result = runs.tran(deck, step, stop, tmax=step, params=[("cload", load)],
                        stimuli={f"v{pin.lower()}": waveform}, temp=settings.corner.temp)
     time = result.row("time")
@@ -104,7 +100,7 @@ def main(library="build/lib", build="build", corners=None):
 
 
 def run(library_folder="lib", build="build", log=sys.stdout):
-    path = Path(library_folder) / CORNER / f"index_sigma__{CORNER}.lib"
+    path = flow.library_file(library_folder, CORNER)
     if not path.is_file():
         raise StudyError(f"no library at {path}")
     tree = read_library(path)

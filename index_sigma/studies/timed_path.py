@@ -8,7 +8,7 @@ from ..liberty.reader import cell_tables, read_library
 from ..liberty.table import table_lookup
 from ..spice import goals, pool, runs
 from ..spice.deck import Deck
-from . import StudyError, design, per_corner, study
+from . import StudyError, design, per_corner, ramp_pulse, study
 
 BOUND = 0.10
 
@@ -89,11 +89,9 @@ def timing_of(reports, thresholds):
 def _simulate(text, name, start, end, vdd, thresholds, temp, out_edges, step, rest):
     """Delays (s) of both input edges of one path in a transient of the deck."""
     deck = Deck.from_text(text, name)
-    rise, fall = (thresholds.full_swing(INPUT_TRANSITION_NS * 1e-9, edge)
+    ramps = tuple(thresholds.full_swing(INPUT_TRANSITION_NS * 1e-9, edge)
                   for edge in ("rise", "fall"))
-    fall_at = START + rise + rest
-    stop = fall_at + fall + rest
-    waveform = ["PWL", 0, 0, START, 0, START + rise, vdd, fall_at, vdd, fall_at + fall, 0]
+    waveform, fall_at, stop = ramp_pulse(vdd, START, ramps, rest)
     result = runs.tran(deck, step, stop, tmax=step, temp=temp,
                        stimuli={f"v{design.node(start)}": waveform})
     time = result.row("time")
