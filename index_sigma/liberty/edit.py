@@ -63,8 +63,21 @@ def _first_index(items, test):
 
 # cell subset
 
-def subset(library, cells):
-    """A new library with only the named cells (in library order) and the templates they use."""
+def _without_sigma(item):
+    """A copy of item without its LVF (ocv_sigma_*) groups."""
+    if not isinstance(item, Group):
+        return _copy(item)
+    kept = [_without_sigma(child) for child in item.items
+            if not (isinstance(child, Group) and child.type.startswith("ocv_sigma_"))]
+    return Group(item.type, list(item.args), kept, item.line, item.column)
+
+
+def subset(library, cells, lvf=True):
+    """A new library with only the named cells (in library order) and the templates they use.
+
+    lvf is True to keep every LVF table, False to drop them all, or the names of the cells
+    that keep theirs.
+    """
     if isinstance(cells, str):
         cells = [cells]
     wanted = list(cells)
@@ -79,6 +92,10 @@ def subset(library, cells):
     # kept cells and used templates
     wanted = set(wanted)
     kept = [item for item in library.items if not _is_cell(item) or item.name in wanted]
+    if lvf is not True:
+        keep = set(lvf or ())
+        kept = [_without_sigma(item) if _is_cell(item) and item.name not in keep else item
+                for item in kept]
     used = _references(item for item in kept if not _is_template(item))
     kept = [item for item in kept if not _is_template(item) or item.name in used]
     return Group(library.type, list(library.args), [_copy(item) for item in kept],
@@ -590,15 +607,17 @@ def scale(library, time_unit=None, capacitive_load_unit=None, leakage_power_unit
     return result
 
 
-def subset_file(path, cells, out):
+def subset_file(path, cells, out, lvf=True):
     """Write the named cells of a Liberty file, with its header, to out, and return out.
 
     The first line says which file and cells it was cut from.
     """
     library = grammar.parse_file(path)
-    text = format_liberty(subset(library, cells))
+    text = format_liberty(subset(library, cells, lvf))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"/* {', '.join(cells)} cut from {path} by python -m index_sigma subset */\n"
-                   + text)
+    tables = ("" if lvf is True else " without LVF" if not lvf else
+              f" with LVF of {', '.join(sorted(lvf))} only")
+    out.write_text(f"/* {', '.join(cells)} cut from {path}{tables} by python -m index_sigma "
+                   "subset */\n" + text)
     return out

@@ -1,7 +1,7 @@
 from .grammar import parse_file
 from .header import read_unit
 from .tree import LibertyError
-from .writer import TABLES, Cell, InternalPower, Leakage, Pin, Table, Timing
+from .writer import SIGMA_TABLES, SIGMA_TYPES, TABLES, Cell, InternalPower, Leakage, Pin, Table, Timing
 
 TRANSITIONS = ("input_net_transition", "input_transition_time")
 LOAD = "total_output_net_capacitance"
@@ -103,13 +103,31 @@ def _timing(group, context):
         found = group.groups(name)
         tables[name] = _table(found[-1], context) if found else None
     if all(table is None for table in tables.values()):
+        if any(group.groups(name) for name in SIGMA_TABLES.values()):
+            raise context.error("timing has sigma tables but no delay or transition table",
+                                group)
         return None
+
+    # LVF tables
+    sigmas = {}
+    for name in TABLES:
+        for found in group.groups(SIGMA_TABLES[name]):
+            kind = _string(found, "sigma_type")
+            if kind not in SIGMA_TYPES:
+                raise context.error(f"{found.type} has sigma_type {kind}; only early and late "
+                                    "are read", found)
+            if (name, kind) in sigmas:
+                raise context.error(f"{found.type} with sigma_type {kind} is given twice", found)
+            table = _table(found, context)
+            if table is None:
+                raise context.error(f"{found.type} is a scalar table", found)
+            sigmas[(name, kind)] = table
     try:
         return Timing(related_pin=_string(group, "related_pin") or "",
                       timing_sense=_string(group, "timing_sense") or "",
                       timing_type=_string(group, "timing_type") or "combinational",
                       when=_string(group, "when"), sdf_cond=_string(group, "sdf_cond"),
-                      **tables)
+                      sigmas=sigmas, **tables)
     except ValueError as error:
         raise context.error(f"timing: {error}", group) from None
 
@@ -150,8 +168,8 @@ def cell_tables(tree, cell, path=None):
     """One cell of a parsed library as a `writer.Cell`, in file order and in ns, pF, pJ
     and nW whatever the library's units.
 
-    Only NLDM delay, transition and internal power tables over the input transition and
-    total_output_net_capacitance are read. A ``scalar`` table comes back as None, and
+    Only NLDM delay, transition and internal power tables and their early and late LVF sigma
+    tables over the input transition and total_output_net_capacitance are read. A ``scalar`` table comes back as None, and
     timing or internal_power groups with none of those tables (setup, hold) are left out.
     """
     found = tree.groups("cell", cell)

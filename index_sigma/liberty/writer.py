@@ -14,6 +14,10 @@ __all__ = ["Table", "Timing", "InternalPower", "Leakage", "Pin", "Cell", "Operat
 DIRECTIONS = ("input", "output", "inout", "internal")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# LVF group of each nominal table
+SIGMA_TABLES = {"cell_rise": "ocv_sigma_cell_rise", "rise_transition": "ocv_sigma_rise_transition",
+                "cell_fall": "ocv_sigma_cell_fall", "fall_transition": "ocv_sigma_fall_transition"}
+SIGMA_TYPES = ("early", "late")
 POWER_PIN = "VPWR"
 GROUND_PIN = "VGND"
 # pg_pins (name, pg_type, related_bias_pin, physical_connection)
@@ -94,7 +98,11 @@ class Table:
 
 @dataclass
 class Timing:
-    """A timing group of an output pin, with None for a table left out."""
+    """A timing group of an output pin, with None for a table left out.
+
+    sigmas maps (nominal table, sigma_type) to its LVF table, such as ("cell_rise", "late")
+    to ocv_sigma_cell_rise with sigma_type late.
+    """
 
     related_pin: str
     timing_sense: str
@@ -105,6 +113,7 @@ class Timing:
     timing_type: str = "combinational"
     when: Optional[str] = None
     sdf_cond: Optional[str] = None
+    sigmas: dict = field(default_factory=dict)
 
     def __post_init__(self):
         _text(self.related_pin, "related_pin")
@@ -120,10 +129,24 @@ class Timing:
                 raise ValueError(f"{name} must be a Table, not {type(table).__name__}")
         if all(table is None for table in tables):
             raise ValueError(f"the timing group from {self.related_pin} has no table")
+        for key, table in self.sigmas.items():
+            if not isinstance(key, tuple) or len(key) != 2 or key[0] not in TABLES or \
+                    key[1] not in SIGMA_TYPES:
+                raise ValueError(f"a sigma table is keyed (table, sigma_type), not {key!r}")
+            if not isinstance(table, Table):
+                raise ValueError(f"sigma {key} must be a Table, not {type(table).__name__}")
+            if getattr(self, key[0]) is None:
+                raise ValueError(f"the timing group from {self.related_pin} has sigma {key} "
+                                 f"without its {key[0]} table")
 
     def tables(self):
         """(name, table) of the tables it has, in the order they are written."""
         return [(name, getattr(self, name)) for name in TABLES if getattr(self, name) is not None]
+
+    def sigma_tables(self):
+        """((table, sigma_type), table) of its LVF tables, in the order they are written."""
+        return [((name, kind), self.sigmas[(name, kind)]) for name in TABLES
+                for kind in SIGMA_TYPES if (name, kind) in self.sigmas]
 
 
 @dataclass
@@ -367,6 +390,13 @@ def _leakage(leakage, scale):
                                        _attr("when", leakage.when)])
 
 
+def _sigma_table(key, table, scale):
+    name, kind = key
+    group = _table(SIGMA_TABLES[name], table, scale)
+    group.items.insert(0, Attribute("sigma_type", kind))
+    return group
+
+
 def _timing(timing, scale):
     items = [_attr("related_pin", timing.related_pin),
              _attr("timing_sense", timing.timing_sense),
@@ -376,6 +406,7 @@ def _timing(timing, scale):
     if timing.sdf_cond is not None:
         items.append(_attr("sdf_cond", timing.sdf_cond))
     items += [_table(name, table, scale) for name, table in timing.tables()]
+    items += [_sigma_table(key, table, scale) for key, table in timing.sigma_tables()]
     return Group("timing", [], items)
 
 
@@ -489,7 +520,8 @@ def library_tree(library):
     # delay and power templates
     scale = _Scale(header)
     shapes = sorted({table.shape for cell in library.cells for pin in cell.pins
-                     for timing in pin.timings for _, table in timing.tables()})
+                     for timing in pin.timings
+                     for _, table in timing.tables() + timing.sigma_tables()})
     templates = [_template(rows, columns) for rows, columns in shapes]
     power_shapes = sorted({table.shape for cell in library.cells for pin in cell.pins
                            for power in pin.internal_powers
