@@ -1,4 +1,5 @@
 import argparse
+import inspect
 import sys
 
 from .benchmarks import parse as parse_benchmark
@@ -44,8 +45,12 @@ def parser_of(study_names):
                              help="the cells and corners of index_sigma/char/sample.toml")
     char.add_argument("--out", default="lib", help="library folder (default: lib)")
     char.add_argument("--build", default="build", help="build folder (default: build)")
+    char.add_argument("--lvf-index", metavar="FOLDER",
+                      help="simulate the LVF index of the libraries in FOLDER as it is")
     cut.add_argument("--lib", default="lib", help="library folder (default: lib)")
     cut.add_argument("--out", required=True, help="folder for the cut libraries")
+    for command in (char, cut):
+        command.add_argument("--no-lvf", action="store_true", help="write no LVF tables")
 
     # study command
     study = commands.add_parser("study", help="the project's own checks")
@@ -53,6 +58,11 @@ def parser_of(study_names):
     study.add_argument("--corner", action="append", help="corner name (default: every corner)")
     study.add_argument("--lib", default="build/lib", help="library folder (default: build/lib)")
     study.add_argument("--build", default="build", help="build folder (default: build)")
+    study.add_argument("--cell", action="append", help="cell name (the sigma studies only)")
+    study.add_argument("--entry", metavar="I,J",
+                       help="one table entry by index_1 and index_2 position (sigma_grid only)")
+    study.add_argument("--summary", metavar="FILE",
+                       help="a short report of the worst figures (sigma_off_grid only)")
 
     # benchmark command
     benchmark = commands.add_parser("benchmark", help="time the Liberty readers")
@@ -63,34 +73,57 @@ def parser_of(study_names):
     return parser
 
 
+def entry_of(parser, arguments):
+    if arguments.entry is None:
+        return None
+    parts = arguments.entry.split(",")
+    if len(parts) != 2 or not all(part.strip().isdigit() for part in parts):
+        parser.error(f"--entry takes two whole numbers as I,J, not '{arguments.entry}'")
+    return tuple(int(part) for part in parts)
+
+
 def run(parser, arguments):
     if arguments.command == "benchmark":
         return parse_benchmark.main(["--repeats", arguments.repeats, "--out", arguments.out])
 
     if arguments.command == "study":
         function = studies()[arguments.name]
-        results = function(library=arguments.lib, build=arguments.build,
-                           corners=arguments.corner)
+        options = {"library": arguments.lib, "build": arguments.build,
+                   "corners": arguments.corner}
+        taken = inspect.signature(function).parameters
+        for name, value in (("cells", arguments.cell), ("entry", entry_of(parser, arguments)),
+                            ("summary", arguments.summary)):
+            if value is not None:
+                if name not in taken:
+                    parser.error(f"study {arguments.name} takes no --{name.rstrip('s')}")
+                options[name] = value
+        results = function(**options)
         misses = sum(not row["pass"] for row in results)
         if misses:
             print(f"{arguments.name} study: {misses} misses", file=sys.stderr)
             return 1
         return 0
 
+    lvf_plan = None
     if arguments.sample:
         if arguments.corner or arguments.cell:
             parser.error("--sample takes the corners and cells of the sample list")
         plan = flow.sample_plan()
+        lvf_plan = flow.sample_plan(lvf_only=True)
     else:
         plan = {corner: arguments.cell for corner in arguments.corner or list(flow.CORNERS)}
+    if arguments.no_lvf:
+        lvf_plan = {}
     if arguments.command == "char":
-        flow.characterise(plan, arguments.out, arguments.build)
+        flow.characterise(plan, arguments.out, arguments.build, lvf_plan=lvf_plan,
+                          lvf_index=arguments.lvf_index)
         return 0
     for corner, cells in plan.items():
         if not cells:
             parser.error("subset needs --cell or --sample")
+        lvf = True if lvf_plan is None else lvf_plan.get(corner) or False
         edit.subset_file(flow.library_file(arguments.lib, corner), cells,
-                         flow.library_file(arguments.out, corner))
+                         flow.library_file(arguments.out, corner), lvf)
     return 0
 
 

@@ -3,13 +3,12 @@ import json
 import sys
 import time
 import tomllib
-from dataclasses import asdict
 from pathlib import Path
 
 from ..liberty import header as liberty_header
+from ..liberty import reader
 from ..spice import pool
-from ..spice.engine import SimulationError
-from . import assemble, kit, models, nldm
+from . import assemble, kit, lvf, models, nldm, samples
 from .bench import Bench, CellSpec, Corner, Thresholds, cell_netlist
 
 CELLS = Path(__file__).with_name("cells.toml")
@@ -27,7 +26,7 @@ CORNERS = {
 # shipped header of every library
 HEADER_CORNER = "tt_025C_1v80"
 
-FIELDS = {"name", "inputs", "outputs", "derived_from", "netlist", "dont_use"}
+FIELDS = {"name", "inputs", "outputs", "derived_from", "netlist", "dont_use", "lvf"}
 
 
 def cell_entries(path=CELLS, names=None):
@@ -145,29 +144,100 @@ def report_path(build, out_folder, corner_name):
     return Path(build) / "reports" / Path(out_folder).resolve().name / f"char_{corner_name}.json"
 
 
-def sample_plan(path=SAMPLE):
-    """Cells that CI rebuilds whole, by corner name."""
+def sample_plan(path=SAMPLE, lvf_only=False):
+    """Cells that CI rebuilds whole, by corner name, or only those rebuilt with LVF."""
     data = tomllib.loads(Path(path).read_text())
     plan = {}
     for part in data.get("sample", []):
-        unknown = sorted(set(part) - {"cells", "corners"})
-        if unknown or not part.get("cells") or not part.get("corners"):
-            raise nldm.CharacterisationError(f"{path}: a [[sample]] takes cells and corners, "
-                                             f"not {sorted(part)}")
+        unknown = sorted(set(part) - {"cells", "corners", "lvf"})
+        if unknown or not part.get("cells") or not part.get("corners") or \
+                not isinstance(part.get("lvf", False), bool):
+            raise nldm.CharacterisationError(f"{path}: a [[sample]] takes cells, corners and "
+                                             f"lvf = true or false, not {sorted(part)}")
+        if lvf_only and not part.get("lvf", False):
+            continue
         for corner in part["corners"]:
             if corner not in CORNERS:
                 raise nldm.CharacterisationError(f"{path}: unknown corner {corner}")
             plan.setdefault(corner, [])
             plan[corner] += [cell for cell in part["cells"] if cell not in plan[corner]]
     if not plan:
+        if lvf_only:
+            return {}
         raise nldm.CharacterisationError(f"{path} lists no [[sample]]")
-    cell_entries(names=sorted({cell for cells in plan.values() for cell in cells}))
+    entries = cell_entries(names=sorted({cell for cells in plan.values() for cell in cells}))
+    if lvf_only:
+        without = sorted(entry["name"] for entry in entries if not entry.get("lvf"))
+        if without:
+            raise nldm.CharacterisationError(f"{path}: {', '.join(without)} has no LVF in "
+                                             f"{CELLS}, so the sample can't rebuild it")
     return plan
 
 
-def characterise(plan, out_folder, build="build", log=sys.stderr):
+def committed_lvf_index(folder, plan):
+    """Index of every LVF table of the plan's cells in the libraries under folder, by
+    (corner, cell, group label), in seconds and farads.
+
+    The four sigma tables of a timing group share one index, and a group of the plan's
+    cells without LVF is an error.
+    """
+    found = {}
+    for corner_name, names in plan.items():
+        path = library_file(folder, corner_name)
+        if not path.is_file():
+            raise nldm.CharacterisationError(f"no committed library at {path} to take the LVF "
+                                             "index from")
+        tree = reader.read_library(path)
+        for entry in cell_entries(names=names):
+            cell = reader.cell_tables(tree, entry["name"], path)
+            timings = {(timing.related_pin, timing.timing_sense, timing.when): timing
+                       for pin in cell.pins for timing in pin.timings}
+            for group in CellSpec.from_entry(entry).groups:
+                timing = timings.get((group.input, group.sense, group.when))
+                if timing is None or not timing.sigmas:
+                    raise nldm.CharacterisationError(f"{path}: {entry['name']} has no LVF for "
+                                                     f"timing group {group.label}")
+                indexes = {(tuple(table.index_1), tuple(table.index_2))
+                           for table in timing.sigmas.values()}
+                if len(indexes) != 1:
+                    raise nldm.CharacterisationError(f"{path}: the sigma tables of "
+                                                     f"{entry['name']} {group.label} differ in "
+                                                     "index")
+                index_1, index_2 = indexes.pop()
+                found[(corner_name, entry["name"], group.label)] = (
+                    [value / lvf.NS for value in index_1], [value / lvf.PF for value in index_2])
+    return found
+
+
+def write_sigma_entries(path, corner_name, largest):
+    """Add the largest sigma entry of each cell to the list that the sigma grid study reruns,
+    keeping the rows of cells that this run did not write."""
+    rows = {}
+    if path.is_file():
+        rows = tomllib.loads(path.read_text()).get("entry", {})
+    rows.update(largest)
+    lines = [f"# written by python -m index_sigma char: the largest sigma entry of each cell at "
+             f"{corner_name}", "# when the library was written, which the sigma grid study "
+             "reruns with the same seeds", ""]
+    for cell in sorted(rows):
+        row = rows[cell]
+        lines.append(f'[entry."{cell}"]')
+        for name in ("group", "arc", "table"):
+            lines.append(f'{name} = "{row[name]}"')
+        for name in ("slew", "load", "early", "late"):
+            lines.append(f"{name} = {row[name]!r}")
+        lines.append("")
+    path.write_text("\n".join(lines))
+
+
+def characterise(plan, out_folder, build="build", log=sys.stderr, lvf_plan=None,
+                 lvf_index=None):
     """Write the library of each corner of plan, a mapping of corner name to cell names
     (None for every listed cell), and return each path with its report.
+
+    LVF is written for the cells of lvf_plan (corner name to cell names), by default for
+    every planned cell marked lvf in the cell list. lvf_index names a library folder whose
+    LVF index is simulated as it is, instead of refining a new one.
 
     Every phase hands the jobs of all corners to the pool at once, so the corners share the
     cores.
@@ -235,6 +305,39 @@ def characterise(plan, out_folder, build="build", log=sys.stderr):
     write_netlists([entry for _, entries, _ in corners.values() for entry in entries],
                    build / "netlists")
 
+    # LVF
+    if lvf_plan is None:
+        lvf_plan = {corner_name: [entry["name"] for entry in entries if entry.get("lvf")]
+                    for corner_name, (_, entries, _) in corners.items()}
+    sigma_plan = lvf.Plan()
+    for corner_name, (settings, entries, _) in corners.items():
+        for entry in entries:
+            if entry["name"] in (lvf_plan.get(corner_name) or []):
+                sigma_plan.add(settings, entry, results[(corner_name, "max_load", entry["name"])])
+    sigma_results, sigma_summary = {}, None
+    if sigma_plan.cells:
+        settings, entry, _ = sigma_plan.cells[0]
+        path = samples.model_file(entry, build / "models")
+        (check,) = pool.run([(samples.job_section_check, (entry, settings, str(path),
+                                                      str(kit.combined_library())))],
+                            run_root, "mismatch section check", log)
+        sections_agree(check["whole"], check["cut"])
+        print(f"model section check of {samples.SECTION}: {check['arc']} on sample "
+              f"{check['sample']} equal to 1e-6, whole library {check['whole_seconds']:.1f} s, "
+              f"cut-down {check['cut_seconds']:.1f} s", file=log)
+        fixed = None
+        if lvf_index is not None:
+            fixed = committed_lvf_index(lvf_index, {corner: names for corner, names
+                                                    in lvf_plan.items() if names})
+        sigma_results, sigma_summary, _ = lvf.characterise(sigma_plan, run_root, build, log,
+                                                             fixed)
+        sigma_summary["section_check"] = check
+        for name, seconds in sigma_summary["cpu_seconds"].items():
+            groups = [result for (_, cell, _), result in sigma_results.items() if cell == name]
+            points = sum(len(result.index_1) * len(result.index_2) for result in groups)
+            print(f"LVF of {name}: {len(groups)} timing groups, {points} index points, "
+                  f"{seconds:.0f} CPU s of samples", file=log)
+
     # libraries and reports
     written = []
     pending = PENDING.read_text() if PENDING.is_file() else ""
@@ -244,14 +347,24 @@ def characterise(plan, out_folder, build="build", log=sys.stderr):
         leakages = {entry["name"]: results[(corner_name, "leakage", entry["name"])]
                     for entry in entries}
         mine = {key[1:]: result for key, result in measured.items() if key[0] == corner_name}
+        sigmas = {key[1:]: result for key, result in sigma_results.items()
+                  if key[0] == corner_name}
         library, misses = assemble.library(settings.corner, header, entries, max_loads, mine,
-                                           leakages)
+                                           leakages, sigmas)
         path = library_file(out_folder, corner_name)
         path.parent.mkdir(parents=True, exist_ok=True)
         assemble.write(library, path)
         report = assemble.report(settings.corner, entries, max_loads, mine, misses,
                                  checks[settings.corner.section], time.monotonic() - started,
                                  leakages)
+        if sigmas:
+            report["lvf"] = assemble.lvf_report(sigmas, sigma_summary)
+            largest = {}
+            for cell in sorted({cell for cell, _ in sigmas}):
+                largest[cell] = lvf.largest_entry([result for (name, _), result
+                                                   in sigmas.items() if name == cell])
+            write_sigma_entries(library_file(out_folder, corner_name).with_name(
+                "sigma_entries.toml"), corner_name, largest)
         path = report_path(build, out_folder, corner_name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(report, indent=1, default=str))

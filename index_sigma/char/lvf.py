@@ -1,0 +1,366 @@
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..liberty.header import format_number
+from ..liberty.table import lookup
+from ..spice import pool
+from . import nldm
+from .bench import CellSpec
+from .samples import Point, job_nominal, job_sample, model_file
+
+SAMPLES = 100
+
+# sigma error allowed between index points (s)
+BOUNDS = {"cell_rise": 1e-12, "cell_fall": 1e-12, "rise_transition": 0.5e-12,
+          "fall_transition": 0.5e-12}
+KINDS = ("early", "late")
+
+# a probe misses where it passes the bound itself. the nominal tables refine at 0.7 of theirs,
+# but a sigma table costs 100 transients a point, and the off-grid points lie where the
+# bilinear error of a smooth table is 0.84 times that at a centre.
+PROBE_SHARE = 1.0
+
+# Liberty units of the written index
+NS = 1e9
+PF = 1e12
+
+
+class LvfError(nldm.CharacterisationError):
+    pass
+
+
+def early_late(values):
+    """Early and late sigma of samples: the root mean square of the deviations below the
+    sample mean over the samples below it, and the same above."""
+    values = list(values)
+    if not all(isinstance(value, (int, float, np.floating)) for value in values):
+        raise LvfError("a sample is not a number")
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise LvfError(f"sigma needs at least 2 samples, not {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise LvfError("a sample is not finite")
+    mean = values.mean()
+    below = values[values < mean] - mean
+    above = values[values > mean] - mean
+    early = math.sqrt(float(np.mean(below * below))) if below.size else 0.0
+    late = math.sqrt(float(np.mean(above * above))) if above.size else 0.0
+    return early, late
+
+
+def written(value, scale):
+    """A time or load as it reads back from Liberty text that holds value * scale.
+
+    Points are simulated at these values, so that a rebuild on the index read back from a
+    committed library simulates the very same floats.
+    """
+    return float(format_number(value * scale)) / scale
+
+
+def base_index(settings, max_load):
+    slews = [written(value, NS) for value in nldm.geometric(*settings.slew_range,
+                                                            settings.points)]
+    loads = [written(value, PF) for value in nldm.geometric(settings.min_load, max_load,
+                                                            settings.points)]
+    return slews, loads
+
+
+def probes(slews, loads):
+    """Centres of the index's cells at written values, with the interval pair that each
+    splits.
+
+    A centre is off the grid in both axes, where the bilinear error of a smooth table is
+    largest, so each probe costs one point where the nominal grid checks take three.
+    """
+    return [((written((slews[i] + slews[i + 1]) / 2, NS),
+              written((loads[j] + loads[j + 1]) / 2, PF)), (i, j))
+            for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+
+
+# sigma tables
+
+def chosen_arc(group, nominal, corner, temp, table, slew, load):
+    """The group's arc at one entry of a table: its only one, or the state whose nominal
+    value is largest there, as in the nominal table."""
+    if len(group.arcs) == 1:
+        return group.arcs[0]
+    return max(group.arcs, key=lambda arc: nominal[Point(corner, temp, arc.label, slew,
+                                                         load).key][table])
+
+
+def group_sigmas(group, corner, temp, slews, loads, samples, nominal):
+    """{(table, kind): values[i][j]} of a timing group in seconds, and the arc label that
+    each entry of each table was taken from."""
+    sigmas, chosen = {}, {}
+    for table in nldm.TABLES:
+        early = np.zeros((len(slews), len(loads)))
+        late = np.zeros((len(slews), len(loads)))
+        labels = [[None] * len(loads) for _ in slews]
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                arc = chosen_arc(group, nominal, corner, temp, table, slew, load)
+                key = Point(corner, temp, arc.label, slew, load).key
+                early[i, j], late[i, j] = early_late(samples[key][table])
+                labels[i][j] = arc.label
+        sigmas[(table, "early")] = early.tolist()
+        sigmas[(table, "late")] = late.tolist()
+        chosen[table] = labels
+    return sigmas, chosen
+
+
+def point_sigmas(group, corner, temp, slew, load, samples, nominal):
+    sigmas, _ = group_sigmas(group, corner, temp, [slew], [load], samples, nominal)
+    return {key: values[0][0] for key, values in sigmas.items()}
+
+
+@dataclass
+class LvfResult:
+    """Sigma tables of one timing group at one corner, in seconds, on their own index."""
+
+    cell: str
+    corner: str
+    group: object
+    index_1: list
+    index_2: list
+    sigmas: dict = field(default_factory=dict)
+    chosen: dict = field(default_factory=dict)
+    probes: list = field(default_factory=list)
+    worst: dict = field(default_factory=dict)
+    added: list = field(default_factory=list)
+    miss: str = None
+    fixed: bool = False
+    suspects: set = field(default_factory=set)
+
+
+def edge_probes(slews, loads, cell):
+    """Midpoints of the four edges of an index cell at written values, with the axis that a
+    miss there splits."""
+    i, j = cell
+    slew = written((slews[i] + slews[i + 1]) / 2, NS)
+    load = written((loads[j] + loads[j + 1]) / 2, PF)
+    return [((slew, loads[j]), "slew"), ((slew, loads[j + 1]), "slew"),
+            ((slews[i], load), "load"), ((slews[i + 1], load), "load")]
+
+
+def _share(result, temp, samples, nominal, slew, load):
+    """Worst share of the bound over the sigma tables at one point, with its details."""
+    direct = point_sigmas(result.group, result.corner, temp, slew, load, samples, nominal)
+    worst = {"share": 0.0}
+    for (table, kind), value in direct.items():
+        interpolated = lookup(result.index_1, result.index_2, result.sigmas[(table, kind)],
+                              slew, load)
+        share = abs(interpolated - value) / BOUNDS[table]
+        if share > worst["share"]:
+            worst = {"share": share, "table": table, "kind": kind, "slew": slew, "load": load,
+                     "direct": value, "interpolated": interpolated}
+    return worst
+
+
+def splits(result, temp, samples, nominal, failed):
+    """Slew and load intervals to split for the index cells whose centre missed, from the
+    probes at their edge midpoints: an edge that misses splits its own axis, and a cell whose
+    edges all pass is split in both."""
+    add_slews, add_loads = set(), set()
+    for cell in failed:
+        axes = {axis for (slew, load), axis in edge_probes(result.index_1, result.index_2, cell)
+                if _share(result, temp, samples, nominal, slew, load)["share"] >
+                PROBE_SHARE}
+        if "slew" in axes or not axes:
+            add_slews.add(cell[0])
+        if "load" in axes or not axes:
+            add_loads.add(cell[1])
+    return add_slews, add_loads
+
+
+def _probe_check(result, temp, samples, nominal):
+    """Worst share of the bound over the centre probes, and the index cells whose centre
+    misses by more than PROBE_SHARE of it."""
+    failed = set()
+    worst = {"share": 0.0}
+    for (slew, load), cell in probes(result.index_1, result.index_2):
+        found = _share(result, temp, samples, nominal, slew, load)
+        if found["share"] > worst["share"]:
+            worst = found
+        if found["share"] > PROBE_SHARE:
+            failed.add(cell)
+    return worst, failed
+
+
+class Plan:
+    """Timing groups that get LVF at one corner: (settings, entry, max_loads) of each cell."""
+
+    def __init__(self):
+        self.cells = []
+
+    def add(self, settings, entry, max_loads):
+        self.cells.append((settings, entry, max_loads))
+
+
+def characterise(plan, run_root, build, log, fixed=None, samples=SAMPLES, store=None):
+    """Sigma tables of every timing group of the plan by (corner, cell, group label), a
+    summary of the run, and the samples of every point by point key.
+
+    fixed maps (corner, cell, group label) to a committed (index_1, index_2), which is then
+    simulated as it is. Otherwise each index starts on the base grid, and an index cell whose
+    same-seed probe at its centre misses the bound by more than PROBE_SHARE is split
+    in both axes. Samples are stored under store, by default build/lvf/samples.
+    """
+    started = time.monotonic()
+    build = Path(build).resolve()
+    folder = Path(store) if store else build / "lvf" / "samples"
+    fixed = fixed or {}
+
+    # starting indexes
+    states = {}
+    entries, settings_of = {}, {}
+    for settings, entry, max_loads in plan.cells:
+        name, corner = entry["name"], settings.corner.name
+        entries[name] = entry
+        settings_of[(name, corner)] = settings
+        for group in CellSpec.from_entry(entry).groups:
+            key = (corner, name, group.label)
+            if key in fixed:
+                slews, loads = fixed[key]
+            else:
+                slews, loads = base_index(settings, max_loads[group.output])
+            states[key] = LvfResult(name, corner, group, list(slews), list(loads),
+                                    fixed=key in fixed)
+
+    # one model file and settings per cell
+    model_paths = {name: model_file(entry, build / "models") for name, entry in entries.items()}
+    temps = {corner: settings.corner.temp for (_, corner), settings in settings_of.items()}
+    nominal, values = {}, {}
+    cpu = {name: 0.0 for name in entries}
+    active = set(states)
+    rounds = 0
+    while active:
+        rounds += 1
+
+        # points that the active groups need
+        needed = {}
+        for key in active:
+            result = states[key]
+            temp = temps[result.corner]
+            positions = [(slew, load) for slew in result.index_1 for load in result.index_2]
+            if not result.fixed:
+                positions += [point for point, _ in probes(result.index_1, result.index_2)]
+                positions += [point for cell in sorted(result.suspects)
+                              for point, _ in edge_probes(result.index_1, result.index_2, cell)]
+            for arc in result.group.arcs:
+                for slew, load in positions:
+                    point = Point(result.corner, temp, arc.label, slew, load)
+                    if point.key not in values:
+                        needed.setdefault((result.cell, result.corner), {})[point.key] = point
+
+        # nominal values and settling of the new points
+        jobs = [(job_nominal, (entries[cell], settings_of[(cell, corner)], list(points.values())))
+                for (cell, corner), points in sorted(needed.items())]
+        answers = pool.run(jobs, build / "run", f"LVF round {rounds}: nominal points", log)
+        settle = {}
+        for ((cell, corner), points), answer in zip(sorted(needed.items()), answers):
+            for point, (point_values, point_settle) in zip(points.values(), answer):
+                nominal[point.key] = point_values
+                settle[point.key] = point_settle
+
+        # every sample of every new point
+        tasks = {}
+        for (cell, corner), points in needed.items():
+            tasks.setdefault(cell, []).extend((point, settle[point.key])
+                                              for point in points.values())
+        order = sorted(tasks, key=lambda cell: -len(tasks[cell]))
+        jobs, owners = [], []
+        for cell in order:
+            settings = settings_of[next(key for key in settings_of if key[0] == cell)]
+            for number in range(samples):
+                jobs.append((job_sample, (entries[cell], model_paths[cell], settings.thresholds,
+                                          settings.corner.vdd, number, tasks[cell],
+                                          str(folder))))
+                owners.append(cell)
+        count = sum(len(items) for items in tasks.values())
+        answers = pool.run(jobs, build / "run",
+                           f"LVF round {rounds}: {count} points x {samples} samples", log)
+        gathered = {}
+        for cell, (sample_values, seconds) in zip(owners, answers):
+            cpu[cell] += seconds
+            for (point, _), point_values in zip(tasks[cell], sample_values):
+                gathered.setdefault(point.key, []).append(point_values)
+        for key, rows in gathered.items():
+            values[key] = {name: np.array([row[name] for row in rows]) for name in nldm.TABLES}
+
+        # tables and probes
+        for key in sorted(active):
+            result = states[key]
+            temp = temps[result.corner]
+            result.sigmas, result.chosen = group_sigmas(result.group, result.corner, temp, result.index_1,
+                                         result.index_2, values, nominal)
+            if result.fixed:
+                active.discard(key)
+                continue
+            worst, failed = _probe_check(result, temp, values, nominal)
+            result.worst = worst
+            if not failed:
+                result.probes += [point for point, _ in probes(result.index_1, result.index_2)]
+                active.discard(key)
+                continue
+            print(f"LVF round {rounds}: {result.cell} {result.group.label} at {result.corner} "
+                  f"misses at {len(failed)} centres, worst {worst['share']:.2f} of the bound on "
+                  f"{worst['kind']} {worst['table']} at {worst['slew'] * 1e12:.4g} ps, "
+                  f"{worst['load'] * 1e15:.4g} fF ({worst['direct'] * 1e12:.3f} ps direct, "
+                  f"{worst['interpolated'] * 1e12:.3f} ps interpolated)", file=log)
+
+            # the edge probes of the missed cells come first
+            if failed != result.suspects:
+                result.suspects = failed
+                continue
+            add_slews, add_loads = splits(result, temp, values, nominal, failed)
+            result.probes += [point for point, _ in probes(result.index_1, result.index_2)]
+            result.probes += [point for cell in sorted(failed)
+                              for point, _ in edge_probes(result.index_1, result.index_2, cell)]
+            result.suspects = set()
+            if len(result.index_1) + len(add_slews) > nldm.MAX_INDEX_POINTS or \
+                    len(result.index_2) + len(add_loads) > nldm.MAX_INDEX_POINTS:
+                result.miss = (f"sigma between points {worst['share']:.2f} of the bound on "
+                               f"{worst['table']} {worst['kind']} after {len(result.index_1)} by "
+                               f"{len(result.index_2)} points")
+                active.discard(key)
+                continue
+
+            # split the missed intervals at their probes
+            slews, loads = result.index_1, result.index_2
+            new_slews = [written((slews[i] + slews[i + 1]) / 2, NS) for i in sorted(add_slews)]
+            new_loads = [written((loads[j] + loads[j + 1]) / 2, PF) for j in sorted(add_loads)]
+            result.added += [("index_1", value) for value in new_slews]
+            result.added += [("index_2", value) for value in new_loads]
+            result.index_1 = sorted(slews + new_slews)
+            result.index_2 = sorted(loads + new_loads)
+        shares = [states[key].worst.get("share", 0.0) for key in states if not states[key].fixed]
+        if shares:
+            print(f"LVF round {rounds}: {len(active)} timing groups still refining, worst probe "
+                  f"{max(shares):.2f} of the bound, {time.monotonic() - started:.0f} s",
+                  file=log, flush=True)
+    return states, {"rounds": rounds, "samples": samples, "cpu_seconds": cpu,
+                    "seconds": time.monotonic() - started}, values
+
+
+def largest_entry(results):
+    """The entry of one cell and corner with the largest sigma, with its group, the arc it
+    was taken from, its table, point and early and late sigma."""
+    best = None
+    for result in results:
+        for (table, kind), rows in result.sigmas.items():
+            for i, row in enumerate(rows):
+                for j, value in enumerate(row):
+                    if best is None or value > best[0]:
+                        best = (value, result.group.label, table, i, j)
+    if best is None:
+        raise LvfError("no sigma table to pick the largest entry of")
+    _, label, table, i, j = best
+    result = next(result for result in results if result.group.label == label)
+    return {"group": label, "arc": result.chosen[table][i][j], "table": table,
+            "slew": result.index_1[i], "load": result.index_2[j],
+            "early": result.sigmas[(table, "early")][i][j],
+            "late": result.sigmas[(table, "late")][i][j]}
