@@ -29,3 +29,13 @@ def isolated():
         return status, value
 
     return run
+
+
+def run_cli(capsys, *words):
+    """Exit status and standard error of one command line."""
+    from index_sigma import __main__ as cli
+    try:
+        status = cli.main(list(words))
+    except SystemExit as error:
+        status = error.code
+    return status, capsys.readouterr().err

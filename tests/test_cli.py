@@ -3,23 +3,25 @@ import sys
 
 import pytest
 
-from index_sigma import __main__ as cli
 from index_sigma import studies as registry
-from index_sigma.studies import (StudyError, max_capacitance, power, round_trip, sdf,
-                                 stepped_resistor, timed_path)
+from index_sigma.studies import (StudyError, max_capacitance, power, round_trip, sdf, sigma_deck,
+                                 sigma_grid, sigma_off_grid, sigma_path, stepped_resistor,
+                                 timed_path)
 
-from conftest import ROOT
+from conftest import ROOT, run_cli
 
 
 # study registry
 
 def test_every_study_module_is_registered():
     assert sorted(registry.studies()) == ["max_capacitance", "power", "round_trip", "sdf",
-                                          "stepped_resistor", "timed_path"]
+                                          "sigma_deck", "sigma_grid", "sigma_off_grid",
+                                          "sigma_path", "stepped_resistor", "timed_path"]
 
 
 def test_studies_share_one_error_class():
-    for module in (max_capacitance, power, round_trip, sdf, stepped_resistor, timed_path):
+    for module in (max_capacitance, power, round_trip, sdf, sigma_deck, sigma_grid,
+                   sigma_off_grid, sigma_path, stepped_resistor, timed_path):
         assert module.StudyError is StudyError
 
 
@@ -29,14 +31,6 @@ def test_a_second_study_of_one_name_fails():
 
 
 # user mistakes
-
-def _main(capsys, *words):
-    try:
-        status = cli.main(list(words))
-    except SystemExit as error:
-        status = error.code
-    return status, capsys.readouterr().err
-
 
 @pytest.mark.parametrize("words, message", [
     (("study", "power", "--lib", "nowhere"), "no library at nowhere"),
@@ -53,7 +47,7 @@ def _main(capsys, *words):
     ((), "required: command"),
 ])
 def test_a_user_mistake_prints_one_error_line_and_exits_1(capsys, words, message):
-    status, error = _main(capsys, *words)
+    status, error = run_cli(capsys, *words)
     assert status == 1
     assert error.startswith("error: ") and error.count("\n") == 1, error
     assert message in error

@@ -1,0 +1,137 @@
+import math
+import sys
+from pathlib import Path
+
+from ..char import flow, nldm, samples
+from ..char.bench import CellSpec
+from ..liberty import reader
+from ..liberty.writer import TABLES
+from ..spice import pool
+from . import StudyError
+
+SAMPLES = 100
+KINDS = ("early", "late")
+NS = 1e9
+PF = 1e12
+
+
+def early_late(values):
+    """Early and late sigma of samples, in the study's own code: the root mean square of the
+    deviations below the mean over the samples below it, and the same above."""
+    values = list(values)
+    if len(values) < 2:
+        raise StudyError(f"sigma needs at least 2 samples, not {len(values)}")
+    for value in values:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"a sample is {value!r}, not a finite number")
+    mean = math.fsum(values) / len(values)
+    below = [mean - value for value in values if value < mean]
+    above = [value - mean for value in values if value > mean]
+    early = math.sqrt(math.fsum(x * x for x in below) / len(below)) if below else 0.0
+    late = math.sqrt(math.fsum(x * x for x in above) / len(above)) if above else 0.0
+    return early, late
+
+
+def digit(value):
+    """One unit of the tenth significant digit of a written value, the precision that the
+    writer keeps."""
+    value = abs(value)
+    return 10.0 ** (math.floor(math.log10(value)) - 9) if value > 0 else 1e-30
+
+
+def lvf_cells(library, corners):
+    """Every cell with LVF tables in the library of each corner, as {(corner, cell): Cell}."""
+    found = {}
+    for corner in corners:
+        path = flow.library_file(library, corner)
+        if not path.is_file():
+            raise StudyError(f"no library at {path}")
+        tree = reader.read_library(path)
+        for name in reader.cell_names(tree):
+            cell = reader.cell_tables(tree, name, path)
+            if any(timing.sigmas for pin in cell.pins for timing in pin.timings):
+                found[(corner, name)] = cell
+    return found
+
+
+def groups_of(entry, cell, where):
+    """(timing group, Timing) of every LVF timing group of a written cell."""
+    written = {(timing.related_pin, timing.timing_sense, timing.when): timing
+               for pin in cell.pins for timing in pin.timings if timing.sigmas}
+    pairs = []
+    for group in CellSpec.from_entry(entry).groups:
+        timing = written.pop((group.input, group.sense, group.when), None)
+        if timing is None:
+            raise StudyError(f"{where}: {entry['name']} has no LVF for timing group "
+                             f"{group.label}")
+        for table in TABLES:
+            for kind in KINDS:
+                if (table, kind) not in timing.sigmas:
+                    raise StudyError(f"{where}: {entry['name']} {group.label} has no {kind} "
+                                     f"sigma of {table}")
+        pairs.append((group, timing))
+    if written:
+        raise StudyError(f"{where}: {entry['name']} has LVF for timing groups that its "
+                         f"function does not give: {sorted(written)}")
+    return pairs
+
+
+def settings_of(corner, build, names):
+    """Corner settings without the result cache, because a rerun checks written figures."""
+    settings, entries, _ = flow.settings_for(corner, build, names)
+    return nldm.Settings(**{**settings.__dict__, "cache": None}), entries
+
+
+def rerun(entry, model_path, thresholds, vdd, number, tasks):
+    """The study's own sample loop for one sample: seed, draw and measure each (point, settle)
+    task on a bench of its own."""
+    cell = CellSpec.from_entry(entry)
+    corner = samples.Corner(f"{samples.SECTION} study", samples.SECTION, vdd, 27.0)
+    bench = samples.SampleBench(pool.engine(), cell, corner, model_path, thresholds)
+    bench.load()
+    bench.engine.output([f"setseed {samples.SEED_BASE + number}", "mc_source"],
+                        {"study sample": number})
+    arcs = {arc.label: arc for arc in cell.arcs}
+    return [bench.sample_arc(arcs[point.arc], point, settle) for point, settle in tasks]
+
+
+def simulate(points, build, log=sys.stderr, count=SAMPLES):
+    """Samples 0 to count - 1 of each point, by the study's own loop, with the nominal value
+    of each point. points maps cell name to (entry, settings, [Point]); the result maps point
+    key to ({table: [sample values]}, nominal values)."""
+    build = Path(build)
+
+    # nominal values and settling, without the cache
+    jobs, owners = [], []
+    for name, (entry, settings, cell_points) in points.items():
+        by_corner = {}
+        for point in cell_points:
+            by_corner.setdefault(point.corner, []).append(point)
+        for corner, corner_points in by_corner.items():
+            corner_settings, _ = settings_of(corner, build, [name])
+            jobs.append((samples.job_nominal, (entry, corner_settings, corner_points)))
+            owners.append(corner_points)
+    answers = pool.run(jobs, build / "run", "sigma study: nominal points", log)
+    nominal, settle = {}, {}
+    for corner_points, answer in zip(owners, answers):
+        for point, (values, point_settle) in zip(corner_points, answer):
+            nominal[point.key] = values
+            settle[point.key] = point_settle
+
+    # every sample of every point
+    jobs, owners = [], []
+    for name, (entry, settings, cell_points) in points.items():
+        model_path = samples.model_file(entry, build / "models")
+        tasks = [(point, settle[point.key]) for point in cell_points]
+        for number in range(count):
+            jobs.append((rerun, (entry, str(model_path), settings.thresholds,
+                                 settings.corner.vdd, number, tasks)))
+            owners.append(cell_points)
+    answers = pool.run(jobs, build / "run", f"sigma study: {count} samples", log)
+    found = {}
+    for cell_points, answer in zip(owners, answers):
+        for point, values in zip(cell_points, answer):
+            rows = found.setdefault(point.key, {table: [] for table in TABLES})
+            for table in TABLES:
+                rows[table].append(values[table])
+    return {key: (rows, nominal[key]) for key, rows in found.items()}

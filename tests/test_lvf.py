@@ -1,0 +1,549 @@
+import math
+import tomllib
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from index_sigma.char import flow, kit, lvf, nldm
+from index_sigma.char.bench import Corner, Thresholds
+from index_sigma.char.logic import Arc, TimingGroup
+from index_sigma.char.samples import Point
+from index_sigma.liberty.edit import subset
+from index_sigma.liberty.grammar import parse_text
+from index_sigma.liberty.header import format_number, read_header
+from index_sigma.liberty.reader import cell_tables
+from index_sigma.liberty.tree import Attribute, Group, LibertyError, format_liberty
+from index_sigma.liberty.writer import (Cell, Library, OperatingConditions, Pin, Table, Timing,
+                                        library_text, write_library)
+from index_sigma.studies import StudyError
+from index_sigma.studies import sigma as study_sigma
+
+CORNER = "tt_027C_1v80"
+TEMP = 27.0
+SETTINGS = nldm.Settings(Corner(CORNER, "tt", 1.8, TEMP), Thresholds(), "unused")
+ARC = Arc("A", "Y", "negative_unate", ())
+ONE_STATE = TimingGroup("A", "Y", "negative_unate", (ARC,), False)
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+INV = "sky130_fd_sc_hd__inv_8"
+
+
+def spread(mean, sigma):
+    """Two samples whose early and late sigma are both sigma."""
+    return np.array([mean - sigma, mean + sigma])
+
+
+def skewed(mean, sigma):
+    """Three samples of early sigma sigma and late sigma 2 * sigma."""
+    return np.array([mean - sigma, mean - sigma, mean + 2 * sigma])
+
+
+# early and late reduction
+
+REDUCTIONS = [pytest.param(lvf.early_late, lvf.LvfError, id="char"),
+              pytest.param(study_sigma.early_late, StudyError, id="study")]
+
+
+@pytest.mark.parametrize("early_late, error", REDUCTIONS)
+def test_early_and_late_match_the_hand_figures(early_late, error):
+    # mean 4: below it 1, 2, 3 lie 3, 2, 1 under, above it 5, 9 lie 1, 5 over
+    samples = [1.0, 2.0, 3.0, 4.0, 5.0, 9.0]
+    for order in (samples, samples[::-1]):
+        early, late = early_late(order)
+        assert early == pytest.approx(math.sqrt(14 / 3), rel=1e-12)
+        assert late == pytest.approx(math.sqrt(13), rel=1e-12)
+
+    # the same in seconds
+    early, late = early_late([value * 1e-12 for value in samples])
+    assert early == pytest.approx(math.sqrt(14 / 3) * 1e-12, rel=1e-12, abs=0)
+    assert late == pytest.approx(math.sqrt(13) * 1e-12, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("early_late, error", REDUCTIONS)
+@pytest.mark.parametrize("samples", [[], [1e-12], [1e-12, math.nan, 2e-12],
+                                     [1e-12, math.inf, 2e-12], [1e-12, -math.inf],
+                                     [1e-12, None, 2e-12]],
+                         ids=["none", "one", "nan", "inf", "minus_inf", "None"])
+def test_a_missing_or_bad_sample_is_an_error(early_late, error, samples):
+    with pytest.raises(error):
+        early_late(samples)
+
+
+@pytest.mark.parametrize("samples", [[1e-12, "x", 2e-12], ["1e-12", "2e-12", "4e-12"]],
+                         ids=["word", "number_text"])
+@pytest.mark.parametrize("early_late, error", [
+    pytest.param(lvf.early_late, lvf.LvfError, id="char"),
+    pytest.param(study_sigma.early_late, StudyError, id="study")])
+def test_a_string_sample_is_an_error(early_late, error, samples):
+    with pytest.raises(error):
+        early_late(samples)
+
+
+# written index and probes
+
+def test_written_value_is_the_ten_digit_text():
+    value = 1.2345678901234e-10
+    assert lvf.written(value, lvf.NS) == pytest.approx(1.23456789e-10, rel=1e-15, abs=0)
+    assert lvf.written(value, lvf.NS) != value
+    for value, scale in ((1.2345678901234e-10, lvf.NS), (3.3333333333333e-14, lvf.PF)):
+        once = lvf.written(value, scale)
+        assert lvf.written(once, scale) == once
+        assert format_number(once * scale) == format_number(value * scale)
+
+
+def test_base_index_spans_the_ranges_at_written_values():
+    slews, loads = lvf.base_index(SETTINGS, 60e-15)
+    assert len(slews) == len(loads) == SETTINGS.points
+    assert slews[0] == pytest.approx(10e-12, rel=1e-12, abs=0)
+    assert slews[-1] == pytest.approx(1.5e-9, rel=1e-12, abs=0)
+    assert loads[0] == pytest.approx(0.5e-15, rel=1e-12, abs=0)
+    assert loads[-1] == pytest.approx(60e-15, rel=1e-12, abs=0)
+    for axis, scale in ((slews, lvf.NS), (loads, lvf.PF)):
+        assert all(after > before for before, after in zip(axis, axis[1:]))
+        assert all(lvf.written(value, scale) == value for value in axis)
+
+        # geometric to the written precision
+        ratios = [after / before for before, after in zip(axis, axis[1:])]
+        assert max(ratios) == pytest.approx(min(ratios), rel=1e-8)
+
+
+def test_probes_are_the_written_centres_of_every_index_cell():
+    slews = [1e-11, 3e-11, 1e-10]
+    loads = [1e-15, 4e-15, 1e-14, 5e-14]
+    found = lvf.probes(slews, loads)
+    assert sorted(cell for _, cell in found) == [(i, j) for i in range(2) for j in range(3)]
+    centres = dict((cell, point) for point, cell in found)
+    assert centres[(0, 0)] == pytest.approx((2e-11, 2.5e-15), rel=1e-12, abs=0)
+    assert centres[(1, 2)] == pytest.approx((6.5e-11, 3e-14), rel=1e-12, abs=0)
+    for (slew, load), (i, j) in found:
+        assert slews[i] < slew < slews[i + 1] and loads[j] < load < loads[j + 1]
+        assert lvf.written(slew, lvf.NS) == slew and lvf.written(load, lvf.PF) == load
+
+
+# sigma tables of a group
+
+def _key(arc, slew, load):
+    return Point(CORNER, TEMP, arc.label, slew, load).key
+
+
+def test_group_sigmas_take_each_entry_from_its_own_point():
+    slews, loads = [1e-11, 1e-10], [1e-15, 1e-14]
+    scale = {"cell_rise": 1.0, "cell_fall": 1.5, "rise_transition": 0.5, "fall_transition": 0.7}
+
+    # every corner differs, and [0][1] differs from [1][0]
+    base = [[1e-13, 4e-13], [2e-13, 5e-13]]
+    samples = {_key(ARC, slew, load): {table: skewed(50e-12, base[i][j] * scale[table])
+                                       for table in TABLES}
+               for i, slew in enumerate(slews) for j, load in enumerate(loads)}
+    sigmas, chosen = lvf.group_sigmas(ONE_STATE, CORNER, TEMP, slews, loads, samples, {})
+    assert sorted(sigmas) == sorted((table, kind) for table in TABLES for kind in lvf.KINDS)
+    for table in TABLES:
+        for i in range(2):
+            for j in range(2):
+                sigma = base[i][j] * scale[table]
+                assert sigmas[(table, "early")][i][j] == pytest.approx(sigma, rel=1e-9, abs=0)
+                assert sigmas[(table, "late")][i][j] == pytest.approx(2 * sigma, rel=1e-9, abs=0)
+        assert chosen[table] == [[ARC.label] * 2] * 2
+
+
+@pytest.mark.parametrize("larger", [0, 1])
+def test_group_of_two_states_takes_the_state_of_the_larger_nominal(larger):
+    states = (Arc("A", "Y", "negative_unate", (("B", False),)),
+              Arc("A", "Y", "negative_unate", (("B", True),)))
+    group = TimingGroup("A", "Y", "negative_unate", states, False)
+    slew, load = 1e-10, 1e-14
+
+    # state `larger` is slower on cell_rise, the other one on cell_fall
+    sigma = (1e-12, 3e-12)
+    samples, nominal = {}, {}
+    for number, arc in enumerate(states):
+        slow = number == larger
+        samples[_key(arc, slew, load)] = {table: skewed(50e-12, sigma[number]) for table in TABLES}
+        nominal[_key(arc, slew, load)] = {"cell_rise": 60e-12 if slow else 40e-12,
+                                          "cell_fall": 30e-12 if slow else 45e-12,
+                                          "rise_transition": 20e-12, "fall_transition": 20e-12}
+    sigmas, chosen = lvf.group_sigmas(group, CORNER, TEMP, [slew], [load], samples, nominal)
+    other = 1 - larger
+    assert chosen["cell_rise"] == [[states[larger].label]]
+    assert chosen["cell_fall"] == [[states[other].label]]
+    assert sigmas[("cell_rise", "early")][0][0] == pytest.approx(sigma[larger], rel=1e-9, abs=0)
+    assert sigmas[("cell_rise", "late")][0][0] == pytest.approx(2 * sigma[larger], rel=1e-9,
+                                                                 abs=0)
+    assert sigmas[("cell_fall", "early")][0][0] == pytest.approx(sigma[other], rel=1e-9, abs=0)
+
+
+# probe check
+
+def _probed(table, offset):
+    """An LVF result on a 3 by 2 index whose sigma at the probe of index cell (1, 0) is the
+    interpolated one plus offset on one table, with the samples it was built from."""
+    slews, loads = [1e-11, 1e-10, 1e-9], [1e-15, 1e-14]
+    corner = {"cell_rise": [[1e-12, 2e-12], [3e-12, 5e-12], [4e-12, 9e-12]],
+              "cell_fall": [[2e-12, 2e-12], [2e-12, 3e-12], [6e-12, 7e-12]],
+              "rise_transition": [[0.5e-12, 1e-12], [1e-12, 2e-12], [2e-12, 4e-12]],
+              "fall_transition": [[0.4e-12, 0.6e-12], [1e-12, 1.1e-12], [3e-12, 3e-12]]}
+    samples = {_key(ARC, slew, load): {name: spread(50e-12, corner[name][i][j])
+                                       for name in TABLES}
+               for i, slew in enumerate(slews) for j, load in enumerate(loads)}
+    for (slew, load), (i, j) in lvf.probes(slews, loads):
+        values = {}
+        for name in TABLES:
+            rows = corner[name]
+            centre = (rows[i][j] + rows[i][j + 1] + rows[i + 1][j] + rows[i + 1][j + 1]) / 4
+            values[name] = spread(50e-12, centre + (offset if (name, i, j) == (table, 1, 0)
+                                                    else 0.0))
+        samples[_key(ARC, slew, load)] = values
+    result = lvf.LvfResult("fake", CORNER, ONE_STATE, slews, loads)
+    result.sigmas, result.chosen = lvf.group_sigmas(ONE_STATE, CORNER, TEMP, slews, loads,
+                                                    samples, {})
+    return result, samples
+
+
+def test_edge_probes_are_the_midpoints_of_a_cell_with_their_axis():
+    slews, loads = [1e-11, 1e-10, 1e-9], [1e-15, 1e-14, 1e-13]
+    found = lvf.edge_probes(slews, loads, (1, 0))
+    middle_slew = lvf.written(5.5e-10, lvf.NS)
+    middle_load = lvf.written(5.5e-15, lvf.PF)
+    assert found == [((middle_slew, 1e-15), "slew"), ((middle_slew, 1e-14), "slew"),
+                     ((1e-10, middle_load), "load"), ((1e-9, middle_load), "load")]
+
+
+def _split_case(slew_edge, load_edge):
+    """A 2 by 2 index whose centre misses by 3 ps, with the edge midpoints of each axis off the
+    plane of the corners by the given sigma (s)."""
+    slews, loads = [1e-11, 1e-9], [1e-15, 1e-13]
+
+    def plane(slew, load):
+        return 1e-12 + 2e-3 * slew + 30 * load
+
+    offsets = {(slew, load): 0.0 for slew in slews for load in loads}
+    offsets.update({point: 3e-12 for point, _ in lvf.probes(slews, loads)})
+    offsets.update({point: slew_edge if axis == "slew" else load_edge
+                    for point, axis in lvf.edge_probes(slews, loads, (0, 0))})
+    samples = {_key(ARC, slew, load): {name: spread(50e-12, plane(slew, load) + offset)
+                                       for name in TABLES}
+               for (slew, load), offset in offsets.items()}
+    result = lvf.LvfResult("fake", CORNER, ONE_STATE, slews, loads)
+    result.sigmas, result.chosen = lvf.group_sigmas(ONE_STATE, CORNER, TEMP, slews, loads,
+                                                    samples, {})
+    return result, samples
+
+
+@pytest.mark.parametrize("slew_edge, load_edge, expected", [
+    (3e-12, 0.0, ({0}, set())),
+    (0.0, 3e-12, (set(), {0})),
+    (3e-12, 3e-12, ({0}, {0})),
+    (0.0, 0.0, ({0}, {0})),
+], ids=["slew", "load", "both", "neither"])
+def test_a_missed_centre_splits_the_axis_whose_edges_miss(slew_edge, load_edge, expected):
+    result, samples = _split_case(slew_edge, load_edge)
+    worst, failed = lvf._probe_check(result, TEMP, samples, {})
+    assert failed == {(0, 0)}
+    assert lvf.splits(result, TEMP, samples, {}, failed) == expected
+
+
+@pytest.mark.parametrize("table, bound", [("cell_rise", 1e-12), ("cell_fall", 1e-12),
+                                          ("rise_transition", 0.5e-12),
+                                          ("fall_transition", 0.5e-12)])
+@pytest.mark.parametrize("factor, missed", [(1.01, True), (0.99, False)])
+def test_probe_past_its_share_of_the_bound_is_reported(table, bound, factor, missed):
+    offset = factor * lvf.PROBE_SHARE * bound
+    result, samples = _probed(table, offset)
+    worst, failed = lvf._probe_check(result, TEMP, samples, {})
+    assert failed == ({(1, 0)} if missed else set())
+    assert worst["table"] == table
+    assert worst["share"] == pytest.approx(factor * lvf.PROBE_SHARE, rel=1e-6)
+    assert worst["direct"] - worst["interpolated"] == pytest.approx(offset, rel=1e-6, abs=0)
+
+
+def test_probes_on_a_bilinear_table_all_pass():
+    result, samples = _probed("cell_rise", 0.0)
+    worst, failed = lvf._probe_check(result, TEMP, samples, {})
+    assert failed == set()
+    assert worst["share"] < 1e-6
+
+
+# sigma tables in Liberty
+
+def _grid(index_1, index_2, base, step):
+    """A made-up table (test data only): no two entries equal."""
+    return Table(index_1, index_2, [[round(base + step * (i + 3 * j + 0.1 * i * j), 6)
+                                     for j in range(len(index_2))]
+                                    for i in range(len(index_1))])
+
+
+NOMINAL_INDEX = ([0.01, 0.5], [0.0005, 0.01, 0.1])
+SIGMA_INDEX = ([0.01, 0.3, 1.5], [0.0005, 0.02, 0.2])
+NOMINAL = {"cell_rise": 0.05, "cell_fall": 0.04, "rise_transition": 0.03, "fall_transition": 0.02}
+SIGMA_BASE = {("cell_rise", "early"): 0.0011, ("cell_rise", "late"): 0.0023,
+              ("cell_fall", "early"): 0.0017, ("cell_fall", "late"): 0.0031,
+              ("rise_transition", "early"): 0.0007, ("rise_transition", "late"): 0.0013,
+              ("fall_transition", "early"): 0.0005, ("fall_transition", "late"): 0.0019}
+
+
+def _sigma_library(header):
+    nominal = {name: _grid(*NOMINAL_INDEX, base, 0.01) for name, base in NOMINAL.items()}
+    sigmas = {key: _grid(*SIGMA_INDEX, base, 0.0001) for key, base in SIGMA_BASE.items()}
+    cell = Cell(INV, 11.2608, [
+        Pin("A", "input", capacitance=0.0176),
+        Pin("Y", "output", function="(!A)",
+            timings=[Timing("A", "negative_unate", sigmas=sigmas, **nominal)])])
+    return Library("lvf_case", header, OperatingConditions("lvf_case", 1.0, 27.0, 1.8), [cell])
+
+
+@pytest.fixture(scope="module")
+def header():
+    return read_header(kit.shipped_liberty("tt_025C_1v80"))
+
+
+@pytest.fixture(scope="module")
+def library(header):
+    return _sigma_library(header)
+
+
+@pytest.fixture(scope="module")
+def text(library):
+    return library_text(library, "lvf case")
+
+
+def _timing_group(tree):
+    return tree.group("cell", INV).group("pin", "Y").group("timing")
+
+
+def _sigma_groups(item):
+    found = []
+    stack = [item]
+    while stack:
+        group = stack.pop()
+        found += [child for child in group.items
+                  if isinstance(child, Group) and child.type.startswith("ocv_sigma_")]
+        stack += [child for child in group.items if isinstance(child, Group)]
+    return found
+
+
+def test_sigma_tables_follow_the_nominal_tables(text):
+    assert "sigma_type : early;" in text and "sigma_type : late;" in text
+    timing = _timing_group(parse_text(text))
+    kinds = [group.type for group in timing.groups()]
+    assert kinds == ["cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                     "ocv_sigma_cell_rise", "ocv_sigma_cell_rise",
+                     "ocv_sigma_rise_transition", "ocv_sigma_rise_transition",
+                     "ocv_sigma_cell_fall", "ocv_sigma_cell_fall",
+                     "ocv_sigma_fall_transition", "ocv_sigma_fall_transition"]
+    assert [group.value("sigma_type") for group in timing.groups()[4:]] == ["early", "late"] * 4
+
+
+def test_sigma_tables_name_a_delay_template_of_their_size(text):
+    tree = parse_text(text)
+    templates = {group.name: group for group in tree.groups("lu_table_template")}
+    for group in _sigma_groups(_timing_group(tree)):
+        assert group.name == "del_1_3_3"
+        template = templates[group.name]
+        assert template.value("variable_1") == "input_net_transition"
+        assert template.value("variable_2") == "total_output_net_capacitance"
+        assert len(template.complex_one("index_1").floats()) == 3
+        assert len(template.complex_one("index_2").floats()) == 3
+
+
+def test_sigma_tables_read_back(text, library):
+    back = cell_tables(parse_text(text), INV)
+    assert back == library.cells[0]
+    timing = back.pin("Y").timings[0]
+    assert sorted(timing.sigmas) == sorted(SIGMA_BASE)
+    for key, base in SIGMA_BASE.items():
+        table = timing.sigmas[key]
+        assert (table.index_1, table.index_2) == (SIGMA_INDEX[0], SIGMA_INDEX[1])
+        assert table.values[0][0] == pytest.approx(base, rel=1e-12)
+        assert table.values == library.cells[0].pin("Y").timings[0].sigmas[key].values
+
+    # early and late, rise and fall all differ, so a swap shows
+    firsts = [timing.sigmas[key].values[0][0] for key in SIGMA_BASE]
+    assert len(set(firsts)) == len(firsts)
+
+
+def test_sigma_table_keys_are_checked():
+    index = _grid(*NOMINAL_INDEX, 0.05, 0.01)
+    with pytest.raises(ValueError, match="keyed"):
+        Timing("A", "negative_unate", index, index, index, index,
+               sigmas={("cell_rise", "mean"): index})
+    with pytest.raises(ValueError, match="keyed"):
+        Timing("A", "negative_unate", index, index, index, index,
+               sigmas={("rise_power", "early"): index})
+    with pytest.raises(ValueError, match="without its cell_rise table"):
+        Timing("A", "negative_unate", None, index, index, index,
+               sigmas={("cell_rise", "early"): index})
+
+
+def _edited(text, edit):
+    tree = parse_text(text)
+    edit(_timing_group(tree))
+    return parse_text(format_liberty(tree))
+
+
+def _set_type(group, kind):
+    group.items = [Attribute("sigma_type", kind) if isinstance(item, Attribute)
+                   and item.name == "sigma_type" else item for item in group.items]
+
+
+def _drop(timing, names):
+    timing.items = [item for item in timing.items
+                    if not (isinstance(item, Group) and item.type in names)]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda timing: _set_type(timing.groups("ocv_sigma_cell_fall")[0], "mean"), "sigma_type mean"),
+    (lambda timing: _set_type(timing.groups("ocv_sigma_cell_fall")[1], "early"), "given twice"),
+    (lambda timing: _drop(timing, {"cell_rise"}), "without its cell_rise table"),
+], ids=["unknown_type", "twice", "no_nominal"])
+def test_reader_refuses_a_bad_sigma_table(text, edit, message):
+    tree = _edited(text, edit)
+    with pytest.raises(LibertyError, match=message):
+        cell_tables(tree, INV)
+
+
+def test_reader_refuses_sigma_tables_without_any_nominal_table(text):
+    tree = _edited(text, lambda timing: _drop(timing, set(NOMINAL)))
+    with pytest.raises(LibertyError):
+        cell_tables(tree, INV)
+
+
+# subset with and without LVF
+
+def _template_names(tree):
+    # the header's driver waveform template is an lu_table_template too
+    return {group.name for group in tree.groups("lu_table_template")
+            if group.name.startswith("del_1_")}
+
+
+def test_subset_without_lvf_drops_the_sigma_tables_and_their_templates(text):
+    tree = parse_text(text)
+    assert _template_names(tree) == {"del_1_2_3", "del_1_3_3"}
+    cut = subset(tree, [INV], lvf=False)
+    assert _sigma_groups(cut) == []
+    assert _template_names(cut) == {"del_1_2_3"}
+    timing = _timing_group(cut)
+    assert [group.type for group in timing.groups()] == ["cell_rise", "rise_transition",
+                                                         "cell_fall", "fall_transition"]
+
+    # the source library keeps its own
+    assert len(_sigma_groups(tree)) == 8
+
+
+def test_subset_with_lvf_keeps_the_sigma_tables(text):
+    tree = parse_text(text)
+    cut = subset(tree, [INV], lvf=True)
+    assert len(_sigma_groups(cut)) == 8
+    assert _template_names(cut) == {"del_1_2_3", "del_1_3_3"}
+    assert cell_tables(cut, INV) == cell_tables(tree, INV)
+
+
+def test_subset_keeps_the_sigma_tables_of_the_named_cells_only(text):
+    tree = parse_text(text)
+    assert len(_sigma_groups(subset(tree, [INV], lvf=[INV]))) == 8
+    assert _sigma_groups(subset(tree, [INV], lvf=["sky130_fd_sc_hd__buf_2"])) == []
+
+
+# sample plan
+
+LVF_CELL = "sky130_fd_sc_hd__inv_8"
+PLAIN_CELL = "sky130_fd_sc_hd__nand2_1"
+
+
+def _sample_file(tmp_path, text):
+    path = tmp_path / "sample.toml"
+    path.write_text(text)
+    return path
+
+
+def test_sample_plan_keeps_the_lvf_parts(tmp_path):
+    path = _sample_file(tmp_path, f"""
+[[sample]]
+cells = ["{LVF_CELL}"]
+corners = ["tt_027C_1v80", "tt_100C_1v80"]
+lvf = true
+
+[[sample]]
+cells = ["{PLAIN_CELL}"]
+corners = ["tt_027C_1v80"]
+lvf = false
+
+[[sample]]
+cells = ["sky130_fd_sc_hd__buf_2"]
+corners = ["tt_025C_1v80"]
+""")
+    assert flow.sample_plan(path, lvf_only=True) == {"tt_027C_1v80": [LVF_CELL],
+                                                     "tt_100C_1v80": [LVF_CELL]}
+    assert flow.sample_plan(path) == {"tt_027C_1v80": [LVF_CELL, PLAIN_CELL],
+                                      "tt_100C_1v80": [LVF_CELL],
+                                      "tt_025C_1v80": ["sky130_fd_sc_hd__buf_2"]}
+
+
+def test_sample_plan_without_lvf_parts_has_no_lvf_cell(tmp_path):
+    path = _sample_file(tmp_path, f"""
+[[sample]]
+cells = ["{PLAIN_CELL}"]
+corners = ["tt_025C_1v80"]
+lvf = false
+""")
+    assert flow.sample_plan(path, lvf_only=True) == {}
+
+
+@pytest.mark.parametrize("value", ['"true"', "1", '"yes"'])
+def test_sample_plan_refuses_an_lvf_that_is_not_a_boolean(tmp_path, value):
+    path = _sample_file(tmp_path, f"""
+[[sample]]
+cells = ["{LVF_CELL}"]
+corners = ["tt_027C_1v80"]
+lvf = {value}
+""")
+    for lvf_only in (True, False):
+        with pytest.raises(nldm.CharacterisationError, match="lvf = true or false"):
+            flow.sample_plan(path, lvf_only=lvf_only)
+
+
+def test_sample_plan_refuses_lvf_of_a_cell_listed_without_it(tmp_path):
+    path = _sample_file(tmp_path, f"""
+[[sample]]
+cells = ["{LVF_CELL}", "{PLAIN_CELL}"]
+corners = ["tt_027C_1v80"]
+lvf = true
+""")
+    with pytest.raises(nldm.CharacterisationError, match=f"{PLAIN_CELL} has no LVF"):
+        flow.sample_plan(path, lvf_only=True)
+
+
+# committed LVF index and the list of largest entries
+
+def test_committed_lvf_index_is_read_back_in_seconds_and_farads(tmp_path, library):
+    path = flow.library_file(tmp_path, "tt_027C_1v80")
+    write_library(library, path, "lvf case")
+    found = flow.committed_lvf_index(tmp_path, {"tt_027C_1v80": [INV]})
+    assert list(found) == [("tt_027C_1v80", INV, "A_Y")]
+    slews, loads = found[("tt_027C_1v80", INV, "A_Y")]
+    assert slews == [value / 1e9 for value in SIGMA_INDEX[0]]
+    assert loads == [value / 1e12 for value in SIGMA_INDEX[1]]
+
+
+def test_committed_library_without_lvf_gives_no_index(tmp_path, library):
+    cell = library.cells[0]
+    plain = replace(library, cells=[replace(cell, pins=[
+        replace(pin, timings=[replace(timing, sigmas={}) for timing in pin.timings])
+        for pin in cell.pins])])
+    write_library(plain, flow.library_file(tmp_path, "tt_027C_1v80"), "no lvf")
+    with pytest.raises(nldm.CharacterisationError, match="has no LVF for timing group A_Y"):
+        flow.committed_lvf_index(tmp_path, {"tt_027C_1v80": [INV]})
+    with pytest.raises(nldm.CharacterisationError, match="no committed library"):
+        flow.committed_lvf_index(tmp_path, {"tt_125C_1v80": [INV]})
+
+
+def test_sigma_entries_keep_the_rows_of_other_cells(tmp_path):
+    path = tmp_path / "sigma_entries.toml"
+    row = {"group": "A_Y", "arc": "A_Y", "table": "cell_fall", "slew": 1.5e-9,
+           "load": 1.130065296e-12, "early": 1.9458894723726424e-11, "late": 9.75e-12}
+    flow.write_sigma_entries(path, "tt_027C_1v80", {"cell_one": row})
+    flow.write_sigma_entries(path, "tt_027C_1v80", {"cell_two": {**row, "table": "cell_rise"}})
+    rows = tomllib.loads(path.read_text())["entry"]
+    assert sorted(rows) == ["cell_one", "cell_two"]
+    assert rows["cell_one"] == row
+    assert rows["cell_two"]["table"] == "cell_rise"
+    assert path.read_text().startswith("# written by python -m index_sigma char")
