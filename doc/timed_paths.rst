@@ -171,3 +171,49 @@ arrival (486.277 ps against 486.287 ps for the rising input at tt_025C_1v80). Th
 found the inverter's ``IOPATH`` equal to OpenSTA's delay to the six written digits at every
 corner, before and after annotation (22.0 ps falling and 50.1 ps rising at tt_025C_1v80).
 The per-path errors are written to ``build/reports/timed_path.json``.
+
+Path sigma
+----------
+
+``python -m index_sigma study sigma_path --lib lib`` holds OpenSTA's path sigma to a sum of
+the written LVF tables, a figure that signoff does not simulate. ``sta/sigma_path.v`` places
+``sky130_fd_sc_hd__inv_8`` driving ``index_sigma_nand3_1_tied``, which drives the output port,
+and ``sta/sigma_path.tcl`` times it at tt_027C_1v80 with an input transition of 0.1 ns and a
+load of 5 fF. ``sta::set_pocv_mode normal`` is set before the first timing command, because a
+later switch crashed OpenSTA 3.1 with 'unsupported table order'. The path is reported as a
+max and a min path for a rising and a falling input, with ``-fields {variation}`` so that each
+arc's sigma is printed beside it.
+
+The hand sum looks every table up bilinearly with the toolkit and does not use the report's
+slews or loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - input slew
+     - load
+     - tables
+   * - inv_8
+     - the set input transition
+     - the tied cell's ``rise_capacitance`` or ``fall_capacitance``, by the edge of the net
+     - ``cell_rise`` or ``cell_fall`` and its ``ocv_sigma_cell_*``
+   * - tied nand3_1
+     - inv_8's nominal ``rise_transition`` or ``fall_transition``
+     - the port load
+     - ``cell_rise`` or ``cell_fall`` and its ``ocv_sigma_cell_*``
+
+Both stages are negative unate, so a rising input gives a falling inv_8 output and a rising
+path end. Slew sigma is not propagated. The late arrival is the sum of the means plus
+``sta_pocv_quantile`` (3) times the root sum of squares of the late sigmas, and the early
+arrival takes the early sigmas off the same way. Each of the four arrivals must equal OpenSTA's
+within 2e-6 ns, two units of the sixth printed digit, and the stage edges must match the
+report's. A library without the early and late delay sigma tables of both stages is an error,
+never a pass.
+
+``tests/test_sigma_path.py`` writes the two cells of the committed tt_027C_1v80 library with
+made-up sigma tables on an index of their own, different for early and late and for rise and
+fall, and runs the study on it. The same arrivals must miss the bound when the hand sum swaps
+early and late, swaps rise and fall, takes the arcs as positive unate or swaps the rise and
+fall capacitance of the tied cell's pin. The figures are written to
+``build/reports/sigma_path.json``.

@@ -1,0 +1,242 @@
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..liberty.reader import cell_tables, read_library
+from ..liberty.table import table_lookup
+from ..liberty.tree import LibertyError
+from ..liberty.writer import Timing
+from . import StudyError, design, per_corner, study
+from .timed_path import timing_group
+
+CORNER = "tt_027C_1v80"
+EDGES = ("rise", "fall")
+
+# the path of sta/sigma_path.v, stage by stage as (instance, cell, input pin, output pin)
+NETLIST = design.STA / "sigma_path.v"
+TOP = "index_sigma_sigma_path"
+START, END = "a", "y"
+STAGES = (("u1", "sky130_fd_sc_hd__inv_8", "A", "Y"),
+          ("u2", "index_sigma_nand3_1_tied", "A", "Y"))
+
+# constraints (ns, pF) and OpenSTA's sta_pocv_quantile
+INPUT_TRANSITION_NS = 0.1
+OUTPUT_LOAD_PF = 0.005
+QUANTILE = 3.0
+
+# sigma_type that each path delay takes
+SIGMA_TYPES = {"max": "late", "min": "early"}
+
+# two units of the sixth printed digit
+BOUND_NS = 2e-6
+
+DONE = "sigma paths done"
+
+_NUMBER = r"-?\d+\.\d+"
+_SIGMA = re.compile(rf"^\s*(?P<sigma>{_NUMBER})\s+sigma$")
+_PATH_TYPE = re.compile(r"^\s*Path Type: (?P<path_delay>\S+)$")
+_HEADINGS = re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Variation\s+Time\s+Description$")
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One stage of the path as the library writes it, with the load that its input pin puts
+    on the driving net for each edge of that net (pF)."""
+
+    instance: str
+    cell: str
+    pin: str
+    output: str
+    timing: Timing
+    loads: dict
+
+
+def arcs_of(tree, library):
+    """The stages of the path from a parsed library. A stage without early and late delay
+    sigma tables raises StudyError."""
+    arcs = []
+    for instance, name, pin, output in STAGES:
+        try:
+            cell = cell_tables(tree, name, library)
+        except LibertyError as error:
+            raise StudyError(f"{library}: {error}") from None
+        timing = timing_group(cell, pin, output, {}, f"{library} {name}")
+        missing = [f"{kind} {table}" for table in ("cell_rise", "cell_fall")
+                   for kind in ("early", "late") if (table, kind) not in timing.sigmas]
+        if missing:
+            raise StudyError(f"{library}: {name} {pin} to {output} has no LVF sigma table for "
+                             f"{', '.join(missing)}; the sigma path study needs a library with "
+                             "LVF")
+
+        # OpenSTA takes the edge's own capacitance where the pin has one
+        input_pin = cell.pin(pin)
+        loads = {}
+        for edge in EDGES:
+            value = getattr(input_pin, f"{edge}_capacitance")
+            loads[edge] = input_pin.capacitance if value is None else value
+            if loads[edge] is None:
+                raise StudyError(f"{library}: {name} pin {pin} has no {edge} capacitance")
+        arcs.append(Arc(instance, name, pin, output, timing, loads))
+    return arcs
+
+
+def output_edge(arc, edge):
+    if arc.timing.timing_sense == "negative_unate":
+        return "fall" if edge == "rise" else "rise"
+    if arc.timing.timing_sense == "positive_unate":
+        return edge
+    raise StudyError(f"{arc.cell} {arc.pin} to {arc.output} is {arc.timing.timing_sense}, so "
+                     "its output edge does not follow from the input edge")
+
+
+def hand_sum(arcs, edge, path_delay, transition=INPUT_TRANSITION_NS, load=OUTPUT_LOAD_PF,
+             quantile=QUANTILE):
+    """Arrival (ns) at the end of the path for an input edge, summed from the written tables,
+    with each stage's figures.
+
+    Each stage is looked up at the nominal slew of the stage before it and at the load of the
+    next stage's input pin, or of the port. quantile times the root sum of squares of the
+    sigmas is added to the sum of the means on a max path and taken off on a min path.
+    """
+    kind = SIGMA_TYPES[path_delay]
+    slew, stages = transition, []
+    for number, arc in enumerate(arcs):
+        edge = output_edge(arc, edge)
+        stage_load = arcs[number + 1].loads[edge] if number + 1 < len(arcs) else load
+        table = f"cell_{edge}"
+        stages.append({"instance": arc.instance, "cell": arc.cell, "output": arc.output,
+                       "edge": edge, "slew_ns": slew, "load_pf": stage_load,
+                       "mean_ns": table_lookup(getattr(arc.timing, table), slew, stage_load),
+                       "sigma_ns": table_lookup(arc.timing.sigmas[(table, kind)], slew,
+                                                stage_load)})
+        slew = table_lookup(getattr(arc.timing, f"{edge}_transition"), slew, stage_load)
+
+    mean = math.fsum(stage["mean_ns"] for stage in stages)
+    sigma = math.sqrt(math.fsum(stage["sigma_ns"] ** 2 for stage in stages))
+    sign = 1.0 if path_delay == "max" else -1.0
+    return {"arrival_ns": mean + sign * quantile * sigma, "mean_ns": mean, "sigma_ns": sigma,
+            "stages": stages}
+
+
+def parse_variation(text, path_delay, where):
+    """One report_checks path with the fields slew, cap, input_pins and variation, as the
+    parsed path and the sigma (ns) of each arc by its output pin.
+
+    The sigma rows, the headings and the path type are taken out here, and the rest must be
+    a path that design.parse_report reads.
+    """
+    kept, sigmas, types = [], {}, []
+    pending = None
+    for line in text.splitlines():
+        match = _SIGMA.match(line)
+        if match:
+            if pending is not None:
+                raise StudyError(f"{where}: two sigma rows in a row")
+            pending = float(match["sigma"])
+            continue
+        match = _PATH_TYPE.match(line)
+        if match:
+            types.append(match["path_delay"])
+            continue
+        if _HEADINGS.match(line):
+            continue
+
+        # a sigma row belongs to the arc that ends on the next row
+        if pending is not None:
+            words = line.split()
+            if len(words) < 2 or words[-2] in sigmas:
+                raise StudyError(f"{where}: a sigma row is followed by {line!r}")
+            sigmas[words[-2]] = pending
+            pending = None
+        kept.append(line)
+    if pending is not None:
+        raise StudyError(f"{where}: the report ends on a sigma row")
+    if types != [path_delay]:
+        raise StudyError(f"{where}: path type {' '.join(types) or 'missing'}, not {path_delay}")
+    report = design.parse_report("\n".join(kept), where)
+    return report, sigmas
+
+
+def reports_of(text, where):
+    """The four reports of sta/sigma_path.tcl by (path delay, input edge), each checked to run
+    through the pins of the stages."""
+    sections = design.split_reports(text, "sigma path ", DONE)
+    expected = [f"{instance}/{pin}" for instance, _, input_pin, output in STAGES
+                for pin in (input_pin, output)]
+    outputs = {f"{instance}/{output}" for instance, _, _, output in STAGES}
+    reports = {}
+    for path_delay in SIGMA_TYPES:
+        for edge in EDGES:
+            key = f"{path_delay} {edge}"
+            if key not in sections:
+                raise StudyError(f"{where}: OpenSTA gave no {key} report")
+            report, sigmas = parse_variation(sections[key], path_delay, f"{where} {key}")
+            if (report.start, report.end) != (START, END):
+                raise StudyError(f"{where} {key}: OpenSTA timed {report.start} to {report.end}")
+            pins = [point.pin for point in report.points if "/" in point.pin]
+            if pins != expected:
+                raise StudyError(f"{where} {key}: OpenSTA went through {' '.join(pins)}, not "
+                                 f"{' '.join(expected)}")
+            if set(sigmas) != outputs:
+                raise StudyError(f"{where} {key}: sigma rows at {' '.join(sorted(sigmas))}, "
+                                 f"not at {' '.join(sorted(outputs))}")
+            reports[(path_delay, edge)] = report, sigmas
+    return reports
+
+
+def judge(corner, path_delay, edge, report, sigmas, hand, bound=BOUND_NS):
+    """One figure: OpenSTA's arrival against the hand sum, with the stage edges of both."""
+    stages = [{**stage, "sta_edge": report.stage(stage["instance"], stage["output"]).edge,
+               "sta_sigma_ns": sigmas.get(f"{stage['instance']}/{stage['output']}")}
+              for stage in hand["stages"]]
+    edges = all(stage["sta_edge"] == stage["edge"] for stage in stages)
+    difference = report.arrival - hand["arrival_ns"]
+    return {"corner": corner, "path_delay": path_delay, "sigma_type": SIGMA_TYPES[path_delay],
+            "edge": edge, "sta_ns": report.arrival, "hand_ns": hand["arrival_ns"],
+            "mean_ns": hand["mean_ns"], "sigma_ns": hand["sigma_ns"],
+            "difference_ns": difference, "bound_ns": bound, "stages": stages,
+            "pass": edges and abs(difference) <= bound}
+
+
+def run(library_path, corner_name, build="build", log=sys.stdout):
+    library_path = Path(library_path)
+    if not library_path.is_file():
+        raise StudyError(f"no library at {library_path}")
+    arcs = arcs_of(read_library(library_path), library_path)
+
+    # OpenSTA in normal POCV mode
+    folder = Path(build) / "sigma_path" / corner_name
+    variables = {"library": library_path.resolve(), "netlist": NETLIST, "top": TOP,
+                 "from": START, "to": END, "input_transition": INPUT_TRANSITION_NS,
+                 "output_load": OUTPUT_LOAD_PF, "quantile": QUANTILE, "digits": design.DIGITS}
+    text = design.run_sta("sigma_path.tcl", variables, folder, "sigma_path", DONE)
+    reports = reports_of(text, corner_name)
+
+    # arrivals against hand sums
+    results = []
+    for (path_delay, edge), (report, sigmas) in reports.items():
+        hand = hand_sum(arcs, edge, path_delay, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, QUANTILE)
+        row = judge(corner_name, path_delay, edge, report, sigmas, hand)
+        results.append(row)
+        edges = ", ".join(f"{stage['cell'].removeprefix('sky130_fd_sc_hd__')} {stage['edge']}"
+                          for stage in row["stages"])
+        print(f"sigma_path {corner_name} {row['sigma_type']} {edge} ({edges}): OpenSTA "
+              f"{row['sta_ns'] * 1e3:.3f} ps, hand sum {row['hand_ns'] * 1e3:.3f} ps (mean "
+              f"{row['mean_ns'] * 1e3:.3f} ps, sigma {row['sigma_ns'] * 1e3:.3f} ps), "
+              f"difference {row['difference_ns'] * 1e3:+.4f} ps, bound "
+              f"{row['bound_ns'] * 1e3:.4f} ps {'pass' if row['pass'] else 'MISS'}", file=log)
+    return results
+
+
+@study("sigma_path")
+def main(library="lib", build="build", corners=None):
+    results = per_corner(run, library, build, corners or [CORNER])
+    reports = Path(build) / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / "sigma_path.json").write_text(json.dumps(
+        {"bound_ns": BOUND_NS, "quantile": QUANTILE, "input_transition_ns": INPUT_TRANSITION_NS,
+         "output_load_pf": OUTPUT_LOAD_PF, "figures": results}, indent=1))
+    return results
