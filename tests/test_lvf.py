@@ -1,3 +1,4 @@
+import json
 import math
 import tomllib
 from dataclasses import replace
@@ -5,7 +6,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from index_sigma.char import flow, kit, lvf, nldm
+from index_sigma.char import flow, kit, lvf, nldm, samples
 from index_sigma.char.bench import Corner, Thresholds
 from index_sigma.char.logic import Arc, TimingGroup
 from index_sigma.char.samples import Point
@@ -547,3 +548,61 @@ def test_sigma_entries_keep_the_rows_of_other_cells(tmp_path):
     assert rows["cell_one"] == row
     assert rows["cell_two"]["table"] == "cell_rise"
     assert path.read_text().startswith("# written by python -m index_sigma char")
+
+
+# sample store
+
+def test_a_stored_sample_of_another_stamp_is_not_used(tmp_path):
+    path = tmp_path / "1000.json"
+    path.write_text(json.dumps({"stamp": "old", "seed": 1000, "points": {"p": {"x": 1.0}}}))
+    assert samples.read_store(path, "new") == {}
+    assert samples.read_store(path, "old") == {"p": {"x": 1.0}}
+    assert samples.read_store(tmp_path / "1001.json", "new") == {}
+
+
+@pytest.mark.parametrize("text", ["{ not json", '{"points": {}}', "[1, 2]"],
+                         ids=["garbled", "no_stamp", "list"])
+def test_a_garbled_sample_store_fails(tmp_path, text):
+    path = tmp_path / "1000.json"
+    path.write_text(text)
+    with pytest.raises(samples.SampleError, match="can't be read"):
+        samples.read_store(path, "new")
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None, "1e-12"],
+                         ids=["nan", "inf", "none", "text"])
+def test_a_stored_value_that_is_not_a_finite_number_fails(value):
+    values = {"cell_rise": 1e-11, "cell_fall": 1e-11, "rise_transition": 2e-11,
+              "fall_transition": value}
+    with pytest.raises(samples.SampleError, match="fall_transition of a sample"):
+        samples.check_values(values, "sample 3")
+
+
+def test_sample_seeds_start_at_1000():
+    assert [samples.seed(number) for number in (0, 1, 99)] == [1000, 1001, 1099]
+
+
+# largest entry
+
+@pytest.mark.parametrize("backwards", [False, True])
+def test_largest_entry_is_the_greatest_sigma_of_any_table_and_group(backwards):
+    groups = []
+    for level, peak in ((False, 7e-12), (True, 9e-12)):
+        arc = Arc("A", "Y", "negative_unate", (("B", level),))
+        group = TimingGroup("A", "Y", "negative_unate", (arc,), True)
+        result = lvf.LvfResult("cell", CORNER, group, [1e-11, 1e-9], [1e-15, 1e-13])
+        label = arc.label
+        result.sigmas = {(table, kind): [[1e-12, 2e-12], [3e-12, 4e-12]]
+                         for table in TABLES for kind in lvf.KINDS}
+        result.sigmas[("fall_transition", "late")] = [[1e-12, peak], [3e-12, 4e-12]]
+        result.sigmas[("fall_transition", "early")] = [[1e-12, peak / 2], [3e-12, 4e-12]]
+        result.chosen = {table: [[label] * 2] * 2 for table in TABLES}
+        groups.append(result)
+    entry = lvf.largest_entry(groups[::-1] if backwards else groups)
+    assert entry == {"group": "A_Y_B1", "arc": "A_Y_B1", "table": "fall_transition",
+                     "slew": 1e-11, "load": 1e-13, "early": 4.5e-12, "late": 9e-12}
+
+
+def test_largest_entry_of_nothing_fails():
+    with pytest.raises(lvf.LvfError, match="no sigma table"):
+        lvf.largest_entry([])

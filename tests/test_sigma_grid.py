@@ -90,11 +90,9 @@ def write_entries(folder, corner):
 
 def fake_simulate(points, build, log=None, count=100):
     """The study's own loop, answered with the made-up samples."""
-    found = {}
-    for _, _, cell_points in points.values():
-        for item in cell_points:
-            found[item.key] = (made_up_samples(item.corner, item.slew, item.load), {})
-    return found
+    return {name: {item.key: (made_up_samples(item.corner, item.slew, item.load), {})
+                   for item in cell_points}
+            for name, (_, _, cell_points) in points.items()}
 
 
 @pytest.fixture
@@ -150,10 +148,10 @@ def test_a_rerun_of_the_largest_entry_off_by_two_percent_misses(folders, monkeyp
     library, build = folders
 
     def off(points, build, log=None, count=100):
-        found = fake_simulate(points, build)
-        return {key: ({table: [value * 1.02 for value in values]
-                       for table, values in rows.items()}, nominal)
-                for key, (rows, nominal) in found.items()}
+        return {name: {key: ({table: [value * 1.02 for value in values]
+                              for table, values in rows.items()}, nominal)
+                       for key, (rows, nominal) in found.items()}
+                for name, found in fake_simulate(points, build).items()}
 
     monkeypatch.setattr(sigma_grid, "simulate", off)
     rows = sigma_grid.main(library=library, build=build, corners=[RERUN])

@@ -200,9 +200,9 @@ class Plan:
         self.cells.append((settings, entry, max_loads))
 
 
-def characterise(plan, run_root, build, log, fixed=None, samples=SAMPLES, store=None):
+def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=None):
     """Sigma tables of every timing group of the plan by (corner, cell, group label), a
-    summary of the run, and the samples of every point by point key.
+    summary of the run, and the samples of every point by cell and point key.
 
     fixed maps (corner, cell, group label) to a committed (index_1, index_2), which is then
     simulated as it is. Otherwise each index starts on the base grid, and an index cell whose
@@ -233,7 +233,9 @@ def characterise(plan, run_root, build, log, fixed=None, samples=SAMPLES, store=
     # one model file and settings per cell
     model_paths = {name: model_file(entry, build / "models") for name, entry in entries.items()}
     temps = {corner: settings.corner.temp for (_, corner), settings in settings_of.items()}
-    nominal, values = {}, {}
+    # samples and nominal values by cell, then by point key, because cells share arc labels
+    nominal = {name: {} for name in entries}
+    values = {name: {} for name in entries}
     cpu = {name: 0.0 for name in entries}
     active = set(states)
     rounds = 0
@@ -253,54 +255,58 @@ def characterise(plan, run_root, build, log, fixed=None, samples=SAMPLES, store=
             for arc in result.group.arcs:
                 for slew, load in positions:
                     point = Point(result.corner, temp, arc.label, slew, load)
-                    if point.key not in values:
+                    if point.key not in values[result.cell]:
                         needed.setdefault((result.cell, result.corner), {})[point.key] = point
 
         # nominal values and settling of the new points
         jobs = [(job_nominal, (entries[cell], settings_of[(cell, corner)], list(points.values())))
                 for (cell, corner), points in sorted(needed.items())]
         answers = pool.run(jobs, build / "run", f"LVF round {rounds}: nominal points", log)
-        settle = {}
+        settle = {name: {} for name in entries}
         for ((cell, corner), points), answer in zip(sorted(needed.items()), answers):
             for point, (point_values, point_settle) in zip(points.values(), answer):
-                nominal[point.key] = point_values
-                settle[point.key] = point_settle
+                nominal[cell][point.key] = point_values
+                settle[cell][point.key] = point_settle
 
         # every sample of every new point
         tasks = {}
         for (cell, corner), points in needed.items():
-            tasks.setdefault(cell, []).extend((point, settle[point.key])
+            tasks.setdefault(cell, []).extend((point, settle[cell][point.key])
                                               for point in points.values())
         order = sorted(tasks, key=lambda cell: -len(tasks[cell]))
         jobs, owners = [], []
         for cell in order:
             settings = settings_of[next(key for key in settings_of if key[0] == cell)]
-            for number in range(samples):
+            for number in range(count):
                 jobs.append((job_sample, (entries[cell], model_paths[cell], settings.thresholds,
                                           settings.corner.vdd, number, tasks[cell],
                                           str(folder))))
                 owners.append(cell)
-        count = sum(len(items) for items in tasks.values())
-        answers = pool.run(jobs, build / "run",
-                           f"LVF round {rounds}: {count} points x {samples} samples", log)
-        gathered = {}
+        answers = pool.run(jobs, build / "run", f"LVF round {rounds}: "
+                           f"{sum(len(items) for items in tasks.values())} points x {count} "
+                           "samples", log)
+        gathered = {name: {} for name in entries}
         for cell, (sample_values, seconds) in zip(owners, answers):
             cpu[cell] += seconds
             for (point, _), point_values in zip(tasks[cell], sample_values):
-                gathered.setdefault(point.key, []).append(point_values)
-        for key, rows in gathered.items():
-            values[key] = {name: np.array([row[name] for row in rows]) for name in nldm.TABLES}
+                gathered[cell].setdefault(point.key, []).append(point_values)
+        for cell, points in gathered.items():
+            for key, rows in points.items():
+                values[cell][key] = {name: np.array([row[name] for row in rows])
+                                     for name in nldm.TABLES}
 
         # tables and probes
         for key in sorted(active):
             result = states[key]
             temp = temps[result.corner]
-            result.sigmas, result.chosen = group_sigmas(result.group, result.corner, temp, result.index_1,
-                                         result.index_2, values, nominal)
+            samples, nominals = values[result.cell], nominal[result.cell]
+            result.sigmas, result.chosen = group_sigmas(result.group, result.corner, temp,
+                                                        result.index_1, result.index_2, samples,
+                                                        nominals)
             if result.fixed:
                 active.discard(key)
                 continue
-            worst, failed = _probe_check(result, temp, values, nominal)
+            worst, failed = _probe_check(result, temp, samples, nominals)
             result.worst = worst
             if not failed:
                 result.probes += [point for point, _ in probes(result.index_1, result.index_2)]
@@ -316,7 +322,7 @@ def characterise(plan, run_root, build, log, fixed=None, samples=SAMPLES, store=
             if failed != result.suspects:
                 result.suspects = failed
                 continue
-            add_slews, add_loads = splits(result, temp, values, nominal, failed)
+            add_slews, add_loads = splits(result, temp, samples, nominals, failed)
             result.probes += [point for point, _ in probes(result.index_1, result.index_2)]
             result.probes += [point for cell in sorted(failed)
                               for point, _ in edge_probes(result.index_1, result.index_2, cell)]
@@ -342,7 +348,7 @@ def characterise(plan, run_root, build, log, fixed=None, samples=SAMPLES, store=
             print(f"LVF round {rounds}: {len(active)} timing groups still refining, worst probe "
                   f"{max(shares):.2f} of the bound, {time.monotonic() - started:.0f} s",
                   file=log, flush=True)
-    return states, {"rounds": rounds, "samples": samples, "cpu_seconds": cpu,
+    return states, {"rounds": rounds, "samples": count, "cpu_seconds": cpu,
                     "seconds": time.monotonic() - started}, values
 
 

@@ -97,8 +97,8 @@ def rerun(entry, model_path, thresholds, vdd, number, tasks):
 
 def simulate(points, build, log=sys.stderr, count=SAMPLES):
     """Samples 0 to count - 1 of each point, by the study's own loop, with the nominal value
-    of each point. points maps cell name to (entry, settings, [Point]); the result maps point
-    key to ({table: [sample values]}, nominal values)."""
+    of each point. points maps cell name to (entry, settings, [Point]); the result maps cell
+    name and point key to ({table: [sample values]}, nominal values)."""
     build = Path(build)
 
     # nominal values and settling, without the cache
@@ -110,28 +110,30 @@ def simulate(points, build, log=sys.stderr, count=SAMPLES):
         for corner, corner_points in by_corner.items():
             corner_settings, _ = settings_of(corner, build, [name])
             jobs.append((samples.job_nominal, (entry, corner_settings, corner_points)))
-            owners.append(corner_points)
+            owners.append((name, corner_points))
     answers = pool.run(jobs, build / "run", "sigma study: nominal points", log)
-    nominal, settle = {}, {}
-    for corner_points, answer in zip(owners, answers):
+    nominal = {name: {} for name in points}
+    settle = {name: {} for name in points}
+    for (name, corner_points), answer in zip(owners, answers):
         for point, (values, point_settle) in zip(corner_points, answer):
-            nominal[point.key] = values
-            settle[point.key] = point_settle
+            nominal[name][point.key] = values
+            settle[name][point.key] = point_settle
 
     # every sample of every point
     jobs, owners = [], []
     for name, (entry, settings, cell_points) in points.items():
         model_path = samples.model_file(entry, build / "models")
-        tasks = [(point, settle[point.key]) for point in cell_points]
+        tasks = [(point, settle[name][point.key]) for point in cell_points]
         for number in range(count):
             jobs.append((rerun, (entry, str(model_path), settings.thresholds,
                                  settings.corner.vdd, number, tasks)))
-            owners.append(cell_points)
+            owners.append((name, cell_points))
     answers = pool.run(jobs, build / "run", f"sigma study: {count} samples", log)
-    found = {}
-    for cell_points, answer in zip(owners, answers):
+    found = {name: {} for name in points}
+    for (name, cell_points), answer in zip(owners, answers):
         for point, values in zip(cell_points, answer):
-            rows = found.setdefault(point.key, {table: [] for table in TABLES})
+            rows = found[name].setdefault(point.key, {table: [] for table in TABLES})
             for table in TABLES:
                 rows[table].append(values[table])
-    return {key: (rows, nominal[key]) for key, rows in found.items()}
+    return {name: {key: (rows, nominal[name][key]) for key, rows in cell_rows.items()}
+            for name, cell_rows in found.items()}

@@ -120,7 +120,7 @@ def sampled(corner, cell, library, build, pairs, temp, entry, log):
     settings, _ = flow.settings_for(corner, build, [cell])[:2]
     fixed = entries_of(corner, temp, pairs, FIXED_ENTRY)
     points = {point.key: point for _, point, *_ in fixed}
-    own = simulate({cell: (entry_of, settings, list(points.values()))}, build, log)
+    own = simulate({cell: (entry_of, settings, list(points.values()))}, build, log)[cell]
     for key, point in points.items():
         for table in TABLES:
             rows.append(judge_samples(f"{corner} {point.arc} {table} at {point.slew * 1e12:.4g} "
@@ -172,7 +172,7 @@ def reran(pairs_by_cell, library, build, log):
     own = simulate(points, build, log)
     results = []
     for cell, corner, where, point, table, written in expected:
-        early, late = early_late(own[point.key][0][table])
+        early, late = early_late(own[cell][point.key][0][table])
         for kind, value in zip(KINDS, (early, late)):
             results.append({**judge_rerun(f"{where} {kind}", written[kind], value),
                             "cell": cell, "corner": corner})
@@ -201,6 +201,7 @@ def product_entry(cell, corner, pairs, build, entry, log):
     with tempfile.TemporaryDirectory(prefix="sigma_grid_", dir=build) as store:
         results, _, values = lvf.characterise(plan, Path(build) / "run", build, log, fixed,
                                               store=store)
+    values = values[cell]
 
     # the study's own loop at the same points
     temp = settings.corner.temp
@@ -210,7 +211,7 @@ def product_entry(cell, corner, pairs, build, entry, log):
         for arc in group.arcs:
             point = samples.Point(corner, temp, arc.label, slew, load)
             points[point.key] = point
-    own = simulate({cell: (entry_of, settings, list(points.values()))}, build, log)
+    own = simulate({cell: (entry_of, settings, list(points.values()))}, build, log)[cell]
 
     rows = []
     for key, point in points.items():

@@ -123,8 +123,8 @@ def main(library="lib", build="build", corners=None, cells=None, summary=None, l
     for corner, cell, group, timing, slew, load, arcs in cases:
         for table in TABLES:
             # the group's state is the one whose nominal value is largest, as in its tables
-            chosen = max(arcs, key=lambda point: own[point.key][1][table])
-            direct = dict(zip(KINDS, early_late(own[chosen.key][0][table])))
+            chosen = max(arcs, key=lambda point: own[cell][point.key][1][table])
+            direct = dict(zip(KINDS, early_late(own[cell][chosen.key][0][table])))
             for kind in KINDS:
                 written = timing.sigmas[(table, kind)]
                 value = lookup(written.index_1, written.index_2, written.values, slew * NS,
@@ -146,7 +146,7 @@ def main(library="lib", build="build", corners=None, cells=None, summary=None, l
         if largest is not None:
             print(f"sigma_off_grid: worst {label} sigma error {largest['error'] * 1e12:+.4f} ps "
                   f"({largest['where']})", file=log)
-    count = len(next(iter(own.values()))[0]["cell_rise"])
+    count = len(next(iter(next(iter(own.values())).values()))[0]["cell_rise"])
     if summary:
         write_summary(summary, library, rows, count)
     reports = Path(build) / "reports"
