@@ -606,3 +606,38 @@ def test_largest_entry_is_the_greatest_sigma_of_any_table_and_group(backwards):
 def test_largest_entry_of_nothing_fails():
     with pytest.raises(lvf.LvfError, match="no sigma table"):
         lvf.largest_entry([])
+
+
+# two cells of one arc label
+
+def test_cells_that_share_an_arc_label_keep_their_own_samples(monkeypatch, tmp_path):
+    spread_of = {"cell_a": 1e-12, "cell_b": 4e-12}
+
+    def nominal(entry, settings, points):
+        return [({name: 50e-12 for name in TABLES}, (1e-9, 1e-9, 1e-12)) for _ in points]
+
+    def sample(entry, model_path, thresholds, vdd, number, tasks, folder):
+        deviation = spread_of[entry["name"]] * (number - 1)
+        return [{name: 50e-12 + deviation for name in TABLES} for _ in tasks], 0.0
+
+    def inline(jobs, run_root, label, log):
+        return [function(*args) for function, args in jobs]
+
+    monkeypatch.setattr(lvf, "job_nominal", nominal)
+    monkeypatch.setattr(lvf, "job_sample", sample)
+    monkeypatch.setattr(lvf, "model_file", lambda entry, folder: tmp_path / "models.spice")
+    monkeypatch.setattr(lvf.pool, "run", inline)
+    monkeypatch.setattr(lvf.CellSpec, "from_entry", classmethod(lambda cls, entry: cls(
+        entry["name"], ["A"], {"Y": "!A"})))
+    settings = nldm.Settings(Corner(CORNER, "tt", 1.8, TEMP), Thresholds(), "models.spice")
+    plan = lvf.Plan()
+    for name in spread_of:
+        plan.add(settings, {"name": name}, {"Y": 1e-13})
+    index = ([1e-11, 1e-9], [5e-16, 1e-13])
+    fixed = {(CORNER, name, "A_Y"): index for name in spread_of}
+    results, _, values = lvf.characterise(plan, tmp_path, tmp_path, None, fixed, count=3)
+    for name, sigma in spread_of.items():
+        _, late = lvf.early_late([50e-12 - sigma, 50e-12, 50e-12 + sigma])
+        table = results[(CORNER, name, "A_Y")].sigmas[("cell_rise", "late")]
+        assert table == [[late, late], [late, late]]
+        assert len(next(iter(values[name].values()))["cell_rise"]) == 3
