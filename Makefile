@@ -5,6 +5,9 @@ CORNERS := tt_025C_1v80 tt_100C_1v80 tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
 
 export OMP_NUM_THREADS := 1
 
+# the cell and corner whose LVF CI simulates, for the off-grid sigma study
+SAMPLE_LVF := --corner tt_027C_1v80 --cell sky130_fd_sc_hd__inv_8
+
 # each long step prints its wall and CPU time, for the budget table of the manual
 TIMED := /usr/bin/time -f "time: %e s wall, %U s user, %S s system: %C"
 
@@ -19,10 +22,11 @@ $(VENV)/installed: pyproject.toml
 
 lib: $(VENV)/installed
 	$(TIMED) $(PYTHON) -m index_sigma char --out lib $(addprefix --corner ,$(CORNERS))
+	$(TIMED) $(PYTHON) -m index_sigma study sigma_off_grid --lib lib --summary lib/sigma_off_grid.txt
 
 # the sample cells rebuilt whole, and the same cells cut out of the committed libraries
 sample: $(VENV)/installed
-	$(TIMED) $(PYTHON) -m index_sigma char --sample --out build/lib/sample
+	$(TIMED) $(PYTHON) -m index_sigma char --sample --lvf-index lib --out build/lib/sample
 	$(TIMED) $(PYTHON) -m index_sigma subset --sample --lib lib --out build/lib/committed
 
 pytest: $(VENV)/installed
@@ -42,6 +46,10 @@ studies: sample
 	$(TIMED) $(PYTHON) -m index_sigma study max_capacitance --lib lib $(addprefix --corner ,$(CORNERS))
 	$(TIMED) $(PYTHON) -m index_sigma study timed_path --lib lib $(addprefix --corner ,$(CORNERS))
 	$(TIMED) $(PYTHON) -m index_sigma study sdf --lib lib $(addprefix --corner ,$(CORNERS))
+	$(TIMED) $(PYTHON) -m index_sigma study sigma_grid --lib lib
+	$(TIMED) $(PYTHON) -m index_sigma study sigma_off_grid --lib lib $(SAMPLE_LVF)
+	$(TIMED) $(PYTHON) -m index_sigma study sigma_deck --lib lib
+	$(TIMED) $(PYTHON) -m index_sigma study sigma_path --lib lib
 
 signoff: sample
 	$(TIMED) signoff run signoff/index_sigma.toml

@@ -336,11 +336,31 @@ CI sample and budget
 
 ``make lib`` writes every cell at every corner, and those libraries are committed. ``make test``
 does not rebuild them. It rebuilds the sample of ``index_sigma/char/sample.toml`` whole into
-``build/lib/sample/CORNER/`` (inv_8 and the tied nand3_1 at every corner, xnor2_1 at
-tt_025C_1v80) and cuts the same cells out of the committed libraries with
+``build/lib/sample/CORNER/`` and cuts the same cells out of the committed libraries with
 ``python -m index_sigma subset`` into ``build/lib/committed/CORNER/``. ``signoff run`` then holds
 each pair with a ``[[rebuilt]]`` entry while it judges the committed libraries of all five
-corners. The subset keeps only the templates that the kept cells use, as a fresh write does.
+corners. The subset keeps only the templates that the kept cells use, as a fresh write does, and
+drops the sigma tables of the cells that the sample rebuilds without them.
+
+.. list-table:: CI sample
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - tables
+   * - inv_8
+     - tt_027C_1v80
+     - all, with LVF on the committed LVF index (``char --sample --lvf-index lib``)
+   * - tied nand3_1
+     - tt_027C_1v80
+     - nominal and power. Its LVF left the sample to keep CI within 30 minutes on 2 cores, and
+       the sigma grid study holds it at one entry per corner.
+   * - xnor2_1
+     - tt_025C_1v80
+     - nominal and power
+
+Signoff's arcs check re-simulates every corner's nominal tables of the committed libraries, so
+one corner per sample cell still catches a corner that the generator gets wrong.
 
 .. list-table:: CI steps under ``taskset -c 0,1``, clean clone of the timed path landing (853 s)
    :header-rows: 1

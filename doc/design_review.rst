@@ -3,9 +3,10 @@ Design review findings
 
 The plan of index-sigma was read against its requirements. Each finding is a case that fails
 under the plan as first written, and it is given with its fix and the test or run that covers
-it. Findings DR1 to DR11 come from the design review of the architecture, and DR12 to DR16 from
-the review of the CI sample. Findings R1 to R5 come from a second review of the plan, and each
-was checked with the shortest simulation that shows it where the part exists.
+it. Findings DR1 to DR11 come from the design review of the architecture, DR12 to DR16 from
+the review of the CI sample, and DR17 to DR20 from the review of the LVF step. Findings R1 to
+R5 come from a second review of the plan, and each was checked with the shortest simulation
+that shows it where the part exists.
 
 A finding is closed when its test or run exists and passes in CI. An open finding has a row in
 ``signoff/pending`` that carries its rule until the part is built.
@@ -146,8 +147,10 @@ judges the committed libraries of every corner.
        simulate.
      - Sample cells are held entry by entry to the samples CI has just simulated, and every
        other table at one fixed entry to a same-seed rerun.
-     - the sigma grid study in CI on a clean clone
-     - open until LVF is built
+     - the sigma grid study in CI on a clean clone, and
+       ``tests/test_sigma_grid.py::test_a_simulated_cell_on_an_empty_build_fails``, in which a
+       sample cell with no stored samples stops the study instead of passing over it
+     - closed
    * - DR14
      - high
      - Faults that run a 20 CPU-minute study once clean and once planted push CI past its
@@ -155,22 +158,76 @@ judges the committed libraries of every corner.
      - Each fault runs its study cut to one sample cell at one corner, and CI time is measured
        under ``taskset -c 0,1``.
      - CI time on 2 cores in each closing note
-     - open for the sigma faults. The stepped resistor fault takes about 3 s.
+     - closed. The three sigma faults run ``study sigma_grid --entry 0,0`` on inv_8 at
+       tt_027C_1v80, which simulates one point 100 times in the characteriser's loop and 100
+       times in the study's own.
    * - DR15
      - high
      - ``[[rebuilt]]`` allows 1% or 0.5 ps, so swapped or zeroed sigma tables of small entries
        pass it.
      - LVF is judged by the sigma grid study at the written precision, not by ``[[rebuilt]]``.
-     - the early-late swap and sample-skipped faults planted on inv_8
-     - open until LVF is built
+     - the early-late swap and sample-skipped faults planted on inv_8, on the entry at 10 ps
+       and 0.5 fF, whose sigma is below 0.1 ps
+     - closed
    * - DR16
      - medium
      - LVF refinement at the midpoint of a failing interval could make the off-grid study's
        point an index point.
      - ``make lib`` refines at probe points of its own, and the study's points are chosen after
        the index is final, away from every index value and probe point.
-     - the off-grid sigma study and its test
-     - open until LVF is built
+     - the off-grid sigma study, and
+       ``tests/test_sigma_studies.py::test_off_grid_points_of_the_committed_lvf_tables_are_clear``,
+       which holds every point of every committed LVF table a tenth of its interval away from
+       the index values and the centres where ``make lib`` probed
+     - closed
+
+Review of the LVF step
+----------------------
+
+The plan changed again when nand2_1 and buf_2 joined the cell list, LVF was split into two
+steps, the CI sample was cut for LVF and the ring gained a wire capacitance per stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 20 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - DR17
+     - high
+     - The sigma grid study held sample cells to CI's samples and every other cell to a rerun,
+       so inv_8 at the corners that CI does not simulate was checked by nothing.
+     - The study is keyed on each cell and corner. Pairs that CI simulated are held entry by
+       entry, and every other pair with LVF at the largest entry of ``sigma_entries.toml``.
+     - ``tests/test_sigma_grid.py::test_every_cell_and_corner_with_lvf_is_listed_as_checked``
+       and the study's list of checked pairs in ``build/reports/sigma_grid.json``
+     - closed
+   * - DR18
+     - high
+     - Rebuilding the sample's LVF with its refinement probes would more than triple its
+       Monte Carlo cost.
+     - ``char --sample --lvf-index lib`` simulates each committed LVF index as it is.
+     - the CI time under ``taskset -c 0,1`` in the manual's budget table
+     - closed
+   * - DR19
+     - high
+     - A machine of the same kind ran CI about 2 times slower, so a 45-minute trigger meant
+       about 88 minutes there.
+     - CI is held to 30 minutes under ``taskset -c 0,1``, and the tied cell's LVF has left the
+       sample.
+     - the CI time under ``taskset -c 0,1`` in every closing note
+     - closed
+   * - DR20
+     - medium
+     - Semi-variances do not add, so a ring period sigma taken as the root sum of squares of
+       the stages' early and late sigmas is 36% off on skewed edges.
+     - Each edge's variance is the mean of its early and late sigma squared.
+     - the ring sigma study and a unit test on skewed made-up edges
+     - open until the ring predictor is built (``plan:ring`` in ``signoff/pending``)
 
 Second review
 -------------
@@ -189,9 +246,9 @@ Second review
        any other arc ships unchecked.
      - In CI every committed LVF table is held at one fixed entry to a same-seed rerun of its
        early, late, rise and fall sigma, with the temperature stepped within each sample.
-     - none yet, and the rule stands in the ``plan:study:sigma_grid`` row of
-       ``signoff/pending``
-     - not built
+     - ``python -m index_sigma study sigma_grid`` in CI: the CI sample's LVF entry by entry,
+       every other cell and corner with LVF at its largest entry
+     - closed for the cells with LVF
    * - R2
      - An override applied by ``alterparam`` and ``reset`` stays in the stored deck, so the
        next run without overrides simulates it and is cached under the wrong key.
@@ -234,4 +291,6 @@ Second review
      - A probe on the cut-down ``tt_mm`` section with ``setseed 1001`` gave an inv_8 fall delay
        of 19.414 ps with the inv_8 alone and 19.314 ps with a nand3_1 placed first in the same
        deck, each repeated exactly on a second load.
-     - not built (the rule stands in the ``plan:lvf`` row of ``signoff/pending``)
+     - closed. ``index_sigma/char/samples.py`` writes one deck per cell with the cell's own
+       cut-down ``tt_mm`` section, and the sigma grid study's own loop repeats the
+       characteriser's samples of one entry exactly.

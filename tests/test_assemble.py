@@ -50,21 +50,18 @@ def test_every_corner_of_the_plan_is_known():
         "tt_027C_1v80": 27.0, "tt_125C_1v80": 125.0}
 
 
-def test_sample_holds_the_ring_cells_everywhere_and_xnor2_at_tt_025C():
-    plan = flow.sample_plan()
-    assert sorted(plan) == sorted(flow.CORNERS)
-    for corner, cells in plan.items():
-        expected = ["sky130_fd_sc_hd__inv_8", "index_sigma_nand3_1_tied"]
-        if corner == "tt_025C_1v80":
-            expected.append("sky130_fd_sc_hd__xnor2_1")
-        assert cells == expected
+def test_sample_holds_the_ring_cells_at_tt_027C_and_xnor2_at_tt_025C():
+    assert flow.sample_plan() == {
+        "tt_027C_1v80": ["sky130_fd_sc_hd__inv_8", "index_sigma_nand3_1_tied"],
+        "tt_025C_1v80": ["sky130_fd_sc_hd__xnor2_1"]}
+    assert flow.sample_plan(lvf_only=True) == {"tt_027C_1v80": ["sky130_fd_sc_hd__inv_8"]}
 
 
 @pytest.mark.parametrize("text, words", [
     ('[[sample]]\ncells = ["sky130_fd_sc_hd__inv_8"]\ncorners = ["nokit_025C_1v80"]\n',
      "unknown corner nokit_025C_1v80"),
     ('[[sample]]\ncells = ["nokit_inv_1"]\ncorners = ["tt_025C_1v80"]\n', "nokit_inv_1"),
-    ('[[sample]]\ncells = ["sky130_fd_sc_hd__inv_8"]\n', "takes cells and corners"),
+    ('[[sample]]\ncells = ["sky130_fd_sc_hd__inv_8"]\n', "takes cells, corners and lvf"),
     ("# nothing\n", "lists no"),
 ])
 def test_garbled_sample_list_fails(tmp_path, text, words):

@@ -6,7 +6,6 @@ from pathlib import Path
 import pytest
 
 from index_sigma.char import flow, kit, samples
-from index_sigma.liberty import reader
 from index_sigma.liberty.header import read_header
 from index_sigma.liberty.writer import Cell, Library, OperatingConditions, Pin, Table, Timing, \
     write_library
@@ -95,9 +94,6 @@ def test_rise_and_fall_too_close_leave_a_swap_uncaught():
 
 def test_committed_entry_has_rise_and_fall_apart():
     path = flow.library_file(Path(__file__).resolve().parents[1] / "lib", sigma_deck.CORNER)
-    cell = reader.cell_tables(reader.read_library(path), sigma_deck.CELL, path)
-    if not any(timing.sigmas for pin in cell.pins for timing in pin.timings):
-        pytest.skip(f"{path} has no LVF of {sigma_deck.CELL} yet")
     _, _, written, _ = sigma_deck.written_entry(path)
     for kind in sigma_deck.KINDS:
         assert sigma_deck.apart(written[("cell_rise", kind)], written[("cell_fall", kind)]), kind

@@ -151,8 +151,7 @@ def test_off_grid_points_are_clear_of_the_index_and_the_probes(index_1, index_2)
 def test_off_grid_points_of_the_committed_lvf_tables_are_clear():
     libraries = sorted((ROOT / "lib").glob("*/index_sigma__*.lib"))
     with_lvf = [path for path in libraries if "ocv_sigma_" in path.read_text()]
-    if not with_lvf:
-        pytest.skip("no LVF table is committed under lib yet")
+    assert len(with_lvf) == 5
     checked = 0
     for path in with_lvf:
         tree = reader.read_library(path)

@@ -99,7 +99,8 @@ def simulate(points, build, log=sys.stderr, count=SAMPLES):
     """Samples 0 to count - 1 of each point, by the study's own loop, with the nominal value
     of each point. points maps cell name to (entry, settings, [Point]); the result maps cell
     name and point key to ({table: [sample values]}, nominal values)."""
-    build = Path(build)
+    # an absolute model path, because every worker runs in its own run folder
+    build = Path(build).resolve()
 
     # nominal values and settling, without the cache
     jobs, owners = [], []

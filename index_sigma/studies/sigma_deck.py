@@ -136,7 +136,7 @@ def job_sample(check, number):
 def simulate(slew, load, thresholds, build="build", count=SAMPLES, log=sys.stderr):
     """Delays (s) of samples 0 to count - 1 by table, and the CPU seconds of each sample."""
     entry = flow.cell_entries(names=[CELL])[0]
-    models = samples.model_file(entry, Path(build) / "models")
+    models = samples.model_file(entry, Path(build).resolve() / "models")
     check = Check(slew, load, thresholds, flow.CORNERS[CORNER], models)
     answers = pool.run([(job_sample, (check, number)) for number in range(count)],
                        Path(build) / "run", f"sigma_deck: {count} samples", log)

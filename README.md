@@ -1,11 +1,12 @@
 # index-sigma
 
 index-sigma characterises sky130_fd_sc_hd cells in ngspice and writes Liberty with NLDM delay,
-transition and internal power tables and leakage, at five tt corners. Every delay, transition,
-capacitance, power and leakage figure of a written library comes from ngspice runs of the kit's
-plain cell netlists with the kit's combined device models (`libs.tech/combined`). The kit's
-shipped Liberty is read only for its header, for round trips and for comparison. LVF sigma
-tables and the ring-oscillator predictor are planned and not built yet (see `signoff/pending`).
+transition and internal power tables and leakage, at five tt corners, and LVF sigma tables from
+Monte Carlo on the kit's mismatch section for inv_8 and the tied nand3_1. Every figure of a
+written library comes from ngspice runs of the kit's plain cell netlists with the kit's combined
+device models (`libs.tech/combined`). The kit's shipped Liberty is read only for its header, for
+round trips and for comparison. LVF for the other cells and the ring-oscillator predictor are
+not built yet (see `signoff/pending`).
 
 ## On a fresh machine
 
@@ -27,10 +28,12 @@ parse benchmark and its test read) into it. `.ci/run` calls `make test`.
 
 `signoff run signoff/index_sigma.toml` re-simulates delays and slews on and between grid points
 of the committed libraries, compares the tt medians with the kit's tables, reads each library with
-OpenSTA and Yosys, and holds the CI sample (inv_8 and the tied nand3_1 at every corner, xnor2_1 at
-tt_025C_1v80), rebuilt whole, to the same cells cut out of the committed libraries. Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands
-in `signoff/pending` with its reason, and no release is made while that list holds a row.
+OpenSTA and Yosys, holds the CI sample (inv_8 with LVF and the tied nand3_1 at tt_027C_1v80,
+xnor2_1 at tt_025C_1v80), rebuilt whole, to the same cells cut out of the committed libraries, and
+runs the planted faults of `tests/faults/`. It does not judge sigma tables, which the project's
+own sigma studies check (see the LVF chapter of the manual). Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in
+`signoff/pending` with its reason, and no release is made while that list holds a row.
 
 ## Layout
 
@@ -38,13 +41,13 @@ in `signoff/pending` with its reason, and no release is made while that list hol
 |---|---|
 | `index_sigma/spice/` | libngspice engine, SLiCAP notation, decks, step dictionaries, stepped runs, goal functions, result cache, worker pool |
 | `index_sigma/liberty/` | Liberty statement scanner and grammar, tree, header reader, writer, subset, merge and scale, table lookup |
-| `index_sigma/char/` | cell list, CI sample list, logic and arcs, model sections, benches, NLDM grid, power and leakage, assembly |
-| `index_sigma/studies/` | the studies that `python -m index_sigma study NAME` runs (max_capacitance, power, stepped_resistor, round_trip, timed_path, sdf) |
+| `index_sigma/char/` | cell list, CI sample list, logic and arcs, model sections, benches, NLDM grid, power and leakage, Monte Carlo samples and LVF, assembly |
+| `index_sigma/studies/` | the studies that `python -m index_sigma study NAME` runs (max_capacitance, power, stepped_resistor, round_trip, timed_path, sdf, sigma_grid, sigma_off_grid, sigma_deck, sigma_path) |
 | `index_sigma/benchmarks/` | the Liberty parse benchmark (`make parse-benchmark`) |
-| `decks/` | the SPICE templates of the cell bench and the power check, the subcircuit of the derived tied nand3_1 and the stepped resistor deck |
+| `decks/` | the SPICE templates of the cell bench, the power check and the sigma check, the subcircuit of the derived tied nand3_1 and the stepped resistor deck |
 | `synth/` | the small design of the timed path study, its Yosys script and its list of timed paths |
-| `sta/` | OpenSTA scripts that time the mapped design and write and read its SDF |
+| `sta/` | OpenSTA scripts that time the mapped design, write and read its SDF and time the sigma path |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `lib/` | the committed library, one folder per corner |
-| `doc/` | the reference manual: Characterisation, Timed paths, Stepped runs, Liberty toolkit and Design review findings |
+| `lib/` | the committed library, one folder per corner with the list of largest sigma entries, and the off-grid sigma report of the run that wrote it |
+| `doc/` | the reference manual: Characterisation, LVF, Timed paths, Stepped runs, Liberty toolkit and Design review findings |
 | `tests/` | pytest tests, `tests/cases/` (inputs written for the tests), `tests/faults/` (planted faults) |
