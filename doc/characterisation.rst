@@ -362,7 +362,7 @@ drops the sigma tables of the cells that the sample rebuilds without them.
 Signoff's arcs check re-simulates every corner's nominal tables of the committed libraries, so
 one corner per sample cell still catches a corner that the generator gets wrong.
 
-.. list-table:: CI steps under ``taskset -c 0,1``, clean clone of the timed path landing (853 s)
+.. list-table:: CI steps under ``taskset -c 0,1``, clean clone of the LVF landing (d0292ce, 1243 s)
    :header-rows: 1
 
    * - step
@@ -371,37 +371,54 @@ one corner per sample cell still catches a corner that the generator gets wrong.
    * - virtual environment and packages
      - about 25
      -
-   * - pytest (576 tests)
-     - 23
-     - 23
-   * - the sample, ``char --sample``
-     - 461
-     - 873
+   * - pytest (747 tests)
+     - 29
+     - 29
+   * - the sample, ``char --sample --lvf-index lib``, of which inv_8's LVF at tt_027C_1v80 on
+       its 9 by 10 committed index took 446 s and 864 CPU s of samples
+     - 617
+     - 1173
    * - ``subset --sample``
-     - 0.4
+     - 0.5
      - 0.4
    * - study stepped_resistor
-     - 0.3
-     - 0.3
-   * - study round_trip (18 shipped corners and 15 written libraries)
-     - 76
-     - 150
+     - 0.4
+     - 0.4
+   * - study round_trip (18 shipped corners and 9 written libraries)
+     - 104
+     - 206
    * - study power
-     - 3
-     - 5
+     - 4
+     - 7
    * - study max_capacitance, five corners
-     - 35
-     - 57
+     - 44
+     - 74
    * - study timed_path, five corners
-     - 124
-     - 235
+     - 149
+     - 280
    * - study sdf, five corners
      - 3
      - 3
-   * - ``signoff run``, five corners and one fault
-     - 102
-     - 191
+   * - study sigma_grid
+     - 62
+     - 121
+   * - study sigma_off_grid, inv_8 at tt_027C_1v80
+     - 27
+     - 52
+   * - study sigma_deck
+     - 8
+     - 16
+   * - study sigma_path
+     - 0.4
+     - 0.4
+   * - ``signoff run``, five corners and four faults
+     - 166
+     - 319
 
-The host of this run is slower than the host of the earlier figures in this manual. The same CI
-without the timed path and SDF studies took 806 s here, while ``make lib`` ran on the other six
-cores, against 623 s there.
+In that run the three sigma faults were caught, but sign-off failed the sample-skipped fault
+because its ``says`` text was printed by the passing copy as well. The faults now match the
+study's closing list of misses (``sigma_grid MISS: ...``), and a ``--only faults`` run on the
+same build passed all four in 140 s.
+
+The host of this run is slower than the host of the earlier figures in this manual, on which
+CI without the timed path, SDF and sigma studies took 623 s.

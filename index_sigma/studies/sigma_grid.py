@@ -284,6 +284,11 @@ def main(library="lib", build="build", corners=None, cells=None, entry=None, log
     entries = [row for row in rows if row["check"] == "entry"]
     print(f"sigma_grid: {len(entries)} written entries held at the written precision, "
           f"{sum(not row['pass'] for row in rows)} misses of {len(rows)} figures", file=log)
+
+    # misses last, one line each
+    for row in rows:
+        if not row["pass"]:
+            print(f"sigma_grid MISS: {row['check']} {row['where']}", file=log)
     reports = Path(build) / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "sigma_grid.json").write_text(json.dumps(
