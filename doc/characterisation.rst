@@ -362,7 +362,7 @@ drops the sigma tables of the cells that the sample rebuilds without them.
 Signoff's arcs check re-simulates every corner's nominal tables of the committed libraries, so
 one corner per sample cell still catches a corner that the generator gets wrong.
 
-.. list-table:: CI steps under ``taskset -c 0,1``, clean clone of the LVF landing (d0292ce, 1243 s)
+.. list-table:: CI steps under ``taskset -c 0,1``, clean clone of e1bb6dc (1186 s, SIGNOFF PASS)
    :header-rows: 1
 
    * - step
@@ -372,53 +372,48 @@ one corner per sample cell still catches a corner that the generator gets wrong.
      - about 25
      -
    * - pytest (747 tests)
-     - 29
-     - 29
+     - 23
+     - 24
    * - the sample, ``char --sample --lvf-index lib``, of which inv_8's LVF at tt_027C_1v80 on
-       its 9 by 10 committed index took 446 s and 864 CPU s of samples
-     - 617
-     - 1173
+       its 9 by 10 committed index took 451 s and 866 CPU s of samples
+     - 601
+     - 1145
    * - ``subset --sample``
-     - 0.5
+     - 0.4
      - 0.4
    * - study stepped_resistor
-     - 0.4
-     - 0.4
+     - 0.3
+     - 0.3
    * - study round_trip (18 shipped corners and 9 written libraries)
-     - 104
-     - 206
+     - 76
+     - 150
    * - study power
-     - 4
-     - 7
+     - 3
+     - 5
    * - study max_capacitance, five corners
-     - 44
-     - 74
+     - 32
+     - 53
    * - study timed_path, five corners
-     - 149
-     - 280
+     - 133
+     - 248
    * - study sdf, five corners
      - 3
      - 3
    * - study sigma_grid
-     - 62
-     - 121
+     - 54
+     - 106
    * - study sigma_off_grid, inv_8 at tt_027C_1v80
-     - 27
-     - 52
+     - 24
+     - 47
    * - study sigma_deck
      - 8
      - 16
    * - study sigma_path
      - 0.4
      - 0.4
-   * - ``signoff run``, five corners and four faults
-     - 166
-     - 319
-
-In that run the three sigma faults were caught, but sign-off failed the sample-skipped fault
-because its ``says`` text was printed by the passing copy as well. The faults now match the
-study's closing list of misses (``sigma_grid MISS: ...``), and a ``--only faults`` run on the
-same build passed all four in 140 s.
+   * - ``signoff run``, five corners and four faults (the faults 107 s)
+     - 203
+     - 393
 
 The host of this run is slower than the host of the earlier figures in this manual, on which
 CI without the timed path, SDF and sigma studies took 623 s.

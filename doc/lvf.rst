@@ -127,28 +127,36 @@ Results
 -------
 
 The committed sigma tables come from one ``make lib`` run on 7 workers (``taskset -c 1-7``).
-Its ``char`` step took 2800 s of wall time for the nine cells at five corners, most of the
-nominal tables being found in the result cache, and its off-grid study took about a minute. The
-nominal tables came out identical to the libraries before it.
+Its ``char`` step took 2800 s of wall time and 18182 CPU s for the nine cells at five corners,
+with the nominal tables found in the result cache, and its off-grid study took about a minute.
+The nominal tables came out identical to the libraries before it. Its first two LVF rounds
+were mostly taken from the sample store of an earlier run of the same sample code, stopped
+after about 620 s on 7 workers because it mixed the samples of the two cells (see the test
+``test_cells_that_share_an_arc_label_keep_their_own_samples``). The tied cell's samples at the
+points that both cells shared were removed from that store and simulated again.
 
 .. list-table:: LVF index and cost of that run
    :header-rows: 1
 
    * - cell
      - index points of a timing group (five corners)
-     - refinement rounds
-     - CPU s of samples a timing group and corner
+     - points simulated a timing group and corner, 100 samples each
+     - CPU s of samples in the run, five corners
      - largest sigma
    * - inv_8
-     - 7 by 9 to 9 by 10
-     - 9
-     - 1400
+     - 7 by 9 to 8 by 12 (63 to 96 points)
+     - 195
+     - 7000
      - 17.9 ps (cell_fall at 1.5 ns and the largest load, tt_125C_1v80)
    * - tied nand3_1
-     - 13 by 17 to 15 by 18
-     - 9
-     - 2261
+     - 13 by 17 to 15 by 18 (221 to 270 points)
+     - 565
+     - 11304
      - 49.4 ps (cell_fall at 1.5 ns and the largest load, tt_n40C_1v80)
+
+Both took 9 rounds. In CI one inv_8 transient of a sample cost 0.096 CPU s (866 CPU s for the
+9 by 10 index at tt_027C_1v80), so a refined inv_8 timing group costs about 31 CPU minutes a
+corner in ``make lib`` and 14 in CI.
 
 The sigma of a delay grows with the input transition where the switching threshold of each
 device sets when the output moves (inv_8 cell_fall 3.6 ps at 429 ps and 11.3 ps at 1.5 ns, both

@@ -205,9 +205,10 @@ def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=No
     summary of the run, and the samples of every point by cell and point key.
 
     fixed maps (corner, cell, group label) to a committed (index_1, index_2), which is then
-    simulated as it is. Otherwise each index starts on the base grid, and an index cell whose
-    same-seed probe at its centre misses the bound by more than PROBE_SHARE is split
-    in both axes. Samples are stored under store, by default build/lvf/samples.
+    simulated as it is. Otherwise each index starts on the base grid. An index cell whose
+    same-seed probe at its centre misses the bound by more than PROBE_SHARE gets probes at its
+    edge midpoints in the next round, and is then split as splits() says. Samples are stored
+    under store, by default build/lvf/samples.
     """
     started = time.monotonic()
     build = Path(build).resolve()
