@@ -95,19 +95,19 @@ def entries_of(corner, temp, pairs, entry=None):
     return rows
 
 
-def sampled(corner, cell, library, build, pairs, temp, entry, log):
+def sampled(corner, entry_of, build, pairs, temp, log):
     """Rows of a cell and corner that CI has just simulated."""
+    cell = entry_of["name"]
     rows = []
     built_path = flow.library_file(Path(build) / "lib" / "sample", corner)
     built = lvf_cells(Path(build) / "lib" / "sample", [corner]) if built_path.is_file() else {}
     if (corner, cell) not in built:
         raise StudyError(f"{built_path} has no LVF of {cell}; the CI sample's char run writes it")
-    entry_of = {item["name"]: item for item in flow.cell_entries(names=[cell])}[cell]
     built_pairs = groups_of(entry_of, built[(corner, cell)], built_path)
 
     # every entry against the stored samples
-    committed = entries_of(corner, temp, pairs, entry)
-    rebuilt = entries_of(corner, temp, built_pairs, entry)
+    committed = entries_of(corner, temp, pairs)
+    rebuilt = entries_of(corner, temp, built_pairs)
     stored = stored_samples(build, cell, sorted({point.key for _, point, *_ in committed}))
     for source, items in (("committed", committed), ("rebuilt", rebuilt)):
         for where, point, table, kind, value in items:
@@ -117,7 +117,7 @@ def sampled(corner, cell, library, build, pairs, temp, entry, log):
             rows.append(judge_written(where, value, early if kind == "early" else late, source))
 
     # one entry of each table by the study's own loop
-    settings, _ = flow.settings_for(corner, build, [cell])[:2]
+    settings, _, _ = flow.settings_for(corner, build, [cell])
     fixed = entries_of(corner, temp, pairs, FIXED_ENTRY)
     points = {point.key: point for _, point, *_ in fixed}
     own = simulate({cell: (entry_of, settings, list(points.values()))}, build, log)[cell]
@@ -162,7 +162,7 @@ def reran(pairs_by_cell, library, build, log):
                 written[kind] = value
             temp = flow.CORNERS[corner].temp
             point = samples.Point(corner, temp, row["arc"], row["slew"], row["load"])
-            settings, _ = flow.settings_for(corner, build, [cell])[:2]
+            settings, _, _ = flow.settings_for(corner, build, [cell])
             points.setdefault(cell, (entry, settings, []))[2].append(point)
             expected.append((cell, corner, f"{corner} {row['group']} {row['table']} at "
                              f"{row['slew'] * 1e12:.4g} ps, {row['load'] * 1e15:.4g} fF",
@@ -261,7 +261,7 @@ def main(library="lib", build="build", corners=None, cells=None, entry=None, log
             part = product_entry(cell, corner, pairs, build, entry, sys.stderr)
         elif cell in (simulated.get(corner) or []):
             held = "every entry against the CI samples"
-            part = sampled(corner, cell, library, build, pairs, temp, None, sys.stderr)
+            part = sampled(corner, entry_of, build, pairs, temp, sys.stderr)
         else:
             held = "largest entry against a same-seed rerun"
             later.setdefault(cell, []).append((corner, pairs))
