@@ -35,8 +35,13 @@ def spread(mean, sigma):
 
 
 def skewed(mean, sigma):
-    """Three samples of early sigma sigma and late sigma 2 * sigma."""
+    """Three samples, two of them sigma below the mean and one 2 * sigma above it."""
     return np.array([mean - sigma, mean - sigma, mean + 2 * sigma])
+
+
+# early and late sigma of skewed() over its sigma: sqrt(2 * (1 + 1) / 3) and sqrt(2 * 4 / 3)
+SKEWED_EARLY = math.sqrt(4 / 3)
+SKEWED_LATE = math.sqrt(8 / 3)
 
 
 # early and late reduction
@@ -47,17 +52,101 @@ REDUCTIONS = [pytest.param(lvf.early_late, lvf.LvfError, id="char"),
 
 @pytest.mark.parametrize("early_late, error", REDUCTIONS)
 def test_early_and_late_match_the_hand_figures(early_late, error):
-    # mean 4: below it 1, 2, 3 lie 3, 2, 1 under, above it 5, 9 lie 1, 5 over
+    # mean 4: 1, 2, 3 lie 3, 2, 1 under it (squares 14), 5, 9 lie 1, 5 over (squares 26),
+    # and 4 on neither side, over 6 samples
     samples = [1.0, 2.0, 3.0, 4.0, 5.0, 9.0]
     for order in (samples, samples[::-1]):
         early, late = early_late(order)
-        assert early == pytest.approx(math.sqrt(14 / 3), rel=1e-12)
-        assert late == pytest.approx(math.sqrt(13), rel=1e-12)
+        assert early == pytest.approx(math.sqrt(2 * 14 / 6), rel=1e-12)
+        assert late == pytest.approx(math.sqrt(2 * 26 / 6), rel=1e-12)
 
     # the same in seconds
     early, late = early_late([value * 1e-12 for value in samples])
-    assert early == pytest.approx(math.sqrt(14 / 3) * 1e-12, rel=1e-12, abs=0)
-    assert late == pytest.approx(math.sqrt(13) * 1e-12, rel=1e-12, abs=0)
+    assert early == pytest.approx(math.sqrt(2 * 14 / 6) * 1e-12, rel=1e-12, abs=0)
+    assert late == pytest.approx(math.sqrt(2 * 26 / 6) * 1e-12, rel=1e-12, abs=0)
+
+
+# 99 made-up delays (s), drawn once from a fixed seed
+DELAYS = np.random.default_rng(7).normal(50e-12, 2e-12, 99).tolist()
+
+
+@pytest.mark.parametrize("early_late, error", REDUCTIONS)
+@pytest.mark.parametrize("others", [[1.0, 2.0, 3.0, 5.0, 9.0], DELAYS], ids=["hand", "delays"])
+def test_a_sample_crossing_the_mean_moves_neither_sigma_by_a_jump(early_late, error, others):
+    centre = math.fsum(others) / len(others)
+    step = 1e-9 * float(np.std(others))
+    below, above = others + [centre - step], others + [centre + step]
+    assert below[-1] < np.mean(below) and above[-1] > np.mean(above)
+
+    before, after = early_late(below), early_late(above)
+    for old, new in zip(before, after):
+        assert old > 0
+        assert abs(new - old) < 1e-3 * old
+
+
+@pytest.mark.parametrize("early_late, error", REDUCTIONS)
+@pytest.mark.parametrize("samples", [
+    [1.0, 2.0, 3.0, 4.0, 5.0, 9.0], [1.0, 1.0, 1.0, 4.0], [9.0, 1.0], [1.0, 2.0, 6.0],
+    skewed(50e-12, 1e-12).tolist(), DELAYS,
+    np.random.default_rng(11).lognormal(np.log(80e-12), 0.3, 100).tolist()],
+    ids=["hand", "ties", "two", "odd", "skewed", "delays", "lognormal"])
+def test_early_and_late_squared_average_to_the_variance(early_late, error, samples):
+    early, late = early_late(samples)
+    assert (early ** 2 + late ** 2) / 2 == pytest.approx(np.var(samples, ddof=0), rel=1e-12,
+                                                        abs=0)
+
+
+SHAPES = [
+    # mean 1.75: three samples 0.75 under it, one 2.25 over
+    pytest.param([1.0, 1.0, 1.0, 4.0], math.sqrt(2 * 3 * 0.75 ** 2 / 4),
+                 math.sqrt(2 * 2.25 ** 2 / 4), id="ties"),
+    # mean 3: both 3s on neither side, 1 and 5 lie 2 off it
+    pytest.param([1.0, 3.0, 3.0, 5.0], math.sqrt(2 * 4 / 4), math.sqrt(2 * 4 / 4),
+                 id="ties_on_the_mean"),
+    # mean 3: 1 and 2 lie 2 and 1 under it, 6 lies 3 over
+    pytest.param([1.0, 2.0, 6.0], math.sqrt(2 * 5 / 3), math.sqrt(2 * 9 / 3), id="odd"),
+    # mean 1: three samples 1 under it, one 3 over
+    pytest.param([0.0, 0.0, 0.0, 4.0], math.sqrt(2 * 3 / 4), math.sqrt(2 * 9 / 4),
+                 id="one_above"),
+    pytest.param([4.0, 4.0, 4.0, 0.0], math.sqrt(2 * 9 / 4), math.sqrt(2 * 3 / 4),
+                 id="one_below"),
+    # mean 3: 1 lies 2 under it, 5 lies 2 over
+    pytest.param([1.0, 5.0], math.sqrt(2 * 4 / 2), math.sqrt(2 * 4 / 2), id="two"),
+]
+
+
+@pytest.mark.parametrize("early_late, error", REDUCTIONS)
+@pytest.mark.parametrize("samples, early, late", SHAPES)
+def test_early_and_late_of_awkward_sets_match_the_hand_figures(early_late, error, samples,
+                                                               early, late):
+    found = early_late(samples)
+    assert found == pytest.approx((early, late), rel=1e-12, abs=0)
+
+    # every sample nudged either way moves neither sigma by a jump
+    step = 1e-9 * max(early, late)
+    for number in range(len(samples)):
+        for sign in (-1, 1):
+            nudged = list(samples)
+            nudged[number] += sign * step
+            for old, new in zip(found, early_late(nudged)):
+                assert abs(new - old) < 1e-3 * old
+
+
+@pytest.mark.parametrize("early_late, error", REDUCTIONS)
+@pytest.mark.parametrize("value, count", [(0.7, 6), (0.1, 3), (5.123e-11, lvf.SAMPLES)],
+                         ids=["six", "three", "delays"])
+def test_equal_samples_have_no_sigma(early_late, error, value, count):
+    assert early_late([value] * count) == (0.0, 0.0)
+
+    # one of them nudged by step: the other n - 1 lie step / n on one side of the mean and it
+    # lies (n - 1) * step / n on the other
+    step = 1e-6 * value
+    near = math.sqrt(2 * (count - 1) / count ** 3) * step
+    far = math.sqrt(2 * (count - 1) ** 2 / count ** 3) * step
+    up = early_late([value] * (count - 1) + [value + step])
+    down = early_late([value] * (count - 1) + [value - step])
+    assert up == pytest.approx((near, far), rel=1e-6, abs=0)
+    assert down == pytest.approx((far, near), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("early_late, error", REDUCTIONS)
@@ -142,8 +231,10 @@ def test_group_sigmas_take_each_entry_from_its_own_point():
         for i in range(2):
             for j in range(2):
                 sigma = base[i][j] * scale[table]
-                assert sigmas[(table, "early")][i][j] == pytest.approx(sigma, rel=1e-9, abs=0)
-                assert sigmas[(table, "late")][i][j] == pytest.approx(2 * sigma, rel=1e-9, abs=0)
+                assert sigmas[(table, "early")][i][j] == pytest.approx(SKEWED_EARLY * sigma,
+                                                                       rel=1e-9, abs=0)
+                assert sigmas[(table, "late")][i][j] == pytest.approx(SKEWED_LATE * sigma,
+                                                                      rel=1e-9, abs=0)
         assert chosen[table] == [[ARC.label] * 2] * 2
 
 
@@ -167,10 +258,12 @@ def test_group_of_two_states_takes_the_state_of_the_larger_nominal(larger):
     other = 1 - larger
     assert chosen["cell_rise"] == [[states[larger].label]]
     assert chosen["cell_fall"] == [[states[other].label]]
-    assert sigmas[("cell_rise", "early")][0][0] == pytest.approx(sigma[larger], rel=1e-9, abs=0)
-    assert sigmas[("cell_rise", "late")][0][0] == pytest.approx(2 * sigma[larger], rel=1e-9,
-                                                                 abs=0)
-    assert sigmas[("cell_fall", "early")][0][0] == pytest.approx(sigma[other], rel=1e-9, abs=0)
+    assert sigmas[("cell_rise", "early")][0][0] == pytest.approx(SKEWED_EARLY * sigma[larger],
+                                                                  rel=1e-9, abs=0)
+    assert sigmas[("cell_rise", "late")][0][0] == pytest.approx(SKEWED_LATE * sigma[larger],
+                                                                 rel=1e-9, abs=0)
+    assert sigmas[("cell_fall", "early")][0][0] == pytest.approx(SKEWED_EARLY * sigma[other],
+                                                                  rel=1e-9, abs=0)
 
 
 # probe check
@@ -608,17 +701,96 @@ def test_largest_entry_of_nothing_fails():
         lvf.largest_entry([])
 
 
-# two cells of one arc label
+# lead corner and scaled loads
 
-def test_cells_that_share_an_arc_label_keep_their_own_samples(monkeypatch, tmp_path):
-    spread_of = {"cell_a": 1e-12, "cell_b": 4e-12}
+def _corner_plan(cells):
+    """A plan of made-up cells, each at the corners listed for it."""
+    plan = lvf.Plan()
+    for name, corners in cells.items():
+        for corner in corners:
+            plan.add(nldm.Settings(flow.CORNERS[corner], Thresholds(), "unused"),
+                     {"name": name}, {"Y": 1e-13})
+    return plan
+
+
+FIVE = ["tt_125C_1v80", "tt_n40C_1v80", "tt_027C_1v80", "tt_100C_1v80", "tt_025C_1v80"]
+
+
+@pytest.mark.parametrize("corners", [FIVE, sorted(FIVE), FIVE[::-1]],
+                         ids=["listed", "by_name", "reversed"])
+def test_lead_corner_is_the_one_of_median_temperature(corners):
+    # -40, 25, 27, 100 and 125 C
+    assert lvf.lead_corners(_corner_plan({"cell_a": corners})) == {"cell_a": "tt_027C_1v80"}
+
+
+@pytest.mark.parametrize("corners, lead", [
+    (["tt_100C_1v80", "tt_025C_1v80"], "tt_025C_1v80"),
+    (["tt_025C_1v80", "tt_100C_1v80"], "tt_025C_1v80"),
+    (["tt_125C_1v80", "tt_n40C_1v80", "tt_100C_1v80", "tt_025C_1v80"], "tt_025C_1v80"),
+    (["tt_025C_1v80", "tt_100C_1v80", "tt_n40C_1v80", "tt_125C_1v80"], "tt_025C_1v80"),
+    (["tt_100C_1v80"], "tt_100C_1v80"),
+], ids=["two", "two_reversed", "four", "four_reversed", "one"])
+def test_lead_corner_of_an_even_count_is_the_cooler_middle_one(corners, lead):
+    assert lvf.lead_corners(_corner_plan({"cell_a": corners})) == {"cell_a": lead}
+
+
+def test_each_cell_has_its_own_lead_corner():
+    plan = _corner_plan({"cell_a": FIVE, "cell_b": ["tt_125C_1v80", "tt_100C_1v80"]})
+    assert lvf.lead_corners(plan) == {"cell_a": "tt_027C_1v80", "cell_b": "tt_100C_1v80"}
+
+
+@pytest.mark.parametrize("max_to, expected", [
+    # least 0.5 fF kept, every other load 0.5 fF + 2 * (load - 0.5 fF)
+    (80.5e-15, [0.5e-15, 4.5e-15, 20.5e-15, 80.5e-15]),
+    # and 0.5 fF + (load - 0.5 fF) / 2
+    (20.5e-15, [0.5e-15, 1.5e-15, 5.5e-15, 20.5e-15]),
+], ids=["larger", "smaller"])
+def test_scaled_loads_keep_the_least_and_end_at_the_new_max(max_to, expected):
+    loads = [0.5e-15, 2.5e-15, 10.5e-15, 40.5e-15]
+    scaled = lvf.scaled_loads(loads, 40.5e-15, max_to)
+    assert scaled[0] == loads[0]
+    assert scaled == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_scaled_loads_are_written_values():
+    loads = lvf.base_index(SETTINGS, 130e-15)[1]
+    scaled = lvf.scaled_loads(loads, 130e-15, 123.456789e-15)
+    assert scaled[0] == loads[0]
+    assert scaled[-1] == pytest.approx(123.456789e-15, rel=1e-12, abs=0)
+    assert all(after > before for before, after in zip(scaled, scaled[1:]))
+    assert all(lvf.written(value, lvf.PF) == value for value in scaled)
+
+
+@pytest.mark.parametrize("max_from, max_to", [
+    (0.5e-15, 80e-15), (0.4e-15, 80e-15), (40.5e-15, 0.5e-15), (40.5e-15, 0.4e-15),
+    (40.5e-15, -1e-15)], ids=["from_equal", "from_below", "to_equal", "to_below", "to_negative"])
+def test_scaled_loads_need_a_max_capacitance_above_the_least_load(max_from, max_to):
+    with pytest.raises(lvf.LvfError, match="not above the least load"):
+        lvf.scaled_loads([0.5e-15, 10.5e-15, 40.5e-15], max_from, max_to)
+
+
+def test_scaled_loads_take_a_max_capacitance_just_above_the_least_load():
+    just = lvf.written(0.5e-15 * (1 + 1e-6), lvf.PF)
+    assert just > 0.5e-15
+    assert lvf.scaled_loads([0.5e-15, just], just, 80.5e-15) == \
+        pytest.approx([0.5e-15, 80.5e-15], rel=1e-12, abs=0)
+    scaled = lvf.scaled_loads([0.5e-15, 10.5e-15, 40.5e-15], 40.5e-15, just)
+    assert scaled[-1] == pytest.approx(just, rel=1e-12, abs=0)
+    assert all(after > before for before, after in zip(scaled, scaled[1:]))
+
+
+# characterisation on a fake pool
+
+COST = {"cpu_seconds": 0.0, "transients": 0, "time_points": 0}
+
+
+def _fake_flow(monkeypatch, tmp_path, sample):
+    """Run characterise in this process with made-up nominal values and the given samples."""
 
     def nominal(entry, settings, points):
-        return [({name: 50e-12 for name in TABLES}, (1e-9, 1e-9, 1e-12)) for _ in points]
-
-    def sample(entry, model_path, thresholds, vdd, number, tasks, folder):
-        deviation = spread_of[entry["name"]] * (number - 1)
-        return [{name: 50e-12 + deviation for name in TABLES} for _ in tasks], 0.0
+        return [({name: 50e-12 for name in TABLES},
+                 samples.Settle(step=1e-12, stops=(1e-9, 1e-9), rest=1e-9, tail=1e-9))
+                for _ in points]
 
     def inline(jobs, run_root, label, log):
         return [function(*args) for function, args in jobs]
@@ -629,6 +801,16 @@ def test_cells_that_share_an_arc_label_keep_their_own_samples(monkeypatch, tmp_p
     monkeypatch.setattr(lvf.pool, "run", inline)
     monkeypatch.setattr(lvf.CellSpec, "from_entry", classmethod(lambda cls, entry: cls(
         entry["name"], ["A"], {"Y": "!A"})))
+
+
+def test_cells_that_share_an_arc_label_keep_their_own_samples(monkeypatch, tmp_path):
+    spread_of = {"cell_a": 1e-12, "cell_b": 4e-12}
+
+    def sample(entry, model_path, thresholds, vdd, number, tasks, folder, transient):
+        deviation = spread_of[entry["name"]] * (number - 1)
+        return [{name: 50e-12 + deviation for name in TABLES} for _ in tasks], COST
+
+    _fake_flow(monkeypatch, tmp_path, sample)
     settings = nldm.Settings(Corner(CORNER, "tt", 1.8, TEMP), Thresholds(), "models.spice")
     plan = lvf.Plan()
     for name in spread_of:
@@ -637,7 +819,56 @@ def test_cells_that_share_an_arc_label_keep_their_own_samples(monkeypatch, tmp_p
     fixed = {(CORNER, name, "A_Y"): index for name in spread_of}
     results, _, values = lvf.characterise(plan, tmp_path, tmp_path, None, fixed, count=3)
     for name, sigma in spread_of.items():
-        _, late = lvf.early_late([50e-12 - sigma, 50e-12, 50e-12 + sigma])
+        # mean 50 ps: one sample sigma over it and one sigma under, over 3 samples
+        late = math.sqrt(2 * sigma ** 2 / 3)
         table = results[(CORNER, name, "A_Y")].sigmas[("cell_rise", "late")]
-        assert table == [[late, late], [late, late]]
+        assert np.array(table) == pytest.approx(np.full((2, 2), late), rel=1e-9, abs=0)
         assert len(next(iter(values[name].values()))["cell_rise"]) == 3
+
+
+def test_second_corner_starts_from_the_lead_corner_s_final_index(monkeypatch, tmp_path):
+    lead, other = "tt_027C_1v80", "tt_100C_1v80"
+    settings = {corner: nldm.Settings(flow.CORNERS[corner], Thresholds(), "models.spice")
+                for corner in (lead, other)}
+    plan = lvf.Plan()
+    for corner, max_load in ((other, 200.5e-15), (lead, 100.5e-15)):
+        plan.add(settings[corner], {"name": "cell_a"}, {"Y": max_load})
+
+    # 1 ps of sigma everywhere but 4 ps on cell_rise at the lead's first centre probe, which
+    # misses there by 3 ps, so that cell splits in both axes at the probe and its new centres
+    # pass at 0.75 ps
+    slews, loads = lvf.base_index(settings[lead], 100.5e-15)
+    bump = dict((cell, point) for point, cell in lvf.probes(slews, loads))[(0, 0)]
+
+    def sample(entry, model_path, thresholds, vdd, number, tasks, folder, transient):
+        rows = []
+        for point, _ in tasks:
+            sigma = {name: 1e-12 for name in TABLES}
+            if (point.corner, point.slew, point.load) == (lead, *bump):
+                sigma["cell_rise"] = 4e-12
+            rows.append({name: 50e-12 + (2 * number - 1) * sigma[name] for name in TABLES})
+        return rows, COST
+
+    _fake_flow(monkeypatch, tmp_path, sample)
+    results, summary, _ = lvf.characterise(plan, tmp_path, tmp_path, None, count=2)
+
+    # lead corner split once
+    first = results[(lead, "cell_a", "A_Y")]
+    assert first.start is None and first.miss is None
+    assert first.added == [("index_1", bump[0]), ("index_2", bump[1])]
+    assert first.index_1 == sorted(slews + [bump[0]])
+    assert first.index_2 == sorted(loads + [bump[1]])
+    peak = first.sigmas[("cell_rise", "late")][1][1]
+    assert peak == pytest.approx(4e-12, rel=1e-9, abs=0)
+
+    # the other corner on its index with the loads moved to 0.5 fF + 2 * (load - 0.5 fF)
+    second = results[(other, "cell_a", "A_Y")]
+    assert second.start == lead and second.miss is None and second.added == []
+    assert second.index_1 == first.index_1
+    assert second.index_2[0] == first.index_2[0] == 0.5e-15
+    assert second.index_2 == pytest.approx(
+        [0.5e-15 + 2 * (load - 0.5e-15) for load in first.index_2], rel=1e-9, abs=0)
+    assert second.index_2[-1] == pytest.approx(200.5e-15, rel=1e-12, abs=0)
+
+    # a 6 by 6 grid and the centres of its 25 cells
+    assert summary["points_simulated"][f"cell_a {other}"] == 36 + 25

@@ -47,10 +47,11 @@ def test_a_missing_or_unread_meas_result_raises(lines, words):
 # reduction
 
 def test_early_and_late_of_made_up_samples():
-    # mean 14: 10 and 12 lie below it, 20 above, and 14 itself on neither side
+    # mean 14: 10 and 12 lie 4 and 2 below it, 20 lies 6 above, and 14 itself on neither
+    # side, over 4 samples
     early, late = sigma_deck.early_late([10.0, 12.0, 14.0, 20.0])
-    assert early == pytest.approx(math.sqrt((16 + 4) / 2), rel=1e-12, abs=0)
-    assert late == pytest.approx(6.0, rel=1e-12, abs=0)
+    assert early == pytest.approx(math.sqrt(2 * (16 + 4) / 4), rel=1e-12, abs=0)
+    assert late == pytest.approx(math.sqrt(2 * 36 / 4), rel=1e-12, abs=0)
 
 
 # bound

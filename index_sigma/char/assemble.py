@@ -168,6 +168,7 @@ def lvf_report(sigmas, summary):
     for (cell, label), result in sorted(sigmas.items()):
         groups.append({
             "cell": cell, "group": label, "fixed_index": result.fixed,
+            "started_from": result.start or ("committed" if result.fixed else "base grid"),
             "index_1_ns": [value * NS for value in result.index_1],
             "index_2_pf": [value * PF for value in result.index_2],
             "added": [[axis, value * (NS if axis == "index_1" else PF)]

@@ -335,8 +335,11 @@ def characterise(plan, out_folder, build="build", log=sys.stderr, lvf_plan=None,
         for name, seconds in sigma_summary["cpu_seconds"].items():
             groups = [result for (_, cell, _), result in sigma_results.items() if cell == name]
             points = sum(len(result.index_1) * len(result.index_2) for result in groups)
+            transients = sigma_summary["transients"][name]
+            per_transient = sigma_summary["time_points"][name] / transients if transients else 0
             print(f"LVF of {name}: {len(groups)} timing groups, {points} index points, "
-                  f"{seconds:.0f} CPU s of samples", file=log)
+                  f"{seconds:.0f} CPU s of samples, {transients} transients of "
+                  f"{per_transient:.0f} time points on average", file=log)
 
     # libraries and reports
     written = []

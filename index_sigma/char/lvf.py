@@ -10,7 +10,7 @@ from ..liberty.table import lookup
 from ..spice import pool
 from . import nldm
 from .bench import CellSpec
-from .samples import Point, job_nominal, job_sample, model_file
+from .samples import Point, job_nominal, job_sample, model_file, store_folder
 
 SAMPLES = 100
 
@@ -34,8 +34,12 @@ class LvfError(nldm.CharacterisationError):
 
 
 def early_late(values):
-    """Early and late sigma of samples: the root mean square of the deviations below the
-    sample mean over the samples below it, and the same above."""
+    """Early and late sigma of samples: the root of twice the sum of the squared deviations
+    below the sample mean over the count of all samples, and the same above.
+
+    The count of all samples is the divisor, so that a sample crossing the mean moves
+    neither sigma by a jump.
+    """
     values = list(values)
     if not all(isinstance(value, (int, float, np.floating)) for value in values):
         raise LvfError("a sample is not a number")
@@ -44,11 +48,14 @@ def early_late(values):
         raise LvfError(f"sigma needs at least 2 samples, not {values.size}")
     if not np.all(np.isfinite(values)):
         raise LvfError("a sample is not finite")
-    mean = values.mean()
-    below = values[values < mean] - mean
-    above = values[values > mean] - mean
-    early = math.sqrt(float(np.mean(below * below))) if below.size else 0.0
-    late = math.sqrt(float(np.mean(above * above))) if above.size else 0.0
+    # equal samples have no spread, though their float mean can differ from them in the last bit
+    if np.all(values == values[0]):
+        return 0.0, 0.0
+    deviations = values - values.mean()
+    below = deviations[deviations < 0]
+    above = deviations[deviations > 0]
+    early = math.sqrt(2.0 * float(np.sum(below * below)) / values.size)
+    late = math.sqrt(2.0 * float(np.sum(above * above)) / values.size)
     return early, late
 
 
@@ -134,6 +141,7 @@ class LvfResult:
     miss: str = None
     fixed: bool = False
     suspects: set = field(default_factory=set)
+    start: str = None
 
 
 def edge_probes(slews, loads, cell):
@@ -200,36 +208,67 @@ class Plan:
         self.cells.append((settings, entry, max_loads))
 
 
-def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=None):
+def lead_corners(plan):
+    """The corner of each cell that refines first: the one of median temperature, the
+    cooler of the middle two."""
+    temps = {}
+    for settings, entry, _ in plan.cells:
+        temps.setdefault(entry["name"], []).append((settings.corner.temp, settings.corner.name))
+    return {name: sorted(found)[(len(found) - 1) // 2][1] for name, found in temps.items()}
+
+
+def scaled_loads(loads, max_from, max_to):
+    """A load axis moved to another corner: every load above the least scaled by the ratio of
+    the two corners' max_capacitance over the least, so that the axis ends at max_to."""
+    least = loads[0]
+    if not max_from > least or not max_to > least:
+        raise LvfError(f"max_capacitance {max_from:g} F or {max_to:g} F is not above the least "
+                       f"load {least:g} F")
+    ratio = (max_to - least) / (max_from - least)
+    return [least] + [written(least + (load - least) * ratio, PF) for load in loads[1:]]
+
+
+def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=None,
+                 transient="edge", lead=True):
     """Sigma tables of every timing group of the plan by (corner, cell, group label), a
     summary of the run, and the samples of every point by cell and point key.
 
     fixed maps (corner, cell, group label) to a committed (index_1, index_2), which is then
-    simulated as it is. Otherwise each index starts on the base grid. An index cell whose
-    same-seed probe at its centre misses the bound by more than PROBE_SHARE gets probes at its
-    edge midpoints in the next round, and is then split as splits() says. Samples are stored
-    under store, by default build/lvf/samples.
+    simulated as it is. Otherwise each cell's lead corner starts on the base grid, and with
+    lead its other corners start from the lead corner's final index once that is done. An
+    index cell whose same-seed probe at its centre misses the bound by more than PROBE_SHARE
+    gets probes at its edge midpoints in the next round, and is then split as splits() says.
+    Samples are stored under store_folder(build, store).
     """
     started = time.monotonic()
     build = Path(build).resolve()
-    folder = Path(store) if store else build / "lvf" / "samples"
+    folder = store_folder(build, store)
     fixed = fixed or {}
+    leads = lead_corners(plan) if lead else {}
 
-    # starting indexes
-    states = {}
-    entries, settings_of = {}, {}
+    # starting indexes, or the lead group that a group waits for
+    states, waiting = {}, {}
+    entries, settings_of, max_loads_of = {}, {}, {}
     for settings, entry, max_loads in plan.cells:
         name, corner = entry["name"], settings.corner.name
         entries[name] = entry
         settings_of[(name, corner)] = settings
+        max_loads_of[(name, corner)] = max_loads
         for group in CellSpec.from_entry(entry).groups:
             key = (corner, name, group.label)
             if key in fixed:
                 slews, loads = fixed[key]
+            elif leads.get(name, corner) != corner:
+                waiting[key] = (leads[name], name, group.label)
+                continue
             else:
                 slews, loads = base_index(settings, max_loads[group.output])
             states[key] = LvfResult(name, corner, group, list(slews), list(loads),
                                     fixed=key in fixed)
+    for key, lead_key in waiting.items():
+        if lead_key not in states or lead_key in fixed:
+            raise LvfError(f"{key[1]} at {key[0]} waits for {lead_key[0]}, which is not refined "
+                           "in this run")
 
     # one model file and settings per cell
     model_paths = {name: model_file(entry, build / "models") for name, entry in entries.items()}
@@ -237,7 +276,8 @@ def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=No
     # samples and nominal values by cell, then by point key, because cells share arc labels
     nominal = {name: {} for name in entries}
     values = {name: {} for name in entries}
-    cpu = {name: 0.0 for name in entries}
+    spent = {name: {"cpu_seconds": 0.0, "transients": 0, "time_points": 0} for name in entries}
+    simulated = {}
     active = set(states)
     rounds = 0
     while active:
@@ -258,6 +298,8 @@ def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=No
                     point = Point(result.corner, temp, arc.label, slew, load)
                     if point.key not in values[result.cell]:
                         needed.setdefault((result.cell, result.corner), {})[point.key] = point
+        for (cell, corner), points in needed.items():
+            simulated[(cell, corner)] = simulated.get((cell, corner), 0) + len(points)
 
         # nominal values and settling of the new points
         jobs = [(job_nominal, (entries[cell], settings_of[(cell, corner)], list(points.values())))
@@ -281,14 +323,15 @@ def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=No
             for number in range(count):
                 jobs.append((job_sample, (entries[cell], model_paths[cell], settings.thresholds,
                                           settings.corner.vdd, number, tasks[cell],
-                                          str(folder))))
+                                          str(folder), transient)))
                 owners.append(cell)
         answers = pool.run(jobs, build / "run", f"LVF round {rounds}: "
                            f"{sum(len(items) for items in tasks.values())} points x {count} "
                            "samples", log)
         gathered = {name: {} for name in entries}
-        for cell, (sample_values, seconds) in zip(owners, answers):
-            cpu[cell] += seconds
+        for cell, (sample_values, cost) in zip(owners, answers):
+            for name in spent[cell]:
+                spent[cell][name] += cost[name]
             for (point, _), point_values in zip(tasks[cell], sample_values):
                 gathered[cell].setdefault(point.key, []).append(point_values)
         for cell, points in gathered.items():
@@ -344,13 +387,34 @@ def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=No
             result.added += [("index_2", value) for value in new_loads]
             result.index_1 = sorted(slews + new_slews)
             result.index_2 = sorted(loads + new_loads)
+
+        # corners whose lead group is done start from its final index
+        for key, (lead_corner, name, label) in sorted(waiting.items()):
+            lead_key = (lead_corner, name, label)
+            if lead_key in active:
+                continue
+            del waiting[key]
+            source = states[lead_key]
+            output = source.group.output
+            loads = scaled_loads(source.index_2, max_loads_of[(name, lead_corner)][output],
+                                 max_loads_of[(name, key[0])][output])
+            states[key] = LvfResult(name, key[0], source.group, list(source.index_1), loads,
+                                    start=lead_corner)
+            active.add(key)
+
         shares = [states[key].worst.get("share", 0.0) for key in states if not states[key].fixed]
         if shares:
             print(f"LVF round {rounds}: {len(active)} timing groups still refining, worst probe "
                   f"{max(shares):.2f} of the bound, {time.monotonic() - started:.0f} s",
                   file=log, flush=True)
-    return states, {"rounds": rounds, "samples": count, "cpu_seconds": cpu,
-                    "seconds": time.monotonic() - started}, values
+    summary = {"rounds": rounds, "samples": count, "transient": transient,
+               "cpu_seconds": {name: cost["cpu_seconds"] for name, cost in spent.items()},
+               "transients": {name: cost["transients"] for name, cost in spent.items()},
+               "time_points": {name: cost["time_points"] for name, cost in spent.items()},
+               "points_simulated": {f"{cell} {corner}": number
+                                    for (cell, corner), number in sorted(simulated.items())},
+               "seconds": time.monotonic() - started}
+    return states, summary, values
 
 
 def largest_entry(results):

@@ -10,21 +10,31 @@ from ..spice import goals, pool
 from ..spice.engine import SimulationError
 from ..spice.notation import spice
 from . import kit, models, nldm
-from .bench import (INPUT_DELAY, RAIL_TOLERANCE, REST_MARGIN, RETRIES, Bench, CellSpec, Corner,
-                    cell_netlist, node)
+from .bench import (EDGES, INPUT_DELAY, RAIL_TOLERANCE, REST_MARGIN, RETRIES, Bench, CellSpec,
+                    Corner, cell_netlist, node)
 
 SECTION = "tt_mm"
 SEED_BASE = 1000
 
-# a sample rests for 1.1 times the nominal point's slowest delay and 4 of its slower swings,
-# because an RC edge is within 1% of its rail 2.8 swings after it crosses 50% and the devices
-# of a sample differ a little. one that has still not settled rests twice as long again.
+# each input edge of a sample gets its own transient from the DC state of the input vector
+# before it. it stops 0.6 of the output's swing after 1.1 times the nominal delay, where an RC
+# edge is past its far slew threshold with a margin for the spread of the devices. one that
+# has not passed it runs twice as long again.
+STOP_DELAY = 1.1
+STOP_SWINGS = 0.6
+
+# the former transient of both edges, kept as the sample step study's reference and for cost
+# comparisons. it rests for 1.1 times the nominal point's slowest delay and 4 of its slower
+# swings, because an RC edge is within 1% of its rail 2.8 swings after it crosses 50%, and it
+# follows the second edge until 2 of its swings past the slowest delay.
 SAMPLE_REST = 1.1
 SETTLE_EDGES = 4
-
-# the second output edge is followed only until 2 of its swings past the slowest delay,
-# because nothing after its far slew threshold is measured.
 TAIL_EDGES = 2
+
+TRANSIENTS = ("edge", "former")
+
+# sample store folder, when not under the build folder
+STORE_VARIABLE = "INDEX_SIGMA_SAMPLES"
 
 
 class SampleError(nldm.CharacterisationError):
@@ -33,6 +43,25 @@ class SampleError(nldm.CharacterisationError):
 
 def seed(sample):
     return SEED_BASE + sample
+
+
+def store_folder(build, store=None):
+    """Sample store: the given folder, else $INDEX_SIGMA_SAMPLES, else build/lvf/samples."""
+    chosen = store or os.environ.get(STORE_VARIABLE) or Path(build) / "lvf" / "samples"
+    return Path(chosen).resolve()
+
+
+@dataclass(frozen=True)
+class Settle:
+    """How a sample transient of one point is sized from its nominal values (s)."""
+
+    step: float
+    stops: tuple
+    rest: float
+    tail: float
+
+    def stop(self, in_edge):
+        return self.stops[EDGES.index(in_edge)]
 
 
 @dataclass(frozen=True)
@@ -64,6 +93,9 @@ class SampleBench(Bench):
     The temperature is set per run, so that one draw serves every corner.
     """
 
+    time_points = 0
+    transients = 0
+
     def draw(self, number):
         self.load()
         self.engine.output([f"setseed {seed(number)}", "mc_source"], {"sample": number})
@@ -72,21 +104,98 @@ class SampleBench(Bench):
         # the section check's runs carry no energy
         return {}
 
-    def sample_arc(self, arc, point, settle):
-        """Delays and transitions of one arc point on the drawn devices, from one transient
-        whose rests and step come from the nominal point."""
-        rest, tail, step = settle
+    def _vectors(self, arc, where):
+        time = self.engine.vector("time", where)
+        self.time_points += len(time)
+        self.transients += 1
+        return (time, self.engine.vector(node(arc.input), where),
+                self.engine.vector(node(arc.output), where))
+
+    def _where(self, point):
         self.corner = replace(self.corner, temp=point.temp)
-        where = {"arc": point.arc, "slew": point.slew, "load": point.load, "temp": point.temp}
+        return {"arc": point.arc, "slew": point.slew, "load": point.load, "temp": point.temp}
+
+    def sample_arc(self, arc, point, settle, transient="edge", step_share=1):
+        """Delays and transitions of one arc point on the drawn devices, sized by the nominal
+        point's settle, with the step divided by step_share."""
+        if transient == "former":
+            return self.former_arc(arc, point, settle, step_share)
+        if transient != "edge":
+            raise SampleError(f"a sample transient is one of {', '.join(TRANSIENTS)}, not "
+                              f"{transient!r}")
+        where = self._where(point)
+        values = {}
+        for in_edge in EDGES:
+            window = settle.stop(in_edge)
+            for _ in range(RETRIES):
+                found = self._edge_run(arc, point, in_edge, window, settle.step / step_share,
+                                       where)
+                if found is not None:
+                    values.update(found)
+                    break
+                window *= 2
+            else:
+                raise SimulationError(f"a sample's output never passed its far slew threshold "
+                                      f"after the input {in_edge}", self.name, where)
+        return values
+
+    def _edge_run(self, arc, point, in_edge, window, step, where):
+        """Delay and transition of one input edge from the DC state of the vector before it,
+        or None where the output has not passed its far slew threshold after window from
+        the input's delay threshold."""
+        vdd = self.corner.vdd
+        ramp = self.thresholds.full_swing(point.slew, in_edge)
+        rises = in_edge == "rise"
+        out_edge = in_edge if arc.sense == "positive_unate" else EDGES[rises]
+        in_pct, out_pct = self.thresholds.delay(in_edge, out_edge)
+        shown = in_pct if rises else 100.0 - in_pct
+        stop = INPUT_DELAY + shown / 100.0 * ramp + window
+        start, end = (0.0, vdd) if rises else (vdd, 0.0)
+        commands = self._common(list(arc.side))
+        commands.append(f"alter @v{node(arc.input)}[pulse] = [ {spice(start)} {spice(end)} "
+                        f"{spice(INPUT_DELAY)} {spice(ramp)} {spice(ramp)} {spice(2 * stop)} "
+                        f"{spice(4 * stop)} ]")
+        commands += [f"alter c{node(pin)} = {spice(point.load)}" for pin in self.cell.outputs]
+        commands.append(f"tran {spice(step)} {spice(stop)} 0 {spice(step)}")
+        self._run(commands, where)
+        time, vin, vout = self._vectors(arc, where)
+
+        # DC state at the start rail, far slew threshold passed
+        rail = 0.0 if out_edge == "rise" else vdd
+        if abs(vout[0] - rail) >= RAIL_TOLERANCE * vdd:
+            raise SimulationError(f"the output starts at {vout[0]:.4g} V, not at its rail "
+                                  f"before the input {in_edge}", self.name, where)
+        lower, upper = self.thresholds.slew(out_edge)
+        if (vout[-1] <= upper / 100.0 * vdd) if out_edge == "rise" else \
+                (vout[-1] >= lower / 100.0 * vdd):
+            return None
+
+        # delay and transition
+        values = {
+            f"cell_{out_edge}": self._goal(where, goals.delay, time, vin, vout, vdd, in_edge,
+                                           out_edge, in_pct, out_pct),
+            f"{out_edge}_transition": self._goal(where, goals.transition, time, vout, vdd,
+                                                 out_edge, lower, upper,
+                                                 self.thresholds.slew_derate)}
+        for name, value in values.items():
+            if not math.isfinite(value):
+                raise SimulationError(f"{name} is not finite", self.name, where)
+        return values
+
+    def former_arc(self, arc, point, settle, step_share=1):
+        """Delays and transitions of one arc point from the former transient of both input
+        edges, whose rests and end come from the nominal point."""
+        where = self._where(point)
+        rest, tail = settle.rest, settle.tail
         for _ in range(RETRIES):
-            values = self._sample_run(arc, point, rest, tail, step, where)
+            values = self._former_run(arc, point, rest, tail, settle.step / step_share, where)
             if values is not None:
                 return values
             rest *= 2
             tail *= 2
         raise SimulationError("a sample's output never settled", self.name, where)
 
-    def _sample_run(self, arc, point, rest, tail, step, where):
+    def _former_run(self, arc, point, rest, tail, step, where):
         """Figures of one transient of both input edges, or None where the first output edge
         has not settled at its rail before the second input edge, or the second has not
         passed its far slew threshold at the end.
@@ -105,9 +214,7 @@ class SampleBench(Bench):
         commands += [f"alter c{node(pin)} = {spice(point.load)}" for pin in self.cell.outputs]
         commands.append(f"tran {spice(step)} {spice(stop)} 0 {spice(step)}")
         self._run(commands, where)
-        time = self.engine.vector("time", where)
-        vin = self.engine.vector(node(arc.input), where)
-        vout = self.engine.vector(node(arc.output), where)
+        time, vin, vout = self._vectors(arc, where)
 
         # first edge settled, second past its far threshold
         positive = arc.sense == "positive_unate"
@@ -154,14 +261,15 @@ def sample_bench(entry, model_path, thresholds, vdd):
     return _sample_benches[key]
 
 
-def stamp(bench):
+def stamp(bench, transient):
     """Hash of what a stored sample depends on: the deck text, the model files, the bench and
-    sample code, and the ngspice version."""
+    sample code, the transient and the ngspice version."""
     digest = hashlib.sha256()
     digest.update(bench.text.encode())
     for path in bench.includes:
         digest.update(Path(path).read_bytes())
     digest.update(_CODE.encode())
+    digest.update(transient.encode())
     digest.update(bench.engine.version.encode())
     return digest.hexdigest()
 
@@ -191,31 +299,34 @@ def check_values(values, where):
     return values
 
 
-def job_sample(entry, model_path, thresholds, vdd, number, tasks, folder):
-    """Values of one sample at each (point, settle) task, and the CPU seconds spent.
+def job_sample(entry, model_path, thresholds, vdd, number, tasks, folder, transient="edge"):
+    """Values of one sample at each (point, settle) task, with the CPU seconds, transients
+    and time points spent.
 
     The sample's devices are drawn once for every point it lacks in its store.
     """
     started = time.process_time()
     bench = sample_bench(entry, model_path, thresholds, vdd)
+    bench.time_points = bench.transients = 0
     arcs = {arc.label: arc for arc in bench.cell.arcs}
     path = store_path(folder, entry["name"], number)
-    if bench.name not in _stamps:
-        _stamps[bench.name] = stamp(bench)
-    expected = _stamps[bench.name]
+    if (bench.name, transient) not in _stamps:
+        _stamps[(bench.name, transient)] = stamp(bench, transient)
+    expected = _stamps[(bench.name, transient)]
     stored = read_store(path, expected)
     missing = [(point, settle) for point, settle in tasks if point.key not in stored]
     if missing:
         bench.draw(number)
         for point, settle in missing:
-            stored[point.key] = bench.sample_arc(arcs[point.arc], point, settle)
+            stored[point.key] = bench.sample_arc(arcs[point.arc], point, settle, transient)
         path.parent.mkdir(parents=True, exist_ok=True)
         temporary = path.with_suffix(f".{os.getpid()}.tmp")
         temporary.write_text(json.dumps({"stamp": expected, "seed": seed(number),
                                          "points": stored}))
         os.replace(temporary, path)
     values = [check_values(stored[point.key], f"{path} {point.key}") for point, _ in tasks]
-    return values, time.process_time() - started
+    return values, {"cpu_seconds": time.process_time() - started,
+                    "transients": bench.transients, "time_points": bench.time_points}
 
 
 def job_section_check(entry, settings, model_path, whole_library):
@@ -237,17 +348,28 @@ def job_section_check(entry, settings, model_path, whole_library):
     return result
 
 
+def settle_of(deck, arc, values):
+    """Step, per-edge stop windows and former rests of the samples of one arc point, from
+    its nominal values on deck."""
+    thresholds = deck.thresholds
+    stops = []
+    for in_edge in EDGES:
+        out_edge = in_edge if arc.sense == "positive_unate" else EDGES[in_edge == "rise"]
+        swing = thresholds.full_swing(values[f"{out_edge}_transition"], out_edge)
+        stops.append(STOP_DELAY * max(values[f"cell_{out_edge}"], 0.0) + STOP_SWINGS * swing)
+    slowest = max(values["cell_rise"], values["cell_fall"], 0.0)
+    rest, tail = (SAMPLE_REST * (slowest + deck._output_swings(values, edges)[1]) + REST_MARGIN
+                  for edges in (SETTLE_EDGES, TAIL_EDGES))
+    return Settle(values["steps"], tuple(stops), rest, tail)
+
+
 def job_nominal(entry, settings, points):
-    """Nominal values of each point with the rest, tail and step that its samples take."""
+    """Nominal values of each point with the settle of its samples."""
     deck = nldm.bench(entry, settings)
     arcs = {arc.label: arc for arc in deck.cell.arcs}
     result = []
     for point in points:
-        values = deck.arc_point(arcs[point.arc], point.slew, point.load)
-        slowest = max(values["cell_rise"], values["cell_fall"], 0.0)
-        rest, tail = (SAMPLE_REST * (slowest + deck._output_swings(values, edges)[1]) + REST_MARGIN
-                      for edges in (SETTLE_EDGES, TAIL_EDGES))
-        result.append((values, (rest, tail, values["steps"])))
+        arc = arcs[point.arc]
+        values = deck.arc_point(arc, point.slew, point.load)
+        result.append((values, settle_of(deck, arc, values)))
     return result
-
-

@@ -16,19 +16,22 @@ PF = 1e12
 
 
 def early_late(values):
-    """Early and late sigma of samples, in the study's own code: the root mean square of the
-    deviations below the mean over the samples below it, and the same above."""
+    """Early and late sigma of samples, in the study's own code: the root of twice the sum of
+    the squared deviations below the mean over the count of all samples, and the same
+    above."""
     values = list(values)
     if len(values) < 2:
         raise StudyError(f"sigma needs at least 2 samples, not {len(values)}")
     for value in values:
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise StudyError(f"a sample is {value!r}, not a finite number")
+    if all(value == values[0] for value in values):
+        return 0.0, 0.0
     mean = math.fsum(values) / len(values)
     below = [mean - value for value in values if value < mean]
     above = [value - mean for value in values if value > mean]
-    early = math.sqrt(math.fsum(x * x for x in below) / len(below)) if below else 0.0
-    late = math.sqrt(math.fsum(x * x for x in above) / len(above)) if above else 0.0
+    early = math.sqrt(2.0 * math.fsum(x * x for x in below) / len(values))
+    late = math.sqrt(2.0 * math.fsum(x * x for x in above) / len(values))
     return early, late
 
 
@@ -82,9 +85,9 @@ def settings_of(corner, build, names):
     return nldm.Settings(**{**settings.__dict__, "cache": None}), entries
 
 
-def rerun(entry, model_path, thresholds, vdd, number, tasks):
+def rerun(entry, model_path, thresholds, vdd, number, tasks, transient="edge", step_share=1):
     """The study's own sample loop for one sample: seed, draw and measure each (point, settle)
-    task on a bench of its own."""
+    task on a bench of its own, with the sample transient and step share given."""
     cell = CellSpec.from_entry(entry)
     corner = samples.Corner(f"{samples.SECTION} study", samples.SECTION, vdd, 27.0)
     bench = samples.SampleBench(pool.engine(), cell, corner, model_path, thresholds)
@@ -92,13 +95,15 @@ def rerun(entry, model_path, thresholds, vdd, number, tasks):
     bench.engine.output([f"setseed {samples.SEED_BASE + number}", "mc_source"],
                         {"study sample": number})
     arcs = {arc.label: arc for arc in cell.arcs}
-    return [bench.sample_arc(arcs[point.arc], point, settle) for point, settle in tasks]
+    return [bench.sample_arc(arcs[point.arc], point, settle, transient, step_share)
+            for point, settle in tasks]
 
 
-def simulate(points, build, log=sys.stderr, count=SAMPLES):
+def simulate(points, build, log=sys.stderr, count=SAMPLES, transient="edge", step_share=1):
     """Samples 0 to count - 1 of each point, by the study's own loop, with the nominal value
     of each point. points maps cell name to (entry, settings, [Point]); the result maps cell
-    name and point key to ({table: [sample values]}, nominal values)."""
+    name and point key to ({table: [sample values]}, nominal values). transient and
+    step_share are passed to SampleBench.sample_arc."""
     # an absolute model path, because every worker runs in its own run folder
     build = Path(build).resolve()
 
@@ -127,9 +132,12 @@ def simulate(points, build, log=sys.stderr, count=SAMPLES):
         tasks = [(point, settle[name][point.key]) for point in cell_points]
         for number in range(count):
             jobs.append((rerun, (entry, str(model_path), settings.thresholds,
-                                 settings.corner.vdd, number, tasks)))
+                                 settings.corner.vdd, number, tasks, transient, step_share)))
             owners.append((name, cell_points))
-    answers = pool.run(jobs, build / "run", f"sigma study: {count} samples", log)
+    label = f"sigma study: {count} samples"
+    if (transient, step_share) != ("edge", 1):
+        label += f" ({transient} transient, step / {step_share})"
+    answers = pool.run(jobs, build / "run", label, log)
     found = {name: {} for name in points}
     for (name, cell_points), answer in zip(owners, answers):
         for point, values in zip(cell_points, answer):
