@@ -3,6 +3,7 @@ import inspect
 import sys
 
 from .benchmarks import parse as parse_benchmark
+from .benchmarks import lvf_cost
 from .benchmarks.parse import BenchmarkError
 from .char import flow
 from .char.kit import KitError
@@ -62,14 +63,19 @@ def parser_of(study_names):
     study.add_argument("--entry", metavar="I,J",
                        help="one table entry by index_1 and index_2 position (sigma_grid only)")
     study.add_argument("--summary", metavar="FILE",
-                       help="a short report of the worst figures (sigma_off_grid only)")
+                       help="a short report of the worst figures (sigma_off_grid and sample_step)")
 
     # benchmark command
-    benchmark = commands.add_parser("benchmark", help="time the Liberty readers")
-    benchmark.add_argument("name", choices=["parse"])
+    benchmark = commands.add_parser("benchmark", help="time the Liberty readers or the LVF samples")
+    benchmark.add_argument("name", choices=["parse", "sample_cost", "lvf_cost"])
     benchmark.add_argument("--repeats", default="3", help="runs of each reader (default: 3)")
     benchmark.add_argument("--out", default="build/reports",
                            help="report folder (default: build/reports)")
+    benchmark.add_argument("--lib", default="lib",
+                           help="library folder whose LVF index sample_cost takes (default: lib)")
+    benchmark.add_argument("--build", default="build", help="build folder (default: build)")
+    benchmark.add_argument("--samples", default="10",
+                           help="samples that sample_cost times (default: 10)")
     return parser
 
 
@@ -84,6 +90,14 @@ def entry_of(parser, arguments):
 
 def run(parser, arguments):
     if arguments.command == "benchmark":
+        if arguments.name == "sample_cost":
+            if not arguments.samples.isdigit() or int(arguments.samples) < 1:
+                parser.error(f"--samples takes a whole number above 0, not '{arguments.samples}'")
+            lvf_cost.sample_parts(arguments.lib, arguments.build, int(arguments.samples))
+            return 0
+        if arguments.name == "lvf_cost":
+            lvf_cost.side_by_side(arguments.build)
+            return 0
         return parse_benchmark.main(["--repeats", arguments.repeats, "--out", arguments.out])
 
     if arguments.command == "study":

@@ -42,7 +42,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in
 | `index_sigma/spice/` | libngspice engine, SLiCAP notation, decks, step dictionaries, stepped runs, goal functions, result cache, worker pool |
 | `index_sigma/liberty/` | Liberty statement scanner and grammar, tree, header reader, writer, subset, merge and scale, table lookup |
 | `index_sigma/char/` | cell list, CI sample list, logic and arcs, model sections, benches, NLDM grid, power and leakage, Monte Carlo samples and LVF, assembly |
-| `index_sigma/studies/` | the studies that `python -m index_sigma study NAME` runs (max_capacitance, power, stepped_resistor, round_trip, timed_path, sdf, sigma_grid, sigma_off_grid, sigma_deck, sigma_path) |
+| `index_sigma/studies/` | the studies that `python -m index_sigma study NAME` runs (max_capacitance, power, stepped_resistor, round_trip, timed_path, sdf, sigma_grid, sigma_off_grid, sigma_deck, sigma_path, sample_step) |
 | `index_sigma/benchmarks/` | the Liberty parse benchmark (`make parse-benchmark`) |
 | `decks/` | the SPICE templates of the cell bench, the power check and the sigma check, the subcircuit of the derived tied nand3_1 and the stepped resistor deck |
 | `synth/` | the small design of the timed path study, its Yosys script and its list of timed paths |
