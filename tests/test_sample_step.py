@@ -138,6 +138,54 @@ def test_the_worst_error_of_each_cell_is_picked_in_either_order(order):
     assert {key[0]: row["name"] for key, row in chosen.items()} == {"a": "large", "b": "other"}
 
 
+# summary
+
+NAND3 = "index_sigma_nand3_1_tied"
+SUMMARY_ROWS = [
+    {"cell": CELL, "corner": CORNER, "error": 0.03e-12, "bound": 0.05e-12, "pass": True},
+    {"cell": CELL, "corner": CORNER, "error": -0.12e-12, "bound": 0.1e-12, "pass": False},
+    {"cell": CELL, "corner": CORNER, "error": 0.08e-12, "bound": 0.1e-12, "pass": True},
+    {"cell": CELL, "corner": "tt_125C_1v80", "error": -0.02e-12, "bound": 0.05e-12,
+     "pass": True},
+    {"cell": NAND3, "corner": CORNER, "error": 0.01e-12, "bound": 0.05e-12, "pass": True},
+    {"cell": NAND3, "corner": CORNER, "error": -0.04e-12, "bound": 0.06e-12, "pass": True}]
+
+
+def summary_lines(path):
+    lines = path.read_text().splitlines()
+    return lines[:2], lines[2].split(), [line.split() for line in lines[3:]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_has_a_line_of_each_cell_and_corner_in_either_order(tmp_path, order):
+    path = tmp_path / "summary.txt"
+    sample_step.write_summary(path, "lib", SUMMARY_ROWS[::order], 100)
+    comments, header, lines = summary_lines(path)
+    assert comments == [
+        f"# written by python -m index_sigma study sample_step --lib lib --summary {path}",
+        "# early and late sigma of the edge transient against the former transient at four "
+        "times the points per swing, 100 samples on the same draws"]
+    assert header == ["cell", "corner", "figures", "worst", "ps", "bound", "ps", "misses"]
+    assert lines == [[NAND3, CORNER, "2", "-0.0400", "0.0600", "0"],
+                     [CELL, CORNER, "3", "-0.1200", "0.1000", "1"],
+                     [CELL, "tt_125C_1v80", "1", "-0.0200", "0.0500", "0"]]
+
+
+def test_study_writes_the_summary_when_asked(library, monkeypatch, tmp_path):
+    folder, build = library
+    path = tmp_path / "summary.txt"
+    monkeypatch.setattr(sample_step, "simulate", faked(spread={"fall_transition": 1.02}))
+    rows = sample_step.main(library=folder, build=build, count=100, summary=path,
+                            log=io.StringIO())
+    comments, _, lines = summary_lines(path)
+    assert comments[0].endswith(f"--lib {folder} --summary {path}")
+    assert "100 samples" in comments[1]
+    worst = max(rows, key=lambda row: abs(row["error"]))
+    assert worst["table"] == "fall_transition" and worst["error"] > 0.0
+    assert lines == [[CELL, CORNER, "24", f"{worst['error'] * 1e12:+.4f}",
+                      f"{worst['bound'] * 1e12:.4f}", "6"]]
+
+
 # study
 
 def test_every_point_table_and_kind_of_the_cell_is_a_row(library, monkeypatch):

@@ -143,6 +143,10 @@ def side_by_side(build="build", log=sys.stdout, cells=CELLS, corner=CORNER):
             name = entry["name"]
             groups = [result for (_, cell, _), result in results.items() if cell == name]
             transients = summary["transients"][name]
+            if not transients:
+                raise BenchmarkError(f"{name} ran no transient with the {transient} transient, "
+                                     f"because its samples came from the store; remove "
+                                     f"{build / 'lvf' / f'cost_{transient}'} to measure again")
             rows.append({
                 "cell": name, "transient": transient, "groups": len(groups),
                 "index": [[len(result.index_1), len(result.index_2)] for result in groups],
