@@ -6,7 +6,7 @@ from pathlib import Path
 from ..char import flow, samples
 from ..liberty.writer import TABLES
 from . import StudyError, study
-from .sigma import KINDS, NS, PF, SAMPLES, early_late, groups_of, lvf_cells, simulate
+from .sigma import KINDS, NS, PF, SAMPLES, chosen_cells, early_late, groups_of, simulate
 
 CORNER = "tt_027C_1v80"
 
@@ -113,15 +113,7 @@ def main(library="lib", build="build", corners=None, cells=None, count=SAMPLES, 
     if unknown:
         raise StudyError(f"unknown corner {', '.join(unknown)}; known: "
                          f"{', '.join(flow.CORNERS)}")
-    found = lvf_cells(library, corners)
-    if cells:
-        missing = sorted(set(cells) - {cell for _, cell in found})
-        if missing:
-            raise StudyError(f"{library} has no LVF of {', '.join(missing)} at "
-                             f"{', '.join(corners)}")
-        found = {key: value for key, value in found.items() if key[1] in cells}
-    if not found:
-        raise StudyError(f"{library} has no LVF table at {', '.join(corners)}")
+    found = chosen_cells(library, corners, cells)
 
     # both transients on the same draws
     points, cases = plan_points(library, build, found)

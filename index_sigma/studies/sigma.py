@@ -57,6 +57,20 @@ def lvf_cells(library, corners):
     return found
 
 
+def chosen_cells(library, corners, cells=None):
+    """lvf_cells() cut to the named cells, each of which must have LVF, and never empty."""
+    found = lvf_cells(library, corners)
+    if cells:
+        missing = sorted(set(cells) - {cell for _, cell in found})
+        if missing:
+            raise StudyError(f"{library} has no LVF of {', '.join(missing)} at "
+                             f"{', '.join(corners)}")
+        found = {key: value for key, value in found.items() if key[1] in cells}
+    if not found:
+        raise StudyError(f"{library} has no LVF table at {', '.join(corners)}")
+    return found
+
+
 def groups_of(entry, cell, where):
     """(timing group, Timing) of every LVF timing group of a written cell."""
     written = {(timing.related_pin, timing.timing_sense, timing.when): timing

@@ -8,7 +8,8 @@ from ..char import flow, lvf, samples
 from ..char.assemble import sigma_tables
 from ..liberty.writer import TABLES
 from . import StudyError, study
-from .sigma import KINDS, NS, PF, SAMPLES, digit, early_late, groups_of, lvf_cells, simulate
+from .sigma import (KINDS, NS, PF, SAMPLES, chosen_cells, digit, early_late, groups_of,
+                    lvf_cells, simulate)
 
 # a same-seed rerun of a committed entry draws the same devices, so 1% leaves room for
 # nothing but a changed method.
@@ -239,14 +240,7 @@ def main(library="lib", build="build", corners=None, cells=None, entry=None, log
     unknown = sorted(set(corners) - set(flow.CORNERS))
     if unknown:
         raise StudyError(f"unknown corner {', '.join(unknown)}")
-    found = lvf_cells(library, corners)
-    if cells:
-        missing = sorted(set(cells) - {cell for _, cell in found})
-        if missing:
-            raise StudyError(f"{library} has no LVF of {', '.join(missing)}")
-        found = {key: value for key, value in found.items() if key[1] in cells}
-    if not found:
-        raise StudyError(f"{library} has no LVF table at {', '.join(corners)}")
+    found = chosen_cells(library, corners, cells)
     simulated = flow.sample_plan(lvf_only=True)
 
     # cells and corners by how they are held

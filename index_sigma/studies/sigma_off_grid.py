@@ -6,7 +6,7 @@ from ..char import flow, lvf, samples
 from ..liberty.table import lookup
 from ..liberty.writer import TABLES
 from . import StudyError, study
-from .sigma import KINDS, NS, PF, early_late, groups_of, lvf_cells, simulate
+from .sigma import KINDS, NS, PF, chosen_cells, early_late, groups_of, simulate
 
 # the specification's bound on an interpolated sigma (s)
 BOUNDS = {"cell_rise": 1e-12, "cell_fall": 1e-12, "rise_transition": 0.5e-12,
@@ -88,15 +88,7 @@ def write_summary(path, library, rows, count):
 @study("sigma_off_grid")
 def main(library="lib", build="build", corners=None, cells=None, summary=None, log=sys.stdout):
     corners = corners or list(flow.CORNERS)
-    found = lvf_cells(library, corners)
-    if cells:
-        missing = sorted(set(cells) - {cell for _, cell in found})
-        if missing:
-            raise StudyError(f"{library} has no LVF of {', '.join(missing)} at "
-                             f"{', '.join(corners)}")
-        found = {key: value for key, value in found.items() if key[1] in cells}
-    if not found:
-        raise StudyError(f"{library} has no LVF table at {', '.join(corners)}")
+    found = chosen_cells(library, corners, cells)
 
     # points of every LVF group
     points, cases = {}, []
