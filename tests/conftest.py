@@ -8,6 +8,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 
+@pytest.fixture(autouse=True)
+def own_sample_store(monkeypatch):
+    """Every test keeps its samples under its own build folder, whatever the shell sets."""
+    monkeypatch.delenv("INDEX_SIGMA_SAMPLES", raising=False)
+
+
 def _in_child(queue, function, args):
     try:
         queue.put(("ok", function(*args)))

@@ -120,6 +120,22 @@ def test_a_simulated_cell_on_an_empty_build_fails(folders):
         sigma_grid.main(library=library, build=build, corners=[SIMULATED], log=None)
 
 
+def test_the_samples_are_read_from_the_store_that_the_environment_names(folders, monkeypatch,
+                                                                         tmp_path):
+    library, build = folders
+    library_with_sigmas(build / "lib" / "sample", SIMULATED)
+    elsewhere = tmp_path / "store"
+    write_store(elsewhere, SIMULATED)
+    monkeypatch.setenv(samples.STORE_VARIABLE, str(elsewhere / "lvf" / "samples"))
+    rows = sigma_grid.main(library=library, build=build, corners=[SIMULATED], log=None)
+    assert rows and all(row["pass"] for row in rows)
+
+    # the build folder's own store is not read then
+    monkeypatch.setenv(samples.STORE_VARIABLE, str(tmp_path / "empty"))
+    with pytest.raises(StudyError, match="CI sample"):
+        sigma_grid.main(library=library, build=build, corners=[SIMULATED], log=None)
+
+
 def test_every_cell_and_corner_with_lvf_is_listed_as_checked(sampled):
     library, build = sampled
     rows = sigma_grid.main(library=library, build=build, corners=[SIMULATED, RERUN])

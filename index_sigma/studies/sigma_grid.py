@@ -56,7 +56,7 @@ def stored_samples(build, cell, keys):
     """{key: {table: [values of samples 0 to 99]}} from the characteriser's sample store."""
     found = {key: {table: [] for table in TABLES} for key in keys}
     for number in range(SAMPLES):
-        path = samples.store_path(Path(build) / "lvf" / "samples", cell, number)
+        path = samples.store_path(samples.store_folder(build), cell, number)
         if not path.is_file():
             raise StudyError(f"no stored sample {path}; the CI sample's char run writes it")
         try:
