@@ -76,6 +76,9 @@ def parser_of(study_names):
     benchmark.add_argument("--build", default="build", help="build folder (default: build)")
     benchmark.add_argument("--samples", default="10",
                            help="samples that sample_cost times (default: 10)")
+    benchmark.add_argument("--corner", help="corner that lvf_cost refines (default: tt_027C_1v80)")
+    benchmark.add_argument("--transient", choices=["former", "edge"],
+                           help="the one sample transient that lvf_cost runs (default: both)")
     return parser
 
 
@@ -96,7 +99,9 @@ def run(parser, arguments):
             lvf_cost.sample_parts(arguments.lib, arguments.build, int(arguments.samples))
             return 0
         if arguments.name == "lvf_cost":
-            lvf_cost.side_by_side(arguments.build)
+            transients = [arguments.transient] if arguments.transient else ["former", "edge"]
+            lvf_cost.side_by_side(arguments.build, corner=arguments.corner or lvf_cost.CORNER,
+                                  transients=transients)
             return 0
         return parse_benchmark.main(["--repeats", arguments.repeats, "--out", arguments.out])
 

@@ -253,7 +253,7 @@ def test_side_by_side_rows_carry_the_summary_of_each_transient(tmp_path, monkeyp
         (plan, build / "run", build, build / "lvf" / "cost_former", "former"),
         (plan, build / "run", build, build / "lvf" / "cost_edge", "edge")]
 
-    report = json.loads((build / "reports" / "lvf_cost.json").read_text())
+    report = json.loads((build / "reports" / "lvf_cost_tt_027C_1v80.json").read_text())
     assert report == {"corner": CORNER, "rows": expected}
     assert len(log.getvalue().splitlines()) == 1 + len(expected)
 
@@ -267,7 +267,7 @@ def test_side_by_side_of_a_cell_without_transients_fails(tmp_path, monkeypatch, 
     with pytest.raises(BenchmarkError, match=f"cell_b ran no transient with the {transient} "
                                              f"transient.*cost_{transient}"):
         lvf_cost.side_by_side(tmp_path / "build", io.StringIO(), cells=("cell_a", "cell_b"))
-    assert not (tmp_path / "build" / "reports" / "lvf_cost.json").exists()
+    assert not (tmp_path / "build" / "reports" / "lvf_cost_tt_027C_1v80.json").exists()
 
 
 # command line
@@ -278,7 +278,8 @@ def benchmarks(monkeypatch):
     monkeypatch.setattr(lvf_cost, "sample_parts",
                         lambda *args: calls.append(("sample_parts",) + args))
     monkeypatch.setattr(lvf_cost, "side_by_side",
-                        lambda *args: calls.append(("side_by_side",) + args))
+                        lambda *args, **keywords: calls.append(
+                            ("side_by_side",) + args + tuple(sorted(keywords.items()))))
     return calls
 
 
@@ -296,7 +297,20 @@ def test_sample_cost_of_one_sample_and_lvf_cost_run(capsys, benchmarks):
     assert run_cli(capsys, "benchmark", "sample_cost", "--samples", "1", "--lib", "here",
                    "--build", "there") == (0, "")
     assert run_cli(capsys, "benchmark", "lvf_cost", "--build", "there") == (0, "")
-    assert benchmarks == [("sample_parts", "here", "there", 1), ("side_by_side", "there")]
+    assert run_cli(capsys, "benchmark", "lvf_cost", "--build", "there", "--corner",
+                   "tt_125C_1v80", "--transient", "edge") == (0, "")
+    assert benchmarks == [
+        ("sample_parts", "here", "there", 1),
+        ("side_by_side", "there", ("corner", "tt_027C_1v80"), ("transients", ["former", "edge"])),
+        ("side_by_side", "there", ("corner", "tt_125C_1v80"), ("transients", ["edge"]))]
+
+
+def test_lvf_cost_at_an_unknown_corner_is_one_error_line(tmp_path, capsys):
+    status, error = run_cli(capsys, "benchmark", "lvf_cost", "--build", str(tmp_path),
+                            "--corner", "nokit_025C_1v80")
+    assert status == 1
+    assert error.startswith("error: ") and error.count("\n") == 1, error
+    assert "unknown corner nokit_025C_1v80" in error
 
 
 def test_sample_cost_without_a_committed_library_is_one_error_line(tmp_path, capsys):

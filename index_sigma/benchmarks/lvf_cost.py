@@ -125,14 +125,17 @@ def max_loads_of(entries, settings, build, log):
     return dict(zip((entry["name"] for entry in entries), answers))
 
 
-def side_by_side(build="build", log=sys.stdout, cells=CELLS, corner=CORNER):
+def side_by_side(build="build", log=sys.stdout, cells=CELLS, corner=CORNER,
+                 transients=("former", "edge")):
     """The former and the new sample transient refining the same cells at one corner from the
     base grid, on the same seeds, each with its own sample store."""
     build = Path(build).resolve()
+    if corner not in flow.CORNERS:
+        raise BenchmarkError(f"unknown corner {corner}; known: {', '.join(flow.CORNERS)}")
     settings, entries, _ = flow.settings_for(corner, build, list(cells))
     loads = max_loads_of(entries, settings, build, log)
     rows = []
-    for transient in reversed(samples.TRANSIENTS):
+    for transient in transients:
         plan = lvf.Plan()
         for entry in entries:
             plan.add(settings, entry, loads[entry["name"]])
@@ -166,6 +169,6 @@ def side_by_side(build="build", log=sys.stdout, cells=CELLS, corner=CORNER):
               f"{row['rounds']:6d} {row['worst_probe']:5.2f}", file=log)
     reports = build / "reports"
     reports.mkdir(parents=True, exist_ok=True)
-    (reports / "lvf_cost.json").write_text(json.dumps({"corner": corner, "rows": rows},
-                                                      indent=1))
+    (reports / f"lvf_cost_{corner}.json").write_text(json.dumps({"corner": corner, "rows": rows},
+                                                                indent=1))
     return rows
