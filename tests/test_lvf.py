@@ -872,3 +872,33 @@ def test_second_corner_starts_from_the_lead_corner_s_final_index(monkeypatch, tm
 
     # a 6 by 6 grid and the centres of its 25 cells
     assert summary["points_simulated"][f"cell_a {other}"] == 36 + 25
+
+
+def test_nominal_points_go_out_in_parts_and_come_back_to_their_own_points(monkeypatch,
+                                                                          tmp_path):
+    # each point's settle step is its own load, so a sample task that got another point's
+    # settle is seen
+    mixed = []
+
+    def sample(entry, model_path, thresholds, vdd, number, tasks, folder, transient):
+        mixed.extend(point.key for point, settle in tasks if settle.step != point.load)
+        return [{name: 50e-12 + 1e-12 * (number - 1) for name in TABLES} for _ in tasks], COST
+
+    _fake_flow(monkeypatch, tmp_path, sample)
+    parts = []
+
+    def nominal(entry, settings, points):
+        parts.append(len(points))
+        return [({name: 50e-12 for name in TABLES},
+                 samples.Settle(step=point.load, stops=(1e-9, 1e-9), rest=1e-9, tail=1e-9))
+                for point in points]
+
+    monkeypatch.setattr(lvf, "job_nominal", nominal)
+    settings = nldm.Settings(Corner(CORNER, "tt", 1.8, TEMP), Thresholds(), "models.spice")
+    plan = lvf.Plan()
+    plan.add(settings, {"name": "cell_a"}, {"Y": 1e-13})
+    loads = [5e-16 * (index + 1) for index in range(lvf.NOMINAL_PART * 2 + 1)]
+    fixed = {(CORNER, "cell_a", "A_Y"): ([1e-11], loads)}
+    lvf.characterise(plan, tmp_path, tmp_path, None, fixed, count=3)
+    assert parts == [lvf.NOMINAL_PART, lvf.NOMINAL_PART, 1]
+    assert mixed == []

@@ -24,6 +24,9 @@ KINDS = ("early", "late")
 # bilinear error of a smooth table is 0.84 times that at a centre.
 PROBE_SHARE = 1.0
 
+# nominal points in one job
+NOMINAL_PART = 8
+
 # Liberty units of the written index
 NS = 1e9
 PF = 1e12
@@ -301,13 +304,19 @@ def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=No
         for (cell, corner), points in needed.items():
             simulated[(cell, corner)] = simulated.get((cell, corner), 0) + len(points)
 
-        # nominal values and settling of the new points
-        jobs = [(job_nominal, (entries[cell], settings_of[(cell, corner)], list(points.values())))
-                for (cell, corner), points in sorted(needed.items())]
+        # nominal values and settling of the new points, in parts so that one cell's many
+        # points do not hold up the round on one worker
+        jobs, owners = [], []
+        for (cell, corner), points in sorted(needed.items()):
+            points = list(points.values())
+            for start in range(0, len(points), NOMINAL_PART):
+                part = points[start:start + NOMINAL_PART]
+                jobs.append((job_nominal, (entries[cell], settings_of[(cell, corner)], part)))
+                owners.append((cell, part))
         answers = pool.run(jobs, build / "run", f"LVF round {rounds}: nominal points", log)
         settle = {name: {} for name in entries}
-        for ((cell, corner), points), answer in zip(sorted(needed.items()), answers):
-            for point, (point_values, point_settle) in zip(points.values(), answer):
+        for (cell, part), answer in zip(owners, answers):
+            for point, (point_values, point_settle) in zip(part, answer):
                 nominal[cell][point.key] = point_values
                 settle[cell][point.key] = point_settle
 
