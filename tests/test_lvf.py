@@ -602,8 +602,53 @@ cells = ["{LVF_CELL}", "{PLAIN_CELL}"]
 corners = ["tt_027C_1v80"]
 lvf = true
 """)
-    with pytest.raises(nldm.CharacterisationError, match=f"{PLAIN_CELL} has no LVF"):
+    with pytest.raises(nldm.CharacterisationError, match=f"{PLAIN_CELL} at tt_027C_1v80 has no "
+                                                         "LVF"):
         flow.sample_plan(path, lvf_only=True)
+
+
+@pytest.mark.parametrize("corner, refused", [("tt_027C_1v80", False), ("tt_125C_1v80", True)])
+def test_sample_plan_refuses_lvf_at_a_corner_that_the_cell_list_leaves_out(tmp_path, corner,
+                                                                          refused):
+    listed = tmp_path / "cells.toml"
+    listed.write_text(f"""
+[[cell]]
+name = "{LVF_CELL}"
+lvf = ["tt_027C_1v80"]
+inputs = ["A"]
+outputs = {{ Y = "!A" }}
+""")
+    path = _sample_file(tmp_path, f"""
+[[sample]]
+cells = ["{LVF_CELL}"]
+corners = ["{corner}"]
+lvf = true
+""")
+    if refused:
+        with pytest.raises(nldm.CharacterisationError, match=f"{LVF_CELL} at {corner} has no LVF"):
+            flow.sample_plan(path, lvf_only=True, cells=listed)
+    else:
+        assert flow.sample_plan(path, lvf_only=True, cells=listed) == {corner: [LVF_CELL]}
+
+
+@pytest.mark.parametrize("value", ['"yes"', "[]", '["nokit_025C_1v80"]', "1"])
+def test_a_cell_list_with_a_bad_lvf_fails(tmp_path, value):
+    listed = tmp_path / "cells.toml"
+    listed.write_text(f"""
+[[cell]]
+name = "{LVF_CELL}"
+lvf = {value}
+inputs = ["A"]
+outputs = {{ Y = "!A" }}
+""")
+    with pytest.raises(nldm.CharacterisationError, match="takes lvf = true, false or a list"):
+        flow.cell_entries(listed)
+
+
+def test_lvf_at_a_corner_follows_true_false_and_a_list():
+    assert [flow.lvf_at({"lvf": value}, "tt_027C_1v80") for value in
+            (True, False, ["tt_027C_1v80"], ["tt_125C_1v80"])] == [True, False, True, False]
+    assert flow.lvf_at({}, "tt_027C_1v80") is False
 
 
 # committed LVF index and the list of largest entries

@@ -47,6 +47,11 @@ def cell_entries(path=CELLS, names=None):
                                              "and derived_from, or neither")
         if not entry["outputs"]:
             raise nldm.CharacterisationError(f"{path}: cell {entry['name']} has no output")
+        lvf = entry.get("lvf", False)
+        if not (isinstance(lvf, bool) or isinstance(lvf, list) and lvf and
+                all(corner in CORNERS for corner in lvf)):
+            raise nldm.CharacterisationError(f"{path}: cell {entry['name']} takes lvf = true, "
+                                             f"false or a list of corners, not {lvf!r}")
     if names:
         known = {entry["name"] for entry in entries}
         unknown = sorted(set(names) - known)
@@ -54,6 +59,12 @@ def cell_entries(path=CELLS, names=None):
             raise nldm.CharacterisationError(f"cells not in {path}: {', '.join(unknown)}")
         entries = [entry for entry in entries if entry["name"] in names]
     return entries
+
+
+def lvf_at(entry, corner_name):
+    """Whether a listed cell gets LVF at a corner: lvf = true, or a list that names it."""
+    lvf = entry.get("lvf", False)
+    return lvf is True or isinstance(lvf, list) and corner_name in lvf
 
 
 def thresholds_of(header):
@@ -144,8 +155,9 @@ def report_path(build, out_folder, corner_name):
     return Path(build) / "reports" / Path(out_folder).resolve().name / f"char_{corner_name}.json"
 
 
-def sample_plan(path=SAMPLE, lvf_only=False):
-    """Cells that CI rebuilds whole, by corner name, or only those rebuilt with LVF."""
+def sample_plan(path=SAMPLE, lvf_only=False, cells=CELLS):
+    """Cells that CI rebuilds whole, by corner name, or only those rebuilt with LVF, as the
+    cell list cells gives them."""
     data = tomllib.loads(Path(path).read_text())
     plan = {}
     for part in data.get("sample", []):
@@ -165,12 +177,14 @@ def sample_plan(path=SAMPLE, lvf_only=False):
         if lvf_only:
             return {}
         raise nldm.CharacterisationError(f"{path} lists no [[sample]]")
-    entries = cell_entries(names=sorted({cell for cells in plan.values() for cell in cells}))
     if lvf_only:
-        without = sorted(entry["name"] for entry in entries if not entry.get("lvf"))
+        without = sorted({f"{entry['name']} at {corner}" for corner, names in plan.items()
+                          for entry in cell_entries(cells, names) if not lvf_at(entry, corner)})
         if without:
             raise nldm.CharacterisationError(f"{path}: {', '.join(without)} has no LVF in "
-                                             f"{CELLS}, so the sample can't rebuild it")
+                                             f"{cells}, so the sample can't rebuild it")
+    else:
+        cell_entries(cells, sorted({name for names in plan.values() for name in names}))
     return plan
 
 
@@ -307,7 +321,8 @@ def characterise(plan, out_folder, build="build", log=sys.stderr, lvf_plan=None,
 
     # LVF
     if lvf_plan is None:
-        lvf_plan = {corner_name: [entry["name"] for entry in entries if entry.get("lvf")]
+        lvf_plan = {corner_name: [entry["name"] for entry in entries
+                                  if lvf_at(entry, corner_name)]
                     for corner_name, (_, entries, _) in corners.items()}
     sigma_plan = lvf.Plan()
     for corner_name, (settings, entries, _) in corners.items():
