@@ -170,13 +170,19 @@ class SampleBench(Bench):
                 (vout[-1] >= lower / 100.0 * vdd):
             return None
 
-        # delay and transition
+        return self._figures(where, time, vin, vout, in_edge, out_edge)
+
+    def _figures(self, where, time, vin, vout, in_edge, out_edge, after=None):
+        """Delay and transition of the first output edge at or after `after`."""
+        vdd = self.corner.vdd
+        in_pct, out_pct = self.thresholds.delay(in_edge, out_edge)
+        lower, upper = self.thresholds.slew(out_edge)
         values = {
             f"cell_{out_edge}": self._goal(where, goals.delay, time, vin, vout, vdd, in_edge,
-                                           out_edge, in_pct, out_pct),
+                                           out_edge, in_pct, out_pct, after=after),
             f"{out_edge}_transition": self._goal(where, goals.transition, time, vout, vdd,
                                                  out_edge, lower, upper,
-                                                 self.thresholds.slew_derate)}
+                                                 self.thresholds.slew_derate, after=after)}
         for name, value in values.items():
             if not math.isfinite(value):
                 raise SimulationError(f"{name} is not finite", self.name, where)
@@ -228,19 +234,8 @@ class SampleBench(Bench):
             return None
 
         # delays and transitions
-        values = {}
-        for in_edge, out_edge, start in (("rise", first_out, 0.0), ("fall", second_out, second)):
-            in_pct, out_pct = self.thresholds.delay(in_edge, out_edge)
-            values[f"cell_{out_edge}"] = self._goal(where, goals.delay, time, vin, vout, vdd,
-                                                    in_edge, out_edge, in_pct, out_pct,
-                                                    after=start)
-            lower, upper = self.thresholds.slew(out_edge)
-            values[f"{out_edge}_transition"] = self._goal(
-                where, goals.transition, time, vout, vdd, out_edge, lower, upper,
-                self.thresholds.slew_derate, after=start)
-        for name, value in values.items():
-            if not math.isfinite(value):
-                raise SimulationError(f"{name} is not finite", self.name, where)
+        values = self._figures(where, time, vin, vout, "rise", first_out, after=0.0)
+        values.update(self._figures(where, time, vin, vout, "fall", second_out, after=second))
         return values
 
 
