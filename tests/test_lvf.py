@@ -947,3 +947,16 @@ def test_nominal_points_go_out_in_parts_and_come_back_to_their_own_points(monkey
     lvf.characterise(plan, tmp_path, tmp_path, None, fixed, count=3)
     assert parts == [lvf.NOMINAL_PART, lvf.NOMINAL_PART, 1]
     assert mixed == []
+
+
+def test_a_scaled_load_axis_ends_at_the_written_max_capacitance_of_its_own_corner():
+    # a lead axis ends at the written max_capacitance, not at the unrounded one that the ratio
+    # takes, so its scaled end can miss the new corner's (1.081046369 pF scaled to 0.7440640555
+    # pF gives 0.7440640558 pF)
+    least, max_from, max_to = 5e-16, 1.0810463685272445e-12, 7.440640554869194e-13
+    loads = [least, lvf.written(2e-13, lvf.PF), lvf.written(max_from, lvf.PF)]
+    ratio = (max_to - least) / (max_from - least)
+    assert lvf.written(least + (loads[-1] - least) * ratio, lvf.PF) != lvf.written(max_to, lvf.PF)
+    scaled = lvf.scaled_loads(loads, max_from, max_to)
+    assert scaled[-1] == lvf.written(max_to, lvf.PF) == 0.7440640555e-12
+    assert scaled[0] == least and scaled[1] == lvf.written(least + (2e-13 - least) * ratio, lvf.PF)

@@ -227,8 +227,10 @@ def scaled_loads(loads, max_from, max_to):
     if not max_from > least or not max_to > least:
         raise LvfError(f"max_capacitance {max_from:g} F or {max_to:g} F is not above the least "
                        f"load {least:g} F")
+    # the last load is max_to as written, because the scaled value can round a digit away
     ratio = (max_to - least) / (max_from - least)
-    return [least] + [written(least + (load - least) * ratio, PF) for load in loads[1:]]
+    return ([least] + [written(least + (load - least) * ratio, PF) for load in loads[1:-1]] +
+            [written(max_to, PF)])
 
 
 def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=None,
