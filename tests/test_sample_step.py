@@ -163,8 +163,9 @@ def test_summary_has_a_line_of_each_cell_and_corner_in_either_order(tmp_path, or
     comments, header, lines = summary_lines(path)
     assert comments == [
         f"# written by python -m index_sigma study sample_step --lib lib --summary {path}",
-        "# early and late sigma of the edge transient against the former transient at four "
-        "times the points per swing, 100 samples on the same draws"]
+        "# early and late sigma of the edge transient against the same transient at four "
+        "times the points per swing run as long as the former rest, 100 samples on the same "
+        "draws"]
     assert header == ["cell", "corner", "figures", "worst", "ps", "bound", "ps", "misses"]
     assert lines == [[NAND3, CORNER, "2", "-0.0400", "0.0600", "0"],
                      [CELL, CORNER, "3", "-0.1200", "0.1000", "1"],
@@ -197,7 +198,7 @@ def test_every_point_table_and_kind_of_the_cell_is_a_row(library, monkeypatch):
     assert all(row["pass"] and row["error"] == 0.0 for row in rows)
 
     # both transients on the same points and draws
-    assert [call[:3] for call in calls] == [("edge", 1, 100), ("former", 4, 100)]
+    assert [call[:3] for call in calls] == [("edge", 1, 100), ("edge_long", 4, 100)]
     assert calls[0][3] == calls[1][3]
     expected = [(SLEWS[0] / 1e9, LOADS[0] / 1e12), (SLEWS[2] / 1e9, LOADS[2] / 1e12),
                 (SLEWS[-1] / 1e9, LOADS[-1] / 1e12)]
@@ -205,7 +206,7 @@ def test_every_point_table_and_kind_of_the_cell_is_a_row(library, monkeypatch):
     assert {(row["slew"], row["load"]) for row in rows} == set(expected)
 
     report = json.loads((build / "reports" / "sample_step.json").read_text())
-    assert report["samples"] == 100 and report["reference"] == {"transient": "former",
+    assert report["samples"] == 100 and report["reference"] == {"transient": "edge_long",
                                                                  "step_share": 4}
     for field in ("bound", "edge", "reference", "error", "cell", "corner", "arc", "table",
                   "kind", "slew", "load", "pass"):
@@ -238,7 +239,7 @@ def test_a_table_two_percent_off_misses_and_its_misses_come_last(library, monkey
 
 
 def _drop_a_sample(transient, found):
-    if transient == "former":
+    if transient == "edge_long":
         rows = next(iter(found[CELL].values()))[0]
         rows["cell_fall"].pop(37)
 

@@ -205,22 +205,31 @@ def _edge_and_former(folder):
     bench.draw(0)
     point = Point(CORNER, 27.0, arc.label, SLEW, LOAD)
     edge = bench.sample_arc(arc, point, settle, "edge")
+    edge_points = bench.time_points
     former = bench.sample_arc(arc, point, settle, "former")
+    before = bench.time_points
+    longer = bench.sample_arc(arc, point, settle, "edge_long")
+    points = (edge_points, bench.time_points - before)
     try:
         bench.sample_arc(arc, point, settle, "pulse")
     except samples.SampleError as error:
         refused = str(error)
     else:
         refused = None
-    return edge, former, refused
+    return edge, former, longer, points, refused
 
 
 def test_edge_transient_gives_the_former_transient_s_figures(isolated, tmp_path):
     status, answer = isolated(_edge_and_former, tmp_path)
     assert status == "ok", answer
-    edge, former, refused = answer
-    assert sorted(edge) == sorted(former) == sorted(TABLES)
+    edge, former, longer, (edge_points, long_points), refused = answer
+    assert sorted(edge) == sorted(former) == sorted(longer) == sorted(TABLES)
     for name in TABLES:
         assert former[name] > 0
         assert abs(edge[name] - former[name]) <= 0.005 * former[name], name
+
+        # the same transient run longer measures the same crossings
+        assert longer[name] == pytest.approx(edge[name], rel=1e-9, abs=0), name
+
+    assert long_points > edge_points > 0
     assert refused is not None and "'pulse'" in refused

@@ -23,15 +23,16 @@ SEED_BASE = 1000
 STOP_DELAY = 1.1
 STOP_SWINGS = 0.6
 
-# the former transient of both edges, kept as the sample step study's reference and for cost
-# comparisons. it rests for 1.1 times the nominal point's slowest delay and 4 of its slower
-# swings, because an RC edge is within 1% of its rail 2.8 swings after it crosses 50%, and it
-# follows the second edge until 2 of its swings past the slowest delay.
+# the former transient of both edges, kept for cost comparisons. it rests for 1.1 times the
+# nominal point's slowest delay and 4 of its slower swings, because an RC edge is within 1% of
+# its rail 2.8 swings after it crosses 50%, and it follows the second edge until 2 of its swings
+# past the slowest delay. edge_long is the edge transient run as long as that rest, which the
+# sample step study takes as its reference.
 SAMPLE_REST = 1.1
 SETTLE_EDGES = 4
 TAIL_EDGES = 2
 
-TRANSIENTS = ("edge", "former")
+TRANSIENTS = ("edge", "edge_long", "former")
 
 # sample store folder, when not under the build folder
 STORE_VARIABLE = "INDEX_SIGMA_SAMPLES"
@@ -120,13 +121,13 @@ class SampleBench(Bench):
         point's settle, with the step divided by step_share."""
         if transient == "former":
             return self.former_arc(arc, point, settle, step_share)
-        if transient != "edge":
+        if transient not in TRANSIENTS:
             raise SampleError(f"a sample transient is one of {', '.join(TRANSIENTS)}, not "
                               f"{transient!r}")
         where = self._where(point)
         values = {}
         for in_edge in EDGES:
-            window = settle.stop(in_edge)
+            window = settle.rest if transient == "edge_long" else settle.stop(in_edge)
             for _ in range(RETRIES):
                 found = self._edge_run(arc, point, in_edge, window, settle.step / step_share,
                                        where)

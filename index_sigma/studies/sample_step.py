@@ -14,8 +14,11 @@ CORNER = "tt_027C_1v80"
 FLOOR = 0.05e-12
 SHARE = 0.01
 
-# the reference: the former transient of both edges at four times the points per swing
-REFERENCE = {"transient": "former", "step_share": 4}
+# the reference: the same transient from the DC state at four times the points per swing, run
+# as long as the former rest after each input edge. the former transient of both edges is not
+# the reference, because its second edge starts from the state that the first left (mux2_4's
+# S to X sigma moves by 2.7% with it), which is no error of the step or the window.
+REFERENCE = {"transient": "edge_long", "step_share": 4}
 CHECKED = {"transient": "edge", "step_share": 1}
 
 
@@ -58,8 +61,9 @@ def worst_by_cell(rows):
 def write_summary(path, library, rows, count):
     """The worst error of each cell and corner, with the count of figures and misses."""
     lines = [f"# written by python -m index_sigma study sample_step --lib {library} --summary "
-             f"{path}", f"# early and late sigma of the edge transient against the former "
-             f"transient at four times the points per swing, {count} samples on the same draws",
+             f"{path}", f"# early and late sigma of the edge transient against the same "
+             f"transient at four times the points per swing run as long as the former rest, "
+             f"{count} samples on the same draws",
              f"{'cell':34} {'corner':14} {'figures':>7} {'worst ps':>9} {'bound ps':>8} "
              "misses"]
     for (cell, corner), row in sorted(worst_by_cell(rows).items()):
