@@ -5,8 +5,8 @@ CORNERS := tt_025C_1v80 tt_100C_1v80 tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
 
 export OMP_NUM_THREADS := 1
 
-# the cell and corner whose LVF CI simulates, for the off-grid sigma study
-SAMPLE_LVF := --corner tt_027C_1v80 --cell sky130_fd_sc_hd__inv_8
+# the cells and corner whose LVF CI simulates, for the off-grid sigma and sample step studies
+SAMPLE_LVF := --corner tt_027C_1v80 --cell sky130_fd_sc_hd__inv_8 --cell index_sigma_nand3_1_tied
 
 # each long step prints its wall and CPU time, for the budget table of the manual
 TIMED := /usr/bin/time -f "time: %e s wall, %U s user, %S s system: %C"
@@ -23,6 +23,7 @@ $(VENV)/installed: pyproject.toml
 lib: $(VENV)/installed
 	$(TIMED) $(PYTHON) -m index_sigma char --out lib $(addprefix --corner ,$(CORNERS))
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_off_grid --lib lib --summary lib/sigma_off_grid.txt
+	$(TIMED) $(PYTHON) -m index_sigma study sample_step --lib lib --summary lib/sample_step.txt
 
 # the sample cells rebuilt whole, and the same cells cut out of the committed libraries
 sample: $(VENV)/installed
@@ -48,6 +49,7 @@ studies: sample
 	$(TIMED) $(PYTHON) -m index_sigma study sdf --lib lib $(addprefix --corner ,$(CORNERS))
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_grid --lib lib
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_off_grid --lib lib $(SAMPLE_LVF)
+	$(TIMED) $(PYTHON) -m index_sigma study sample_step --lib lib $(SAMPLE_LVF)
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_deck --lib lib
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_path --lib lib
 

@@ -353,14 +353,15 @@ drops the sigma tables of the cells that the sample rebuilds without them.
      - all, with LVF on the committed LVF index (``char --sample --lvf-index lib``)
    * - tied nand3_1
      - tt_027C_1v80
-     - nominal and power. Its LVF left the sample to keep CI within 30 minutes on 2 cores, and
-       the sigma grid study holds it at one entry per corner.
+     - all, with LVF on the committed LVF index
    * - xnor2_1
      - tt_025C_1v80
      - nominal and power
 
-Signoff's arcs check re-simulates every corner's nominal tables of the committed libraries, so
-one corner per sample cell still catches a corner that the generator gets wrong.
+mux2_4, the third ring cell with LVF, stays out of the sample to keep CI within 30 minutes on 2
+cores, and the sigma grid study holds it at one entry per corner. Signoff's arcs check
+re-simulates every corner's nominal tables of the committed libraries, so one corner per sample
+cell still catches a corner that the generator gets wrong.
 
 .. list-table:: CI steps under ``taskset -c 0,1``, clean clone of e1bb6dc (1186 s, SIGNOFF PASS)
    :header-rows: 1

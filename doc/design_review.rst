@@ -4,9 +4,10 @@ Design review findings
 The plan of index-sigma was read against its requirements. Each finding is a case that fails
 under the plan as first written, and it is given with its fix and the test or run that covers
 it. Findings DR1 to DR11 come from the design review of the architecture, DR12 to DR16 from
-the review of the CI sample, and DR17 to DR20 from the review of the LVF step. Findings R1 to
-R5 come from a second review of the plan, and each was checked with the shortest simulation
-that shows it where the part exists.
+the review of the CI sample, DR17 to DR20 from the review of the LVF step, DR21 to DR25 from
+the review of the LVF cost step and the distributed route, and DR26 to DR28 from the review of
+the early and late divisor. Findings R1 to R5 come from a second review of the plan, and each
+was checked with the shortest simulation that shows it where the part exists.
 
 A finding is closed when its test or run exists and passes in CI. An open finding has a row in
 ``signoff/pending`` that carries its rule until the part is built.
@@ -228,6 +229,149 @@ steps, the CI sample was cut for LVF and the ring gained a wire capacitance per 
      - Each edge's variance is the mean of its early and late sigma squared.
      - the ring sigma study and a unit test on skewed made-up edges
      - open until the ring predictor is built (``plan:ring`` in ``signoff/pending``)
+
+Review of the LVF cost step and the distributed route
+-----------------------------------------------------
+
+The plan changed once the first ``make lib`` with LVF had measured its cost per timing group
+and corner. LVF now comes in five steps, the sample transient has shorter windows, a refinement
+may start from another corner's index, and the job list can run on a Dask cluster.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 20 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - DR21
+     - high
+     - Steps were sized by timing groups, but a group without ``when`` simulates the arc of
+       each of its states. The 26 groups of a221oi_1 simulate 42 arcs and the 24 of fa_2
+       simulate 36, which at half the measured cost is 41 to 66 and 35 to 57 CPU hours, more
+       than one 300-minute session on 7 workers.
+     - Steps are sized by simulated arcs from the cost per arc that the next step measures.
+       a221oi_1 is split by input pin and fa_2 by output into parts of at most 21 CPU hours.
+       The sample store can be placed outside the work tree, and a stopped run resumes from it.
+     - the cost per simulated arc in the manual's LVF chapter, and the ``make lib`` time of
+       each later step
+     - partly. The store folder is set by ``INDEX_SIGMA_SAMPLES`` (default
+       ``build/lvf/samples``), and a stopped run simulates only the missing samples
+       (``tests/test_samples.py``). The cost per simulated arc will be given in LVF, section
+       Results. The a221oi_1 and fa_2 parts are open under
+       ``plan:lvf:sky130_fd_sc_hd__a221oi_1`` and ``plan:lvf:sky130_fd_sc_hd__fa_2`` in
+       ``signoff/pending``.
+   * - DR22
+     - high
+     - A Dask worker on another host cannot read the cut-down model section that every job
+       includes by absolute path, so the first job fails. A worker started before a change to
+       the bench returns samples of the former transient, and the client files them as
+       current.
+     - Each job carries the text of its cut-down section, which the worker writes into its own
+       run folder. Each result carries the worker's stamp, and the client stops on a mismatch.
+     - a test with a real scheduler and two workers that cannot see the client's ``build/``,
+       whose tables must equal the local pool's, and a worker with a changed bench that must
+       stop the run
+     - open until the distributed route is built (``plan:distributed`` in
+       ``signoff/pending``)
+   * - DR23
+     - medium
+     - A group without ``when`` was to start from the union of its states' indexes as points
+       already simulated. The union is the product of both axes, so states of 13 by 18 and 15
+       by 18 points give 16 by 20 with about 370 new points and centres, and its load axis at
+       the 20-point limit drops the group at its first split.
+     - Such a group starts from the base grid, which its states' groups share.
+     - the mux2_4 LVF step of ``make lib``, whose groups without ``when`` must all be written
+     - closed. ``index_sigma/char/lvf.py`` starts every group from the base grid at the cell's
+       lead corner (the corner of median temperature), and at the other corners from the same
+       group's final index at the lead corner.
+   * - DR24
+     - medium
+     - Each corner's load axis ends at its own ``max_capacitance`` (171.6 fF at tt_n40C_1v80
+       and 144.8 fF at tt_025C_1v80 for the tied nand3_1). With a neighbour's index,
+       tt_n40C_1v80 would extrapolate past 144.8 fF, where no probe or off-grid point lies and
+       the committed early fall_transition sigma misses by 1.71 ps against 0.5 ps.
+     - A neighbour's load axis is scaled by the ratio of the two corners' ``max_capacitance``
+       before use.
+     - ``tests/test_lvf.py`` (``scaled_loads``), and ``tests/test_committed_lvf.py``, in which
+       every committed LVF index ends at its corner's ``max_capacitance``
+     - closed. Every load above the least is scaled by the ratio of the two corners'
+       ``max_capacitance`` above the least load, and the last load is the corner's own written
+       limit, because the scaled end of the lead's written axis missed it in the tenth digit at
+       four of the corners in a first ``make lib`` (``tests/test_committed_lvf.py`` failed on
+       it).
+   * - DR25
+     - medium
+     - The sample transient was to stop soon after the far slew threshold, and the nominal run
+       with it, but internal power needs the supply charge of the whole edge. Stopping at 99%
+       of the swing writes the inv_8 rise energy at 1.5 ns and 1128 fF (41.4 fJ) 88% low.
+     - The nominal run starts from the same state with the same step as its samples and goes
+       on until the output has settled.
+     - the power study against a separate simulation, within its bound
+     - closed in this form. The sample transient of each input edge starts from the DC state
+       and stops 0.6 of an output swing after 1.1 times the nominal delay. The nominal tables,
+       internal power included, keep the committed two-edge transient, which runs until the
+       output has settled, and the power study still passes in CI. Their move to the DC-state
+       convention of the plan's section Characterisation method stands in ``signoff/pending``
+       as ``plan:dc_state_nominal``.
+
+Review of the early and late divisor
+------------------------------------
+
+The early and late sigma were taken over the samples on their own side of the mean, and they
+jumped when one sample crossed it (0.54 ps on 49 ps for the tied nand3_1 at 100 samples). The
+divisor became the count of all samples, which is twice the semivariance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 20 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - DR26
+     - medium
+     - With the new divisor 632 of the 720 early and late entries of inv_8 at tt_027C_1v80
+       change past the written precision, and 21 past both 1% and 0.5 ps. The late cell_rise
+       sigma of the fault entry (0, 0) moves from 0.077368 to 0.078138 ps, and the faults'
+       clean runs, the sigma grid study and the tests' hand figures fail if only one of the two
+       reductions changes.
+     - The characteriser's reduction and every study's own change in one landing, which
+       re-reduces every committed sigma table, ``sigma_entries.toml`` and the hand figures. The
+       stored samples stay valid.
+     - the sigma grid study, the three sigma faults and the hand check in CI on the landing
+       that changes the divisor
+     - closed on the landing that changed the divisor. Both reductions changed together, with
+       the sigma grid study, the three sigma faults and the hand check in CI.
+   * - DR27
+     - medium
+     - The new late sigma is the former one times the root of 2p, with p the share of samples
+       above the mean. On a right-skewed spread OpenSTA's mean plus 3 late sigmas then falls
+       further short of the 3-sigma point. A lognormal of skewness 0.95 is off by -23.8%
+       instead of -18.8% on one arc and -16.6% instead of -11.1% on two. The skewness of inv_8
+       (-0.14 to +0.18) moves it by about one point.
+     - The factor and its sizes are stated, and the path sigma study includes a two-arc path of
+       the library's most skewed arcs.
+     - the path sigma study against a same-seed path Monte Carlo
+     - partly. The factor is stated in the manual's LVF chapter. The two-arc path is open as
+       ``plan:study:sigma_path_skewed`` in ``signoff/pending``.
+   * - DR28
+     - low
+     - The jump at a crossing was quoted as 1/(2n) of the sigma (0.245 ps), while synthetic
+       draws show 0.53 ps. It is 1/(2m), with m the count on that side. The mean of early and
+       late squared is the variance with divisor n, which is 1% below the n - 1 variance at
+       100 samples.
+     - Both are stated as such, and the ring Monte Carlo is reduced with the same divisor.
+     - ``tests/test_lvf.py`` (the crossing test and the variance test), and the ring sigma
+       study
+     - closed for the statement and the reduction. The ring Monte Carlo waits for the ring
+       predictor (``plan:study:ring_sigma`` in ``signoff/pending``).
 
 Second review
 -------------

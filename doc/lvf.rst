@@ -9,9 +9,10 @@ cell's early and late sigma of each delay and transition are written as ``ocv_si
 twice with ``sigma_type`` early and late, in every timing group of the cell. They reference
 ``lu_table_template`` groups, because OpenSTA drops a sigma table on an ``ocv_table_template``.
 
-Cells with ``lvf = true`` in ``index_sigma/char/cells.toml`` get sigma tables at every corner.
-These are inv_8 and the tied nand3_1 now. Every other cell stands in ``signoff/pending`` under
-``plan:lvf:CELL`` until it has them.
+Cells with ``lvf = true`` in ``index_sigma/char/cells.toml`` get sigma tables at every corner,
+and a cell with a list of corners there gets them at those corners. inv_8 and the tied nand3_1
+have them at every corner, and mux2_4 at tt_027C_1v80 so far. Every other cell, and mux2_4 at
+its other corners, stands in ``signoff/pending`` under ``plan:lvf:CELL`` until it has them.
 
 Samples
 -------
@@ -24,47 +25,89 @@ a run. Before each ``char`` run with LVF, one arc point of the first cell is sim
 0 with the cut-down section and with the whole library's ``tt_mm``, and every delay and
 transition must agree to 1e-6 relative.
 
-A worker takes one sample of one cell at a time. It runs ``setseed`` and ``mc_source``, then one
-transient per point of every corner, with the point's input levels, loads, gmin and temperature
-set again at each run, because ``mc_source`` drops every ``alter``. One draw thus serves all five
-corners. The transient of a sample takes its step and rests from the nominal point, without a
+A worker takes one sample of one cell at a time. It runs ``setseed`` and ``mc_source``, then the
+transients of every point of every corner, with the point's input levels, loads, gmin and
+temperature set again at each run, because ``mc_source`` drops every ``alter``. One draw thus
+serves all five corners. The transients of a sample are sized from the nominal point, without a
 scout run.
 
-.. list-table:: Transient of one sample point
+Each input edge of a sample point gets a transient of its own. It starts from the DC operating
+point of the input vector before the edge and ends soon after the output has passed its far
+slew threshold, because nothing later is measured. Most of the former transient of both edges
+was the rest that let the first output edge settle and the tail after the second.
+
+.. list-table:: Transient of one input edge of a sample point
    :header-rows: 1
 
    * - quantity
      - value
+   * - start
+     - the DC operating point with the input at its level before the edge and the side inputs
+       held. The output must be within 1% of its rail there.
+   * - input
+     - a straight ramp from 10 ps on, whose 20 to 80% time is the point's input transition
    * - step
-     - the step of the nominal point (1/40 of its faster output edge)
-   * - rest after each input ramp
-     - 1.1 times the nominal slowest delay and four slower output edges, doubled where the
-       output is not within 1% of its rail before the second ramp
+     - the nominal point's own step, 1/40 of its faster full output swing, on both edges
    * - end
-     - 1.1 times the slowest delay and two slower output edges after the second ramp, doubled
-       where the output has not passed its far slew threshold
+     - 1.1 times the edge's nominal delay and 0.6 of its nominal full output swing after the
+       input's delay threshold, doubled where the output has not passed its far slew threshold
 
-The values of each sample are stored as ``build/lvf/samples/CELL/SEED.json``, by corner, arc,
-transition and load, with a hash of the deck text, the model files, the bench and sample code and
-the ngspice version. A later run reuses only samples of the same hash.
+The nominal tables keep the bench of the chapter "Characterisation", whose transient of both
+input edges runs until the output has settled, because internal power needs the supply charge
+of the whole edge. Its second edge starts from the state that the first edge left, not from the
+DC state. A stacked cell's internal nodes remember the edge before, so the two starts can
+differ by a few percent (a221oi_1's A2 to Y rise at tt_n40C_1v80 by up to 5%). A probe ran the
+sample transient on the nominal ``tt`` section against the nominal bench at nine points (10 ps,
+300 ps and 1.5 ns by 0.5, 20 and 100 fF) of every arc of the three ring cells at tt_n40C_1v80.
+inv_8 agreed within 0.01%, the tied nand3_1 within 0.13% and mux2_4 within 1.4% (S to X rise
+with A0 high and A1 low, at 10 ps and 0.5 fF, 125.56 ps against 127.31 ps from the DC state).
+Writing the nominal tables of every cell from the DC state stands in ``signoff/pending`` as
+``plan:dc_state_nominal``.
+
+The values of each sample are stored as ``CELL/SEED.json`` in the sample store, by corner, arc,
+transition and load, with a hash of the deck text, the model files, the bench and sample code,
+the transient and the ngspice version. A later run reuses only samples of the same hash, so a
+run that was stopped resumes with the samples and points that it lacks, and any edit of
+``samples.py`` or ``bench.py`` simulates every sample again. The store is
+``build/lvf/samples`` unless the environment variable ``INDEX_SIGMA_SAMPLES`` names another
+folder, which may lie outside the work tree so that it outlives a fresh clone.
 
 Sigma
 -----
 
-The early sigma of a table entry is the root mean square of the deviations below the sample
-mean, taken over the samples below it. The late sigma is the same above the mean. A group
-without ``when`` over several side states takes, entry by entry and table by table, the samples
-of the state whose nominal value is largest there, as its nominal tables do.
+The early sigma of a table entry is the root of twice the sum of the squared deviations below
+the sample mean, divided by the number of all samples. The late sigma is the same above the
+mean. For a symmetric spread both equal the standard deviation, and the mean of their squares
+is the variance with divisor n. The divisor is the count of all samples and not the count on one
+side, because a sample that crosses the mean as the slew or load changes would otherwise move
+the sigma of its side by a jump of about 1/(2m) of it, where m is the count on that side. That
+is about 0.5 ps on a 49 ps sigma with 100 samples, half the bound between index points, which
+the refinement chased with index points that no smooth table can use. The price is some of the
+asymmetry. The late sigma is that of the former divisor times the root of 2p, where p is the
+share of samples above the mean, so a right-skewed spread gets a smaller late and a larger early
+sigma. On a lognormal spread of skewness 0.95, one arc's mean plus 3 late sigmas understates its
+99.865% point by 23.8%, where the former divisor gave 18.8%.
+
+A group without ``when`` over several side states takes, entry by entry and table by table, the
+samples of the state whose nominal value is largest there, as its nominal tables do.
 
 Each timing group has one LVF index for its eight sigma tables, apart from its nominal index.
-It starts with five input transitions from 10 ps to 1.5 ns and five loads from 0.5 fF to the
-output's ``max_capacitance``, both geometric and rounded to the written digits, so that a
-rebuild on the index read back from a library simulates the same values. The samples are then
-taken at the centre of every index cell. Where a centre's direct sigma differs from the bilinear
-interpolation by more than 1 ps for a delay or 0.5 ps for a transition, the next round takes
-the midpoints of that cell's four edges. An edge midpoint that misses splits its own axis, and a
-cell whose edges all pass is split in both. A group that would need more than 20 points on an
-axis is left out and must stand in ``signoff/pending`` under ``lvf:CELL/CORNER/GROUP``.
+At each cell's lead corner, the one of median temperature (tt_027C_1v80 of the five), it starts
+with five input transitions from 10 ps to 1.5 ns and five loads from 0.5 fF to the output's
+``max_capacitance``, both geometric and rounded to the written digits, so that a rebuild on the
+index read back from a library simulates the same values. The other corners start from the
+final index of the same group at the lead corner once that is done. Their load axis keeps its
+least load, every other load is scaled by the ratio of the two corners' ``max_capacitance``
+above the least load, and the last load is the corner's own ``max_capacitance`` as written. A
+group without ``when`` starts from the base grid at the lead corner like every other group, and
+not from the union of its states' indexes.
+
+The samples are then taken at the centre of every index cell. Where a centre's direct sigma
+differs from the bilinear interpolation by more than 1 ps for a delay or 0.5 ps for a
+transition, the next round takes the midpoints of that cell's four edges. An edge midpoint that
+misses splits its own axis, and a cell whose edges all pass is split in both. A group that would
+need more than 20 points on an axis is left out and must stand in ``signoff/pending`` under
+``lvf:CELL/CORNER/GROUP``.
 
 Checks
 ------
@@ -97,9 +140,26 @@ Checks
        ``sta::set_pocv_mode normal`` against the sum of the table means plus and minus 3 times the
        root sum of squares of the looked-up late or early sigmas
      - 2e-6 ns
+   * - ``sample_step``
+     - early and late sigma of every delay and transition of every arc that an LVF cell
+       simulates, at the smallest, the middle and the largest point of its index at
+       tt_027C_1v80, from the sample transient against the same transient at four times the
+       points per swing, run after each input edge as long as the former rest, on the same 100
+       draws
+     - 0.05 ps or 1% of the reference sigma, whichever is larger
 
-``make lib`` runs ``sigma_off_grid`` on every cell and corner with LVF and writes its worst
-figures to ``lib/sigma_off_grid.txt``. CI runs it on the LVF that it has just simulated.
+``make lib`` runs ``sigma_off_grid`` on every cell and corner with LVF and ``sample_step`` on
+every LVF cell, and writes their worst figures to ``lib/sigma_off_grid.txt`` and
+``lib/sample_step.txt``. CI runs both on the LVF that it has just simulated.
+
+The reference of ``sample_step`` starts each edge from the DC state as the sample transient
+does, so that it judges the step and the window alone. A first run of the study in ``make lib``
+took the former transient of both edges as its reference instead. inv_8 and the tied nand3_1
+then passed every figure (worst +0.041 ps against 0.114 ps), and mux2_4 missed one of 168: the
+late cell_rise sigma of S to X with A0 high and A1 low at 10 ps and 0.5 fF was 2.979 ps against
+2.901 ps (+2.7%). That is the point where the nominal rise delay moves most between the two
+starts (1.4%), so the difference comes from the state that the former first edge leaves, and
+it stands with the nominal tables under ``plan:dc_state_nominal``.
 
 Each sigma fault is a patch under ``tests/faults/`` whose command is
 ``study sigma_grid --cell sky130_fd_sc_hd__inv_8 --corner tt_027C_1v80 --entry 0,0``. That cut
@@ -126,37 +186,200 @@ other and the committed entry.
 Results
 -------
 
-The committed sigma tables come from one ``make lib`` run on 7 workers (``taskset -c 1-7``).
-Its ``char`` step took 2800 s of wall time and 18182 CPU s for the nine cells at five corners,
-with the nominal tables found in the result cache, and its off-grid study took about a minute.
-The nominal tables came out identical to the libraries before it. Its first two LVF rounds
-were mostly taken from the sample store of an earlier run of the same sample code, stopped
-after about 620 s on 7 workers because it mixed the samples of the two cells (see the test
-``test_cells_that_share_an_arc_label_keep_their_own_samples``). The tied cell's samples at the
-points that both cells shared were removed from that store and simulated again.
+The committed sigma tables come from ``make lib`` on 8 workers. Its ``char`` step was run
+three times. The first run was stopped in its second LVF round, once it was plain that mux2_4 at
+five corners would not finish in the time at hand, and the cell list then gave mux2_4 LVF at
+tt_027C_1v80 only. The second run wrote libraries whose load axes at the four corners started
+from tt_027C_1v80 ended one written digit below ``max_capacitance``, which
+``tests/test_committed_lvf.py`` caught. The third run, after that fix and after an edit of the
+sample code that voided the sample store, simulated every sample of the committed tables on an
+otherwise quiet machine. It took 2373 s of wall time and found the nominal tables in the result
+cache. The nominal tables came out as before, apart from 13 internal power entries that differ
+in the tenth written digit. The off-grid and sample step studies then took 88 s and 302 s.
 
-.. list-table:: LVF index and cost of that run
+.. list-table:: LVF index and cost of the third run
    :header-rows: 1
 
    * - cell
-     - index points of a timing group (five corners)
+     - index points of a timing group
      - points simulated a timing group and corner, 100 samples each
-     - CPU s of samples in the run, five corners
+     - CPU s a transient
+     - CPU s of samples
      - largest sigma
    * - inv_8
-     - 7 by 9 to 8 by 12 (63 to 96 points)
-     - 195
-     - 7000
-     - 17.9 ps (cell_fall at 1.5 ns and the largest load, tt_125C_1v80)
+     - 8 by 9 to 9 by 11 (72 to 99 points), five corners
+     - 159 at tt_027C_1v80 from the base grid, 128 to 197 elsewhere
+     - 0.031
+     - 5023 for five corners, 985 at tt_027C_1v80
+     - 17.3 ps (cell_fall, tt_125C_1v80)
    * - tied nand3_1
-     - 13 by 17 to 15 by 18 (221 to 270 points)
-     - 565
-     - 11304
-     - 49.4 ps (cell_fall at 1.5 ns and the largest load, tt_n40C_1v80)
+     - 13 by 16 (208 points), five corners
+     - 470 at tt_027C_1v80, 388 elsewhere
+     - 0.017
+     - 6773 for five corners, 1574 at tt_027C_1v80
+     - 50.4 ps (cell_fall, tt_n40C_1v80)
+   * - mux2_4
+     - 6 by 6 to 7 by 7 (36 to 49 points), tt_027C_1v80
+     - 515 for its 9 timing groups and 6 arcs (57 a group, 86 an arc)
+     - 0.057
+     - 5856, 651 a timing group, 976 an arc
+     - 44.5 ps (cell_rise of S to X with A0 low and A1 high)
 
-Both took 9 rounds. In CI one inv_8 transient of a sample cost 0.096 CPU s (866 CPU s for the
-9 by 10 index at tt_027C_1v80), so a refined inv_8 timing group costs about 31 CPU minutes a
-corner in ``make lib`` and 14 in CI.
+Each point costs two transients a sample. At each of the other four corners mux2_4 would start
+from its tt_027C_1v80 index and simulate its index points and centres, 500 to 860 points as far
+as its groups share them, which is 1.6 to 2.7 CPU hours a corner at the rate above. It stands in
+``signoff/pending`` until a longer run, resumed from a sample store outside the work tree, has
+written it.
+
+Former and new transient
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m index_sigma benchmark lvf_cost`` refines inv_8 and the tied nand3_1 at tt_027C_1v80
+from the base grid twice, with the former transient of both edges and with the transient per
+edge, on the same seeds and with the same divisor, each with its own sample store. Its run on 2
+workers, beside the second ``make lib`` run, gave:
+
+.. list-table:: Former and new sample transient, same seeds, tt_027C_1v80
+   :header-rows: 1
+
+   * - cell
+     - transient
+     - final index
+     - points simulated
+     - transients
+     - time points a transient
+     - CPU s
+   * - inv_8
+     - former
+     - 8 by 9
+     - 159
+     - 15900
+     - 865
+     - 2625
+   * - inv_8
+     - edge
+     - 8 by 9
+     - 159
+     - 31800
+     - 156
+     - 1153
+   * - tied nand3_1
+     - former
+     - 13 by 16
+     - 470
+     - 47000
+     - 951
+     - 3438
+   * - tied nand3_1
+     - edge
+     - 13 by 16
+     - 470
+     - 94000
+     - 162
+     - 1566
+
+Both transients gave the same index and the same points, so the sample step study's agreement
+holds for the refinement as well. The transient per edge cuts the CPU of a timing group 2.28
+times for inv_8 and 2.20 times for the tied nand3_1, with 2.8 and 2.9 times fewer time points a
+point. The same benchmark with ``--corner tt_125C_1v80 --transient edge`` refined both cells from
+the base grid at tt_125C_1v80 in 11 rounds (inv_8 9 by 10, 205 points, tied nand3_1 12 by 15,
+422 points), where ``make lib`` started them from the tt_027C_1v80 index and simulated 152 and
+388 points in 2 to 3 rounds. The lead corner's start thus saves 1.1 to 1.35 times the points and
+most of the rounds. Fewer probe rounds were not tried as a lever of their own.
+
+Against the libraries of the former method and divisor, the tied nand3_1 went from 13 by 17 to
+15 by 18 index points to 13 by 16 at every corner, as the probe of the divisor predicted. inv_8,
+whose sigma stays below 18 ps, went from 7 by 9 to 8 by 12 to 8 by 9 to 9 by 11, about the same
+size, because four of its corners now start from the index of tt_027C_1v80 and keep its points.
+
+Cost of a sample
+~~~~~~~~~~~~~~~~
+
+``python -m index_sigma benchmark sample_cost`` times samples of inv_8 and the tied nand3_1 at
+the four corners of their committed tt_027C_1v80 index with each transient, and splits the CPU
+of a sample by part: ``setseed`` and ``mc_source``, the ``alter`` and ``option`` commands of the
+overrides, the transient (with ``destroy``), the reading of vectors with the goal functions, and
+the write of the stored sample. Its run with 20 samples on 6 workers of an otherwise quiet
+machine, after ``make lib``, gave these CPU milliseconds a sample of the four points.
+
+.. list-table:: CPU of one sample at four points, ``benchmark sample_cost --samples 20``
+   :header-rows: 1
+
+   * - cell
+     - transient
+     - ``mc_source``
+     - overrides
+     - transient
+     - measurement
+     - store
+     - transients
+     - time points a transient
+   * - inv_8
+     - edge
+     - 66.3
+     - 0.7
+     - 244.1
+     - 5.7
+     - 0.5
+     - 8
+     - 213
+   * - inv_8
+     - edge_long
+     - 73.3
+     - 0.8
+     - 587.3
+     - 6.7
+     - 0.6
+     - 8
+     - 538
+   * - inv_8
+     - former
+     - 67.4
+     - 0.4
+     - 567.5
+     - 5.2
+     - 0.5
+     - 4
+     - 1078
+   * - tied nand3_1
+     - edge
+     - 30.1
+     - 0.7
+     - 103.7
+     - 6.0
+     - 0.4
+     - 8
+     - 191
+   * - tied nand3_1
+     - edge_long
+     - 31.5
+     - 0.8
+     - 285.8
+     - 6.6
+     - 0.4
+     - 8
+     - 572
+   * - tied nand3_1
+     - former
+     - 28.5
+     - 0.3
+     - 235.1
+     - 5.0
+     - 0.4
+     - 4
+     - 1082
+
+``edge_long`` is the transient per edge from the DC state run as long as the former rest after
+each edge, the sample step study's reference at its full step. It costs as much as the former
+transient or more, so the transient per edge pays only through its early end, and the two
+levers were kept together.
+
+The transient takes almost all of a sample's CPU once ``mc_source`` is shared by many points, as
+it is in ``make lib``, where one draw serves every point of a round at every corner. A time
+point costs about the same in both transients (0.14 against 0.13 ms for inv_8), so the CPU
+follows the count of time points. The corners of the index are the dear points, with the
+slowest input ramps, so the transients of a whole index are shorter (156 time points on
+average for inv_8 in the side-by-side run).
 
 The sigma of a delay grows with the input transition where the switching threshold of each
 device sets when the output moves (inv_8 cell_fall 3.6 ps at 429 ps and 11.3 ps at 1.5 ns, both

@@ -2,11 +2,12 @@
 
 index-sigma characterises sky130_fd_sc_hd cells in ngspice and writes Liberty with NLDM delay,
 transition and internal power tables and leakage, at five tt corners, and LVF sigma tables from
-Monte Carlo on the kit's mismatch section for inv_8 and the tied nand3_1. Every figure of a
-written library comes from ngspice runs of the kit's plain cell netlists with the kit's combined
-device models (`libs.tech/combined`). The kit's shipped Liberty is read only for its header, for
-round trips and for comparison. LVF for the other cells and the ring-oscillator predictor are
-not built yet (see `signoff/pending`).
+Monte Carlo on the kit's mismatch section for the ring cells (inv_8 and the tied nand3_1 at every
+corner, mux2_4 at tt_027C_1v80). Every figure of a written library comes from ngspice runs of
+the kit's plain cell netlists with the kit's combined device models (`libs.tech/combined`). The
+kit's shipped Liberty is read only for its header, for round trips and for comparison. LVF for
+the other cells and corners and the ring-oscillator predictor are not built yet (see
+`signoff/pending`).
 
 ## On a fresh machine
 
@@ -15,6 +16,11 @@ not built yet (see `signoff/pending`).
 
 Both commands create `.venv` and install numpy, scipy, lark, pytest and liberty-parser (which the
 parse benchmark and its test read) into it. `.ci/run` calls `make test`.
+
+`make lib` keeps the Monte Carlo samples of LVF in `build/lvf/samples`, or in the folder that the
+environment variable `INDEX_SIGMA_SAMPLES` names. A run that was stopped simulates only the
+samples that the store lacks when it is started again, so a store outside the work tree lets a
+long run go on from a fresh clone on the same machine.
 
 ## Tools the project needs
 
@@ -28,7 +34,7 @@ parse benchmark and its test read) into it. `.ci/run` calls `make test`.
 
 `signoff run signoff/index_sigma.toml` re-simulates delays and slews on and between grid points
 of the committed libraries, compares the tt medians with the kit's tables, reads each library with
-OpenSTA and Yosys, holds the CI sample (inv_8 with LVF and the tied nand3_1 at tt_027C_1v80,
+OpenSTA and Yosys, holds the CI sample (inv_8 and the tied nand3_1 with LVF at tt_027C_1v80,
 xnor2_1 at tt_025C_1v80), rebuilt whole, to the same cells cut out of the committed libraries, and
 runs the planted faults of `tests/faults/`. It does not judge sigma tables, which the project's
 own sigma studies check (see the LVF chapter of the manual). Only a run whose last line is
