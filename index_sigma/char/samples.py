@@ -105,6 +105,17 @@ class SampleBench(Bench):
         # the section check's runs carry no energy
         return {}
 
+    def _transient(self, arc, point, pulse, step, stop, where):
+        """Time, input and output of one transient of the arc's input pulse at the point's
+        load, with the side inputs held."""
+        commands = self._common(list(arc.side))
+        commands.append(f"alter @v{node(arc.input)}[pulse] = "
+                        f"[ {' '.join(spice(value) for value in pulse)} ]")
+        commands += [f"alter c{node(pin)} = {spice(point.load)}" for pin in self.cell.outputs]
+        commands.append(f"tran {spice(step)} {spice(stop)} 0 {spice(step)}")
+        self._run(commands, where)
+        return self._vectors(arc, where)
+
     def _vectors(self, arc, where):
         time = self.engine.vector("time", where)
         self.time_points += len(time)
@@ -152,14 +163,9 @@ class SampleBench(Bench):
         shown = in_pct if rises else 100.0 - in_pct
         stop = INPUT_DELAY + shown / 100.0 * ramp + window
         start, end = (0.0, vdd) if rises else (vdd, 0.0)
-        commands = self._common(list(arc.side))
-        commands.append(f"alter @v{node(arc.input)}[pulse] = [ {spice(start)} {spice(end)} "
-                        f"{spice(INPUT_DELAY)} {spice(ramp)} {spice(ramp)} {spice(2 * stop)} "
-                        f"{spice(4 * stop)} ]")
-        commands += [f"alter c{node(pin)} = {spice(point.load)}" for pin in self.cell.outputs]
-        commands.append(f"tran {spice(step)} {spice(stop)} 0 {spice(step)}")
-        self._run(commands, where)
-        time, vin, vout = self._vectors(arc, where)
+        time, vin, vout = self._transient(
+            arc, point, (start, end, INPUT_DELAY, ramp, ramp, 2 * stop, 4 * stop), step, stop,
+            where)
 
         # DC state at the start rail, far slew threshold passed
         rail = 0.0 if out_edge == "rise" else vdd
@@ -214,14 +220,8 @@ class SampleBench(Bench):
         rise, fall = self._input_ramps(point.slew)
         second = INPUT_DELAY + rise + rest
         stop = second + fall + tail
-        commands = self._common(list(arc.side))
-        commands.append(f"alter @v{node(arc.input)}[pulse] = [ 0 {spice(vdd)} "
-                        f"{spice(INPUT_DELAY)} {spice(rise)} {spice(fall)} {spice(rest)} "
-                        f"{spice(2 * stop)} ]")
-        commands += [f"alter c{node(pin)} = {spice(point.load)}" for pin in self.cell.outputs]
-        commands.append(f"tran {spice(step)} {spice(stop)} 0 {spice(step)}")
-        self._run(commands, where)
-        time, vin, vout = self._vectors(arc, where)
+        time, vin, vout = self._transient(
+            arc, point, (0.0, vdd, INPUT_DELAY, rise, fall, rest, 2 * stop), step, stop, where)
 
         # first edge settled, second past its far threshold
         positive = arc.sense == "positive_unate"
