@@ -5,8 +5,8 @@ CORNERS := tt_025C_1v80 tt_100C_1v80 tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
 
 export OMP_NUM_THREADS := 1
 
-# the cells and corner whose LVF CI simulates, for the off-grid sigma and sample step studies
-SAMPLE_LVF := --corner tt_027C_1v80 --cell sky130_fd_sc_hd__inv_8 --cell index_sigma_nand3_1_tied
+# the cell and corner whose LVF CI simulates, for the off-grid sigma and sample step studies
+SAMPLE_LVF := --corner tt_027C_1v80 --cell sky130_fd_sc_hd__inv_8
 
 # each long step prints its wall and CPU time, for the budget table of the manual
 TIMED := /usr/bin/time -f "time: %e s wall, %U s user, %S s system: %C"

@@ -353,68 +353,74 @@ drops the sigma tables of the cells that the sample rebuilds without them.
      - all, with LVF on the committed LVF index (``char --sample --lvf-index lib``)
    * - tied nand3_1
      - tt_027C_1v80
-     - all, with LVF on the committed LVF index
+     - nominal and power. Its LVF left the sample again to keep CI within 30 minutes on 2
+       cores, and the sigma grid study holds it at one entry per corner.
    * - xnor2_1
      - tt_025C_1v80
      - nominal and power
 
-mux2_4, the third ring cell with LVF, stays out of the sample to keep CI within 30 minutes on 2
-cores, and the sigma grid study holds it at one entry per corner. Signoff's arcs check
+mux2_4, the third ring cell with LVF, stays out of the sample for the same reason, and the sigma
+grid study holds it at its one entry. Signoff's arcs check
 re-simulates every corner's nominal tables of the committed libraries, so one corner per sample
 cell still catches a corner that the generator gets wrong.
 
-.. list-table:: CI steps under ``taskset -c 0,1``, clean clone of e1bb6dc (1186 s, SIGNOFF PASS)
+.. list-table:: CI steps under ``taskset -c 0,1``, clean clone of c81a6f3 (2233 s, SIGNOFF PASS)
    :header-rows: 1
 
    * - step
      - wall s
      - CPU s
-   * - virtual environment and packages
-     - about 25
+   * - virtual environment, packages and ``make pending``
+     - about 50
      -
-   * - pytest (747 tests)
-     - 23
-     - 24
-   * - the sample, ``char --sample --lvf-index lib``, of which inv_8's LVF at tt_027C_1v80 on
-       its 9 by 10 committed index took 451 s and 866 CPU s of samples
-     - 601
-     - 1145
-   * - ``subset --sample``
-     - 0.4
-     - 0.4
-   * - study stepped_resistor
-     - 0.3
-     - 0.3
-   * - study round_trip (18 shipped corners and 9 written libraries)
-     - 76
-     - 150
-   * - study power
-     - 3
-     - 5
-   * - study max_capacitance, five corners
-     - 32
-     - 53
-   * - study timed_path, five corners
-     - 133
-     - 248
-   * - study sdf, five corners
-     - 3
-     - 3
-   * - study sigma_grid
-     - 54
-     - 106
-   * - study sigma_off_grid, inv_8 at tt_027C_1v80
-     - 24
+   * - pytest (877 tests)
+     - 48
      - 47
-   * - study sigma_deck
+   * - the sample, ``char --sample --lvf-index lib``, with the LVF of inv_8 (8 by 9) and the
+       tied nand3_1 (13 by 16) at tt_027C_1v80 on their committed indexes
+     - 982
+     - 1809
+   * - ``subset --sample``
+     - 1
+     - 1
+   * - study stepped_resistor
+     - 1
+     - 1
+   * - study round_trip (18 shipped corners and 9 written libraries)
+     - 188
+     - 363
+   * - study power
+     - 5
      - 8
-     - 16
+   * - study max_capacitance, five corners
+     - 63
+     - 103
+   * - study timed_path, five corners
+     - 248
+     - 462
+   * - study sdf, five corners
+     - 5
+     - 4
+   * - study sigma_grid
+     - 125
+     - 227
+   * - study sigma_off_grid, inv_8 and the tied nand3_1 at tt_027C_1v80
+     - 40
+     - 74
+   * - study sample_step, inv_8 and the tied nand3_1 at tt_027C_1v80
+     - 200
+     - 380
+   * - study sigma_deck
+     - 14
+     - 26
    * - study sigma_path
-     - 0.4
-     - 0.4
-   * - ``signoff run``, five corners and four faults (the faults 107 s)
-     - 203
-     - 393
+     - 1
+     - 1
+   * - ``signoff run``, five corners and four faults (the faults 139 s)
+     - 269
+     - 478
 
-The host of this run is slower than the host of the earlier figures in this manual, on which
-CI without the timed path, SDF and sigma studies took 623 s.
+That run passed 30 minutes on this host, whose round trip study took 188 s where the host of
+the earlier figures in this manual took 76 s, so the tied nand3_1's LVF left the sample again
+under the rule of the plan's section "CI and budgets". That takes about 430 s of the sample's
+LVF and about 90 s of the sample step study out of CI.

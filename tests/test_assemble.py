@@ -54,8 +54,7 @@ def test_sample_holds_the_ring_cells_at_tt_027C_and_xnor2_at_tt_025C():
     assert flow.sample_plan() == {
         "tt_027C_1v80": ["sky130_fd_sc_hd__inv_8", "index_sigma_nand3_1_tied"],
         "tt_025C_1v80": ["sky130_fd_sc_hd__xnor2_1"]}
-    assert flow.sample_plan(lvf_only=True) == {"tt_027C_1v80": ["sky130_fd_sc_hd__inv_8",
-                                                                "index_sigma_nand3_1_tied"]}
+    assert flow.sample_plan(lvf_only=True) == {"tt_027C_1v80": ["sky130_fd_sc_hd__inv_8"]}
 
 
 @pytest.mark.parametrize("text, words", [

@@ -34,7 +34,7 @@ long run go on from a fresh clone on the same machine.
 
 `signoff run signoff/index_sigma.toml` re-simulates delays and slews on and between grid points
 of the committed libraries, compares the tt medians with the kit's tables, reads each library with
-OpenSTA and Yosys, holds the CI sample (inv_8 and the tied nand3_1 with LVF at tt_027C_1v80,
+OpenSTA and Yosys, holds the CI sample (inv_8 with LVF and the tied nand3_1 at tt_027C_1v80,
 xnor2_1 at tt_025C_1v80), rebuilt whole, to the same cells cut out of the committed libraries, and
 runs the planted faults of `tests/faults/`. It does not judge sigma tables, which the project's
 own sigma studies check (see the LVF chapter of the manual). Only a run whose last line is
