@@ -631,7 +631,8 @@ lvf = true
         assert flow.sample_plan(path, lvf_only=True, cells=listed) == {corner: [LVF_CELL]}
 
 
-@pytest.mark.parametrize("value", ['"yes"', "[]", '["nokit_025C_1v80"]', "1"])
+@pytest.mark.parametrize("value", ['"yes"', "[]", '["nokit_025C_1v80"]', "1",
+                                   '[["tt_027C_1v80"]]'])
 def test_a_cell_list_with_a_bad_lvf_fails(tmp_path, value):
     listed = tmp_path / "cells.toml"
     listed.write_text(f"""

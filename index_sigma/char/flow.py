@@ -49,7 +49,7 @@ def cell_entries(path=CELLS, names=None):
             raise nldm.CharacterisationError(f"{path}: cell {entry['name']} has no output")
         lvf = entry.get("lvf", False)
         if not (isinstance(lvf, bool) or isinstance(lvf, list) and lvf and
-                all(corner in CORNERS for corner in lvf)):
+                all(isinstance(corner, str) and corner in CORNERS for corner in lvf)):
             raise nldm.CharacterisationError(f"{path}: cell {entry['name']} takes lvf = true, "
                                              f"false or a list of corners, not {lvf!r}")
     if names:
