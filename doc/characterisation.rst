@@ -360,7 +360,7 @@ drops the sigma tables of the cells that the sample rebuilds without them.
      - nominal and power
 
 mux2_4, the third ring cell with LVF, stays out of the sample for the same reason, and the sigma
-grid study holds it at its one entry. Signoff's arcs check
+grid study holds it at one entry per corner. Signoff's arcs check
 re-simulates every corner's nominal tables of the committed libraries, so one corner per sample
 cell still catches a corner that the generator gets wrong.
 

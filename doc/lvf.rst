@@ -10,9 +10,9 @@ twice with ``sigma_type`` early and late, in every timing group of the cell. The
 ``lu_table_template`` groups, because OpenSTA drops a sigma table on an ``ocv_table_template``.
 
 Cells with ``lvf = true`` in ``index_sigma/char/cells.toml`` get sigma tables at every corner,
-and a cell with a list of corners there gets them at those corners. inv_8 and the tied nand3_1
-have them at every corner, and mux2_4 at tt_027C_1v80 so far. Every other cell, and mux2_4 at
-its other corners, stands in ``signoff/pending`` under ``plan:lvf:CELL`` until it has them.
+and a cell with a list of corners there gets them at those corners. The three ring cells
+(inv_8, the tied nand3_1 and mux2_4) have them at every corner. Every other cell stands in
+``signoff/pending`` under ``plan:lvf:CELL`` until it has them.
 
 Samples
 -------
@@ -186,18 +186,21 @@ other and the committed entry.
 Results
 -------
 
-The committed sigma tables come from ``make lib`` on 8 workers. Its ``char`` step was run
-three times. The first run was stopped in its second LVF round, once it was plain that mux2_4 at
-five corners would not finish in the time at hand, and the cell list then gave mux2_4 LVF at
-tt_027C_1v80 only. The second run wrote libraries whose load axes at the four corners started
-from tt_027C_1v80 ended one written digit below ``max_capacitance``, which
-``tests/test_committed_lvf.py`` caught. The third run, after that fix and after an edit of the
-sample code that voided the sample store, simulated every sample of the committed tables on an
-otherwise quiet machine. It took 2373 s of wall time and found the nominal tables in the result
-cache. The nominal tables came out as before, apart from 13 internal power entries that differ
-in the tenth written digit. The off-grid and sample step studies then took 88 s and 302 s.
+The committed sigma tables come from ``make lib``. Its ``char`` step was run four times. The
+first run was stopped in its second LVF round, once it was plain that mux2_4 at five corners
+would not finish in the time at hand, and the cell list then gave mux2_4 LVF at tt_027C_1v80
+only. The second run wrote libraries whose load axes at the four corners started from
+tt_027C_1v80 ended one written digit below ``max_capacitance``, which
+``tests/test_committed_lvf.py`` caught. The third run, after that fix, wrote inv_8 and the tied
+nand3_1 at five corners and mux2_4 at tt_027C_1v80 on 8 workers in 2373 s. The fourth run, with
+``lvf = true`` for mux2_4, wrote the committed files. An edit of the sample code after the third
+run had voided the sample store, so it simulated every sample again, and inv_8, the tied
+nand3_1 and mux2_4 at tt_027C_1v80 came out exactly as the third run wrote them. It took 6520 s
+of wall time on 7 workers, with one or two other processes on the machine, and found the
+nominal tables in the result cache.
 
-.. list-table:: LVF index and cost of the third run
+.. list-table:: LVF index and cost of the fourth run (the CPU s of mux2_4 at tt_027C_1v80 are the
+   third run's)
    :header-rows: 1
 
    * - cell
@@ -209,27 +212,32 @@ in the tenth written digit. The off-grid and sample step studies then took 88 s 
    * - inv_8
      - 8 by 9 to 9 by 11 (72 to 99 points), five corners
      - 159 at tt_027C_1v80 from the base grid, 128 to 197 elsewhere
-     - 0.031
-     - 5023 for five corners, 985 at tt_027C_1v80
+     - 0.032
+     - 5165 for five corners
      - 17.3 ps (cell_fall, tt_125C_1v80)
    * - tied nand3_1
      - 13 by 16 (208 points), five corners
      - 470 at tt_027C_1v80, 388 elsewhere
-     - 0.017
-     - 6773 for five corners, 1574 at tt_027C_1v80
+     - 0.016
+     - 6388 for five corners
      - 50.4 ps (cell_fall, tt_n40C_1v80)
    * - mux2_4
-     - 6 by 6 to 7 by 7 (36 to 49 points), tt_027C_1v80
-     - 515 for its 9 timing groups and 6 arcs (57 a group, 86 an arc)
-     - 0.057
-     - 5856, 651 a timing group, 976 an arc
-     - 44.5 ps (cell_rise of S to X with A0 low and A1 high)
+     - 6 by 6 to 7 by 7 (36 to 49 points), five corners
+     - 515 at tt_027C_1v80 for its 9 timing groups and 6 arcs, 464 at each other corner, where
+       no point was added to the index of tt_027C_1v80
+     - 0.061
+     - 28974 for five corners, 5856 at tt_027C_1v80, so 5780 a corner elsewhere (642 a timing
+       group, 963 a simulated arc)
+     - 45.9 ps (late cell_rise of S to X with A0 low and A1 high, tt_n40C_1v80)
 
-Each point costs two transients a sample. At each of the other four corners mux2_4 would start
-from its tt_027C_1v80 index and simulate its index points and centres, 500 to 860 points as far
-as its groups share them, which is 1.6 to 2.7 CPU hours a corner at the rate above. It stands in
-``signoff/pending`` until a longer run, resumed from a sample store outside the work tree, has
-written it.
+Each point costs two transients a sample. The largest sigma of mux2_4 at the other corners is
+40.4 ps (tt_125C_1v80) to 44.5 ps (tt_025C_1v80), on the same group and table.
+
+The off-grid study of the fourth run passed at all 165 points of the three cells at five corners
+in 232 s. Its worst delay sigma error was +0.420 ps (mux2_4, late cell_fall of S to X with A0
+low and A1 high, at 1339 ps and 441.3 fF, tt_125C_1v80), and its worst transition sigma error
++0.350 ps (inv_8, early fall_transition at 1420 ps and 959 fF, tt_025C_1v80). The sample step
+study then took 326 s and missed none of its 216 figures.
 
 Former and new transient
 ~~~~~~~~~~~~~~~~~~~~~~~~

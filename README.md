@@ -2,12 +2,11 @@
 
 index-sigma characterises sky130_fd_sc_hd cells in ngspice and writes Liberty with NLDM delay,
 transition and internal power tables and leakage, at five tt corners, and LVF sigma tables from
-Monte Carlo on the kit's mismatch section for the ring cells (inv_8 and the tied nand3_1 at every
-corner, mux2_4 at tt_027C_1v80). Every figure of a written library comes from ngspice runs of
-the kit's plain cell netlists with the kit's combined device models (`libs.tech/combined`). The
-kit's shipped Liberty is read only for its header, for round trips and for comparison. LVF for
-the other cells and corners and the ring-oscillator predictor are not built yet (see
-`signoff/pending`).
+Monte Carlo on the kit's mismatch section for the three ring cells (inv_8, the tied nand3_1 and
+mux2_4) at every corner. Every figure of a written library comes from ngspice runs of the kit's
+plain cell netlists with the kit's combined device models (`libs.tech/combined`). The kit's
+shipped Liberty is read only for its header, for round trips and for comparison. LVF for the
+other cells and the ring-oscillator predictor are not built yet (see `signoff/pending`).
 
 ## On a fresh machine
 
