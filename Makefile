@@ -2,6 +2,7 @@ PYTHON3 ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CORNERS := tt_025C_1v80 tt_100C_1v80 tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
+RING_CORNERS := tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
 
 export OMP_NUM_THREADS := 1
 
@@ -24,6 +25,8 @@ lib: $(VENV)/installed
 	$(TIMED) $(PYTHON) -m index_sigma char --out lib $(addprefix --corner ,$(CORNERS))
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_off_grid --lib lib --summary lib/sigma_off_grid.txt
 	$(TIMED) $(PYTHON) -m index_sigma study sample_step --lib lib --summary lib/sample_step.txt
+	$(TIMED) $(PYTHON) -m index_sigma study ring_sigma --lib lib --summary lib/ring_sigma.toml
+	$(PYTHON) -m index_sigma ring $(foreach corner,$(RING_CORNERS),lib/$(corner)/index_sigma__$(corner).lib) --out lib/ring.txt
 
 # the sample cells rebuilt whole, and the same cells cut out of the committed libraries
 sample: $(VENV)/installed
@@ -52,6 +55,8 @@ studies: sample
 	$(TIMED) $(PYTHON) -m index_sigma study sample_step --lib lib $(SAMPLE_LVF)
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_deck --lib lib
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_path --lib lib
+	$(TIMED) $(PYTHON) -m index_sigma study ring --lib lib
+	$(TIMED) $(PYTHON) -m index_sigma study ring_sigma --lib lib
 
 signoff: sample
 	$(TIMED) signoff run signoff/index_sigma.toml

@@ -42,7 +42,9 @@ First review
      - One iteration walks two laps (26 edges). Rising-input and falling-input transitions
        converge separately, with at most 50 iterations.
      - unit test on a ring with different rise and fall tables, fixed point by hand
-     - open until the ring predictor is built
+     - closed. ``tests/test_ring.py`` holds the walk to a fixed point solved by hand on
+       unequal rise and fall tables, and a ring whose transitions grow fails after 50
+       iterations.
    * - DR3
      - high
      - Ring sigma reads LVF at the ring corners, which CI did not build, and a missing table
@@ -51,7 +53,8 @@ First review
        missing delay or sigma table is an error.
      - ring study in CI at three temperatures, and a test that a library without sigma tables
        raises
-     - open until LVF and the ring are built
+     - closed. The ring study reads every ring's delay sigma at -40, 27 and 125 C in CI, and
+       ``tests/test_ring.py`` holds a library without sigma tables to an error.
    * - DR4
      - high
      - A model load per deck costs 9.6 s each time, 45 to 83 loads in the CI sample.
@@ -92,7 +95,9 @@ First review
        too few crossings or a spread over 1%, and ``fourier`` must put the largest magnitude
        on the first harmonic.
      - ring reference tests on a ring that does not start and on a synthetic waveform
-     - open until the ring is built
+     - closed. ``tests/test_ring_reference.py`` holds flat and dying waveforms, too few
+       periods, a spread on each side of 1%, waveforms of known period and a harmonic lock to
+       their outcome, and the ring study runs the reference in CI.
    * - DR9
      - medium
      - OpenSTA times the slowest side state of an arc without ``when``, while ngspice
@@ -228,7 +233,8 @@ steps, the CI sample was cut for LVF and the ring gained a wire capacitance per 
        the stages' early and late sigmas is 36% off on skewed edges.
      - Each edge's variance is the mean of its early and late sigma squared.
      - the ring sigma study and a unit test on skewed made-up edges
-     - open until the ring predictor is built (``plan:ring`` in ``signoff/pending``)
+     - closed. ``tests/test_ring.py`` sums 0.05 and 0.14 ps edges against a hand sum, and the
+       ring sigma study runs in CI.
 
 Review of the LVF cost step and the distributed route
 -----------------------------------------------------
@@ -370,8 +376,8 @@ divisor became the count of all samples, which is twice the semivariance.
      - Both are stated as such, and the ring Monte Carlo is reduced with the same divisor.
      - ``tests/test_lvf.py`` (the crossing test and the variance test), and the ring sigma
        study
-     - closed for the statement and the reduction. The ring Monte Carlo waits for the ring
-       predictor (``plan:study:ring_sigma`` in ``signoff/pending``).
+     - closed. The ring sigma study reduces the ring Monte Carlo with ``early_late`` of the
+       sigma studies.
 
 Second review
 -------------
@@ -425,8 +431,10 @@ Second review
        while silicon runs slower than predicted.
      - Each ring stage has a wire capacitance input, added to the predictor's load and to the
        reference deck, run with a non-zero and unequal set and given in each report.
-     - none yet, and the rule stands in the ``plan:ring`` row of ``signoff/pending``
-     - not built
+     - the ring study, whose inv_8 ring at 27 C runs with 5 fF at every stage and with 20 fF
+       more at stage 0, each in the deck and in the prediction, and the report line of every
+       prediction
+     - closed
    * - R5
      - The same seed draws different devices when the netlist text differs, so CI's shared
        deck and ``make lib``'s decks disagree on mismatch and ``[[rebuilt]]`` fails on correct

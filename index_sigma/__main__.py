@@ -1,5 +1,6 @@
 import argparse
 import inspect
+import shlex
 import sys
 
 from .benchmarks import parse as parse_benchmark
@@ -11,6 +12,8 @@ from .char.logic import LogicError
 from .char.nldm import CharacterisationError
 from .liberty import edit
 from .liberty.tree import LibertyError
+from .ring import report as ring_report
+from .ring.predict import RingError
 from .spice.deck import DeckError
 from .spice.notation import NotationError
 from .spice.runs import RunError
@@ -19,7 +22,7 @@ from .studies import StudyError, studies
 
 # user errors, printed without a traceback
 USER_ERRORS = (BenchmarkError, CharacterisationError, DeckError, KitError, LibertyError,
-               LogicError, NotationError, RunError, StepError, StudyError)
+               LogicError, NotationError, RingError, RunError, StepError, StudyError)
 
 
 class Parser(argparse.ArgumentParser):
@@ -65,6 +68,16 @@ def parser_of(study_names):
     study.add_argument("--summary", metavar="FILE",
                        help="a short report of the worst figures (sigma_off_grid and sample_step)")
 
+    # ring command
+    ring = commands.add_parser("ring", help="predict ring-oscillator periods from libraries")
+    ring.add_argument("libraries", nargs="+", metavar="LIBERTY", help="written Liberty files")
+    ring.add_argument("--ring", action="append", choices=sorted(ring_report.RINGS),
+                      help="ring name (default: every ring)")
+    ring.add_argument("--wire", default="0", metavar="FF",
+                      help="wire capacitance at each stage output in fF: one value for every "
+                           "stage or 13 separated by commas (default: 0)")
+    ring.add_argument("--out", metavar="FILE", help="a copy of the printed report")
+
     # benchmark command
     benchmark = commands.add_parser("benchmark", help="time the Liberty readers or the LVF samples")
     benchmark.add_argument("name", choices=["parse", "sample_cost", "lvf_cost"])
@@ -91,7 +104,22 @@ def entry_of(parser, arguments):
     return tuple(int(part) for part in parts)
 
 
+def wire_of(parser, text):
+    """The --wire value in pF: one number, or a list of one number per stage."""
+    try:
+        values = [float(part) * 1e-3 for part in text.split(",")]
+    except ValueError:
+        parser.error(f"--wire takes capacitances in fF separated by commas, not '{text}'")
+    return values[0] if len(values) == 1 else values
+
+
 def run(parser, arguments):
+    if arguments.command == "ring":
+        ring_report.run(arguments.libraries, arguments.ring, wire_of(parser, arguments.wire),
+                        out=arguments.out,
+                        command="python -m index_sigma " + shlex.join(arguments.words))
+        return 0
+
     if arguments.command == "benchmark":
         if arguments.name == "sample_cost":
             if not arguments.samples.isdigit() or int(arguments.samples) < 1:
@@ -149,6 +177,7 @@ def run(parser, arguments):
 def main(argv=None):
     parser = parser_of(sorted(studies()))
     arguments = parser.parse_args(argv)
+    arguments.words = sys.argv[1:] if argv is None else list(argv)
     try:
         return run(parser, arguments)
     except USER_ERRORS as error:

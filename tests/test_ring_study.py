@@ -1,0 +1,117 @@
+import math
+
+import pytest
+
+from index_sigma.studies import StudyError, ring, ring_sigma
+
+
+# period bound
+
+@pytest.mark.parametrize("predicted, passes", [(1.0999, True), (0.9001, True), (1.1001, False),
+                                               (0.8999, False)])
+def test_period_bound_is_ten_percent_of_the_reference(predicted, passes):
+    row = ring.judge("inv_8", "tt_027C_1v80", [0.0] * 13, predicted * 1e-9, 1e-9)
+    assert row["pass"] is passes
+    assert row["error"] == pytest.approx(predicted - 1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("predicted, simulated", [(None, 1e-9), (1e-9, math.nan), (1e-9, 0.0),
+                                                  ("1e-9", 1e-9)])
+def test_a_missing_or_garbled_period_raises(predicted, simulated):
+    with pytest.raises(StudyError, match="period"):
+        ring.judge("inv_8", "tt_027C_1v80", [0.0] * 13, predicted, simulated)
+
+
+@pytest.mark.parametrize("errors", [(0.02, -0.07), (-0.07, 0.02)])
+def test_worst_ring_is_the_largest_magnitude_in_both_orders(errors):
+    rows = [{"error": error, "name": number} for number, error in enumerate(errors)]
+    assert ring.worst(rows)["error"] == -0.07
+    with pytest.raises(StudyError, match="no ring"):
+        ring.worst([])
+
+
+def test_cases_add_the_wire_runs_of_inv_8_at_27_c_only():
+    runs = ring.cases(["inv_8", "mux2_4"], list(ring.CORNERS))
+    assert [(name, wires[0], wires[1], corners) for name, wires, corners in runs] == [
+        ("inv_8", 0.0, 0.0, list(ring.CORNERS)), ("mux2_4", 0.0, 0.0, list(ring.CORNERS)),
+        ("inv_8", 0.005, 0.005, ["tt_027C_1v80"]), ("inv_8", 0.025, 0.005, ["tt_027C_1v80"])]
+    assert len(ring.cases(["mux2_4"], ["tt_027C_1v80"])) == 1
+    assert len(ring.cases(["inv_8"], ["tt_125C_1v80"])) == 1
+
+
+def test_chosen_rings_and_corners():
+    assert ring.chosen(None, None) == (["inv_8", "nand3_1_tied", "mux2_4"], list(ring.CORNERS))
+    assert ring.chosen(["sky130_fd_sc_hd__inv_8"], ["tt_027C_1v80"]) == (["inv_8"],
+                                                                          ["tt_027C_1v80"])
+    with pytest.raises(StudyError, match="not tt_025C_1v80"):
+        ring.chosen(None, ["tt_025C_1v80"])
+    with pytest.raises(StudyError, match="no ring is made of nokit_inv"):
+        ring.chosen(["nokit_inv"], None)
+
+
+# period sigma
+
+def test_spread_of_made_up_periods_by_hand():
+    # mean 4: 1 and 3 lie 3 and 1 below it, 8 lies 4 above, over 4 samples
+    spread = ring_sigma.spread_of([1.0, 3.0, 4.0, 8.0])
+    assert spread["mean"] == 4.0
+    assert spread["early"] == pytest.approx(math.sqrt(2 * (9 + 1) / 4), rel=1e-12)
+    assert spread["late"] == pytest.approx(math.sqrt(2 * 16 / 4), rel=1e-12)
+    assert spread["sigma"] == pytest.approx(math.sqrt((9 + 1 + 0 + 16) / 4), rel=1e-12)
+
+
+@pytest.mark.parametrize("periods", [[], [1e-9], [1e-9, math.nan], [1e-9, -1e-9], [1e-9, None]])
+def test_a_monte_carlo_without_spread_or_with_a_bad_sample_raises(periods):
+    with pytest.raises(StudyError):
+        ring_sigma.spread_of(periods)
+
+
+@pytest.mark.parametrize("predicted, passes", [(1.2499, True), (0.7501, True), (1.2501, False),
+                                               (0.7499, False)])
+def test_sigma_bound_is_a_quarter_of_the_monte_carlo(predicted, passes):
+    row = ring_sigma.judge(predicted * 1e-12, 1e-12)
+    assert row["pass"] is passes
+
+
+def test_a_zero_or_missing_sigma_raises():
+    with pytest.raises(StudyError, match="predicted sigma"):
+        ring_sigma.judge(0.0, 1e-12)
+    with pytest.raises(StudyError, match="Monte Carlo sigma"):
+        ring_sigma.judge(1e-12, 0.0)
+
+
+# committed Monte Carlo
+
+PERIODS = [0.688e-9 + 1e-14 * ((7 * number) % 13) for number in range(ring_sigma.SAMPLES)]
+
+
+def test_committed_periods_are_read_back_as_written(tmp_path):
+    path = tmp_path / ring_sigma.COMMITTED
+    ring_sigma.write_committed(path, PERIODS, "python -m index_sigma study ring_sigma")
+    assert path.read_text().startswith("# written by python -m index_sigma study ring_sigma\n")
+    assert ring_sigma.read_committed(path) == PERIODS
+
+
+def test_a_missing_garbled_short_or_stale_committed_file_raises(tmp_path):
+    path = tmp_path / ring_sigma.COMMITTED
+    with pytest.raises(StudyError, match="no committed ring Monte Carlo"):
+        ring_sigma.read_committed(path)
+    path.write_text("periods_s = [1e-9,\n")
+    with pytest.raises(StudyError, match="can't be read"):
+        ring_sigma.read_committed(path)
+    ring_sigma.write_committed(path, PERIODS[:-1], "test")
+    with pytest.raises(StudyError, match="holds 99 periods, not 100"):
+        ring_sigma.read_committed(path)
+    ring_sigma.write_committed(path, PERIODS, "test")
+    path.write_text(path.read_text().replace("step_s = 4e-12", "step_s = 1e-12"))
+    with pytest.raises(StudyError, match="other step_s than this study runs"):
+        ring_sigma.read_committed(path)
+
+
+@pytest.mark.parametrize("change, passes", [(0.9e-6, True), (-0.9e-6, True), (1.1e-6, False),
+                                            (-1.1e-6, False)])
+def test_a_rerun_sample_must_give_its_committed_period(change, passes):
+    rerun = [PERIODS[0], PERIODS[1] * (1 + change)]
+    rows = ring_sigma.rerun_rows(PERIODS[:2], rerun)
+    assert rows[0]["pass"] and rows[1]["pass"] is passes
+    assert rows[1]["seed"] == 1001

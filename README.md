@@ -6,7 +6,12 @@ Monte Carlo on the kit's mismatch section for the three ring cells (inv_8, the t
 mux2_4) at every corner. Every figure of a written library comes from ngspice runs of the kit's
 plain cell netlists with the kit's combined device models (`libs.tech/combined`). The kit's
 shipped Liberty is read only for its header, for round trips and for comparison. LVF for the
-other cells and the ring-oscillator predictor are not built yet (see `signoff/pending`).
+other cells is not built yet (see `signoff/pending`).
+
+`python -m index_sigma ring LIBERTY...` predicts the period, frequency and period sigma of the
+three 13-stage ring oscillators from written libraries, with an optional wire capacitance per
+stage (`--wire`). The manual's chapter "Ring predictor" gives the method and its agreement with
+ngspice.
 
 ## On a fresh machine
 
@@ -47,12 +52,13 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in
 | `index_sigma/spice/` | libngspice engine, SLiCAP notation, decks, step dictionaries, stepped runs, goal functions, result cache, worker pool |
 | `index_sigma/liberty/` | Liberty statement scanner and grammar, tree, header reader, writer, subset, merge and scale, table lookup |
 | `index_sigma/char/` | cell list, CI sample list, logic and arcs, model sections, benches, NLDM grid, power and leakage, Monte Carlo samples and LVF, assembly |
-| `index_sigma/studies/` | the studies that `python -m index_sigma study NAME` runs (max_capacitance, power, stepped_resistor, round_trip, timed_path, sdf, sigma_grid, sigma_off_grid, sigma_deck, sigma_path, sample_step) |
+| `index_sigma/ring/` | the ring-oscillator predictor, which reads written libraries only (`python -m index_sigma ring`) |
+| `index_sigma/studies/` | the studies that `python -m index_sigma study NAME` runs (max_capacitance, power, stepped_resistor, round_trip, timed_path, sdf, sigma_grid, sigma_off_grid, sigma_deck, sigma_path, sample_step, ring, ring_sigma) and the ring reference |
 | `index_sigma/benchmarks/` | the Liberty parse benchmark (`make parse-benchmark`) |
-| `decks/` | the SPICE templates of the cell bench, the power check and the sigma check, the subcircuit of the derived tied nand3_1 and the stepped resistor deck |
+| `decks/` | the SPICE templates of the cell bench, the power check, the sigma check and the ring reference, the subcircuit of the derived tied nand3_1 and the stepped resistor deck |
 | `synth/` | the small design of the timed path study, its Yosys script and its list of timed paths |
 | `sta/` | OpenSTA scripts that time the mapped design, write and read its SDF and time the sigma path |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `lib/` | the committed library, one folder per corner with the list of largest sigma entries, and the off-grid sigma report of the run that wrote it |
-| `doc/` | the reference manual: Characterisation, LVF, Timed paths, Stepped runs, Liberty toolkit and Design review findings |
+| `lib/` | the committed library, one folder per corner with the list of largest sigma entries, and the reports of the run that wrote it (off-grid sigma, sample step, ring predictions and the periods of the ring Monte Carlo) |
+| `doc/` | the reference manual: Characterisation, LVF, Ring predictor, Timed paths, Stepped runs, Liberty toolkit and Design review findings |
 | `tests/` | pytest tests, `tests/cases/` (inputs written for the tests), `tests/faults/` (planted faults) |
