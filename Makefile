@@ -6,6 +6,11 @@ RING_CORNERS := tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
 
 export OMP_NUM_THREADS := 1
 
+# pytest runs beside the sample rebuild, which leaves a core idle a tenth of its time. the .WAIT
+# marks of test keep the studies and signoff after it, one at a time, because signoff copies
+# build/ for its faults while it runs.
+MAKEFLAGS += -j2
+
 # the cell and corner whose LVF CI simulates, for the off-grid sigma and sample step studies
 SAMPLE_LVF := --corner tt_027C_1v80 --cell sky130_fd_sc_hd__inv_8
 
@@ -18,15 +23,18 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON3) -c 'import sys; sys.exit(sys.version_info < (3, 11) and "python 3.11 or newer is needed")'
 	$(PYTHON3) -m venv $(VENV)
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check \
-		"numpy>=1.26" "scipy>=1.11" "lark>=1.1" "pytest>=7.4" "liberty-parser>=0.0.29"
+		"numpy>=1.26" "scipy>=1.11" "lark>=1.1" "matplotlib>=3.7" "pytest>=7.4" \
+		"liberty-parser>=0.0.29"
 	touch $@
 
 lib: $(VENV)/installed
 	$(TIMED) $(PYTHON) -m index_sigma char --out lib $(addprefix --corner ,$(CORNERS))
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_off_grid --lib lib --summary lib/sigma_off_grid.txt
 	$(TIMED) $(PYTHON) -m index_sigma study sample_step --lib lib --summary lib/sample_step.txt
+	$(TIMED) $(PYTHON) -m index_sigma study ring --lib lib --summary lib/ring_reference.toml
 	$(TIMED) $(PYTHON) -m index_sigma study ring_sigma --lib lib --summary lib/ring_sigma.toml
 	$(PYTHON) -m index_sigma ring $(foreach corner,$(RING_CORNERS),lib/$(corner)/index_sigma__$(corner).lib) --out lib/ring.txt
+	$(PYTHON) -m index_sigma report --after lib
 
 # the sample cells rebuilt whole, and the same cells cut out of the committed libraries
 sample: $(VENV)/installed
@@ -61,8 +69,8 @@ studies: sample
 signoff: sample
 	$(TIMED) signoff run signoff/index_sigma.toml
 
-test: pending pytest studies signoff
-	@$(MAKE) --no-print-directory pending
+test: pending pytest sample .WAIT studies .WAIT signoff
+	$(PYTHON) -m index_sigma report --after test
 
 clean:
 	rm -rf build

@@ -3,6 +3,8 @@ import inspect
 import shlex
 import sys
 
+from . import report
+from .report import ReportError
 from .benchmarks import parse as parse_benchmark
 from .benchmarks import lvf_cost
 from .benchmarks.parse import BenchmarkError
@@ -22,7 +24,8 @@ from .studies import StudyError, studies
 
 # user errors, printed without a traceback
 USER_ERRORS = (BenchmarkError, CharacterisationError, DeckError, KitError, LibertyError,
-               LogicError, NotationError, RingError, RunError, StepError, StudyError)
+               LogicError, NotationError, ReportError, RingError, RunError, StepError,
+               StudyError)
 
 
 class Parser(argparse.ArgumentParser):
@@ -78,6 +81,12 @@ def parser_of(study_names):
                            "stage or 13 separated by commas (default: 0)")
     ring.add_argument("--out", metavar="FILE", help="a copy of the printed report")
 
+    # report command
+    summary = commands.add_parser("report", help="error histograms and the one list of misses")
+    summary.add_argument("--build", default="build", help="build folder (default: build)")
+    summary.add_argument("--after", choices=sorted(report.AFTER), default="test",
+                         help="the make target whose checks are drawn (default: test)")
+
     # benchmark command
     benchmark = commands.add_parser("benchmark", help="time the Liberty readers or the LVF samples")
     benchmark.add_argument("name", choices=["parse", "sample_cost", "lvf_cost"])
@@ -114,6 +123,9 @@ def wire_of(parser, text):
 
 
 def run(parser, arguments):
+    if arguments.command == "report":
+        return 1 if report.run(arguments.build, arguments.after) else 0
+
     if arguments.command == "ring":
         ring_report.run(arguments.libraries, arguments.ring, wire_of(parser, arguments.wire),
                         out=arguments.out,
@@ -145,6 +157,8 @@ def run(parser, arguments):
                     parser.error(f"study {arguments.name} takes no --{name.rstrip('s')}")
                 options[name] = value
         results = function(**options)
+        report.write_study(arguments.build, arguments.name, results,
+                           "python -m index_sigma " + shlex.join(arguments.words))
         misses = sum(not row["pass"] for row in results)
         if misses:
             print(f"{arguments.name} study: {misses} misses", file=sys.stderr)

@@ -231,6 +231,7 @@ def test_a_ring_of_positive_unate_stages_never_starts(tmp_path, monkeypatch):
 
 
 def test_monte_carlo_samples_differ(tmp_path, monkeypatch):
+    monkeypatch.setitem(reference.MONTE_CARLO_WINDOWS, "inv_8", reference.Window(7e-9, 10e-12))
     periods, seconds = reference.monte_carlo(RINGS["inv_8"], "tt_027C_1v80", 2, tmp_path,
                                              log=io.StringIO())
     assert all(650e-12 < period < 730e-12 for period in periods)

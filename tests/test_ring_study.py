@@ -115,3 +115,47 @@ def test_a_rerun_sample_must_give_its_committed_period(change, passes):
     rows = ring_sigma.rerun_rows(PERIODS[:2], rerun)
     assert rows[0]["pass"] and rows[1]["pass"] is passes
     assert rows[1]["seed"] == 1001
+
+
+# committed references
+
+REFERENCES = {ring.key_of(name, "tt_027C_1v80", [0.0] * 13): {
+    "period": period, "frequency": 1 / period, "crossings": 30, "spread": 1e-5}
+    for name, period in (("inv_8", 688.6e-12), ("nand3_1_tied", 1820.8e-12))}
+
+
+def test_committed_references_are_read_back_as_written(tmp_path):
+    path = tmp_path / ring.COMMITTED
+    ring.write_committed(path, REFERENCES, "python -m index_sigma study ring")
+    assert ring.read_committed(path) == REFERENCES
+
+
+def test_a_missing_garbled_or_stale_reference_file_raises(tmp_path):
+    path = tmp_path / ring.COMMITTED
+    with pytest.raises(StudyError, match="no committed ring references"):
+        ring.read_committed(path)
+    path.write_text("[[reference]\n")
+    with pytest.raises(StudyError, match="can't be read"):
+        ring.read_committed(path)
+    path.write_text("# nothing\n")
+    with pytest.raises(StudyError, match="holds no"):
+        ring.read_committed(path)
+    ring.write_committed(path, REFERENCES, "test")
+    text = path.read_text()
+    path.write_text(text.replace("step_s = 2e-12", "step_s = 1e-12", 1))
+    with pytest.raises(StudyError, match="another window"):
+        ring.read_committed(path)
+    path.write_text(text.replace("period_s", "periods", 1))
+    with pytest.raises(StudyError, match="incomplete or garbled"):
+        ring.read_committed(path)
+
+
+@pytest.mark.parametrize("change, passes", [(0.9e-6, True), (-0.9e-6, True), (1.1e-6, False),
+                                            (-1.1e-6, False)])
+def test_a_reference_run_again_must_give_its_committed_period(change, passes):
+    keys = list(REFERENCES)
+    rerun = {keys[0]: {"period": REFERENCES[keys[0]]["period"]},
+             keys[1]: {"period": REFERENCES[keys[1]]["period"] * (1 + change)}}
+    rows = ring.rerun_rows(REFERENCES, rerun)
+    assert rows[0]["pass"] and rows[1]["pass"] is passes
+    assert rows[1]["ring"] == "nand3_1_tied"

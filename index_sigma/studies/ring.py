@@ -1,11 +1,13 @@
 import json
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 from ..char.flow import library_file
 from ..ring import RINGS, STAGES, predict
 from ..ring.report import wire_text
+from ..spice import pool
 from . import StudyError, ring_reference, study
 
 BOUND = 0.10
@@ -15,6 +17,12 @@ CORNERS = ("tt_n40C_1v80", "tt_027C_1v80", "tt_125C_1v80")
 WIRE_RING = "inv_8"
 WIRE_CORNER = "tt_027C_1v80"
 WIRES = ([0.005] * STAGES, [0.025] + [0.005] * (STAGES - 1))
+
+# the references cost about 460 CPU s, mux2_4's three most of it, so make lib commits them and
+# CI runs the inv_8 and tied rings at 27 C again, each of which must give its committed period.
+COMMITTED = "ring_reference.toml"
+RERUN = (("inv_8", "tt_027C_1v80"), ("nand3_1_tied", "tt_027C_1v80"))
+RERUN_TOLERANCE = 1e-6
 
 
 def judge(ring, corner, wires, predicted, simulated, bound=BOUND):
@@ -63,26 +71,125 @@ def line(row):
             f"({row['error'] * 100:+.2f}%, bound {row['bound'] * 100:.0f}%) {verdict}")
 
 
+def key_of(name, corner, wires):
+    return (name, corner, tuple(round(wire, 9) for wire in wires))
+
+
+def simulate(runs, build, log=sys.stderr):
+    """References of the runs asked for in one pool run, mux2_4's first because they are the
+    longest, by key_of."""
+    jobs, keys = [], []
+    for name, wires, corners in sorted(runs, key=lambda run: run[0] != "mux2_4"):
+        jobs += ring_reference.jobs(RINGS[name], corners, build, [wire * 1e-12 for wire in wires])
+        keys += [key_of(name, corner, wires) for corner in corners]
+    answers = pool.run(jobs, Path(build) / "run", "ring references", log)
+    return dict(zip(keys, answers))
+
+
+def write_committed(path, references, command):
+    lines = [f"# written by {command}",
+             "# periods of the ring references, each with the window it ran in"]
+    for (name, corner, wires), figures in sorted(references.items()):
+        span = ring_reference.window(RINGS[name])
+        lines += ["", "[[reference]]", f'ring = "{name}"', f'corner = "{corner}"',
+                  f"wires_pf = {json.dumps(list(wires))}", f"stop_s = {span.stop!r}",
+                  f"step_s = {span.step!r}", f"period_s = {figures['period']!r}",
+                  f"frequency_hz = {figures['frequency']!r}",
+                  f"crossings = {figures['crossings']}", f"spread = {figures['spread']!r}"]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_committed(path):
+    """The committed references by key_of, each checked against the window this code runs."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no committed ring references at {path}; make lib writes them")
+    try:
+        entries = tomllib.loads(path.read_text()).get("reference")
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{path} can't be read: {error}") from None
+    if not isinstance(entries, list) or not entries:
+        raise StudyError(f"{path} holds no [[reference]]")
+    references = {}
+    for number, entry in enumerate(entries):
+        where = f"{path} reference {number}"
+        try:
+            name, corner, wires = entry["ring"], entry["corner"], entry["wires_pf"]
+            span = ring_reference.window(RINGS[name])
+            if (entry["stop_s"], entry["step_s"]) != (span.stop, span.step):
+                raise StudyError(f"{where} ran in another window than this study runs; make "
+                                 "lib writes it again")
+            figures = {"period": float(entry["period_s"]),
+                       "frequency": float(entry["frequency_hz"]),
+                       "crossings": int(entry["crossings"]), "spread": float(entry["spread"])}
+        except (KeyError, TypeError, ValueError) as error:
+            raise StudyError(f"{where} is incomplete or garbled ({error!r})") from None
+        references[key_of(name, corner, wires)] = figures
+    return references
+
+
+def rerun_rows(references, rerun, tolerance=RERUN_TOLERANCE):
+    """One row per rerun reference against its committed period."""
+    rows = []
+    for key, figures in rerun.items():
+        old = references[key]["period"]
+        change = (figures["period"] - old) / old
+        rows.append({"check": "rerun", "ring": key[0], "corner": key[1],
+                     "committed_s": old, "rerun_s": figures["period"], "error": change,
+                     "bound": tolerance, "pass": abs(change) <= tolerance})
+    return rows
+
+
 @study("ring")
-def main(library="lib", build="build", corners=None, cells=None, log=sys.stdout):
+def main(library="lib", build="build", corners=None, cells=None, summary=None, log=sys.stdout):
     rings, corners = chosen(cells, corners)
-    rows, references = [], []
-    for name, wires, run_corners in cases(rings, corners):
-        simulated = ring_reference.simulate(RINGS[name], run_corners, build,
-                                            [wire * 1e-12 for wire in wires])
+    runs = cases(rings, corners)
+
+    # every reference, or the committed ones with the cheap ones run again
+    rows = []
+    if summary:
+        references = simulate(runs, build)
+        write_committed(summary, references, f"python -m index_sigma study ring --lib {library} "
+                                             f"--summary {summary}")
+    else:
+        committed = Path(library) / COMMITTED
+        references = read_committed(committed)
+        missing = [key for name, wires, run_corners in runs for corner in run_corners
+                   if (key := key_of(name, corner, wires)) not in references]
+        if missing:
+            raise StudyError(f"{committed} has no reference of {missing[0][0]} at "
+                             f"{missing[0][1]}; make lib writes it")
+        again = [(name, wires, [corner]) for name, wires, run_corners in runs
+                 for corner in run_corners if (name, corner) in RERUN and not any(wires)]
+        if again:
+            rows = rerun_rows(references, simulate(again, build))
+        for row in rows:
+            print(f"ring {row['ring']} {row['corner']}: reference run again "
+                  f"{row['rerun_s'] * 1e12:.4f} ps against {row['committed_s'] * 1e12:.4f} ps "
+                  f"committed ({row['error']:.2g}, bound {RERUN_TOLERANCE:g}) "
+                  f"{'pass' if row['pass'] else 'MISS'}", file=log)
+            if not row["pass"]:
+                print(f"ring MISS: {row['ring']} {row['corner']} reference run again", file=log)
+
+    # predicted against simulated
+    judged = []
+    for name, wires, run_corners in runs:
         for corner in run_corners:
             prediction = predict(library_file(library, corner), RINGS[name], wires)
-            reference = simulated[corner]
+            reference = references[key_of(name, corner, wires)]
             row = judge(name, corner, wires, prediction.period * 1e-9, reference["period"])
             row["reference"] = reference
-            rows.append(row)
+            judged.append(row)
             print(line(row), file=log)
             if not row["pass"]:
                 print(f"ring MISS: {name} {corner} {wire_text(wires)}", file=log)
 
     # report
-    largest = worst(rows)
-    print(f"ring: {len(rows)} reference runs, worst {largest['error'] * 100:+.2f}% "
+    largest = worst(judged)
+    rows += judged
+    print(f"ring: {len(judged)} periods, worst {largest['error'] * 100:+.2f}% "
           f"({largest['ring']} {largest['corner']}, {wire_text(largest['wires_pf'])}), "
           f"{sum(not row['pass'] for row in rows)} misses", file=log)
     reports = Path(build) / "reports"

@@ -208,9 +208,8 @@ def job_temperature(deck, ring_name, temp, vdd, span):
             "spread": share, "seconds": time.process_time() - started}
 
 
-def simulate(ring, corner_names, build="build", wires=None, log=sys.stderr):
-    """Reference of the ring at each corner, by corner name: period (s), ngspice's fundamental
-    frequency (Hz), rising crossings, spread of the intervals and CPU seconds."""
+def jobs(ring, corner_names, build="build", wires=None):
+    """Pool jobs of the ring's reference, one per corner, in the order of corner_names."""
     span = window(ring)
     corner_names = list(corner_names)
     if not corner_names:
@@ -231,8 +230,14 @@ def simulate(ring, corner_names, build="build", wires=None, log=sys.stderr):
     text = deck_text(ring, model_line(settings.models, settings.corner.section), vdd, wires)
     deck = Deck.from_text(text, f"ring {ring.name}")
 
-    jobs = [(job_temperature, (deck, ring.name, corner.temp, vdd, span)) for corner in corners]
-    answers = pool.run(jobs, Path(build) / "run", f"ring {ring.name} reference", log)
+    return [(job_temperature, (deck, ring.name, corner.temp, vdd, span)) for corner in corners]
+
+
+def simulate(ring, corner_names, build="build", wires=None, log=sys.stderr):
+    """Reference of the ring at each corner, by corner name: period (s), ngspice's fundamental
+    frequency (Hz), rising crossings, spread of the intervals and CPU seconds."""
+    answers = pool.run(jobs(ring, corner_names, build, wires), Path(build) / "run",
+                       f"ring {ring.name} reference", log)
     return dict(zip(corner_names, answers))
 
 

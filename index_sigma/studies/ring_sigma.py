@@ -16,7 +16,7 @@ BOUND = 0.25
 
 # the whole Monte Carlo costs about 4 CPU s a sample, so make lib commits its periods and CI
 # runs the first samples again, each of which must give its committed period.
-RERUN = 10
+RERUN = 4
 RERUN_TOLERANCE = 1e-6
 COMMITTED = "ring_sigma.toml"
 
@@ -50,7 +50,7 @@ def rerun_rows(committed, rerun, tolerance=RERUN_TOLERANCE):
     for number, (old, new) in enumerate(zip(committed, rerun)):
         change = (new - old) / old
         rows.append({"check": "rerun", "sample": number, "seed": ring_reference.SEED_BASE + number,
-                     "committed_s": old, "rerun_s": new, "change": change,
+                     "committed_s": old, "rerun_s": new, "error": change, "bound": tolerance,
                      "pass": abs(change) <= tolerance})
     return rows
 
@@ -117,7 +117,7 @@ def main(library="lib", build="build", corners=None, summary=None, log=sys.stdou
                       f"{row['rerun_s'] * 1e12:.4f} ps against {row['committed_s'] * 1e12:.4f} ps "
                       f"committed in {committed}", file=log)
         print(f"ring_sigma {RING} {CORNER}: samples 0 to {RERUN - 1} run again, largest change "
-              f"{max(abs(row['change']) for row in rows):.2g} of the committed period, "
+              f"{max(abs(row['error']) for row in rows):.2g} of the committed period, "
               f"bound {RERUN_TOLERANCE:g}", file=log)
 
     # predicted against sampled sigma

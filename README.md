@@ -18,13 +18,27 @@ ngspice.
     make lib     # characterise and write lib/<corner>/index_sigma__<corner>.lib
     make test    # pytest, the studies, the CI sample rebuilt in build/lib, and signoff run
 
-Both commands create `.venv` and install numpy, scipy, lark, pytest and liberty-parser (which the
-parse benchmark and its test read) into it. `.ci/run` calls `make test`.
+Both commands create `.venv` and install numpy, scipy, lark, matplotlib, pytest and
+liberty-parser (which the parse benchmark and its test read) into it. `.ci/run` calls
+`make test`.
 
 `make lib` keeps the Monte Carlo samples of LVF in `build/lvf/samples`, or in the folder that the
 environment variable `INDEX_SIGMA_SAMPLES` names. A run that was stopped simulates only the
 samples that the store lacks when it is started again, so a store outside the work tree lets a
 long run go on from a fresh clone on the same machine.
+
+## Reports
+
+`make test` and `make lib` end with `python -m index_sigma report`, which draws one error
+histogram per check into `build/reports/CHECK.png` and then prints one list: every study's
+misses by point, each report that was missing or could not be read, and the rows of
+`signoff/pending`. After `make test` the checks are signoff's arcs at grid points and between
+them, the kit tables at each corner that the kit ships, and the studies power, max_capacitance,
+timed_path, sigma_grid, sigma_off_grid, ring and ring_sigma. Each histogram draws its bound as
+red lines and names the run and the commit in its title. The report judges nothing itself, and
+a report that can't be read fails the step.
+
+![Histogram of the ring study](doc/ring_histogram.png)
 
 ## Tools the project needs
 
@@ -34,7 +48,7 @@ long run go on from a fresh clone on the same machine.
 | the sky130A PDK in `$PDK_ROOT` | cell netlists, combined device models, LEF areas, the shipped tt header |
 | OpenSTA (`sta`) and Yosys | read every written library, map the small design onto it and time its paths |
 | `signoff` | the project's sign-off for the Liberty files |
-| Python 3.11 or newer | the package, with numpy, scipy and lark |
+| Python 3.11 or newer | the package, with numpy, scipy, lark and matplotlib |
 
 `signoff run signoff/index_sigma.toml` re-simulates delays and slews on and between grid points
 of the committed libraries, compares the tt medians with the kit's tables, reads each library with
@@ -54,6 +68,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in
 | `index_sigma/char/` | cell list, CI sample list, logic and arcs, model sections, benches, NLDM grid, power and leakage, Monte Carlo samples and LVF, assembly |
 | `index_sigma/ring/` | the ring-oscillator predictor, which reads written libraries only (`python -m index_sigma ring`) |
 | `index_sigma/studies/` | the studies that `python -m index_sigma study NAME` runs (max_capacitance, power, stepped_resistor, round_trip, timed_path, sdf, sigma_grid, sigma_off_grid, sigma_deck, sigma_path, sample_step, ring, ring_sigma) and the ring reference |
+| `index_sigma/report.py` | the report step: one error histogram per check and the one list of misses |
 | `index_sigma/benchmarks/` | the Liberty parse benchmark (`make parse-benchmark`) |
 | `decks/` | the SPICE templates of the cell bench, the power check, the sigma check and the ring reference, the subcircuit of the derived tied nand3_1 and the stepped resistor deck |
 | `synth/` | the small design of the timed path study, its Yosys script and its list of timed paths |
