@@ -40,6 +40,10 @@ a report that can't be read fails the step.
 
 ![Histogram of the ring study](doc/ring_histogram.png)
 
+The histogram above came from `python -m index_sigma study ring` on commit 7e3af0b, with the
+committed libraries and references: 11 predicted periods and the 2 references run again, each
+error as a share of its bound.
+
 ## Tools the project needs
 
 | tool | use |
