@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 # build/ for its faults while it runs.
 MAKEFLAGS += -j2
 
-# the cell and corner whose LVF CI simulates, for the off-grid sigma and sample step studies
+# the cell and corner whose LVF CI simulates, for the off-grid sigma study
 SAMPLE_LVF := --corner tt_027C_1v80 --cell sky130_fd_sc_hd__inv_8
 
 # each long step prints its wall and CPU time, for the budget table of the manual
@@ -60,7 +60,7 @@ studies: sample
 	$(TIMED) $(PYTHON) -m index_sigma study sdf --lib lib $(addprefix --corner ,$(CORNERS))
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_grid --lib lib
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_off_grid --lib lib $(SAMPLE_LVF)
-	$(TIMED) $(PYTHON) -m index_sigma study sample_step --lib lib $(SAMPLE_LVF)
+	$(TIMED) $(PYTHON) -m index_sigma study sample_step_current --lib lib
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_deck --lib lib
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_path --lib lib
 	$(TIMED) $(PYTHON) -m index_sigma study ring --lib lib

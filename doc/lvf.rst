@@ -147,10 +147,24 @@ Checks
        points per swing, run after each input edge as long as the former rest, on the same 100
        draws
      - 0.05 ps or 1% of the reference sigma, whichever is larger
+   * - ``sample_step_current``
+     - the stamps and settings in ``lib/sample_step.txt`` against those of this code, and the
+       misses that it lists
+     - equal stamps and settings, no miss
 
 ``make lib`` runs ``sigma_off_grid`` on every cell and corner with LVF and ``sample_step`` on
 every LVF cell, and writes their worst figures to ``lib/sigma_off_grid.txt`` and
-``lib/sample_step.txt``. CI runs both on the LVF that it has just simulated.
+``lib/sample_step.txt``. CI runs ``sigma_off_grid`` on the LVF that it has just simulated.
+
+``sample_step`` cost 129 s of CI's 2 cores on inv_8 alone, so CI runs
+``sample_step_current`` in its place. The summary of ``make lib`` holds a stamp of each cell's
+two transients, a hash of the deck with its build folder left out, the model files, the sample
+and bench code and ngspice's version, and a line of the study's settings. CI computes the
+stamps again and fails unless every one is as committed, the settings are this code's and no
+cell has a miss. The transients of a sample thus cannot change without a ``make lib`` that
+runs the study again on every LVF cell, and the sigma grid study, which holds every committed
+entry of inv_8 at tt_027C_1v80 to the samples that CI has just simulated, fails on any table
+that a changed transient would move.
 
 The reference of ``sample_step`` starts each edge from the DC state as the sample transient
 does, so that it judges the step and the window alone. A first run of the study in ``make lib``

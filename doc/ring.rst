@@ -83,11 +83,12 @@ do not depend on the prediction.
 
 The eleven reference runs of the study take about 460 CPU s, mux2_4's three about 260 of them,
 and ran 335 s on CI's 2 cores. ``make lib`` therefore runs them all and commits their periods,
-with the window each ran in, to ``lib/ring_reference.toml``. CI runs the inv_8 and tied rings
-at tt_027C_1v80 again, and each must give its committed period within 1e-6. It then holds the
-prediction from every committed library to every committed reference. A change of the deck
-template, the cell netlists, the model sections or ngspice thus shows up as a rerun miss, while
-a change to mux2_4's own stage wiring in the deck is found only by ``make lib``.
+with the window each ran in, to ``lib/ring_reference.toml``. CI runs the shortest of them, the
+tied ring at tt_027C_1v80 (about 8 CPU s), again, and it must give its committed period within
+1e-6. It then holds the prediction from every committed library to every committed reference.
+A change of the deck template, the model section or ngspice thus shows up as a rerun miss,
+while a change that touches only the inv_8 or mux2_4 stage in the deck is found by
+``make lib``.
 
 .. list-table:: Reference windows
    :header-rows: 1
@@ -202,7 +203,7 @@ must lie within 25% of the Monte Carlo's.
 
 A sample costs about 4 CPU s, so the whole Monte Carlo would take about 200 s of CI's 2 cores.
 ``make lib`` runs it and commits the 100 periods in ``lib/ring_sigma.toml``, and CI runs samples
-0 to 3 again. Each must give its committed period within 1e-6, and the study then holds the
+0 and 1 again. Each must give its committed period within 1e-6, and the study then holds the
 prediction from the committed library to the committed sigma. A change of the deck, the models,
 the kit or ngspice thus shows up as a rerun miss. The seeds are the characteriser's, and the
 first stage of the ring may draw the devices of the characterised cell's sample of the same

@@ -15,8 +15,8 @@ SIGNOFF_FOLDER = Path("signoff") / "index_sigma"
 AFTER = {
     "lib": ["sigma_off_grid", "sample_step", "ring", "ring_sigma"],
     "test": ["stepped_resistor", "round_trip", "power", "max_capacitance", "timed_path", "sdf",
-             "sigma_grid", "sigma_off_grid", "sample_step", "sigma_deck", "sigma_path", "ring",
-             "ring_sigma"],
+             "sigma_grid", "sigma_off_grid", "sample_step_current", "sigma_deck", "sigma_path",
+             "ring", "ring_sigma"],
 }
 HISTOGRAMS = ["power", "max_capacitance", "timed_path", "sigma_grid", "sigma_off_grid", "ring",
               "ring_sigma", "peer"]
@@ -61,6 +61,11 @@ def commit_of(root="."):
     return result.stdout.strip()
 
 
+def plain(value):
+    """A numpy scalar as its Python number or bool, anything else as its text."""
+    return value.item() if isinstance(value, np.generic) else str(value)
+
+
 def write_study(build, name, rows, command, commit=None):
     """The rows of one study run under build/reports/studies, for the report step."""
     folder = Path(build) / "reports" / STUDY_FOLDER
@@ -69,7 +74,7 @@ def write_study(build, name, rows, command, commit=None):
     temporary = path.with_suffix(".tmp")
     temporary.write_text(json.dumps({"study": name, "command": command,
                                      "commit": commit or commit_of(), "rows": rows},
-                                    indent=1, default=str))
+                                    indent=1, default=plain))
     temporary.replace(path)
     return path
 

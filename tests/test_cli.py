@@ -15,7 +15,8 @@ from conftest import ROOT, run_cli
 
 def test_every_study_module_is_registered():
     assert sorted(registry.studies()) == ["max_capacitance", "power", "ring", "ring_sigma",
-                                          "round_trip", "sample_step", "sdf", "sigma_deck",
+                                          "round_trip", "sample_step", "sample_step_current",
+                                          "sdf", "sigma_deck",
                                           "sigma_grid", "sigma_off_grid", "sigma_path",
                                           "stepped_resistor", "timed_path"]
 

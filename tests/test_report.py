@@ -200,3 +200,10 @@ def test_the_test_run_draws_signoff_and_every_study(tmp_path):
     log = io.StringIO()
     assert report.run(build, "test", pending, log) == len(report.AFTER["test"]) + 1
     assert "unread: " in log.getvalue() and "report.json is missing" in log.getvalue()
+
+
+def test_numpy_figures_of_a_study_are_written_as_numbers(tmp_path):
+    rows = [{"cell": "inv_8", "error": np.float64(0.01), "pass": np.bool_(True)}]
+    report.write_study(tmp_path, "power", rows, "study power", "abc1234")
+    command, commit, read = report.read_study(tmp_path, "power")
+    assert read == [{"cell": "inv_8", "error": 0.01, "pass": True}]

@@ -153,7 +153,9 @@ SUMMARY_ROWS = [
 
 def summary_lines(path):
     lines = path.read_text().splitlines()
-    return lines[:2], lines[2].split(), [line.split() for line in lines[3:]]
+    comments = [line for line in lines if line.startswith("#")]
+    rest = lines[len(comments):]
+    return comments, rest[0].split(), [line.split() for line in rest[1:]]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -165,7 +167,7 @@ def test_summary_has_a_line_of_each_cell_and_corner_in_either_order(tmp_path, or
         f"# written by python -m index_sigma study sample_step --lib lib --summary {path}",
         "# early and late sigma of the edge transient against the same transient at four "
         "times the points per swing run as long as the former rest, 100 samples on the same "
-        "draws"]
+        "draws", sample_step.settings_line(100)]
     assert header == ["cell", "corner", "figures", "worst", "ps", "bound", "ps", "misses"]
     assert lines == [[NAND3, CORNER, "2", "-0.0400", "0.0600", "0"],
                      [CELL, CORNER, "3", "-0.1200", "0.1000", "1"],
@@ -349,3 +351,58 @@ def test_study_runs_end_to_end_on_a_made_up_library(tmp_path, monkeypatch):
     assert "sample_step: 3 samples, " in "\n".join(out)
     report = json.loads((tmp_path / "build" / "reports" / "sample_step.json").read_text())
     assert report["samples"] == 3 and len(report["points"]) == len(rows)
+
+
+# committed summary
+
+STAMPS = {(CELL, "edge"): "a" * 64, (CELL, "edge_long"): "b" * 64}
+
+
+def committed_summary(path, misses=0):
+    rows = [{"cell": CELL, "corner": CORNER, "error": 0.03e-12, "bound": 0.05e-12,
+             "pass": not misses}]
+    sample_step.write_summary(path, "lib", rows, 100, STAMPS)
+    return path
+
+
+def test_summary_stamps_and_misses_are_read_back(tmp_path):
+    settings, stamps, misses = sample_step.read_summary(committed_summary(tmp_path / "s.txt", 1))
+    assert settings == sample_step.settings_line(100)
+    assert stamps == STAMPS and misses == {(CELL, CORNER): 1}
+
+
+@pytest.mark.parametrize("change, words", [
+    (None, "no sample step summary"),
+    (lambda text: text + "a line of nothing\n", "line 8 can't be read"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "stamp" not in line),
+     "lacks its settings, stamps or cells")])
+def test_a_missing_or_garbled_summary_raises(tmp_path, change, words):
+    path = tmp_path / "s.txt"
+    if change is not None:
+        path.write_text(change(committed_summary(path).read_text()))
+    with pytest.raises(StudyError, match=words):
+        sample_step.read_summary(path)
+
+
+@pytest.mark.parametrize("stamps, misses, failing", [
+    (STAMPS, 0, set()),
+    ({**STAMPS, (CELL, "edge_long"): "c" * 64}, 0, {"stamp"}),
+    (STAMPS, 2, {"misses"})])
+def test_committed_summary_is_current_only_with_equal_stamps_and_no_miss(
+        library, monkeypatch, tmp_path, stamps, misses, failing):
+    folder, build = library
+    committed_summary(folder / "sample_step.txt", misses)
+    monkeypatch.setattr(sample_step, "stamps_of", lambda points, build: stamps)
+    rows = sample_step.current(library=folder, build=build, log=io.StringIO())
+    assert {row["check"] for row in rows if not row["pass"]} == failing
+    assert len(rows) == 1 + 1 + 2
+
+
+def test_a_cell_with_lvf_but_no_summary_line_misses(library, monkeypatch):
+    folder, build = library
+    rows = [{"cell": NAND3, "corner": CORNER, "error": 0.0, "bound": 0.05e-12, "pass": True}]
+    sample_step.write_summary(folder / "sample_step.txt", "lib", rows, 100, STAMPS)
+    monkeypatch.setattr(sample_step, "stamps_of", lambda points, build: STAMPS)
+    rows = sample_step.current(library=folder, build=build, log=io.StringIO())
+    [missing] = [row for row in rows if not row["pass"]]
+    assert (missing["cell"], missing["misses"]) == (CELL, None)

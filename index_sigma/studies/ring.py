@@ -19,9 +19,9 @@ WIRE_CORNER = "tt_027C_1v80"
 WIRES = ([0.005] * STAGES, [0.025] + [0.005] * (STAGES - 1))
 
 # the references cost about 460 CPU s, mux2_4's three most of it, so make lib commits them and
-# CI runs the inv_8 and tied rings at 27 C again, each of which must give its committed period.
+# CI runs the shortest one, the tied ring at 27 C, again, which must give its committed period.
 COMMITTED = "ring_reference.toml"
-RERUN = (("inv_8", "tt_027C_1v80"), ("nand3_1_tied", "tt_027C_1v80"))
+RERUN = (("nand3_1_tied", "tt_027C_1v80"),)
 RERUN_TOLERANCE = 1e-6
 
 

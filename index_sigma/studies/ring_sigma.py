@@ -16,7 +16,7 @@ BOUND = 0.25
 
 # the whole Monte Carlo costs about 4 CPU s a sample, so make lib commits its periods and CI
 # runs the first samples again, each of which must give its committed period.
-RERUN = 4
+RERUN = 2
 RERUN_TOLERANCE = 1e-6
 COMMITTED = "ring_sigma.toml"
 

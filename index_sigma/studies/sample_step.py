@@ -1,10 +1,13 @@
+import hashlib
 import json
 import math
 import sys
 from pathlib import Path
 
+from ..char import bench as bench_module
 from ..char import flow, samples
 from ..liberty.writer import TABLES
+from ..spice import pool
 from . import StudyError, study
 from .sigma import KINDS, NS, PF, SAMPLES, chosen_cells, early_late, groups_of, simulate
 
@@ -58,14 +61,51 @@ def worst_by_cell(rows):
     return chosen
 
 
-def write_summary(path, library, rows, count):
-    """The worst error of each cell and corner, with the count of figures and misses."""
+def settings_line(count):
+    return (f"# settings: {count} samples, checked {json.dumps(CHECKED, sort_keys=True)}, "
+            f"reference {json.dumps(REFERENCE, sort_keys=True)}, floor {FLOOR!r} s, "
+            f"share {SHARE!r}")
+
+
+def job_stamps(entry, settings, build):
+    """The stamps of one cell's checked and reference transient, by transient."""
+    code = b"".join(Path(module.__file__).read_bytes() for module in (samples, bench_module))
+    model_path = samples.model_file(entry, build / "models")
+    bench = samples.sample_bench(entry, model_path, settings.thresholds, settings.corner.vdd)
+    found = {}
+    for transient in (CHECKED["transient"], REFERENCE["transient"]):
+        digest = hashlib.sha256(bench.text.replace(str(build), "BUILD").encode())
+        for path in bench.includes:
+            digest.update(Path(path).read_bytes())
+        digest.update(code + transient.encode() + bench.engine.version.encode())
+        found[transient] = digest.hexdigest()
+    return found
+
+
+def stamps_of(points, build, log=sys.stderr):
+    """A stamp of each cell's checked and reference transient, by (cell, transient): a hash of
+    the deck with its build folder left out, the model files, the sample and bench code and
+    ngspice's version, so that a clone elsewhere gives the same stamp. Workers compute them,
+    because an engine moves its process into its run folder."""
+    build = Path(build).resolve()
+    cells = sorted(points)
+    answers = pool.run([(job_stamps, (points[cell][0], points[cell][1], build))
+                        for cell in cells], build / "run", "sample step stamps", log)
+    return {(cell, transient): value for cell, found in zip(cells, answers)
+            for transient, value in found.items()}
+
+
+def write_summary(path, library, rows, count, stamps=None):
+    """The worst error of each cell and corner, with the count of figures and misses, and the
+    stamps of the transients that gave them."""
     lines = [f"# written by python -m index_sigma study sample_step --lib {library} --summary "
              f"{path}", f"# early and late sigma of the edge transient against the same "
              f"transient at four times the points per swing run as long as the former rest, "
-             f"{count} samples on the same draws",
-             f"{'cell':34} {'corner':14} {'figures':>7} {'worst ps':>9} {'bound ps':>8} "
-             "misses"]
+             f"{count} samples on the same draws", settings_line(count)]
+    lines += [f"# stamp {cell} {transient} {value}"
+              for (cell, transient), value in sorted((stamps or {}).items())]
+    lines.append(f"{'cell':34} {'corner':14} {'figures':>7} {'worst ps':>9} {'bound ps':>8} "
+                 "misses")
     for (cell, corner), row in sorted(worst_by_cell(rows).items()):
         mine = [item for item in rows if (item["cell"], item["corner"]) == (cell, corner)]
         lines.append(f"{cell:34} {corner:14} {len(mine):7d} {row['error'] * 1e12:+9.4f} "
@@ -157,10 +197,73 @@ def main(library="lib", build="build", corners=None, cells=None, count=SAMPLES, 
                   f"reference {row['reference'] * 1e12:.4f} ps, error "
                   f"{row['error'] * 1e12:+.4f} ps, bound {row['bound'] * 1e12:.4f} ps", file=log)
     if summary:
-        write_summary(summary, library, rows, count)
+        write_summary(summary, library, rows, count, stamps_of(points, build))
     reports = Path(build) / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "sample_step.json").write_text(json.dumps(
         {"floor_ps": FLOOR * 1e12, "share": SHARE, "samples": count, "checked": CHECKED,
          "reference": REFERENCE, "points": rows}, indent=1))
+    return rows
+
+
+def read_summary(path):
+    """(settings line, stamps by (cell, transient), misses by (cell, corner)) of a summary."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no sample step summary at {path}; make lib writes it")
+    settings, stamps, misses = None, {}, {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if line.startswith("# settings: "):
+            settings = line
+        elif line.startswith("# stamp ") and len(words) == 5:
+            stamps[(words[2], words[3])] = words[4]
+        elif line.startswith("#") or words[:1] == ["cell"]:
+            continue
+        elif len(words) == 6 and words[5].isdigit():
+            misses[(words[0], words[1])] = int(words[5])
+        else:
+            raise StudyError(f"{path} line {number} can't be read: '{line}'")
+    if settings is None or not stamps or not misses:
+        raise StudyError(f"{path} lacks its settings, stamps or cells; make lib writes it again")
+    return settings, stamps, misses
+
+
+@study("sample_step_current")
+def current(library="lib", build="build", corners=None, log=sys.stdout):
+    """The committed summary of sample_step, held to the transients that this code would run:
+    every cell without a miss, and every stamp equal to the one of the current deck, models,
+    sample code and ngspice."""
+    if corners and corners != [CORNER]:
+        raise StudyError(f"the sample_step_current study runs at {CORNER} only")
+    path = Path(library) / "sample_step.txt"
+    settings, stamps, misses = read_summary(path)
+    found = chosen_cells(library, [CORNER])
+    points, _ = plan_points(library, build, found)
+    now = stamps_of(points, build)
+
+    rows = [{"check": "settings", "where": str(path), "pass": settings == settings_line(SAMPLES)}]
+    for (cell, corner), count in sorted(misses.items()):
+        rows.append({"check": "misses", "cell": cell, "corner": corner, "misses": count,
+                     "pass": count == 0})
+    for key, value in sorted(now.items()):
+        rows.append({"check": "stamp", "cell": key[0], "transient": key[1],
+                     "pass": stamps.get(key) == value})
+    for cell in sorted({cell for _, cell in found} - {cell for cell, _ in misses}):
+        rows.append({"check": "misses", "cell": cell, "corner": CORNER, "misses": None,
+                     "pass": False})
+
+    # report
+    for row in rows:
+        if row["check"] == "settings":
+            text = "its settings are those of this code" if row["pass"] else \
+                "its settings differ from this code's"
+        elif row["check"] == "misses":
+            text = f"{row['cell']} at {row['corner']}: " + (
+                "not in the summary" if row["misses"] is None else f"{row['misses']} misses")
+        else:
+            text = f"{row['cell']} {row['transient']} transient: stamp " + (
+                "as committed" if row["pass"] else "differs from the committed one")
+        print(f"sample_step_current {path}: {text} {'pass' if row['pass'] else 'MISS'}",
+              file=log)
     return rows
