@@ -6,9 +6,9 @@ RING_CORNERS := tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
 
 export OMP_NUM_THREADS := 1
 
-# pytest runs beside the sample rebuild, which leaves a core idle a tenth of its time. the .WAIT
-# marks of test keep the studies and signoff after it, one at a time, because signoff copies
-# build/ for its faults while it runs.
+# pytest runs beside the studies, which leave a core idle a tenth of their time and share no
+# file with it. the .WAIT marks of test keep signoff apart, because it copies build/ for its
+# faults while it runs.
 MAKEFLAGS += -j2
 
 # the cell and corner whose LVF CI simulates, for the off-grid sigma study
@@ -69,7 +69,7 @@ studies: sample
 signoff: sample
 	$(TIMED) signoff run signoff/index_sigma.toml
 
-test: pending pytest sample .WAIT studies .WAIT signoff
+test: pending sample .WAIT studies pytest .WAIT signoff
 	$(PYTHON) -m index_sigma report --after test
 
 clean:

@@ -364,22 +364,19 @@ grid study holds it at one entry per corner. Signoff's arcs check
 re-simulates every corner's nominal tables of the committed libraries, so one corner per sample
 cell still catches a corner that the generator gets wrong.
 
-.. list-table:: CI steps under ``taskset -c 0,1``, clean clone of c81a6f3 (2233 s, SIGNOFF PASS)
+.. list-table:: CI steps under ``taskset -c 0,1``, clean clone of 97b68f1 (1807 s, SIGNOFF PASS)
    :header-rows: 1
 
    * - step
      - wall s
      - CPU s
    * - virtual environment, packages and ``make pending``
-     - about 50
+     - about 60
      -
-   * - pytest (877 tests)
-     - 48
-     - 47
-   * - the sample, ``char --sample --lvf-index lib``, with the LVF of inv_8 (8 by 9) and the
-       tied nand3_1 (13 by 16) at tt_027C_1v80 on their committed indexes
-     - 982
-     - 1809
+   * - the sample, ``char --sample --lvf-index lib``, with the LVF of inv_8 (8 by 9) at
+       tt_027C_1v80 on its committed index, while pytest (993 tests, 121 s wall) ran beside it
+     - 679
+     - 1136 and 101
    * - ``subset --sample``
      - 1
      - 1
@@ -387,40 +384,52 @@ cell still catches a corner that the generator gets wrong.
      - 1
      - 1
    * - study round_trip (18 shipped corners and 9 written libraries)
-     - 188
-     - 363
+     - 200
+     - 380
    * - study power
-     - 5
-     - 8
+     - 6
+     - 10
    * - study max_capacitance, five corners
-     - 63
-     - 103
+     - 79
+     - 127
    * - study timed_path, five corners
-     - 248
-     - 462
+     - 257
+     - 466
    * - study sdf, five corners
      - 5
      - 4
    * - study sigma_grid
-     - 125
-     - 227
-   * - study sigma_off_grid, inv_8 and the tied nand3_1 at tt_027C_1v80
-     - 40
-     - 74
-   * - study sample_step, inv_8 and the tied nand3_1 at tt_027C_1v80
-     - 200
-     - 380
+     - 145
+     - 271
+   * - study sigma_off_grid, inv_8 at tt_027C_1v80
+     - 30
+     - 54
+   * - study sample_step_current
+     - 1
+     - 1
    * - study sigma_deck
-     - 14
-     - 26
+     - 16
+     - 29
    * - study sigma_path
      - 1
      - 1
-   * - ``signoff run``, five corners and four faults (the faults 139 s)
-     - 269
-     - 478
+   * - study ring, the tied ring's reference run again
+     - 10
+     - 9
+   * - study ring_sigma, samples 0 and 1 run again
+     - 9
+     - 16
+   * - ``signoff run``, five corners and five faults (the faults 158 s)
+     - 299
+     - 538
+   * - ``report``, 12 histograms
+     - about 5
+     -
 
-That run passed 30 minutes on this host, whose round trip study took 188 s where the host of
-the earlier figures in this manual took 76 s, so the tied nand3_1's LVF left the sample again
-under the rule of the plan's section "CI and budgets". That takes about 430 s of the sample's
-LVF and about 90 s of the sample step study out of CI.
+The clean clone of 7138a60 ran the ring study's eleven references, the whole ring Monte Carlo
+and the sample step study in CI, and took 2233 s. Those three now run in full in ``make lib``,
+which commits their figures, and CI holds the committed figures to a part run again or to a
+stamp (the chapters "Ring predictor" and "LVF"). That took 1807 s, 7 s past 30 minutes, with
+pytest beside the sample rebuild, where it lengthened the rebuild by about 70 s. pytest now runs
+beside the studies instead, and the ring study cut to one ring or corner, as the planted fault
+runs it, no longer runs a reference again.

@@ -85,7 +85,7 @@ The eleven reference runs of the study take about 460 CPU s, mux2_4's three abou
 and ran 335 s on CI's 2 cores. ``make lib`` therefore runs them all and commits their periods,
 with the window each ran in, to ``lib/ring_reference.toml``. CI runs the shortest of them, the
 tied ring at tt_027C_1v80 (about 8 CPU s), again, and it must give its committed period within
-1e-6. It then holds the prediction from every committed library to every committed reference.
+1e-6. A run cut to some rings or corners, such as the planted fault's, runs nothing again. It then holds the prediction from every committed library to every committed reference.
 A change of the deck template, the model section or ngspice thus shows up as a rerun miss,
 while a change that touches only the inv_8 or mux2_4 stage in the deck is found by
 ``make lib``.

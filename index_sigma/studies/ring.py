@@ -144,6 +144,7 @@ def rerun_rows(references, rerun, tolerance=RERUN_TOLERANCE):
 
 @study("ring")
 def main(library="lib", build="build", corners=None, cells=None, summary=None, log=sys.stdout):
+    asked = corners
     rings, corners = chosen(cells, corners)
     runs = cases(rings, corners)
 
@@ -161,8 +162,10 @@ def main(library="lib", build="build", corners=None, cells=None, summary=None, l
         if missing:
             raise StudyError(f"{committed} has no reference of {missing[0][0]} at "
                              f"{missing[0][1]}; make lib writes it")
+        # a run cut by cell or corner, as the planted fault's, judges the committed figures only
         again = [(name, wires, [corner]) for name, wires, run_corners in runs
-                 for corner in run_corners if (name, corner) in RERUN and not any(wires)]
+                 for corner in run_corners if (name, corner) in RERUN and not any(wires)
+                 and not cells and not asked]
         if again:
             rows = rerun_rows(references, simulate(again, build))
         for row in rows:
