@@ -69,7 +69,8 @@ def parser_of(study_names):
     study.add_argument("--entry", metavar="I,J",
                        help="one table entry by index_1 and index_2 position (sigma_grid only)")
     study.add_argument("--summary", metavar="FILE",
-                       help="a short report of the worst figures (sigma_off_grid and sample_step)")
+                       help="the summary that make lib commits (sigma_off_grid, sample_step, "
+                            "ring and ring_sigma)")
 
     # ring command
     ring = commands.add_parser("ring", help="predict ring-oscillator periods from libraries")

@@ -218,10 +218,10 @@ def predict_tree(tree, ring, wire=None, sigma=True, path=None):
                       wires, edges, iterations, spread)
 
 
-def predict(path, ring, wire=None, sigma=True):
-    """The Prediction of ring from the Liberty file at path."""
+def predict(path, ring, wire=None, sigma=True, tree=None):
+    """The Prediction of ring from the Liberty file at path, parsed already as tree if given."""
     try:
-        return predict_tree(read(path), ring, wire, sigma, path)
+        return predict_tree(read(path) if tree is None else tree, ring, wire, sigma, path)
     except (LibertyError, RingError):
         raise
     except ValueError as error:

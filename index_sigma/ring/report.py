@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from .predict import RingError, longest, predict_tree, read, slowest_stage
+from .predict import RingError, longest, predict, read, slowest_stage
 from .rings import RINGS, SINGLE_INPUT
 
 
@@ -57,11 +57,11 @@ def run(paths, names=None, wire=None, log=sys.stdout, out=None, command=None):
     predictions = {name: [] for name in names}
     for path, tree in trees:
         for name in names:
-            prediction = predict_tree(tree, RINGS[name], wire, True, path)
+            prediction = predict(path, RINGS[name], wire, True, tree)
             predictions[name].append(prediction)
             say(line(prediction))
             if name in SINGLE_INPUT:
-                single = predict_tree(tree, SINGLE_INPUT[name], wire, False, path)
+                single = predict(path, SINGLE_INPUT[name], wire, False, tree)
                 say(f"ring {name} on {single.library} timed with the single-input "
                     f"{SINGLE_INPUT[name].pin} arc of {single.cell}: period "
                     f"{single.period * 1e3:.2f} ps "

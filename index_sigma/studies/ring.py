@@ -6,6 +6,7 @@ from pathlib import Path
 
 from ..char.flow import library_file
 from ..ring import RINGS, STAGES, predict
+from ..ring.predict import read
 from ..ring.report import wire_text
 from ..spice import pool
 from . import StudyError, ring_reference, study
@@ -76,10 +77,11 @@ def key_of(name, corner, wires):
 
 
 def simulate(runs, build, log=sys.stderr):
-    """References of the runs asked for in one pool run, mux2_4's first because they are the
-    longest, by key_of."""
+    """References of the runs asked for in one pool run, the longest windows first, by
+    key_of."""
     jobs, keys = [], []
-    for name, wires, corners in sorted(runs, key=lambda run: run[0] != "mux2_4"):
+    for name, wires, corners in sorted(runs,
+                                       key=lambda run: -ring_reference.window(RINGS[run[0]]).stop):
         jobs += ring_reference.jobs(RINGS[name], corners, build, [wire * 1e-12 for wire in wires])
         keys += [key_of(name, corner, wires) for corner in corners]
     answers = pool.run(jobs, Path(build) / "run", "ring references", log)
@@ -144,7 +146,7 @@ def rerun_rows(references, rerun, tolerance=RERUN_TOLERANCE):
 
 @study("ring")
 def main(library="lib", build="build", corners=None, cells=None, summary=None, log=sys.stdout):
-    asked = corners
+    whole = not cells and not corners
     rings, corners = chosen(cells, corners)
     runs = cases(rings, corners)
 
@@ -164,8 +166,8 @@ def main(library="lib", build="build", corners=None, cells=None, summary=None, l
                              f"{missing[0][1]}; make lib writes it")
         # a run cut by cell or corner, as the planted fault's, judges the committed figures only
         again = [(name, wires, [corner]) for name, wires, run_corners in runs
-                 for corner in run_corners if (name, corner) in RERUN and not any(wires)
-                 and not cells and not asked]
+                 for corner in run_corners if whole and (name, corner) in RERUN
+                 and not any(wires)]
         if again:
             rows = rerun_rows(references, simulate(again, build))
         for row in rows:
@@ -176,11 +178,13 @@ def main(library="lib", build="build", corners=None, cells=None, summary=None, l
             if not row["pass"]:
                 print(f"ring MISS: {row['ring']} {row['corner']} reference run again", file=log)
 
-    # predicted against simulated
+    # predicted against simulated, each library parsed once
     judged = []
+    trees = {corner: read(library_file(library, corner)) for corner in corners}
     for name, wires, run_corners in runs:
         for corner in run_corners:
-            prediction = predict(library_file(library, corner), RINGS[name], wires)
+            prediction = predict(library_file(library, corner), RINGS[name], wires,
+                                 tree=trees[corner])
             reference = references[key_of(name, corner, wires)]
             row = judge(name, corner, wires, prediction.period * 1e-9, reference["period"])
             row["reference"] = reference
