@@ -29,7 +29,9 @@ A worker takes one sample of one cell at a time. It runs ``setseed`` and ``mc_so
 transients of every point of every corner, with the point's input levels, loads, gmin and
 temperature set again at each run, because ``mc_source`` drops every ``alter``. One draw thus
 serves all five corners. The transients of a sample are sized from the nominal point, without a
-scout run.
+scout run. A worker keeps its bench loaded from one sample to the next, and the studies' own
+loop loads its bench once for ten samples, because the draw of a sample depends on its seed
+alone. The sigma grid study holds the two to each other sample by sample in every CI run.
 
 Each input edge of a sample point gets a transient of its own. It starts from the DC operating
 point of the input vector before the edge and ends soon after the output has passed its far
@@ -123,7 +125,9 @@ Checks
        stored samples reduced by the study's own code, and the samples of entry (0, 0) of each
        table against the study's own sample loop with the cache bypassed. Every other cell and
        corner with LVF at the entry of ``lib/CORNER/sigma_entries.toml`` (the largest sigma when
-       ``make lib`` wrote it) against a same-seed rerun by the study's own loop
+       ``make lib`` wrote it) against a same-seed rerun by the study's own loop. A group without
+       ``when`` is rerun in each of its states, and the entry is taken from the state whose
+       nominal value the study itself finds largest, which must be the listed one
      - one unit of the tenth written digit, 1e-9 of each sample, 1% of early and late sigma
    * - ``sigma_off_grid``
      - interpolated early and late sigma against a same-seed direct Monte Carlo at three fixed
@@ -136,9 +140,10 @@ Checks
        own (``decks/sigma_check.sp``) with seeds 5000 + k, measured by ngspice's ``meas``
      - 30%, and the written rise and fall must differ by more than 30%
    * - ``sigma_path``
-     - OpenSTA's late and early arrival on inv_8 driving the tied nand3_1 in
-       ``sta::set_pocv_mode normal`` against the sum of the table means plus and minus 3 times the
-       root sum of squares of the looked-up late or early sigmas
+     - OpenSTA's late and early arrival on inv_8 driving the tied nand3_1, and on inv_8 driving
+       xnor2_1's pin A with pin B held at 0 and at 1, in ``sta::set_pocv_mode normal``, against
+       the sum of the table means plus and minus 3 times the root sum of squares of the
+       looked-up late or early sigmas of the group that holds
      - 2e-6 ns
    * - ``sample_step``
      - early and late sigma of every delay and transition of every arc that an LVF cell

@@ -211,9 +211,19 @@ within 2e-6 ns, two units of the sixth printed digit, and the stage edges must m
 report's. A library without the early and late delay sigma tables of both stages is an error,
 never a pass.
 
-``tests/test_sigma_path.py`` writes the two cells of the committed tt_027C_1v80 library with
+The netlist also places a second inv_8 driving pin A of ``sky130_fd_sc_hd__xnor2_1``, whose
+pin B is driven by port ``b``, and the study times that path from ``c`` to ``z`` twice, with
+``b`` held at 0 and at 1 by ``set_case_analysis``. Default arcs are disabled with
+``set sta_cond_default_arcs_enabled 0``, so that OpenSTA times only the ``when`` group that
+holds for the held level: ``when : "!B"``, negative unate, with ``b`` at 0, and ``when : "B"``,
+positive unate, with ``b`` at 1. The hand sum takes the means and sigmas of that group, and its
+figures are held to the same 2e-6 ns. An xnor2_1 without the sigma tables of that group, or
+without a ``when`` group on the arc, is an error.
+
+``tests/test_sigma_path.py`` writes the three cells of the committed tt_027C_1v80 library with
 made-up sigma tables on an index of their own, different for early and late and for rise and
-fall, and runs the study on it. The same arrivals must miss the bound when the hand sum swaps
-early and late, swaps rise and fall, takes the arcs as positive unate or swaps the rise and
-fall capacitance of the tied cell's pin. The figures are written to
-``build/reports/sigma_path.json``.
+fall, and runs the study on it. xnor2_1's group without ``when`` gets a larger sigma than
+either ``when`` group there. The same arrivals must miss the bound when the hand sum swaps
+early and late, swaps rise and fall, turns the sense of a stage, swaps the rise and fall
+capacitance of the tied cell's pin, or takes xnor2_1's sigma from the group without ``when`` or
+from the other ``when`` group. The figures are written to ``build/reports/sigma_path.json``.

@@ -299,14 +299,21 @@ def test_simulate_passes_the_transient_to_every_sample(library, monkeypatch):
     def run(jobs, root, label, log=None):
         if "nominal" in label:
             return [[({}, "settle") for _ in args[2]] for _, args in jobs]
-        runs.append([(function, args[6:]) for function, args in jobs])
-        return [[{table: 1e-11 for table in TABLES} for _ in args[5]] for _, args in jobs]
+        runs.append([(function, args[4], args[6:]) for function, args in jobs])
+        return [[[{table: 1e-11 * (number + 1) for table in TABLES} for _ in args[5]]
+                 for number in args[4]] for _, args in jobs]
 
     monkeypatch.setattr(sigma.pool, "run", run)
-    sigma.simulate({CELL: (entry, settings, [point])}, build, None, 2)
-    sigma.simulate({CELL: (entry, settings, [point])}, build, None, 2, transient="former",
-                   step_share=4)
-    assert runs == [[(sigma.rerun, ("edge", 1))] * 2, [(sigma.rerun, ("former", 4))] * 2]
+    found = sigma.simulate({CELL: (entry, settings, [point])}, build, None, 2)
+    assert found[CELL][point.key][0]["cell_rise"] == [1e-11, 2e-11]
+    found = sigma.simulate({CELL: (entry, settings, [point])}, build, None, 25,
+                           transient="former", step_share=4)
+    assert found[CELL][point.key][0]["cell_fall"] == [1e-11 * (number + 1)
+                                                      for number in range(25)]
+    assert runs == [[(sigma.rerun, [0, 1], ("edge", 1))],
+                    [(sigma.rerun, list(range(0, 10)), ("former", 4)),
+                     (sigma.rerun, list(range(10, 20)), ("former", 4)),
+                     (sigma.rerun, list(range(20, 25)), ("former", 4))]]
 
 
 def test_rerun_passes_the_transient_to_the_bench(monkeypatch):
@@ -320,7 +327,7 @@ def test_rerun_passes_the_transient_to_the_bench(monkeypatch):
             pass
 
         def output(self, commands, where):
-            pass
+            taken.append(commands[0])
 
         def sample_arc(self, arc, point, settle, transient="edge", step_share=1):
             taken.append((arc.label, settle, transient, step_share))
@@ -330,9 +337,12 @@ def test_rerun_passes_the_transient_to_the_bench(monkeypatch):
     monkeypatch.setattr(sigma.pool, "engine", lambda: None)
     entry = flow.cell_entries(names=[CELL])[0]
     point = samples.Point(CORNER, 27.0, "A_Y", 1e-11, 1e-15)
-    sigma.rerun(entry, "models", None, 1.8, 0, [(point, "settle")])
-    sigma.rerun(entry, "models", None, 1.8, 0, [(point, "settle")], "former", 4)
-    assert taken == [("A_Y", "settle", "edge", 1), ("A_Y", "settle", "former", 4)]
+    assert sigma.rerun(entry, "models", None, 1.8, [0], [(point, "settle")]) == [[{}]]
+    assert sigma.rerun(entry, "models", None, 1.8, [7, 3], [(point, "settle")], "former",
+                       4) == [[{}], [{}]]
+    assert taken == ["setseed 1000", ("A_Y", "settle", "edge", 1),
+                     "setseed 1007", ("A_Y", "settle", "former", 4),
+                     "setseed 1003", ("A_Y", "settle", "former", 4)]
 
 
 # simulator

@@ -4,6 +4,7 @@ from dataclasses import replace
 import pytest
 
 from index_sigma.char import flow, lvf, samples
+from index_sigma.char.bench import CellSpec
 from index_sigma.liberty import edit, writer
 from index_sigma.liberty.header import header_from_tree
 from index_sigma.liberty.reader import cell_tables, read_library
@@ -199,3 +200,136 @@ def test_an_entry_list_that_disagrees_with_the_library_fails(folders):
                                              "table = \"fall_transition\""))
     with pytest.raises(StudyError, match="in the list and"):
         sigma_grid.main(library=library, build=build, corners=[RERUN])
+
+
+# groups without when
+
+XNOR = "sky130_fd_sc_hd__xnor2_1"
+
+# made-up nominal rise_transition (s) of two states over a 3 by 3 table, whose order swaps
+# inside it, and the state that each entry must be taken from by hand
+STATE_NOMINALS = {"A_Y_B0": [[30e-12, 41e-12, 90e-12], [33e-12, 47e-12, 99e-12],
+                             [52e-12, 61e-12, 120e-12]],
+                  "A_Y_B1": [[29e-12, 43e-12, 88e-12], [35e-12, 46e-12, 101e-12],
+                             [50e-12, 64e-12, 119e-12]]}
+HAND_STATES = [["A_Y_B0", "A_Y_B1", "A_Y_B0"], ["A_Y_B1", "A_Y_B0", "A_Y_B1"],
+               ["A_Y_B0", "A_Y_B1", "A_Y_B0"]]
+
+
+def test_the_slowest_state_is_taken_entry_by_entry_as_by_hand():
+    for i, row in enumerate(HAND_STATES):
+        for j, state in enumerate(row):
+            forward = [(label, {"rise_transition": values[i][j]})
+                       for label, values in STATE_NOMINALS.items()]
+            assert sigma_grid.slowest_state(forward, "rise_transition") == state
+            assert sigma_grid.slowest_state(forward[::-1], "rise_transition") == state
+
+
+def test_a_tie_takes_the_first_state_in_group_order():
+    tied = [("A_Y_B1", {"cell_fall": 5e-11}), ("A_Y_B0", {"cell_fall": 5e-11})]
+    assert sigma_grid.slowest_state(tied, "cell_fall") == "A_Y_B1"
+    assert sigma_grid.slowest_state(tied[::-1], "cell_fall") == "A_Y_B0"
+
+
+@pytest.mark.parametrize("nominal", [{}, {"cell_fall": float("nan")}, {"cell_fall": "5e-11"},
+                                     None], ids=["missing", "nan", "text", "none"])
+def test_a_state_without_a_nominal_value_fails(nominal):
+    with pytest.raises(StudyError, match="no nominal cell_fall"):
+        sigma_grid.slowest_state([("A_Y_B0", {"cell_fall": 5e-11}), ("A_Y_B1", nominal)],
+                                 "cell_fall")
+
+
+# the state whose samples are slower at the rerun entry, and its share of the other's
+STATE_SCALES = {"A_Y_B0": 0.8, "A_Y_B1": 1.0, "B_Y_A0": 0.9, "B_Y_A1": 1.0}
+
+
+def state_samples(label, corner, slew, load):
+    return {table: [value * STATE_SCALES[label] for value in values]
+            for table, values in made_up_samples(corner, slew, load).items()}
+
+
+def xnor_library(folder, corner, slower):
+    """xnor2_1 of the committed library with made-up LVF, whose groups without when take the
+    samples of the states in slower."""
+    committed = flow.library_file(ROOT / "lib", corner)
+    tree = edit.subset(read_library(committed), [XNOR], lvf=False)
+    header = header_from_tree(tree, committed)
+    cell = cell_tables(tree, XNOR, committed)
+    groups = CellSpec.from_entry(flow.cell_entries(names=[XNOR])[0]).groups
+
+    def sigmas_of(label):
+        sigmas = {}
+        for table in TABLES:
+            rows = {"early": [], "late": []}
+            for slew in SLEWS:
+                pairs = [lvf.early_late(state_samples(label, corner, slew, load)[table])
+                         for load in LOADS]
+                for position, kind in enumerate(lvf.KINDS):
+                    rows[kind].append([pair[position] * 1e9 for pair in pairs])
+            for kind in lvf.KINDS:
+                sigmas[(table, kind)] = writer.Table([value * 1e9 for value in SLEWS],
+                                                     [value * 1e12 for value in LOADS],
+                                                     rows[kind])
+        return sigmas
+
+    pins = []
+    for pin in cell.pins:
+        timings = []
+        for timing in pin.timings:
+            group = next(group for group in groups if group.input == timing.related_pin and
+                         group.when == timing.when)
+            label = group.arcs[0].label if len(group.arcs) == 1 else slower[group.input]
+            timings.append(replace(timing, sigmas=sigmas_of(label)))
+        pins.append(replace(pin, timings=timings))
+    conditions = writer.OperatingConditions(corner, 1.0, flow.CORNERS[corner].temp, 1.8)
+    library = writer.Library(f"index_sigma__{corner}", header, conditions,
+                             [replace(cell, pins=pins)])
+    writer.write_library(library, flow.library_file(folder, corner), "made-up LVF for a test")
+
+    # the largest entry listed in a group without when
+    slew, load = SLEWS[-1], LOADS[-1]
+    early, late = lvf.early_late(state_samples(slower["A"], corner, slew, load)["cell_rise"])
+    flow.write_sigma_entries(flow.library_file(folder, corner).with_name("sigma_entries.toml"),
+                             corner, {XNOR: {"group": "A_Y", "arc": slower["A"],
+                                             "table": "cell_rise", "slew": slew, "load": load,
+                                             "early": early, "late": late}})
+
+
+def state_simulate(order):
+    """The study's own loop, answered with each state's made-up samples and nominal
+    cell_rise in the given order, slowest first."""
+    def simulate(points, build, log=None, count=100):
+        return {name: {item.key: (state_samples(item.arc, item.corner, item.slew, item.load),
+                                  {"cell_rise": 60e-12 - 10e-12 * order.index(item.arc)})
+                       for item in cell_points}
+                for name, (_, _, cell_points) in points.items()}
+    return simulate
+
+
+@pytest.mark.parametrize("slower", ["A_Y_B0", "A_Y_B1"])
+def test_a_group_without_when_is_rerun_in_the_state_that_the_study_finds_slowest(
+        tmp_path, monkeypatch, slower):
+    library, build = tmp_path / "lib", tmp_path / "build"
+    xnor_library(library, RERUN, {"A": slower, "B": "B_Y_A1"})
+    other = "A_Y_B1" if slower == "A_Y_B0" else "A_Y_B0"
+
+    # the study's nominal order agrees with the list
+    monkeypatch.setattr(sigma_grid, "simulate", state_simulate([slower, other]))
+    rows = sigma_grid.main(library=library, build=build, corners=[RERUN], cells=[XNOR])
+    assert [(row["arc"], row["pass"]) for row in rows] == [(slower, True), (slower, True)]
+
+    # it does not, so the other state's samples are taken and miss
+    monkeypatch.setattr(sigma_grid, "simulate", state_simulate([other, slower]))
+    rows = sigma_grid.main(library=library, build=build, corners=[RERUN], cells=[XNOR])
+    assert [(row["arc"], row["pass"]) for row in rows] == [(other, False), (other, False)]
+    assert all(f"own state {other}, listed {slower}" in row["where"] for row in rows)
+
+
+def test_a_listed_state_outside_its_group_fails(tmp_path, monkeypatch):
+    library, build = tmp_path / "lib", tmp_path / "build"
+    xnor_library(library, RERUN, {"A": "A_Y_B1", "B": "B_Y_A1"})
+    path = flow.library_file(library, RERUN).with_name("sigma_entries.toml")
+    path.write_text(path.read_text().replace('arc = "A_Y_B1"', 'arc = "B_Y_A1"'))
+    monkeypatch.setattr(sigma_grid, "simulate", state_simulate(["A_Y_B1", "A_Y_B0"]))
+    with pytest.raises(StudyError, match="A_Y has no state B_Y_A1"):
+        sigma_grid.main(library=library, build=build, corners=[RERUN], cells=[XNOR])

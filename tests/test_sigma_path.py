@@ -15,19 +15,26 @@ from conftest import ROOT
 
 CORNER = sigma_path.CORNER
 COMMITTED = library_file(ROOT / "lib", CORNER)
-CELLS = [cell for _, cell, _, _ in sigma_path.STAGES]
+INV, TIED, XNOR = sigma_path.INV, sigma_path.TIED, sigma_path.XNOR
+CELLS = sorted({cell for path in sigma_path.PATHS for _, cell, *_ in path.stages})
+TIED_PATH, LOW_PATH, HIGH_PATH = sigma_path.PATHS
 
 # made-up sigma as a share of the nominal table, different for every table and sigma_type
 SHARES = {("cell_rise", "early"): 0.03, ("cell_rise", "late"): 0.05,
           ("cell_fall", "early"): 0.04, ("cell_fall", "late"): 0.07,
           ("rise_transition", "early"): 0.02, ("rise_transition", "late"): 0.035,
           ("fall_transition", "early"): 0.025, ("fall_transition", "late"): 0.045}
-SCALES = {"sky130_fd_sc_hd__inv_8": 1.0, "index_sigma_nand3_1_tied": 1.3}
+SCALES = {INV: 1.0, TIED: 1.3, XNOR: 1.1}
+
+# xnor2_1's group without when takes the largest nominal of its states and the largest share
+# here, so its sigma stands well above either when group's
+WHEN_SCALES = {None: 1.0, "!B": 0.6, "B": 0.45, "!A": 0.6, "A": 0.45}
 
 # made-up index of the sigma tables, coarser than the nominal one (ns, pF)
 SIGMA_INDEX_1 = [0.01, 0.035, 0.1225, 0.4286, 1.5]
-SIGMA_INDEX_2 = {"sky130_fd_sc_hd__inv_8": [0.0005, 0.00345, 0.00853, 0.0588, 1.13],
-                 "index_sigma_nand3_1_tied": [0.0005, 0.00206, 0.00527, 0.03497, 0.144]}
+SIGMA_INDEX_2 = {INV: [0.0005, 0.00345, 0.00853, 0.0588, 1.13],
+                 TIED: [0.0005, 0.00206, 0.00527, 0.03497, 0.144],
+                 XNOR: [0.0005, 0.00241, 0.00612, 0.0202, 0.0695]}
 
 
 def made_up_sigmas(timing, cell, wanted):
@@ -35,32 +42,39 @@ def made_up_sigmas(timing, cell, wanted):
     every entry, the corners among them, different."""
     sigmas = {}
     for key, share in SHARES.items():
-        if not wanted(cell, key):
+        if not wanted(cell, timing.when, key):
             continue
         nominal = getattr(timing, key[0])
         index_2 = SIGMA_INDEX_2[cell]
-        scale = SCALES[cell] * share
+        scale = SCALES[cell] * WHEN_SCALES[timing.when] * share
         values = [[scale * table_lookup(nominal, slew, load) + 1e-4 * (1 + i + 3 * j)
                    for j, load in enumerate(index_2)] for i, slew in enumerate(SIGMA_INDEX_1)]
         sigmas[key] = writer.Table(SIGMA_INDEX_1, index_2, values)
     return sigmas
 
 
-def made_up_library(folder, wanted=lambda cell, key: True):
-    """The path's two cells of the committed library with made-up LVF tables, written as the
-    corner's library under folder."""
+def made_up_library(folder, wanted=lambda cell, when, key: True,
+                    keep=lambda cell, timing: True):
+    """The cells of the paths from the committed library with made-up LVF tables, written as
+    the corner's library under folder. keep drops timing groups, wanted drops sigma tables."""
     tree = edit.subset(read_library(COMMITTED), CELLS)
     header = header_from_tree(tree, COMMITTED)
     cells = []
     for name in cell_names(tree):
         cell = cell_tables(tree, name, COMMITTED)
         pins = [replace(pin, timings=[replace(timing, sigmas=made_up_sigmas(timing, name, wanted))
-                                      for timing in pin.timings])
+                                      for timing in pin.timings if keep(name, timing)])
                 for pin in cell.pins]
         cells.append(replace(cell, pins=pins))
     library = writer.Library(header.library_name, header, header.operating_conditions[0], cells)
     return writer.write_library(library, library_file(folder, CORNER),
                                 "made-up LVF for the sigma path tests")
+
+
+def xnor_groups(path):
+    """xnor2_1's A to Y timing groups of a library by their when."""
+    cell = cell_tables(read_library(path), XNOR, path)
+    return {timing.when: timing for timing in cell.pin("Y").timings if timing.related_pin == "A"}
 
 
 @pytest.fixture(scope="module")
@@ -73,12 +87,34 @@ def timed(tmp_path_factory):
     return path, rows, text, folder / "build"
 
 
+def judged(path, text, change=lambda timed_path, arc: arc):
+    """Rows of every report judged against hand sums of the library's arcs, each arc passed
+    through change first."""
+    tree = read_library(path)
+    reports = sigma_path.reports_of(text, CORNER)
+    rows = []
+    for timed_path in sigma_path.PATHS:
+        arcs = [change(timed_path, arc) for arc in sigma_path.arcs_of(tree, path, timed_path)]
+        for path_delay in sigma_path.SIGMA_TYPES:
+            for edge in sigma_path.EDGES:
+                report, sigmas = reports[(timed_path.name, path_delay, edge)]
+                hand = sigma_path.hand_sum(arcs, edge, path_delay)
+                rows.append(sigma_path.judge(CORNER, timed_path, path_delay, edge, report,
+                                             sigmas, hand))
+    return rows
+
+
+def missed(row):
+    return not row["pass"] and abs(row["difference_ns"]) > 10 * row["bound_ns"]
+
+
 # the study on a made-up library
 
 def test_opensta_arrivals_equal_the_hand_sums(timed):
     _, rows, _, build = timed
-    assert [(row["path_delay"], row["edge"]) for row in rows] == [
-        ("max", "rise"), ("max", "fall"), ("min", "rise"), ("min", "fall")]
+    assert [(row["path"], row["path_delay"], row["edge"]) for row in rows] == [
+        (path.name, path_delay, edge) for path in sigma_path.PATHS
+        for path_delay in ("max", "min") for edge in ("rise", "fall")]
     assert all(row["pass"] for row in rows)
     for row in rows:
         assert abs(row["difference_ns"]) <= sigma_path.BOUND_NS
@@ -86,14 +122,16 @@ def test_opensta_arrivals_equal_the_hand_sums(timed):
         assert row["hand_ns"] == pytest.approx(row["mean_ns"] + sign * 3 * row["sigma_ns"],
                                                rel=1e-12)
     written = json.loads((build / "reports" / "sigma_path.json").read_text())
-    assert [figure["pass"] for figure in written["figures"]] == [True] * 4
+    assert [figure["pass"] for figure in written["figures"]] == [True] * 12
+    assert {figure["path"]: figure["held"] for figure in written["figures"]} == {
+        "a to y": {}, "c to z, b at 0": {"b": 0}, "c to z, b at 1": {"b": 1}}
 
 
-def test_both_inverting_stages_turn_the_edge(timed):
+def test_each_stage_edge_follows_its_timing_sense(timed):
     _, rows, _, _ = timed
     for row in rows:
         flipped = "fall" if row["edge"] == "rise" else "rise"
-        expected = [flipped, row["edge"]]
+        expected = [flipped, flipped if row["path"] == HIGH_PATH.name else row["edge"]]
         assert [stage["edge"] for stage in row["stages"]] == expected
         assert [stage["sta_edge"] for stage in row["stages"]] == expected
 
@@ -105,13 +143,34 @@ def test_opensta_stage_sigmas_are_the_written_tables_looked_up(timed):
             assert stage["sta_sigma_ns"] == pytest.approx(stage["sigma_ns"], rel=0, abs=2e-6)
 
 
-def _swap_kinds(arc):
+@pytest.mark.parametrize("timed_path, when, sense", [(LOW_PATH, "!B", "negative_unate"),
+                                                     (HIGH_PATH, "B", "positive_unate")],
+                         ids=["b at 0", "b at 1"])
+def test_xnor_stage_takes_the_when_group_of_the_held_level(timed, timed_path, when, sense):
+    path, rows, _, _ = timed
+    groups = xnor_groups(path)
+    assert groups[when].timing_sense == sense and groups[None].timing_sense == "non_unate"
+    for row in rows:
+        if row["path"] != timed_path.name:
+            continue
+        stage = row["stages"][1]
+        assert (stage["instance"], stage["when"]) == ("u4", when)
+        table = f"cell_{stage['edge']}"
+        key = (table, row["sigma_type"])
+        own = table_lookup(groups[when].sigmas[key], stage["slew_ns"], stage["load_pf"])
+        default = table_lookup(groups[None].sigmas[key], stage["slew_ns"], stage["load_pf"])
+        assert stage["sigma_ns"] == pytest.approx(own, rel=1e-12)
+        assert stage["sta_sigma_ns"] == pytest.approx(own, rel=0, abs=2e-6)
+        assert abs(stage["sta_sigma_ns"] - default) > 10 * sigma_path.BOUND_NS
+
+
+def _swap_kinds(timed_path, arc):
     other = {"early": "late", "late": "early"}
     sigmas = {(table, other[kind]): value for (table, kind), value in arc.timing.sigmas.items()}
     return replace(arc, timing=replace(arc.timing, sigmas=sigmas))
 
 
-def _swap_edges(arc):
+def _swap_edges(timed_path, arc):
     other = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
              "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
     timing = arc.timing
@@ -120,37 +179,73 @@ def _swap_edges(arc):
     return replace(arc, timing=replace(timing, sigmas=sigmas, **tables))
 
 
-def _swap_sense(arc):
-    return replace(arc, timing=replace(arc.timing, timing_sense="positive_unate"))
+def _swap_sense(timed_path, arc):
+    other = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}
+    return replace(arc, timing=replace(arc.timing, timing_sense=other[arc.timing.timing_sense]))
 
 
-def _swap_loads(arc):
+def _swap_loads(timed_path, arc):
     return replace(arc, loads={"rise": arc.loads["fall"], "fall": arc.loads["rise"]})
 
 
+def test_the_study_passes_with_the_written_groups(timed):
+    path, _, text, _ = timed
+    assert all(row["pass"] for row in judged(path, text))
+
+
+# the load swap changes only stage 1's load, which moves the path least
 @pytest.mark.parametrize("swap", [_swap_kinds, _swap_edges, _swap_sense, _swap_loads],
                          ids=["early and late", "rise and fall", "sense", "pin capacitance"])
 def test_a_hand_sum_with_a_swap_misses(timed, swap):
     path, _, text, _ = timed
-    arcs = sigma_path.arcs_of(read_library(path), path)
-    reports = sigma_path.reports_of(text, CORNER)
-    for (path_delay, edge), (report, sigmas) in reports.items():
-        hand = sigma_path.hand_sum(arcs, edge, path_delay)
-        assert sigma_path.judge(CORNER, path_delay, edge, report, sigmas, hand)["pass"]
+    assert all(missed(row) for row in judged(path, text, swap))
 
-    # the load swap changes only stage 1's load, which moves the path least
-    misses = []
-    for (path_delay, edge), (report, sigmas) in reports.items():
-        hand = sigma_path.hand_sum([swap(arc) for arc in arcs], edge, path_delay)
-        row = sigma_path.judge(CORNER, path_delay, edge, report, sigmas, hand)
-        misses.append(not row["pass"] and abs(row["difference_ns"]) > 10 * row["bound_ns"])
-    assert all(misses)
+
+@pytest.mark.parametrize("whole", [False, True], ids=["its sigmas", "its tables"])
+def test_a_hand_sum_with_the_group_without_when_misses(timed, whole):
+    path, _, text, _ = timed
+    default = xnor_groups(path)[None]
+
+    def change(timed_path, arc):
+        if arc.cell != XNOR:
+            return arc
+        if whole:
+            timing = replace(default, timing_sense=arc.timing.timing_sense)
+        else:
+            timing = replace(arc.timing, sigmas=default.sigmas)
+        return replace(arc, timing=timing)
+
+    rows = [row for row in judged(path, text, change) if row["path"] != TIED_PATH.name]
+    assert len(rows) == 8 and all(missed(row) for row in rows)
+
+
+def test_a_hand_sum_with_the_other_when_group_misses(timed):
+    path, _, text, _ = timed
+    groups = xnor_groups(path)
+    other = {"!B": "B", "B": "!B"}
+
+    def change(timed_path, arc):
+        if arc.cell != XNOR:
+            return arc
+        sigmas = groups[other[arc.timing.when]].sigmas
+        return replace(arc, timing=replace(arc.timing, sigmas=sigmas))
+
+    rows = [row for row in judged(path, text, change) if row["path"] != TIED_PATH.name]
+    assert len(rows) == 8 and all(missed(row) for row in rows)
+
+
+def test_the_group_without_when_cannot_be_summed(timed):
+    path, _, text, _ = timed
+    default = xnor_groups(path)[None]
+    with pytest.raises(StudyError, match="xnor2_1 A to Y is non_unate"):
+        judged(path, text, lambda timed_path, arc: arc if arc.cell != XNOR else
+               replace(arc, timing=default))
 
 
 # libraries the study cannot judge
 
 def test_a_library_without_sigma_tables_fails(tmp_path):
-    made_up_library(tmp_path / "lib", wanted=lambda cell, key: False)
+    made_up_library(tmp_path / "lib", wanted=lambda cell, when, key: False)
     with pytest.raises(StudyError, match="has no LVF sigma table for early cell_rise, late "
                                          "cell_rise, early cell_fall, late cell_fall"):
         sigma_path.main(library=tmp_path / "lib", build=tmp_path / "build")
@@ -158,10 +253,33 @@ def test_a_library_without_sigma_tables_fails(tmp_path):
 
 
 def test_one_missing_sigma_table_fails(tmp_path):
-    made_up_library(tmp_path / "lib", wanted=lambda cell, key: (
-        cell, key) != ("index_sigma_nand3_1_tied", ("cell_fall", "late")))
+    made_up_library(tmp_path / "lib", wanted=lambda cell, when, key: (
+        cell, key) != (TIED, ("cell_fall", "late")))
     with pytest.raises(StudyError, match="index_sigma_nand3_1_tied A to Y has no LVF sigma "
                                          "table for late cell_fall"):
+        sigma_path.main(library=tmp_path / "lib", build=tmp_path / "build")
+
+
+# the group without when keeps every sigma table in both cases
+@pytest.mark.parametrize("when, tables, words", [
+    ("!B", set(SHARES), "when !B has no LVF sigma table for early cell_rise, late cell_rise, "
+                        "early cell_fall, late cell_fall"),
+    ("B", {("cell_fall", "late")}, "when B has no LVF sigma table for late cell_fall"),
+])
+def test_an_xnor_when_group_without_sigma_fails(tmp_path, when, tables, words):
+    path = made_up_library(tmp_path / "lib", wanted=lambda cell, group, key: not (
+        cell == XNOR and group == when and key in tables))
+    assert set(xnor_groups(path)[None].sigmas) == set(SHARES)
+    with pytest.raises(StudyError, match=f"sky130_fd_sc_hd__xnor2_1 A to Y {words}"):
+        sigma_path.main(library=tmp_path / "lib", build=tmp_path / "build")
+    assert not (tmp_path / "build" / "reports" / "sigma_path.json").exists()
+
+
+def test_an_xnor_arc_without_when_groups_fails(tmp_path):
+    made_up_library(tmp_path / "lib", keep=lambda cell, timing: not (
+        cell == XNOR and timing.related_pin == "A" and timing.when))
+    with pytest.raises(StudyError, match="sky130_fd_sc_hd__xnor2_1 A to Y has no when group "
+                                         "for B 0$"):
         sigma_path.main(library=tmp_path / "lib", build=tmp_path / "build")
 
 
@@ -191,7 +309,11 @@ def _drop_first(text, test):
 
 
 @pytest.mark.parametrize("change, words", [
-    (lambda text: _drop_section(text, "min fall"), "no min fall report"),
+    (lambda text: _drop_section(text, "a to y min fall"), "no a to y min fall report"),
+    (lambda text: _drop_section(text, "c to z, b at 1 max rise"),
+     "no c to z, b at 1 max rise report"),
+    (lambda text: text.replace("sigma path c to z, b at 0 ", "sigma path c to z, b at 2 "),
+     "no c to z, b at 0 max rise report"),
     (lambda text: _drop_first(text, lambda line: line.endswith(" sigma")), "sigma rows at"),
     (lambda text: _drop_first(text, lambda line: line.endswith("data arrival time")),
      "no whole path"),
@@ -202,6 +324,10 @@ def _drop_first(text, test):
     (lambda text: text.replace(" sigma\n", " sigma\n garbled\n", 1),
      "sigma row is followed by"),
     (lambda text: text.replace(" u2/A ", " u3/A ", 1), "went through"),
+    (lambda text: text.replace(" u4/B ", " u4/A ").replace(" u4/A ", " u4/B ", 1),
+     "c to z, b at 0 max rise: OpenSTA went through u3/A u3/Y u4/B u4/Y"),
+    (lambda text: text.replace("Startpoint: c", "Startpoint: a", 1), "OpenSTA timed a to z"),
+    (lambda text: text[:text.index("sigma path c to z")], "no c to z, b at 0 max rise report"),
 ])
 def test_a_missing_or_garbled_report_fails(timed, change, words):
     _, _, text, _ = timed
@@ -217,7 +343,7 @@ def _plane(slope_slew, slope_load, offset):
                                             for load in index_2] for slew in index_1])
 
 
-def _arc(instance, offset, loads):
+def _arc(instance, offset, loads, sense="negative_unate"):
     tables = {"cell_rise": _plane(0.5, 10.0, offset), "cell_fall": _plane(0.2, 5.0, 2 * offset),
               "rise_transition": _plane(0.1, 4.0, 0.001),
               "fall_transition": _plane(0.3, 2.0, 0.002)}
@@ -225,7 +351,7 @@ def _arc(instance, offset, loads):
               ("cell_rise", "late"): _plane(0.02, 0.2, 0.002),
               ("cell_fall", "early"): _plane(0.03, 0.3, 0.003),
               ("cell_fall", "late"): _plane(0.04, 0.4, 0.004)}
-    timing = writer.Timing("A", "negative_unate", sigmas=sigmas, **tables)
+    timing = writer.Timing("A", sense, sigmas=sigmas, **tables)
     return sigma_path.Arc(instance, "cell", "A", "Y", timing, loads)
 
 
@@ -249,8 +375,61 @@ def test_hand_sum_follows_edges_slews_and_loads_through_both_stages():
     assert early["arrival_ns"] == pytest.approx(expected, rel=1e-12)
 
 
+def test_hand_sum_keeps_the_edge_through_a_positive_unate_stage():
+    arcs = [_arc("u3", 0.01, {"rise": 0.1, "fall": 0.1}),
+            _arc("u4", 0.02, {"rise": 0.004, "fall": 0.006}, "positive_unate")]
+    late = sigma_path.hand_sum(arcs, "rise", "max", transition=0.05, load=0.008, quantile=3.0)
+
+    # u3 falls into u4's fall load, and u4 falls too at u3's fall transition
+    slew = 0.002 + 0.3 * 0.05 + 2.0 * 0.006
+    means = [0.02 + 0.2 * 0.05 + 5.0 * 0.006, 0.04 + 0.2 * slew + 5.0 * 0.008]
+    sigmas = [0.004 + 0.04 * 0.05 + 0.4 * 0.006, 0.004 + 0.04 * slew + 0.4 * 0.008]
+    expected = sum(means) + 3.0 * math.sqrt(sigmas[0] ** 2 + sigmas[1] ** 2)
+    assert [stage["edge"] for stage in late["stages"]] == ["fall", "fall"]
+    assert late["arrival_ns"] == pytest.approx(expected, rel=1e-12)
+
+
 def test_a_non_unate_stage_fails():
     arc = _arc("u1", 0.01, {"rise": 0.1, "fall": 0.1})
     arc = replace(arc, timing=replace(arc.timing, timing_sense="non_unate"))
     with pytest.raises(StudyError, match="non_unate"):
         sigma_path.hand_sum([arc], "rise", "max")
+
+
+# the bound
+
+def _one_stage_report(arrival):
+    text = f"""Startpoint: c (input port)
+Endpoint: z (output port)
+Path Group: unconstrained
+Path Type: max
+
+        Cap        Slew       Delay   Variation        Time   Description
+---------------------------------------------------------------------------------------
+                           0.000000                0.000000 ^ input external delay
+   0.004000    0.100000    0.000000                0.000000 ^ c (in)
+               0.100000    0.000000                0.000000 ^ u4/A (sky130_fd_sc_hd__xnor2_1)
+                                       0.003000               sigma
+   0.005000    0.060000    {arrival:.6f}                {arrival:.6f} v u4/Y (xnor2_1)
+               0.060000    0.000000                {arrival:.6f} v z (out)
+                                                   {arrival:.6f}   data arrival time
+"""
+    return sigma_path.parse_variation(text, "max", "case")
+
+
+@pytest.mark.parametrize("share, passes", [(0.999, True), (1.001, False), (-0.999, True),
+                                           (-1.001, False)])
+def test_a_difference_just_past_the_bound_misses(share, passes):
+    report, sigmas = _one_stage_report(0.05)
+    hand = {"arrival_ns": 0.05 - share * sigma_path.BOUND_NS, "mean_ns": 0.041,
+            "sigma_ns": 0.003, "stages": [{"instance": "u4", "output": "Y", "edge": "fall"}]}
+    row = sigma_path.judge(CORNER, LOW_PATH, "max", "rise", report, sigmas, hand)
+    assert row["pass"] is passes
+    assert row["stages"][0]["sta_sigma_ns"] == 0.003
+
+
+def test_a_stage_edge_unlike_opensta_misses():
+    report, sigmas = _one_stage_report(0.05)
+    hand = {"arrival_ns": 0.05, "mean_ns": 0.041, "sigma_ns": 0.003,
+            "stages": [{"instance": "u4", "output": "Y", "edge": "rise"}]}
+    assert not sigma_path.judge(CORNER, HIGH_PATH, "max", "rise", report, sigmas, hand)["pass"]

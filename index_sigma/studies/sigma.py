@@ -14,6 +14,9 @@ KINDS = ("early", "late")
 NS = 1e9
 PF = 1e12
 
+# samples of one bench load in the study's own loop
+SAMPLES_PER_JOB = 10
+
 
 def early_late(values):
     """Early and late sigma of samples, in the study's own code: the root of twice the sum of
@@ -99,18 +102,22 @@ def settings_of(corner, build, names):
     return nldm.Settings(**{**settings.__dict__, "cache": None}), entries
 
 
-def rerun(entry, model_path, thresholds, vdd, number, tasks, transient="edge", step_share=1):
-    """The study's own sample loop for one sample: seed, draw and measure each (point, settle)
-    task on a bench of its own, with the sample transient and step share given."""
+def rerun(entry, model_path, thresholds, vdd, numbers, tasks, transient="edge", step_share=1):
+    """The study's own sample loop for the samples numbered in numbers: seed, draw and measure
+    each (point, settle) task on one bench of its own, with the sample transient and step share
+    given. Each sample's draw depends on its seed alone, so one load serves them all."""
     cell = CellSpec.from_entry(entry)
     corner = samples.Corner(f"{samples.SECTION} study", samples.SECTION, vdd, 27.0)
     bench = samples.SampleBench(pool.engine(), cell, corner, model_path, thresholds)
     bench.load()
-    bench.engine.output([f"setseed {samples.SEED_BASE + number}", "mc_source"],
-                        {"study sample": number})
     arcs = {arc.label: arc for arc in cell.arcs}
-    return [bench.sample_arc(arcs[point.arc], point, settle, transient, step_share)
-            for point, settle in tasks]
+    found = []
+    for number in numbers:
+        bench.engine.output([f"setseed {samples.SEED_BASE + number}", "mc_source"],
+                            {"study sample": number})
+        found.append([bench.sample_arc(arcs[point.arc], point, settle, transient, step_share)
+                      for point, settle in tasks])
+    return found
 
 
 def simulate(points, build, log=sys.stderr, count=SAMPLES, transient="edge", step_share=1):
@@ -144,9 +151,10 @@ def simulate(points, build, log=sys.stderr, count=SAMPLES, transient="edge", ste
     for name, (entry, settings, cell_points) in points.items():
         model_path = samples.model_file(entry, build / "models")
         tasks = [(point, settle[name][point.key]) for point in cell_points]
-        for number in range(count):
+        for start in range(0, count, SAMPLES_PER_JOB):
+            numbers = list(range(start, min(count, start + SAMPLES_PER_JOB)))
             jobs.append((rerun, (entry, str(model_path), settings.thresholds,
-                                 settings.corner.vdd, number, tasks, transient, step_share)))
+                                 settings.corner.vdd, numbers, tasks, transient, step_share)))
             owners.append((name, cell_points))
     label = f"sigma study: {count} samples"
     if (transient, step_share) != ("edge", 1):
@@ -154,9 +162,10 @@ def simulate(points, build, log=sys.stderr, count=SAMPLES, transient="edge", ste
     answers = pool.run(jobs, build / "run", label, log)
     found = {name: {} for name in points}
     for (name, cell_points), answer in zip(owners, answers):
-        for point, values in zip(cell_points, answer):
-            rows = found[name].setdefault(point.key, {table: [] for table in TABLES})
-            for table in TABLES:
-                rows[table].append(values[table])
+        for sample_values in answer:
+            for point, values in zip(cell_points, sample_values):
+                rows = found[name].setdefault(point.key, {table: [] for table in TABLES})
+                for table in TABLES:
+                    rows[table].append(values[table])
     return {name: {key: (rows, nominal[name][key]) for key, rows in cell_rows.items()}
             for name, cell_rows in found.items()}

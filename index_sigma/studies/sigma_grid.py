@@ -1,4 +1,5 @@
 import json
+import math
 import sys
 import tempfile
 import tomllib
@@ -130,9 +131,26 @@ def sampled(corner, entry_of, build, pairs, temp, log):
     return rows
 
 
+def slowest_state(nominals, table):
+    """The state of a group without when that an entry of table is taken from: the arc label
+    whose nominal value is largest, the first in group order on a tie. nominals is a list of
+    (arc label, {table: nominal value in s})."""
+    chosen, largest = None, None
+    for label, values in nominals:
+        value = values.get(table) if isinstance(values, dict) else None
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"state {label} has no nominal {table}, but {value!r}")
+        if largest is None or value > largest:
+            chosen, largest = label, value
+    if chosen is None:
+        raise StudyError(f"no state to take {table} from")
+    return chosen
+
+
 def reran(pairs_by_cell, library, build, log):
     """Rows of the cells and corners that CI has not simulated, each at the committed entry
-    of the largest sigma."""
+    of the largest sigma. A group without when is rerun in every state, and the study takes
+    the entry from the state that its own nominal values make slowest."""
     points, expected = {}, []
     for cell, corners in pairs_by_cell.items():
         entry = flow.cell_entries(names=[cell])[0]
@@ -144,10 +162,13 @@ def reran(pairs_by_cell, library, build, log):
             if cell not in rows:
                 raise StudyError(f"{listed} has no entry of {cell}")
             row = rows[cell]
-            timing = next((timing for group, timing in pairs if group.label == row["group"]),
-                          None)
+            group, timing = next(((group, timing) for group, timing in pairs
+                                  if group.label == row["group"]), (None, None))
             if timing is None:
                 raise StudyError(f"{listed}: {cell} has no LVF group {row['group']}")
+            labels = [arc.label for arc in group.arcs]
+            if row["arc"] not in labels:
+                raise StudyError(f"{listed}: {cell} {row['group']} has no state {row['arc']}")
             written = {}
             for kind in KINDS:
                 table = timing.sigmas[(row["table"], kind)]
@@ -162,21 +183,30 @@ def reran(pairs_by_cell, library, build, log):
                                      f"in the list and {value} in the library")
                 written[kind] = value
             temp = flow.CORNERS[corner].temp
-            point = samples.Point(corner, temp, row["arc"], row["slew"], row["load"])
+            states = [samples.Point(corner, temp, label, row["slew"], row["load"])
+                      for label in labels]
             settings, _, _ = flow.settings_for(corner, build, [cell])
-            points.setdefault(cell, (entry, settings, []))[2].append(point)
+            points.setdefault(cell, (entry, settings, []))[2].extend(states)
             expected.append((cell, corner, f"{corner} {row['group']} {row['table']} at "
                              f"{row['slew'] * 1e12:.4g} ps, {row['load'] * 1e15:.4g} fF",
-                             point, row["table"], written))
+                             states, row["arc"], row["table"], written))
     if not points:
         return []
     own = simulate(points, build, log)
     results = []
-    for cell, corner, where, point, table, written in expected:
-        early, late = early_late(own[cell][point.key][0][table])
+    for cell, corner, where, states, listed_arc, table, written in expected:
+        found = own[cell]
+        label = states[0].arc if len(states) == 1 else \
+            slowest_state([(point.arc, found[point.key][1]) for point in states], table)
+        point = next(point for point in states if point.arc == label)
+        early, late = early_late(found[point.key][0][table])
+        agreed = label == listed_arc
+        if not agreed:
+            where = f"{where} (own state {label}, listed {listed_arc})"
         for kind, value in zip(KINDS, (early, late)):
-            results.append({**judge_rerun(f"{where} {kind}", written[kind], value),
-                            "cell": cell, "corner": corner})
+            row = judge_rerun(f"{where} {kind}", written[kind], value)
+            results.append({**row, "pass": row["pass"] and agreed, "cell": cell,
+                            "corner": corner, "arc": label})
     return results
 
 

@@ -15,12 +15,36 @@ from .timed_path import timing_group
 CORNER = "tt_027C_1v80"
 EDGES = ("rise", "fall")
 
-# the path of sta/sigma_path.v, stage by stage as (instance, cell, input pin, output pin)
+INV = "sky130_fd_sc_hd__inv_8"
+TIED = "index_sigma_nand3_1_tied"
+XNOR = "sky130_fd_sc_hd__xnor2_1"
+
 NETLIST = design.STA / "sigma_path.v"
 TOP = "index_sigma_sigma_path"
-START, END = "a", "y"
-STAGES = (("u1", "sky130_fd_sc_hd__inv_8", "A", "Y"),
-          ("u2", "index_sigma_nand3_1_tied", "A", "Y"))
+
+
+@dataclass(frozen=True)
+class SigmaPath:
+    """A path of sta/sigma_path.v, the input ports that set_case_analysis holds on it, and its
+    stages as (instance, cell, input pin, output pin, levels of the other input pins)."""
+
+    name: str
+    start: str
+    end: str
+    held: dict
+    stages: tuple
+
+
+def xnor_path(level):
+    """c to z through xnor2_1's pin A, with b holding its pin B at level."""
+    return SigmaPath(f"c to z, b at {level}", "c", "z", {"b": level},
+                     (("u3", INV, "A", "Y", {}), ("u4", XNOR, "A", "Y", {"B": bool(level)})))
+
+
+# b at 0 takes the negative unate group (when !B) and b at 1 the positive unate one (when B)
+PATHS = (SigmaPath("a to y", "a", "y", {}, (("u1", INV, "A", "Y", {}),
+                                             ("u2", TIED, "A", "Y", {}))),
+         xnor_path(0), xnor_path(1))
 
 # constraints (ns, pF) and OpenSTA's sta_pocv_quantile
 INPUT_TRANSITION_NS = 0.1
@@ -43,8 +67,9 @@ _HEADINGS = re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Variation\s+Time\s+Description
 
 @dataclass(frozen=True)
 class Arc:
-    """One stage of the path as the library writes it, with the load that its input pin puts
-    on the driving net for each edge of that net (pF)."""
+    """One stage of a path as the library writes it, in the timing group that holds for its
+    side levels, with the load that its input pin puts on the driving net for each edge of that
+    net (pF)."""
 
     instance: str
     cell: str
@@ -54,22 +79,28 @@ class Arc:
     loads: dict
 
 
-def arcs_of(tree, library):
-    """The stages of the path from a parsed library. A stage without early and late delay
-    sigma tables raises StudyError."""
+def arcs_of(tree, library, path):
+    """The stages of a path from a parsed library, each with the timing group that holds for
+    its side levels. A stage without early and late delay sigma tables in that group raises
+    StudyError, and so does a held stage whose arc has no when group."""
     arcs = []
-    for instance, name, pin, output in STAGES:
+    for instance, name, pin, output, side in path.stages:
         try:
             cell = cell_tables(tree, name, library)
         except LibertyError as error:
             raise StudyError(f"{library}: {error}") from None
-        timing = timing_group(cell, pin, output, {}, f"{library} {name}")
+        timing = timing_group(cell, pin, output, side, f"{library} {name}")
+        if side and not timing.when:
+            levels = ", ".join(f"{side_pin} {int(level)}" for side_pin, level in side.items())
+            raise StudyError(f"{library}: {name} {pin} to {output} has no when group for "
+                             f"{levels}")
+        condition = f" when {timing.when}" if timing.when else ""
         missing = [f"{kind} {table}" for table in ("cell_rise", "cell_fall")
                    for kind in ("early", "late") if (table, kind) not in timing.sigmas]
         if missing:
-            raise StudyError(f"{library}: {name} {pin} to {output} has no LVF sigma table for "
-                             f"{', '.join(missing)}; the sigma path study needs a library with "
-                             "LVF")
+            raise StudyError(f"{library}: {name} {pin} to {output}{condition} has no LVF sigma "
+                             f"table for {', '.join(missing)}; the sigma path study needs a "
+                             "library with LVF")
 
         # OpenSTA takes the edge's own capacitance where the pin has one
         input_pin = cell.pin(pin)
@@ -108,7 +139,8 @@ def hand_sum(arcs, edge, path_delay, transition=INPUT_TRANSITION_NS, load=OUTPUT
         stage_load = arcs[number + 1].loads[edge] if number + 1 < len(arcs) else load
         table = f"cell_{edge}"
         stages.append({"instance": arc.instance, "cell": arc.cell, "output": arc.output,
-                       "edge": edge, "slew_ns": slew, "load_pf": stage_load,
+                       "when": arc.timing.when, "edge": edge, "slew_ns": slew,
+                       "load_pf": stage_load,
                        "mean_ns": table_lookup(getattr(arc.timing, table), slew, stage_load),
                        "sigma_ns": table_lookup(arc.timing.sigmas[(table, kind)], slew,
                                                 stage_load)})
@@ -161,73 +193,89 @@ def parse_variation(text, path_delay, where):
 
 
 def reports_of(text, where):
-    """The four reports of sta/sigma_path.tcl by (path delay, input edge), each checked to run
-    through the pins of the stages."""
+    """The reports of sta/sigma_path.tcl by (path name, path delay, input edge), each checked to
+    run through the pins of the path's stages."""
     sections = design.split_reports(text, "sigma path ", DONE)
-    expected = [f"{instance}/{pin}" for instance, _, input_pin, output in STAGES
-                for pin in (input_pin, output)]
-    outputs = {f"{instance}/{output}" for instance, _, _, output in STAGES}
     reports = {}
-    for path_delay in SIGMA_TYPES:
-        for edge in EDGES:
-            key = f"{path_delay} {edge}"
-            if key not in sections:
-                raise StudyError(f"{where}: OpenSTA gave no {key} report")
-            report, sigmas = parse_variation(sections[key], path_delay, f"{where} {key}")
-            if (report.start, report.end) != (START, END):
-                raise StudyError(f"{where} {key}: OpenSTA timed {report.start} to {report.end}")
-            pins = [point.pin for point in report.points if "/" in point.pin]
-            if pins != expected:
-                raise StudyError(f"{where} {key}: OpenSTA went through {' '.join(pins)}, not "
-                                 f"{' '.join(expected)}")
-            if set(sigmas) != outputs:
-                raise StudyError(f"{where} {key}: sigma rows at {' '.join(sorted(sigmas))}, "
-                                 f"not at {' '.join(sorted(outputs))}")
-            reports[(path_delay, edge)] = report, sigmas
+    for path in PATHS:
+        expected = [f"{instance}/{pin}" for instance, _, input_pin, output, _ in path.stages
+                    for pin in (input_pin, output)]
+        outputs = {f"{instance}/{output}" for instance, _, _, output, _ in path.stages}
+        for path_delay in SIGMA_TYPES:
+            for edge in EDGES:
+                key = f"{path.name} {path_delay} {edge}"
+                if key not in sections:
+                    raise StudyError(f"{where}: OpenSTA gave no {key} report")
+                report, sigmas = parse_variation(sections[key], path_delay, f"{where} {key}")
+                if (report.start, report.end) != (path.start, path.end):
+                    raise StudyError(f"{where} {key}: OpenSTA timed {report.start} to "
+                                     f"{report.end}")
+                pins = [point.pin for point in report.points if "/" in point.pin]
+                if pins != expected:
+                    raise StudyError(f"{where} {key}: OpenSTA went through {' '.join(pins)}, "
+                                     f"not {' '.join(expected)}")
+                if set(sigmas) != outputs:
+                    raise StudyError(f"{where} {key}: sigma rows at {' '.join(sorted(sigmas))}, "
+                                     f"not at {' '.join(sorted(outputs))}")
+                reports[(path.name, path_delay, edge)] = report, sigmas
     return reports
 
 
-def judge(corner, path_delay, edge, report, sigmas, hand, bound=BOUND_NS):
-    """One figure: OpenSTA's arrival against the hand sum, with the stage edges of both."""
+def judge(corner, path, path_delay, edge, report, sigmas, hand, bound=BOUND_NS):
+    """One figure: OpenSTA's arrival on a path against the hand sum, with the stage edges of
+    both."""
     stages = [{**stage, "sta_edge": report.stage(stage["instance"], stage["output"]).edge,
                "sta_sigma_ns": sigmas.get(f"{stage['instance']}/{stage['output']}")}
               for stage in hand["stages"]]
     edges = all(stage["sta_edge"] == stage["edge"] for stage in stages)
     difference = report.arrival - hand["arrival_ns"]
-    return {"corner": corner, "path_delay": path_delay, "sigma_type": SIGMA_TYPES[path_delay],
-            "edge": edge, "sta_ns": report.arrival, "hand_ns": hand["arrival_ns"],
-            "mean_ns": hand["mean_ns"], "sigma_ns": hand["sigma_ns"],
-            "difference_ns": difference, "bound_ns": bound, "stages": stages,
-            "pass": edges and abs(difference) <= bound}
+    return {"corner": corner, "path": path.name, "held": dict(path.held),
+            "path_delay": path_delay, "sigma_type": SIGMA_TYPES[path_delay], "edge": edge,
+            "sta_ns": report.arrival, "hand_ns": hand["arrival_ns"], "mean_ns": hand["mean_ns"],
+            "sigma_ns": hand["sigma_ns"], "difference_ns": difference, "bound_ns": bound,
+            "stages": stages, "pass": edges and abs(difference) <= bound}
 
 
 def run(library_path, corner_name, build="build", log=sys.stdout):
     library_path = Path(library_path)
     if not library_path.is_file():
         raise StudyError(f"no library at {library_path}")
-    arcs = arcs_of(read_library(library_path), library_path)
+    tree = read_library(library_path)
+    arcs = {path.name: arcs_of(tree, library_path, path) for path in PATHS}
 
     # OpenSTA in normal POCV mode
     folder = Path(build) / "sigma_path" / corner_name
     variables = {"library": library_path.resolve(), "netlist": NETLIST, "top": TOP,
-                 "from": START, "to": END, "input_transition": INPUT_TRANSITION_NS,
-                 "output_load": OUTPUT_LOAD_PF, "quantile": QUANTILE, "digits": design.DIGITS}
+                 "input_transition": INPUT_TRANSITION_NS, "output_load": OUTPUT_LOAD_PF,
+                 "quantile": QUANTILE, "digits": design.DIGITS,
+                 "paths": [[path.name, path.start, path.end,
+                            [word for port, level in path.held.items()
+                             for word in (port, int(level))]] for path in PATHS]}
     text = design.run_sta("sigma_path.tcl", variables, folder, "sigma_path", DONE)
     reports = reports_of(text, corner_name)
 
     # arrivals against hand sums
     results = []
-    for (path_delay, edge), (report, sigmas) in reports.items():
-        hand = hand_sum(arcs, edge, path_delay, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, QUANTILE)
-        row = judge(corner_name, path_delay, edge, report, sigmas, hand)
-        results.append(row)
-        edges = ", ".join(f"{stage['cell'].removeprefix('sky130_fd_sc_hd__')} {stage['edge']}"
-                          for stage in row["stages"])
-        print(f"sigma_path {corner_name} {row['sigma_type']} {edge} ({edges}): OpenSTA "
-              f"{row['sta_ns'] * 1e3:.3f} ps, hand sum {row['hand_ns'] * 1e3:.3f} ps (mean "
-              f"{row['mean_ns'] * 1e3:.3f} ps, sigma {row['sigma_ns'] * 1e3:.3f} ps), "
-              f"difference {row['difference_ns'] * 1e3:+.4f} ps, bound "
-              f"{row['bound_ns'] * 1e3:.4f} ps {'pass' if row['pass'] else 'MISS'}", file=log)
+    for path in PATHS:
+        held = "".join(f", {port} at {level}" for port, level in path.held.items())
+        for path_delay in SIGMA_TYPES:
+            for edge in EDGES:
+                report, sigmas = reports[(path.name, path_delay, edge)]
+                hand = hand_sum(arcs[path.name], edge, path_delay, INPUT_TRANSITION_NS,
+                                OUTPUT_LOAD_PF, QUANTILE)
+                row = judge(corner_name, path, path_delay, edge, report, sigmas, hand)
+                results.append(row)
+                edges = ", ".join(
+                    f"{stage['cell'].removeprefix('sky130_fd_sc_hd__')} {stage['edge']}"
+                    + (f" when {stage['when']}" if stage["when"] else "")
+                    for stage in row["stages"])
+                print(f"sigma_path {corner_name} {row['sigma_type']} {edge} ({edges}{held}): "
+                      f"OpenSTA {row['sta_ns'] * 1e3:.3f} ps, hand sum "
+                      f"{row['hand_ns'] * 1e3:.3f} ps (mean {row['mean_ns'] * 1e3:.3f} ps, sigma "
+                      f"{row['sigma_ns'] * 1e3:.3f} ps), difference "
+                      f"{row['difference_ns'] * 1e3:+.4f} ps, bound "
+                      f"{row['bound_ns'] * 1e3:.4f} ps {'pass' if row['pass'] else 'MISS'}",
+                      file=log)
     return results
 
 
