@@ -109,7 +109,9 @@ differs from the bilinear interpolation by more than 1 ps for a delay or 0.5 ps 
 transition, the next round takes the midpoints of that cell's four edges. An edge midpoint that
 misses splits its own axis, and a cell whose edges all pass is split in both. A group that would
 need more than 20 points on an axis is left out and must stand in ``signoff/pending`` under
-``lvf:CELL/CORNER/GROUP``.
+``lvf:CELL/CORNER/GROUP``. The sigma studies pass over a group that lacks LVF only where the
+list names it so, and fail on a group that the list names but that has LVF. The largest entry of
+a cell in ``sigma_entries.toml`` is taken over the groups that are written.
 
 Checks
 ------

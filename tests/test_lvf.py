@@ -747,6 +747,37 @@ def test_largest_entry_of_nothing_fails():
         lvf.largest_entry([])
 
 
+def _peaked_groups():
+    """Two groups of one cell, whose fall_transition peaks at 7 and 9 ps."""
+    groups = {}
+    for level, peak in ((False, 7e-12), (True, 9e-12)):
+        arc = Arc("A", "Y", "negative_unate", (("B", level),))
+        group = TimingGroup("A", "Y", "negative_unate", (arc,), True)
+        result = lvf.LvfResult("cell", CORNER, group, [1e-11, 1e-9], [1e-15, 1e-13])
+        result.sigmas = {(table, kind): [[1e-12, 2e-12], [3e-12, 4e-12]]
+                         for table in TABLES for kind in lvf.KINDS}
+        result.sigmas[("fall_transition", "late")] = [[1e-12, peak], [3e-12, 4e-12]]
+        result.chosen = {table: [[arc.label] * 2] * 2 for table in TABLES}
+        groups[("cell", arc.label)] = result
+    return groups
+
+
+@pytest.mark.parametrize("missed, largest", [("A_Y_B1", 7e-12), ("A_Y_B0", 9e-12)])
+def test_the_largest_entry_of_a_cell_skips_a_group_that_missed(missed, largest):
+    groups = _peaked_groups()
+    groups[("cell", missed)].miss = "sigma between points 3.00 of the bound"
+    entries = lvf.largest_entries(groups)
+    assert entries["cell"]["late"] == largest
+    assert entries["cell"]["group"] != missed
+
+
+def test_a_cell_whose_groups_all_missed_has_no_largest_entry():
+    groups = _peaked_groups()
+    for result in groups.values():
+        result.miss = "sigma between points 3.00 of the bound"
+    assert lvf.largest_entries(groups) == {}
+
+
 # lead corner and scaled loads
 
 def _corner_plan(cells):

@@ -8,7 +8,7 @@ from index_sigma.char.bench import CellSpec
 from index_sigma.liberty import edit, writer
 from index_sigma.liberty.header import header_from_tree
 from index_sigma.liberty.reader import cell_tables, read_library
-from index_sigma.studies import StudyError, sigma_grid
+from index_sigma.studies import StudyError, sigma, sigma_grid
 
 from conftest import ROOT
 
@@ -333,3 +333,61 @@ def test_a_listed_state_outside_its_group_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sigma_grid, "simulate", state_simulate(["A_Y_B1", "A_Y_B0"]))
     with pytest.raises(StudyError, match="A_Y has no state B_Y_A1"):
         sigma_grid.main(library=library, build=build, corners=[RERUN], cells=[XNOR])
+
+
+# groups left out
+
+def xnor_cell_without(tmp_path, label):
+    """xnor2_1 of a made-up library, with the LVF of one group taken out."""
+    library = tmp_path / "lib"
+    xnor_library(library, RERUN, {"A": "A_Y_B1", "B": "B_Y_A1"})
+    path = flow.library_file(library, RERUN)
+    cell = cell_tables(read_library(path), XNOR, path)
+    pins = [replace(pin, timings=[replace(timing, sigmas={})
+                                  if (timing.related_pin, timing.when) == label else timing
+                                  for timing in pin.timings])
+            for pin in cell.pins]
+    return replace(cell, pins=pins)
+
+
+def pending_with(tmp_path, monkeypatch, *keys):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{key}    left out for a test\n" for key in keys) +
+                    "plan:peer    not built yet\n")
+    monkeypatch.setattr(flow, "PENDING", path)
+
+
+def test_a_group_left_out_and_listed_is_skipped(tmp_path, monkeypatch):
+    cell = xnor_cell_without(tmp_path, ("B", None))
+    pending_with(tmp_path, monkeypatch, f"lvf:{XNOR}/{RERUN}/B_Y")
+    entry = flow.cell_entries(names=[XNOR])[0]
+    pairs = sigma.groups_of(entry, cell, "made-up", RERUN)
+    assert [group.label for group, _ in pairs] == ["A_Y_B0", "A_Y_B1", "A_Y", "B_Y_A0",
+                                                   "B_Y_A1"]
+
+
+@pytest.mark.parametrize("keys", [[], [f"lvf:{XNOR}/tt_025C_1v80/B_Y"],
+                                  [f"lvf:sky130_fd_sc_hd__nand2_1/{RERUN}/B_Y"]],
+                         ids=["unlisted", "other_corner", "other_cell"])
+def test_a_group_left_out_but_not_listed_fails(tmp_path, monkeypatch, keys):
+    cell = xnor_cell_without(tmp_path, ("B", None))
+    pending_with(tmp_path, monkeypatch, *keys)
+    entry = flow.cell_entries(names=[XNOR])[0]
+    with pytest.raises(StudyError, match="has no LVF for timing group B_Y"):
+        sigma.groups_of(entry, cell, "made-up", RERUN)
+
+
+def test_a_listed_group_that_has_lvf_fails(tmp_path, monkeypatch):
+    cell = xnor_cell_without(tmp_path, ("B", None))
+    pending_with(tmp_path, monkeypatch, f"lvf:{XNOR}/{RERUN}/B_Y", f"lvf:{XNOR}/{RERUN}/A_Y")
+    entry = flow.cell_entries(names=[XNOR])[0]
+    with pytest.raises(StudyError, match="A_Y has LVF, but .* lists it as left out"):
+        sigma.groups_of(entry, cell, "made-up", RERUN)
+
+
+def test_a_missing_pending_list_fails(tmp_path, monkeypatch):
+    cell = xnor_cell_without(tmp_path, ("B", None))
+    monkeypatch.setattr(flow, "PENDING", tmp_path / "nothing")
+    entry = flow.cell_entries(names=[XNOR])[0]
+    with pytest.raises(StudyError, match="no pending list"):
+        sigma.groups_of(entry, cell, "made-up", RERUN)

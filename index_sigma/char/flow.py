@@ -377,10 +377,7 @@ def characterise(plan, out_folder, build="build", log=sys.stderr, lvf_plan=None,
                                  leakages)
         if sigmas:
             report["lvf"] = assemble.lvf_report(sigmas, sigma_summary)
-            largest = {}
-            for cell in sorted({cell for cell, _ in sigmas}):
-                largest[cell] = lvf.largest_entry([result for (name, _), result
-                                                   in sigmas.items() if name == cell])
+            largest = lvf.largest_entries(sigmas)
             write_sigma_entries(library_file(out_folder, corner_name).with_name(
                 "sigma_entries.toml"), corner_name, largest)
         path = report_path(build, out_folder, corner_name)

@@ -446,3 +446,14 @@ def largest_entry(results):
             "slew": result.index_1[i], "load": result.index_2[j],
             "early": result.sigmas[(table, "early")][i][j],
             "late": result.sigmas[(table, "late")][i][j]}
+
+
+def largest_entries(results):
+    """largest_entry() of each cell over its groups that are written, from results keyed by
+    (cell, group label). A group that missed is left out of the library, so a cell whose
+    groups all missed has no entry."""
+    kept = {}
+    for (cell, _), result in sorted(results.items(), key=lambda item: item[0]):
+        if not result.miss:
+            kept.setdefault(cell, []).append(result)
+    return {cell: largest_entry(found) for cell, found in kept.items()}

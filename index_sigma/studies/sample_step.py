@@ -136,7 +136,8 @@ def plan_points(library, build, found):
         entry = flow.cell_entries(names=[cell])[0]
         settings, _, _ = flow.settings_for(corner, build, [cell])
         holder = points.setdefault(cell, (entry, settings, []))[2]
-        for group, timing in groups_of(entry, written, flow.library_file(library, corner)):
+        where = flow.library_file(library, corner)
+        for group, timing in groups_of(entry, written, where, corner):
             table = timing.sigmas[("cell_rise", "early")]
             index_1 = [value / NS for value in table.index_1]
             index_2 = [value / PF for value in table.index_2]

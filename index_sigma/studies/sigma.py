@@ -74,16 +74,34 @@ def chosen_cells(library, corners, cells=None):
     return found
 
 
-def groups_of(entry, cell, where):
-    """(timing group, Timing) of every LVF timing group of a written cell."""
+def left_out(cell, corner):
+    """Labels of the timing groups of a cell whose LVF the pending list names as left out at a
+    corner (rows lvf:CELL/CORNER/GROUP)."""
+    path = Path(flow.PENDING)
+    if not path.is_file():
+        raise StudyError(f"no pending list at {path}")
+    prefix = f"lvf:{cell}/{corner}/"
+    return {line.split()[0].removeprefix(prefix) for line in path.read_text().splitlines()
+            if line.strip() and line.split()[0].startswith(prefix)}
+
+
+def groups_of(entry, cell, where, corner):
+    """(timing group, Timing) of every LVF timing group of a written cell. A group may lack
+    LVF only where the pending list names it as left out at the corner."""
     written = {(timing.related_pin, timing.timing_sense, timing.when): timing
                for pin in cell.pins for timing in pin.timings if timing.sigmas}
+    listed = left_out(entry["name"], corner)
     pairs = []
     for group in CellSpec.from_entry(entry).groups:
         timing = written.pop((group.input, group.sense, group.when), None)
+        if timing is None and group.label in listed:
+            continue
         if timing is None:
             raise StudyError(f"{where}: {entry['name']} has no LVF for timing group "
                              f"{group.label}")
+        if group.label in listed:
+            raise StudyError(f"{where}: {entry['name']} {group.label} has LVF, but "
+                             f"{flow.PENDING} lists it as left out")
         for table in TABLES:
             for kind in KINDS:
                 if (table, kind) not in timing.sigmas:

@@ -105,7 +105,7 @@ def sampled(corner, entry_of, build, pairs, temp, log):
     built = lvf_cells(Path(build) / "lib" / "sample", [corner]) if built_path.is_file() else {}
     if (corner, cell) not in built:
         raise StudyError(f"{built_path} has no LVF of {cell}; the CI sample's char run writes it")
-    built_pairs = groups_of(entry_of, built[(corner, cell)], built_path)
+    built_pairs = groups_of(entry_of, built[(corner, cell)], built_path, corner)
 
     # every entry against the stored samples
     committed = entries_of(corner, temp, pairs)
@@ -278,7 +278,7 @@ def main(library="lib", build="build", corners=None, cells=None, entry=None, log
     later = {}
     for (corner, cell), written in sorted(found.items()):
         entry_of = flow.cell_entries(names=[cell])[0]
-        pairs = groups_of(entry_of, written, flow.library_file(library, corner))
+        pairs = groups_of(entry_of, written, flow.library_file(library, corner), corner)
         temp = flow.CORNERS[corner].temp
         if entry is not None:
             held = "characteriser and own loop at one entry"

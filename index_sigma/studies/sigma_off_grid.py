@@ -96,7 +96,8 @@ def main(library="lib", build="build", corners=None, cells=None, summary=None, l
         entry_of = flow.cell_entries(names=[cell])[0]
         settings, _, _ = flow.settings_for(corner, build, [cell])
         temp = settings.corner.temp
-        for group, timing in groups_of(entry_of, written, flow.library_file(library, corner)):
+        where = flow.library_file(library, corner)
+        for group, timing in groups_of(entry_of, written, where, corner):
             table = timing.sigmas[("cell_rise", "early")]
             index_1 = [value / NS for value in table.index_1]
             index_2 = [value / PF for value in table.index_2]
