@@ -992,3 +992,76 @@ def test_a_scaled_load_axis_ends_at_the_written_max_capacitance_of_its_own_corne
     scaled = lvf.scaled_loads(loads, max_from, max_to)
     assert scaled[-1] == lvf.written(max_to, lvf.PF) == 0.7440640555e-12
     assert scaled[0] == least and scaled[1] == lvf.written(least + (2e-13 - least) * ratio, lvf.PF)
+
+
+# jump where the slowest state turns
+
+TWO_STATES = (Arc("A", "Y", "non_unate", (("B", False),)),
+              Arc("A", "Y", "non_unate", (("B", True),)))
+TURNING = TimingGroup("A", "Y", "non_unate", TWO_STATES, False)
+
+
+def _turning(first, second, table="cell_fall"):
+    """A group of two states on a 2 by 2 index whose slowest state turns between the two slews
+    on table, with the late sigma of each state at each slew (s) as given."""
+    slews, loads = [1e-10, 1e-9], [1e-15, 1e-14]
+    result = lvf.LvfResult("fake", CORNER, TURNING, slews, loads)
+    samples = {}
+    for number, arc in enumerate(TWO_STATES):
+        for i, slew in enumerate(slews):
+            sigma = (first, second)[i][number]
+            for j, load in enumerate(loads):
+                samples[_key(arc, slew, load)] = {name: spread(50e-12, 1e-12 + 1e-13 * j)
+                                                  for name in TABLES}
+                samples[_key(arc, slew, load)][table] = spread(50e-12, sigma + 1e-13 * j)
+    result.chosen = {name: [[TWO_STATES[0].label] * 2] * 2 for name in TABLES}
+    result.chosen[table] = [[TWO_STATES[0].label] * 2, [TWO_STATES[1].label] * 2]
+    return result, samples
+
+
+@pytest.mark.parametrize("backwards", [False, True])
+def test_a_jump_past_twice_the_bound_where_the_state_turns_is_found(backwards):
+    # the first state's sigma lies 2.2 and 2.5 ps over the second's at the two slews
+    first, second = (6.0e-12, 3.8e-12), (7.0e-12, 4.5e-12)
+    if backwards:
+        first, second = first[::-1], second[::-1]
+    result, samples = _turning(first, second)
+    jump = lvf.state_jump(result, TEMP, samples)
+    assert jump["table"] == "cell_fall"
+    assert jump["size"] == pytest.approx(2.2e-12, rel=1e-9)
+    assert jump["points"][0][0] == 1e-10 and jump["points"][1][0] == 1e-9
+    assert jump["states"] == (TWO_STATES[0].label, TWO_STATES[1].label)
+
+
+def test_a_jump_just_under_twice_the_bound_is_left_to_the_refinement():
+    result, samples = _turning((6.0e-12, 4.01e-12), (7.0e-12, 4.5e-12))
+    assert lvf.state_jump(result, TEMP, samples) is None
+    result, samples = _turning((6.0e-12, 3.99e-12), (7.0e-12, 4.5e-12))
+    assert lvf.state_jump(result, TEMP, samples)["size"] == pytest.approx(2.01e-12, rel=1e-9)
+
+
+def test_a_transition_jump_is_held_to_its_own_bound():
+    result, samples = _turning((3.0e-12, 1.9e-12), (3.0e-12, 1.9e-12), "rise_transition")
+    assert lvf.state_jump(result, TEMP, samples)["table"] == "rise_transition"
+    result, samples = _turning((3.0e-12, 2.1e-12), (3.0e-12, 2.1e-12), "rise_transition")
+    assert lvf.state_jump(result, TEMP, samples) is None
+
+
+def test_states_whose_sigmas_cross_between_the_points_give_no_jump():
+    result, samples = _turning((6.0e-12, 3.0e-12), (3.0e-12, 6.0e-12))
+    assert lvf.state_jump(result, TEMP, samples) is None
+
+
+def test_a_group_whose_state_never_turns_or_of_one_state_gives_no_jump():
+    result, samples = _turning((6.0e-12, 3.0e-12), (7.0e-12, 3.0e-12))
+    result.chosen["cell_fall"] = [[TWO_STATES[0].label] * 2] * 2
+    assert lvf.state_jump(result, TEMP, samples) is None
+    single = lvf.LvfResult("fake", CORNER, ONE_STATE, [1e-10, 1e-9], [1e-15, 1e-14])
+    assert lvf.state_jump(single, TEMP, {}) is None
+
+
+def test_a_state_jump_without_samples_fails():
+    result, samples = _turning((6.0e-12, 3.0e-12), (7.0e-12, 3.0e-12))
+    del samples[_key(TWO_STATES[1], 1e-9, 1e-14)]
+    with pytest.raises(KeyError):
+        lvf.state_jump(result, TEMP, samples)

@@ -201,6 +201,44 @@ def _probe_check(result, temp, samples, nominal):
     return worst, failed
 
 
+def state_jump(result, temp, samples):
+    """The largest jump of a group's sigma where its slowest state turns between two
+    neighbouring index points and no table between points can follow it, or None.
+
+    On each side of the turn the entry is taken from another state, so the sigma jumps by the
+    difference of the two states' sigmas where their nominal values cross. Where that difference
+    has the same sense at both points and exceeds twice the bound at each, a table that is
+    continuous between the points misses by more than the bound on one side of the crossing,
+    however finely it is split.
+    """
+    if len(result.group.arcs) < 2:
+        return None
+    slews, loads = result.index_1, result.index_2
+    pairs = [((i, j), (i + 1, j)) for i in range(len(slews) - 1) for j in range(len(loads))]
+    pairs += [((i, j), (i, j + 1)) for i in range(len(slews)) for j in range(len(loads) - 1)]
+    worst = None
+    for table in nldm.TABLES:
+        chosen = result.chosen[table]
+        for first, second in pairs:
+            turn = (chosen[first[0]][first[1]], chosen[second[0]][second[1]])
+            if turn[0] == turn[1]:
+                continue
+            for position, kind in enumerate(KINDS):
+                differences = []
+                for i, j in (first, second):
+                    values = [early_late(samples[Point(result.corner, temp, label, slews[i],
+                                                       loads[j]).key][table])[position]
+                              for label in turn]
+                    differences.append(values[0] - values[1])
+                if differences[0] * differences[1] <= 0:
+                    continue
+                size = min(abs(value) for value in differences)
+                if size > 2 * BOUNDS[table] and (worst is None or size > worst["size"]):
+                    worst = {"size": size, "table": table, "kind": kind, "states": turn,
+                             "points": [(slews[i], loads[j]) for i, j in (first, second)]}
+    return worst
+
+
 class Plan:
     """Timing groups that get LVF at one corner: (settings, entry, max_loads) of each cell."""
 
@@ -365,6 +403,23 @@ def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=No
             result.worst = worst
             if not failed:
                 result.probes += [point for point, _ in probes(result.index_1, result.index_2)]
+                active.discard(key)
+                continue
+
+            # a jump where the slowest state turns is left out at once, because splitting
+            # cannot meet the bound there and only adds points of every state
+            jump = state_jump(result, temp, samples)
+            if jump is not None:
+                (slew_1, load_1), (slew_2, load_2) = jump["points"]
+                result.miss = (f"sigma jumps by {jump['size'] * 1e12:.3f} ps on {jump['kind']} "
+                               f"{jump['table']} where the slowest state turns from "
+                               f"{jump['states'][0]} to {jump['states'][1]} between "
+                               f"{slew_1 * 1e12:.4g} ps, {load_1 * 1e15:.4g} fF and "
+                               f"{slew_2 * 1e12:.4g} ps, {load_2 * 1e15:.4g} fF, more than "
+                               f"twice the bound; worst probe {worst['share']:.2f} of the bound "
+                               f"after {len(result.index_1)} by {len(result.index_2)} points")
+                print(f"LVF round {rounds}: {result.cell} {result.group.label} at "
+                      f"{result.corner} left out: {result.miss}", file=log)
                 active.discard(key)
                 continue
             print(f"LVF round {rounds}: {result.cell} {result.group.label} at {result.corner} "
