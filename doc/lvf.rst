@@ -109,8 +109,18 @@ differs from the bilinear interpolation by more than 1 ps for a delay or 0.5 ps 
 transition, the next round takes the midpoints of that cell's four edges. An edge midpoint that
 misses splits its own axis, and a cell whose edges all pass is split in both. A group that would
 need more than 20 points on an axis is left out and must stand in ``signoff/pending`` under
-``lvf:CELL/CORNER/GROUP``. The sigma studies pass over a group that lacks LVF only where the
-list names it so, and fail on a group that the list names but that has LVF. The largest entry of
+``lvf:CELL/CORNER/GROUP``.
+
+A group without ``when`` changes state where the nominal values of two states cross, so its
+sigma jumps there by the difference of the two states' sigmas, and a table that is continuous
+between index points misses by half the jump next to the crossing however finely it is split.
+Where a probe misses and the chosen state turns between two neighbouring index points, with the
+two states' sigmas differing in the same sense at both points by more than twice the bound, the
+group is left out at once and the reason gives the jump. Splitting it to 20 points would only
+add points of every state.
+
+The sigma studies pass over a group that lacks LVF only where the list names it so, and fail on
+a group that the list names but that has LVF. The largest entry of
 a cell in ``sigma_entries.toml`` is taken over the groups that are written.
 
 Checks
