@@ -236,6 +236,15 @@ steps, the CI sample was cut for LVF and the ring gained a wire capacitance per 
      - closed. ``tests/test_ring.py`` sums 0.05 and 0.14 ps edges against a hand sum, and the
        ring sigma study runs in CI.
 
+The reviewer of this change left a jump of the slowest-state group's sigma, where two side
+states cross, unchecked. The third LVF step met it on xnor2_1. Its groups without ``when`` take
+each entry from the state whose nominal value is largest, and where that state turns the sigma
+jumps by the difference of the two states' sigmas, 22.6 to 30.5 ps on late cell_fall at 1.5 ns.
+No table between points can follow a jump, so the refinement now leaves such a group out at its
+first probe round, and six groups of xnor2_1 stand in ``signoff/pending`` with their jumps. The
+rule that a group without ``when`` takes the samples of the slowest state is brought to the next
+review with these figures. The maximum over the states taken sample by sample would not jump.
+
 Review of the LVF cost step and the distributed route
 -----------------------------------------------------
 

@@ -11,8 +11,10 @@ twice with ``sigma_type`` early and late, in every timing group of the cell. The
 
 Cells with ``lvf = true`` in ``index_sigma/char/cells.toml`` get sigma tables at every corner,
 and a cell with a list of corners there gets them at those corners. The three ring cells
-(inv_8, the tied nand3_1 and mux2_4) have them at every corner. Every other cell stands in
-``signoff/pending`` under ``plan:lvf:CELL`` until it has them.
+(inv_8, the tied nand3_1 and mux2_4), xnor2_1, nand3_1, nand2_1 and buf_2 have them at every
+corner, apart from six groups of xnor2_1 that stand in ``signoff/pending`` under
+``lvf:CELL/CORNER/GROUP``. a221oi_1 and fa_2 stand there under ``plan:lvf:CELL`` until they
+have them.
 
 Samples
 -------
@@ -270,6 +272,85 @@ low and A1 high, at 1339 ps and 441.3 fF, tt_125C_1v80), and its worst transitio
 +0.350 ps (inv_8, early fall_transition at 1420 ps and 959 fF, tt_025C_1v80). The sample step
 study then took 326 s and missed none of its 216 figures.
 
+Step 3
+~~~~~~
+
+The third step gave xnor2_1, nand3_1, nand2_1 and buf_2 LVF at five corners. Their 12 timing
+groups simulate 14 arcs a corner, counting each state of xnor2_1's two groups without ``when``.
+Before the run, the step was estimated from mux2_4's 963 CPU s a simulated arc and corner at
+67,400 CPU s, 18.7 CPU hours or 2.7 hours on 7 workers.
+
+``char`` ran twice on 7 workers and found the nominal tables in the result cache. The first run
+was stopped after 68 minutes in its eighth LVF round, because xnor2_1's group without ``when``
+of B to Y at tt_027C_1v80 was still being split across a jump of its sigma, and its four other
+corners would then have started from that index. With the rule for such jumps in place, the
+second run took the first run's samples from the store and wrote the committed files in 2748 s
+of wall time (17,579 s user CPU). The CPU of the first run was not recorded. The CPU of each
+cell below is therefore its CPU a transient in the second run times two transients for each of
+the 100 samples of every point that the step simulated. buf_2 took all its samples from the
+first run, so its CPU a transient comes from 10 samples of its 49 index points at
+tt_027C_1v80 run afterwards by the studies' own loop on one core.
+
+.. list-table:: LVF index and cost of step 3
+   :header-rows: 1
+
+   * - cell
+     - index points of a timing group
+     - points simulated a corner, 100 samples each
+     - CPU s a transient
+     - CPU s for five corners
+     - CPU s a timing group and corner, and a simulated arc and corner
+     - largest sigma
+   * - xnor2_1
+     - 5 by 5 to 11 by 13, groups without ``when`` 8 by 9 and 11 by 10
+     - 469 to 778
+     - 0.034
+     - 20,370
+     - 679, 509
+     - 53.8 ps (late cell_fall of B to Y with A low, tt_125C_1v80)
+   * - nand3_1
+     - 10 by 12 to 11 by 15
+     - 741 to 916
+     - 0.015
+     - 11,550
+     - 770, 770
+     - 60.3 ps (early cell_fall of B to Y, tt_027C_1v80)
+   * - nand2_1
+     - 11 by 13 to 12 by 14 and 11 by 16
+     - 589 to 727
+     - 0.012
+     - 7,820
+     - 782, 782
+     - 66.8 ps (late cell_fall of B to Y, tt_125C_1v80)
+   * - buf_2
+     - 7 by 7 to 8 by 8
+     - 85 to 123
+     - 0.025
+     - about 2,490
+     - 498, 498
+     - 84.7 ps (early cell_rise, tt_n40C_1v80)
+
+The step took 42,230 CPU s in this count, 11.7 CPU hours or 603 CPU s a simulated arc and
+corner, and about 1.9 hours of wall time over both runs. That is 0.63 of the estimate, because a
+transient of these cells costs a fifth to a half of mux2_4's. Every largest sigma lies at the
+slowest input transition, 1.5 ns, where the switching threshold of the input stage sets the
+delay.
+
+Six groups without ``when`` of xnor2_1 were left out, each at its first probe round, and stand
+in ``signoff/pending``: B to Y at every corner but tt_n40C_1v80 and A to Y at tt_100C_1v80 and
+tt_125C_1v80. Each jumps on late cell_fall at 1.5 ns where the slowest state turns between
+about 20 and 75 fF, by 22.6 to 30.5 ps. The ``when`` groups of both states have LVF at every
+corner, so OpenSTA has a sigma for every arc of xnor2_1 once a side input is held or the
+default arcs are disabled.
+
+The off-grid study of the step passed at all 327 points of the seven cells at five corners in
+407 s on 7 workers. Its worst delay sigma error was +0.815 ps (xnor2_1, late cell_fall of A to Y
+with B high at 1179 ps and 35.03 fF, tt_027C_1v80), and its worst transition sigma error, still
+inv_8's, +0.350 ps. The sample step study then took 516 s and missed none of its 464 figures
+(worst -0.103 ps against 0.295 ps, nand3_1's late rise_transition of C to Y at 1.5 ns and
+139.5 fF). The rows of inv_8, the tied nand3_1 and mux2_4 in both summaries came out as the
+fourth run wrote them.
+
 Former and new transient
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -439,6 +520,8 @@ tt_100C_1v80) and its worst transition sigma error +0.367 ps (inv_8, early fall_
      - cell_rise early 0.537 ps written against 0.544 ps from the separate deck, late 0.553 ps
        against 0.489 ps, cell_fall early 1.374 ps against 1.616 ps, late 1.246 ps against
        1.270 ps (bound 30%). Rise and fall differ by 61% and 56%.
-   * - ``sigma_path``, 0.1 ns input and 5 fF load
-     - late arrival 56.193 ps (rise) and 140.726 ps (fall), early 49.657 ps and 126.067 ps,
-       each within 0.0005 ps of the hand sum
+   * - ``sigma_path``, 0.1 ns input and 5 fF load, on the libraries of step 3
+     - inv_8 driving the tied nand3_1: late arrival 56.297 ps (rise) and 140.862 ps (fall),
+       early 49.780 ps and 126.203 ps. inv_8 driving xnor2_1 with B at 0: late 167.627 ps and
+       113.350 ps, early 151.522 ps and 100.354 ps. With B at 1: late 120.969 ps and
+       147.895 ps, early 105.721 ps and 135.231 ps. Each is within 0.0005 ps of the hand sum
