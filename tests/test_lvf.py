@@ -540,7 +540,7 @@ def test_subset_keeps_the_sigma_tables_of_the_named_cells_only(text):
 # sample plan
 
 LVF_CELL = "sky130_fd_sc_hd__inv_8"
-PLAIN_CELL = "sky130_fd_sc_hd__nand2_1"
+PLAIN_CELL = "sky130_fd_sc_hd__a221oi_1"
 
 
 def _sample_file(tmp_path, text):

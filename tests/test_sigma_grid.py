@@ -311,6 +311,7 @@ def test_a_group_without_when_is_rerun_in_the_state_that_the_study_finds_slowest
         tmp_path, monkeypatch, slower):
     library, build = tmp_path / "lib", tmp_path / "build"
     xnor_library(library, RERUN, {"A": slower, "B": "B_Y_A1"})
+    pending_with(tmp_path, monkeypatch)
     other = "A_Y_B1" if slower == "A_Y_B0" else "A_Y_B0"
 
     # the study's nominal order agrees with the list
@@ -328,6 +329,7 @@ def test_a_group_without_when_is_rerun_in_the_state_that_the_study_finds_slowest
 def test_a_listed_state_outside_its_group_fails(tmp_path, monkeypatch):
     library, build = tmp_path / "lib", tmp_path / "build"
     xnor_library(library, RERUN, {"A": "A_Y_B1", "B": "B_Y_A1"})
+    pending_with(tmp_path, monkeypatch)
     path = flow.library_file(library, RERUN).with_name("sigma_entries.toml")
     path.write_text(path.read_text().replace('arc = "A_Y_B1"', 'arc = "B_Y_A1"'))
     monkeypatch.setattr(sigma_grid, "simulate", state_simulate(["A_Y_B1", "A_Y_B0"]))

@@ -2,11 +2,13 @@
 
 index-sigma characterises sky130_fd_sc_hd cells in ngspice and writes Liberty with NLDM delay,
 transition and internal power tables and leakage, at five tt corners, and LVF sigma tables from
-Monte Carlo on the kit's mismatch section for the three ring cells (inv_8, the tied nand3_1 and
-mux2_4) at every corner. Every figure of a written library comes from ngspice runs of the kit's
-plain cell netlists with the kit's combined device models (`libs.tech/combined`). The kit's
-shipped Liberty is read only for its header, for round trips and for comparison. LVF for the
-other cells is not built yet (see `signoff/pending`).
+Monte Carlo on the kit's mismatch section at every corner for the three ring cells (inv_8, the
+tied nand3_1 and mux2_4) and for xnor2_1, nand3_1, nand2_1 and buf_2. Every figure of a written
+library comes from ngspice runs of the kit's plain cell netlists with the kit's combined device
+models (`libs.tech/combined`). The kit's shipped Liberty is read only for its header, for round
+trips and for comparison. LVF for a221oi_1 and fa_2, and for six groups without `when` of
+xnor2_1 whose sigma jumps where the slowest state turns, is not built yet (see
+`signoff/pending`).
 
 `python -m index_sigma ring LIBERTY...` predicts the period, frequency and period sigma of the
 three 13-stage ring oscillators from written libraries, with an optional wire capacitance per
