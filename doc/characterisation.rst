@@ -357,14 +357,15 @@ drops the sigma tables of the cells that the sample rebuilds without them.
        cores, and the sigma grid study holds it at one entry per corner.
    * - xnor2_1
      - tt_025C_1v80
-     - nominal and power
+     - nominal and power. Its LVF on the committed index would add 254 points, about 1,700 CPU
+       s at 0.034 CPU s a transient, twice the LVF of inv_8, so it stays out of the sample.
 
-mux2_4, the third ring cell with LVF, stays out of the sample for the same reason, and the sigma
-grid study holds it at one entry per corner. Signoff's arcs check
+mux2_4, nand3_1, nand2_1 and buf_2 have LVF but stay out of the sample for the same reason, and
+the sigma grid study holds each of them, and xnor2_1, at one entry per corner. Signoff's arcs check
 re-simulates every corner's nominal tables of the committed libraries, so one corner per sample
 cell still catches a corner that the generator gets wrong.
 
-.. list-table:: CI steps under ``taskset -c 0,1``, clean clone of 97b68f1 (1807 s, SIGNOFF PASS)
+.. list-table:: CI steps under ``taskset -c 0,1``, clean clone of e03ddc5 (1719 s, SIGNOFF PASS)
    :header-rows: 1
 
    * - step
@@ -374,57 +375,64 @@ cell still catches a corner that the generator gets wrong.
      - about 60
      -
    * - the sample, ``char --sample --lvf-index lib``, with the LVF of inv_8 (8 by 9) at
-       tt_027C_1v80 on its committed index, while pytest (993 tests, 121 s wall) ran beside it
-     - 679
-     - 1136 and 101
+       tt_027C_1v80 on its committed index
+     - 655
+     - 1183
    * - ``subset --sample``
      - 1
      - 1
    * - study stepped_resistor
      - 1
      - 1
-   * - study round_trip (18 shipped corners and 9 written libraries)
-     - 200
-     - 380
+   * - study round_trip (18 shipped corners and 9 written libraries), while pytest (1039 tests,
+       167 s wall) ran beside it
+     - 196
+     - 282 and 94
    * - study power
      - 6
-     - 10
+     - 9
    * - study max_capacitance, five corners
-     - 79
-     - 127
+     - 66
+     - 106
    * - study timed_path, five corners
-     - 257
-     - 466
+     - 243
+     - 451
    * - study sdf, five corners
      - 5
      - 4
-   * - study sigma_grid
-     - 145
-     - 271
+   * - study sigma_grid, inv_8 at tt_027C_1v80 entry by entry and 34 other cells and corners at
+       their largest entry
+     - 169
+     - 312
    * - study sigma_off_grid, inv_8 at tt_027C_1v80
-     - 30
-     - 54
+     - 23
+     - 40
    * - study sample_step_current
-     - 1
-     - 1
+     - 2
+     - 2
    * - study sigma_deck
-     - 16
-     - 29
-   * - study sigma_path
+     - 15
+     - 28
+   * - study sigma_path, three paths
      - 1
      - 1
    * - study ring, the tied ring's reference run again
-     - 10
-     - 9
+     - 8
+     - 8
    * - study ring_sigma, samples 0 and 1 run again
-     - 9
-     - 16
-   * - ``signoff run``, five corners and five faults (the faults 158 s)
-     - 299
-     - 538
+     - 11
+     - 18
+   * - ``signoff run``, five corners and five faults (the faults 108 s)
+     - 251
+     - 451
    * - ``report``, 12 histograms
      - about 5
      -
+
+The sigma grid study's own loop loads its bench once for ten samples, which took about 14% off
+a rerun of mux2_4's largest entry (150 against 174 CPU s on one core), and the rerun of the four
+cells of LVF step 3 at five corners cost 117 CPU s on one core. The clean clone of ff217bd,
+before that step, took 1739 s.
 
 The clean clone of 7138a60 ran the ring study's eleven references, the whole ring Monte Carlo
 and the sample step study in CI, and took 2233 s. Those three now run in full in ``make lib``,

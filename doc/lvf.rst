@@ -349,7 +349,10 @@ with B high at 1179 ps and 35.03 fF, tt_027C_1v80), and its worst transition sig
 inv_8's, +0.350 ps. The sample step study then took 516 s and missed none of its 464 figures
 (worst -0.103 ps against 0.295 ps, nand3_1's late rise_transition of C to Y at 1.5 ns and
 139.5 fF). The rows of inv_8, the tied nand3_1 and mux2_4 in both summaries came out as the
-fourth run wrote them.
+fourth run wrote them. The ring and ring sigma studies then took 122 and 116 s and wrote their
+summaries unchanged. The second ``make lib`` stopped after ``char`` on a row that the pending
+list held for the run's duration, and its later steps were run by hand with the same commands,
+so that ``make lib`` took about 65 minutes in all.
 
 Former and new transient
 ~~~~~~~~~~~~~~~~~~~~~~~~
