@@ -357,8 +357,9 @@ drops the sigma tables of the cells that the sample rebuilds without them.
        cores, and the sigma grid study holds it at one entry per corner.
    * - xnor2_1
      - tt_025C_1v80
-     - nominal and power. Its LVF on the committed index would add 254 points, about 1,700 CPU
-       s at 0.034 CPU s a transient, twice the LVF of inv_8, so it stays out of the sample.
+     - nominal and power. Its LVF on the committed index would add 254 points, or about
+       1,700 CPU s at 0.034 CPU s a transient, twice the LVF of inv_8, so it stays out of the
+       sample.
 
 mux2_4, nand3_1, nand2_1 and buf_2 have LVF but stay out of the sample for the same reason, and
 the sigma grid study holds each of them, and xnor2_1, at one entry per corner. Signoff's arcs check
