@@ -284,8 +284,8 @@ Before the run, the step was estimated from mux2_4's 963 CPU s a simulated arc a
 was stopped after 68 minutes in its eighth LVF round, because xnor2_1's group without ``when``
 of B to Y at tt_027C_1v80 was still being split across a jump of its sigma, and its four other
 corners would then have started from that index. With the rule for such jumps in place, the
-second run took the first run's samples from the store and wrote the committed files in 2748 s
-of wall time (17,579 s user CPU). The CPU of the first run was not recorded. The CPU of each
+second run took the first run's samples from the store and wrote the committed files of commit
+295a000 in 2748 s of wall time (17,579 s user CPU). The CPU of the first run was not recorded. The CPU of each
 cell below is therefore its CPU a transient in the second run times two transients for each of
 the 100 samples of every point that the step simulated. buf_2 took all its samples from the
 first run, so its CPU a transient comes from 10 samples of its 49 index points at

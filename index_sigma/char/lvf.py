@@ -223,13 +223,12 @@ def state_jump(result, temp, samples):
             turn = (chosen[first[0]][first[1]], chosen[second[0]][second[1]])
             if turn[0] == turn[1]:
                 continue
+            # early and late sigma of both states at both points
+            sigmas = [[early_late(samples[Point(result.corner, temp, label, slews[i],
+                                                loads[j]).key][table]) for label in turn]
+                      for i, j in (first, second)]
             for position, kind in enumerate(KINDS):
-                differences = []
-                for i, j in (first, second):
-                    values = [early_late(samples[Point(result.corner, temp, label, slews[i],
-                                                       loads[j]).key][table])[position]
-                              for label in turn]
-                    differences.append(values[0] - values[1])
+                differences = [ends[0][position] - ends[1][position] for ends in sigmas]
                 if differences[0] * differences[1] <= 0:
                     continue
                 size = min(abs(value) for value in differences)
