@@ -1,6 +1,10 @@
 PYTHON3 ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+
+# CharLib pins liberty-parser and numpy below the versions that the project takes, so the peer
+# run has an environment of its own
+PEER_VENV := .venv-peer
 CORNERS := tt_025C_1v80 tt_100C_1v80 tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
 RING_CORNERS := tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
 
@@ -27,12 +31,19 @@ $(VENV)/installed: pyproject.toml
 		"liberty-parser>=0.0.29"
 	touch $@
 
-lib: $(VENV)/installed
+$(PEER_VENV)/installed:
+	$(PYTHON3) -m venv $(PEER_VENV)
+	$(PEER_VENV)/bin/python -m pip install --no-cache-dir --quiet --disable-pip-version-check \
+		"CharLib==1.0.0" "PySpice==1.5"
+	touch $@
+
+lib: $(VENV)/installed $(PEER_VENV)/installed
 	$(TIMED) $(PYTHON) -m index_sigma char --out lib $(addprefix --corner ,$(CORNERS))
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_off_grid --lib lib --summary lib/sigma_off_grid.txt
 	$(TIMED) $(PYTHON) -m index_sigma study sample_step --lib lib --summary lib/sample_step.txt
 	$(TIMED) $(PYTHON) -m index_sigma study ring --lib lib --summary lib/ring_reference.toml
 	$(TIMED) $(PYTHON) -m index_sigma study ring_sigma --lib lib --summary lib/ring_sigma.toml
+	$(TIMED) $(PYTHON) -m index_sigma study peer --lib lib
 	$(PYTHON) -m index_sigma ring $(foreach corner,$(RING_CORNERS),lib/$(corner)/index_sigma__$(corner).lib) --out lib/ring.txt
 	$(PYTHON) -m index_sigma report --after lib
 

@@ -442,3 +442,58 @@ stamp (the chapters "Ring predictor" and "LVF"). That took 1807 s, 7 s past 30 m
 pytest beside the sample rebuild, where it lengthened the rebuild by about 70 s. pytest now runs
 beside the studies instead, and the ring study cut to one ring or corner, as the planted fault
 runs it, no longer runs a reference again.
+
+
+Peer run
+--------
+
+``python -m index_sigma study peer`` runs CharLib 1.0.0 on nand3_1 and xnor2_1 at tt_025C_1v80
+and holds its tables to the committed ones. The run folder ``build/peer/tt_025C_1v80/`` holds
+CharLib's configuration ``charlib.yml`` (written as JSON, which YAML reads), one wrapper netlist a
+cell and CharLib's Liberty. The configuration takes each output's base grid, the five input
+transitions from 10 ps to 1.5 ns and five loads from 0.5 fF to ``max_capacitance``, the
+library's thresholds (50% delay, 20 to 80% slew), the corner's temperature and supplies and the
+corner's cut-down model section. CharLib's input ramp runs from 0 to 100% in its slew, so each
+slew is the index value divided by 0.6. CharLib leaves pins that it does not know on one
+floating node, which moved a B rise of nand3_1 from 0.783 to 0.540 ns in the probe before this
+run was built, so the wrapper
+gives the cell a subcircuit without well pins that ties VNB to VGND and VPB to VPWR around the
+kit netlist.
+
+CharLib runs in ``.venv-peer``, which ``make lib`` fills from PyPI and which the project never
+edits. ngspice 45 in shared mode prints the results of ``.meas`` and keeps no vector of them,
+and PySpice 1.5 drops the output of the run command, so CharLib finds no delay. The project's
+adapter ``index_sigma/peer/adapter.py``, loaded by the peer run only, keeps that output and adds
+each measurement that CharLib asked for to the analysis that PySpice returns. A measurement that
+ngspice printed no value for fails the run. The run also records the side state of each table
+that CharLib writes, because CharLib writes one timing group per pin, from the state whose
+delay is largest on average over the table, without ``when``. Each CharLib entry is compared
+with the committed group of the same pin, sense and side state, looked up at the same ramp and
+load, and the median relative difference of each cell and table must be within 10%. CharLib's
+own failure, a missing or garbled table or a side state that the run did not record fails the
+study. The entries are written to ``build/reports/peer.json``.
+
+.. list-table:: Peer run at tt_025C_1v80 on the libraries of LVF step 3, under ``taskset -c 0,1``
+   :header-rows: 1
+
+   * - cell
+     - table
+     - median difference
+     - worst difference
+   * - nand3_1
+     - cell_rise, rise_transition, cell_fall, fall_transition
+     - 0.02%, 0.03%, 0.02%, 0.04%
+     - -0.69%, +1.74%, -0.32%, +1.01%
+   * - xnor2_1
+     - cell_rise, rise_transition, cell_fall, fall_transition
+     - 0.09%, 0.01%, 0.16%, 0.14%
+     - +2.06%, -1.83%, +3.37%, +3.31%
+
+CharLib took 69 s of wall time and 85 CPU s, and the study 74 s, on 2 cores. Its 355 circuit
+loads with the cut-down section took 0.13 s at first and 0.20 s at the end, where in that probe
+each load with the whole combined model library had taken about 23 s longer than the last. CI stood at 1719 s
+of its 30 minutes before the peer run, so the study runs in ``make lib`` only, and its cost is
+brought to the next review of the CI budget. CharLib's Liberty gives every input a capacitance of
+0, writes ``nom_voltage`` 3.3 and names two templates of different index alike, none of which the
+study reads.
+

@@ -13,7 +13,7 @@ SIGNOFF_FOLDER = Path("signoff") / "index_sigma"
 
 # the studies each run makes, and those whose per-point errors get a histogram
 AFTER = {
-    "lib": ["sigma_off_grid", "sample_step", "ring", "ring_sigma"],
+    "lib": ["sigma_off_grid", "sample_step", "ring", "ring_sigma", "peer"],
     "test": ["stepped_resistor", "round_trip", "power", "max_capacitance", "timed_path", "sdf",
              "sigma_grid", "sigma_off_grid", "sample_step_current", "sigma_deck", "sigma_path",
              "ring", "ring_sigma"],

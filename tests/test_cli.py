@@ -4,9 +4,9 @@ import sys
 import pytest
 
 from index_sigma import studies as registry
-from index_sigma.studies import (StudyError, max_capacitance, power, ring, ring_sigma, round_trip,
-                                 sample_step, sdf, sigma_deck, sigma_grid, sigma_off_grid,
-                                 sigma_path, stepped_resistor, timed_path)
+from index_sigma.studies import (StudyError, max_capacitance, peer, power, ring, ring_sigma,
+                                 round_trip, sample_step, sdf, sigma_deck, sigma_grid,
+                                 sigma_off_grid, sigma_path, stepped_resistor, timed_path)
 
 from conftest import ROOT, run_cli
 
@@ -14,7 +14,7 @@ from conftest import ROOT, run_cli
 # study registry
 
 def test_every_study_module_is_registered():
-    assert sorted(registry.studies()) == ["max_capacitance", "power", "ring", "ring_sigma",
+    assert sorted(registry.studies()) == ["max_capacitance", "peer", "power", "ring", "ring_sigma",
                                           "round_trip", "sample_step", "sample_step_current",
                                           "sdf", "sigma_deck",
                                           "sigma_grid", "sigma_off_grid", "sigma_path",
@@ -22,7 +22,7 @@ def test_every_study_module_is_registered():
 
 
 def test_studies_share_one_error_class():
-    for module in (max_capacitance, power, ring, ring_sigma, round_trip, sample_step, sdf,
+    for module in (max_capacitance, peer, power, ring, ring_sigma, round_trip, sample_step, sdf,
                    sigma_deck, sigma_grid, sigma_off_grid, sigma_path, stepped_resistor,
                    timed_path):
         assert module.StudyError is StudyError

@@ -55,6 +55,7 @@ error as a share of its bound.
 | OpenSTA (`sta`) and Yosys | read every written library, map the small design onto it and time its paths |
 | `signoff` | the project's sign-off for the Liberty files |
 | Python 3.11 or newer | the package, with numpy, scipy, lark and matplotlib |
+| CharLib 1.0.0 and PySpice 1.5 | the peer run of `make lib`, in an environment of their own (`.venv-peer`), because CharLib pins liberty-parser and numpy below the project's versions |
 
 `signoff run signoff/index_sigma.toml` re-simulates delays and slews on and between grid points
 of the committed libraries, compares the tt medians with the kit's tables, reads each library with
