@@ -470,8 +470,8 @@ that CharLib writes, because CharLib writes one timing group per pin, from the s
 delay is largest on average over the table, without ``when``. Each CharLib entry is compared
 with the committed group of the same pin, sense and side state, looked up at the same ramp and
 load, and the median relative difference of each cell and table must be within 10%. CharLib's
-own failure, a missing or garbled table or a side state that the run did not record fails the
-study. The entries are written to ``build/reports/peer.json``.
+own failure, a missing, extra or repeated arc, a missing or garbled table or a side state that
+the run did not record fails the study. The entries are written to ``build/reports/peer.json``.
 
 .. list-table:: Peer run at tt_025C_1v80 on the libraries of LVF step 3, under ``taskset -c 0,1``
    :header-rows: 1

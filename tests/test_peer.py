@@ -128,6 +128,24 @@ def _changed(tmp_path, old, new, count=1):
     return path
 
 
+def test_a_charlib_liberty_with_a_missing_or_extra_arc_fails(tmp_path):
+    entries = flow.cell_entries(names=list(config.CELLS))
+    tables = peer.charlib_tables(CHARLIB_LIB)
+    peer.check_arcs(tables, entries)
+    path = _changed(tmp_path, 'related_pin : "C";', 'related_pin : "A";')
+    with pytest.raises(StudyError, match="two timing groups from A to Y"):
+        peer.charlib_tables(path)
+    del tables[("sky130_fd_sc_hd__nand3_1", "C", "Y")]
+    with pytest.raises(StudyError, match="no arc sky130_fd_sc_hd__nand3_1 C to Y"):
+        peer.check_arcs(tables, entries)
+    tables = peer.charlib_tables(CHARLIB_LIB)
+    with pytest.raises(StudyError, match="sky130_fd_sc_hd__xnor2_1 B to Y that the cell list"):
+        peer.check_arcs(tables, [entry for entry in entries
+                                 if entry["name"] == "sky130_fd_sc_hd__nand3_1"] +
+                        [{"name": "sky130_fd_sc_hd__xnor2_1", "inputs": ["A"],
+                          "outputs": {"Y": "A"}}])
+
+
 def test_a_charlib_liberty_with_a_missing_table_fails(tmp_path):
     path = _changed(tmp_path, "cell_fall (delay_template_5x5)", "cell_fell (delay_template_5x5)")
     with pytest.raises(StudyError, match="has no cell_fall"):

@@ -64,10 +64,26 @@ def charlib_tables(path):
                                              f"{len(index_2)} points")
                         tables[name] = (index_1, index_2, rows)
                     key = (cell.name.lower(), timing.value("related_pin"), pin.name)
+                    if key in found:
+                        raise StudyError(f"{path}: {cell.name} has two timing groups from "
+                                         f"{key[1]} to {key[2]}")
                     found[key] = tables
     except (LibertyError, AttributeError) as error:
         raise StudyError(f"{path} can't be read: {error}") from None
     return found
+
+
+def check_arcs(charlib, entries):
+    """Every input to output arc of the cell list among CharLib's tables, and no other."""
+    expected = {(entry["name"], pin, output) for entry in entries for pin in entry["inputs"]
+                for output in entry["outputs"]}
+    missing = sorted(expected - set(charlib))
+    extra = sorted(set(charlib) - expected)
+    if missing or extra:
+        said = [f"no arc {cell} {pin} to {output}" for cell, pin, output in missing]
+        said += [f"an arc {cell} {pin} to {output} that the cell list does not give"
+                 for cell, pin, output in extra]
+        raise StudyError(f"CharLib's Liberty has {', '.join(said)}")
 
 
 def run_charlib(folder, python=None, log=sys.stderr):
@@ -142,11 +158,9 @@ def main(library="lib", build="build", corners=None, log=sys.stdout):
     path = config.prepare(config.CORNER, library, build)
     run = run_charlib(path.parent)
     charlib = charlib_tables(path.parent / f"charlib__{config.CORNER}.lib")
+    settings, entries, _ = flow.settings_for(config.CORNER, build, list(config.CELLS))
+    check_arcs(charlib, entries)
     cells = sorted({cell for cell, _, _ in charlib})
-    if cells != sorted(config.CELLS):
-        raise StudyError(f"CharLib wrote {', '.join(cells) or 'no cell'}, not "
-                         f"{', '.join(config.CELLS)}")
-    settings, _, _ = flow.settings_for(config.CORNER, build, list(config.CELLS))
     library_path = flow.library_file(library, config.CORNER)
     entries = compare(charlib, run["chosen"], read_library(library_path), library_path,
                       settings.thresholds)
