@@ -195,16 +195,21 @@ def test_a_table_with_no_entry_fails():
 
 # comparison against the committed library
 
+NAND3 = "sky130_fd_sc_hd__nand3_1"
+XNOR2 = "sky130_fd_sc_hd__xnor2_1"
+
+
 def _chosen():
+    """The side states that CharLib's run at tt_025C_1v80 recorded."""
     chosen = []
     for pin in "ABC":
         side = {other: "1" for other in "ABC" if other != pin}
-        chosen += [{"input": pin, "output": "Y", "edge": edge, "side": side}
+        chosen += [{"cell": NAND3, "input": pin, "output": "Y", "edge": edge, "side": side}
                    for edge in ("rise", "fall")]
-    chosen += [{"input": "A", "output": "Y", "edge": "rise", "side": {"B": "0"}},
-               {"input": "A", "output": "Y", "edge": "fall", "side": {"B": "1"}},
-               {"input": "B", "output": "Y", "edge": "rise", "side": {"A": "0"}},
-               {"input": "B", "output": "Y", "edge": "fall", "side": {"A": "1"}}]
+    chosen += [{"cell": XNOR2, "input": "A", "output": "Y", "edge": "rise", "side": {"B": "0"}},
+               {"cell": XNOR2, "input": "A", "output": "Y", "edge": "fall", "side": {"B": "1"}},
+               {"cell": XNOR2, "input": "B", "output": "Y", "edge": "rise", "side": {"A": "0"}},
+               {"cell": XNOR2, "input": "B", "output": "Y", "edge": "fall", "side": {"A": "1"}}]
     return chosen
 
 
@@ -225,7 +230,7 @@ def test_charlib_s_tables_are_held_to_the_when_group_of_their_side_state():
     assert max(abs(entry["error"]) for entry in entries) < 0.05
 
     # the other side state of xnor2_1's A to Y rise is another arc, and misses by far more
-    swapped = [item if (item["input"], item["edge"]) != ("A", "rise") or "B" not in item["side"]
+    swapped = [item if (item["cell"], item["input"], item["edge"]) != (XNOR2, "A", "rise")
                else {**item, "side": {"B": "1"}} for item in _chosen()]
     moved = [entry for entry in _compare(swapped)
              if (entry["cell"], entry["pin"], entry["edge"]) ==
@@ -234,6 +239,15 @@ def test_charlib_s_tables_are_held_to_the_when_group_of_their_side_state():
 
 
 def test_a_run_that_names_no_side_state_fails():
+    chosen = [item for item in _chosen() if (item["input"], item["edge"]) != ("C", "fall")]
+    with pytest.raises(StudyError, match="no side state of sky130_fd_sc_hd__nand3_1 C to Y fall"):
+        _compare(chosen)
+
+    # a side state recorded for the other cell's pin of the same name does not serve
+    chosen = [item for item in _chosen() if (item["cell"], item["input"], item["edge"]) !=
+              (NAND3, "A", "rise")]
+    with pytest.raises(StudyError, match="no side state of sky130_fd_sc_hd__nand3_1 A to Y rise"):
+        _compare(chosen)
     chosen = [item for item in _chosen() if (item["input"], item["edge"]) != ("C", "fall")]
     with pytest.raises(StudyError, match="no side state of sky130_fd_sc_hd__nand3_1 C to Y fall"):
         _compare(chosen)

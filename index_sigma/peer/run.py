@@ -17,6 +17,8 @@ def observe(loads, chosen):
 
     load_circuit = NgSpiceShared.load_circuit
     find = TestManager.find_harness_by_arc
+    characterize = TestManager.CombinationalTestManager.characterize
+    current = []
 
     def timed_load(self, circuit):
         started = time.monotonic()
@@ -24,13 +26,19 @@ def observe(loads, chosen):
         loads.append(time.monotonic() - started)
         return result
 
+    def named(self, settings):
+        current[:] = [self.cell.name.lower()]
+        return characterize(self, settings)
+
     def recorded(harnesses, in_port, out_port, direction):
         harness = find(harnesses, in_port, out_port, direction)
-        chosen.append({"input": in_port.name, "output": out_port.name, "edge": direction,
+        chosen.append({"cell": current[0], "input": in_port.name, "output": out_port.name,
+                       "edge": direction,
                        "side": {port.pin.name: port.state for port in harness.stable_in_ports}})
         return harness
 
     NgSpiceShared.load_circuit = timed_load
+    TestManager.CombinationalTestManager.characterize = named
     TestManager.find_harness_by_arc = recorded
 
 

@@ -121,7 +121,8 @@ def compare(charlib, chosen, own_tree, library, thresholds):
     """Entry rows of every CharLib table against the project's own timing group of the same
     pin, sense and side state, looked up at the same ramp and load."""
     share = (thresholds.slew_upper_rise - thresholds.slew_lower_rise) / 100.0
-    sides = {(item["input"], item["output"], item["edge"]): item["side"] for item in chosen}
+    sides = {(item["cell"], item["input"], item["output"], item["edge"]): item["side"]
+             for item in chosen}
     entries = []
     for (cell, pin, output), tables in sorted(charlib.items()):
         try:
@@ -130,7 +131,7 @@ def compare(charlib, chosen, own_tree, library, thresholds):
             raise StudyError(f"{library}: {error}") from None
         for table, (index_1, index_2, rows) in tables.items():
             edge = "rise" if "rise" in table else "fall"
-            side = sides.get((pin, output, edge))
+            side = sides.get((cell, pin, output, edge))
             if side is None:
                 raise StudyError(f"CharLib's run names no side state of {cell} {pin} to "
                                  f"{output} {edge}")
