@@ -10,8 +10,9 @@ from . import adapter
 
 
 def observe(loads, chosen):
-    """Keep the seconds of each circuit load and the side state of each table that CharLib
-    writes. Both wrap CharLib's and PySpice's own functions and change nothing they return."""
+    """Keep the seconds of each circuit load and the cell and side state of each table that
+    CharLib writes. The wrappers call CharLib's and PySpice's own functions and change nothing
+    that they return."""
     from charlib.characterizer import TestManager
     from PySpice.Spice.NgSpice.Shared import NgSpiceShared
 
