@@ -122,10 +122,15 @@ def library(corner, header, entries, max_loads, measured, leakages, sigmas=None)
     return writer.Library(f"index_sigma__{corner.name}", header, conditions, cells), misses
 
 
+def pending_keys(pending_text):
+    """The key of each row of the pending list."""
+    return {line.split()[0] for line in pending_text.splitlines()
+            if line.strip() and not line.lstrip().startswith("#")}
+
+
 def unlisted(misses, pending_text):
     """Misses whose key has no row in the pending list."""
-    keys = {line.split()[0] for line in pending_text.splitlines()
-            if line.strip() and not line.lstrip().startswith("#")}
+    keys = pending_keys(pending_text)
     return [(key, reason) for key, reason in misses if key not in keys]
 
 

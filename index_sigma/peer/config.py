@@ -1,7 +1,8 @@
 import json
 from pathlib import Path
 
-from ..char import flow, kit, lvf
+from ..char import kit, lvf
+from ..liberty.reader import cell_tables
 from ..studies import StudyError
 
 CELLS = ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__xnor2_1")
@@ -122,21 +123,14 @@ def write(folder, configuration_data, wrappers):
     return path
 
 
-def prepare(corner_name, library, build, names=CELLS):
-    """The CharLib run folder of the named cells at a corner, on the committed library's
-    max_capacitance, and the path of its charlib.yml."""
-    from ..liberty.reader import cell_tables, read_library
-
-    settings, entries, _ = flow.settings_for(corner_name, build, list(names))
-    path = flow.library_file(library, corner_name)
-    if not path.is_file():
-        raise PeerError(f"no library at {path}")
-    tree = read_library(path)
+def prepare(settings, entries, tree, library, build):
+    """The CharLib run folder of the cell entries at the corner of settings, on the
+    max_capacitance of the parsed library tree, and the path of its charlib.yml."""
     max_loads = {}
     for entry in entries:
-        cell = cell_tables(tree, entry["name"], path)
+        cell = cell_tables(tree, entry["name"], library)
         max_loads[entry["name"]] = {output: cell.pin(output).max_capacitance * 1e-12
                                     for output in entry["outputs"]}
-    folder = Path(build).resolve() / "peer" / corner_name
+    folder = Path(build).resolve() / "peer" / settings.corner.name
     data = configuration(entries, settings, max_loads, folder, settings.models)
     return write(folder, data, {entry["name"]: wrapper_text(entry["name"]) for entry in entries})

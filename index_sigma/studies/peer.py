@@ -156,15 +156,17 @@ def main(library="lib", build="build", corners=None, log=sys.stdout):
     corners = corners or [config.CORNER]
     if corners != [config.CORNER]:
         raise StudyError(f"the peer study runs at {config.CORNER} only")
-    path = config.prepare(config.CORNER, library, build)
+    settings, cell_entries, _ = flow.settings_for(config.CORNER, build, list(config.CELLS))
+    library_path = flow.library_file(library, config.CORNER)
+    if not library_path.is_file():
+        raise StudyError(f"no library at {library_path}")
+    tree = read_library(library_path)
+    path = config.prepare(settings, cell_entries, tree, library_path, build)
     run = run_charlib(path.parent)
     charlib = charlib_tables(path.parent / f"charlib__{config.CORNER}.lib")
-    settings, entries, _ = flow.settings_for(config.CORNER, build, list(config.CELLS))
-    check_arcs(charlib, entries)
+    check_arcs(charlib, cell_entries)
     cells = sorted({cell for cell, _, _ in charlib})
-    library_path = flow.library_file(library, config.CORNER)
-    entries = compare(charlib, run["chosen"], read_library(library_path), library_path,
-                      settings.thresholds)
+    entries = compare(charlib, run["chosen"], tree, library_path, settings.thresholds)
 
     # medians by cell and table
     rows = []

@@ -2,7 +2,7 @@ import math
 import sys
 from pathlib import Path
 
-from ..char import flow, nldm, samples
+from ..char import assemble, flow, nldm, samples
 from ..char.bench import CellSpec
 from ..liberty import reader
 from ..liberty.writer import TABLES
@@ -81,8 +81,8 @@ def left_out(cell, corner):
     if not path.is_file():
         raise StudyError(f"no pending list at {path}")
     prefix = f"lvf:{cell}/{corner}/"
-    return {line.split()[0].removeprefix(prefix) for line in path.read_text().splitlines()
-            if line.strip() and line.split()[0].startswith(prefix)}
+    return {key.removeprefix(prefix) for key in assemble.pending_keys(path.read_text())
+            if key.startswith(prefix)}
 
 
 def groups_of(entry, cell, where, corner):
