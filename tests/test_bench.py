@@ -121,8 +121,8 @@ def test_full_swing_of_an_unknown_edge_fails():
 # thresholds on an ideal inverter
 
 class FakeEngine:
-    """An ideal inverter in place of ngspice, whose output edges are straight ramps of fixed
-    full-swing times centred a fixed delay after the input's 50% crossings."""
+    """An ideal inverter in place of ngspice, whose output edge is a straight ramp of a fixed
+    full-swing time centred a fixed delay after the input's 50% crossing."""
 
     version = "fake"
 
@@ -144,19 +144,16 @@ class FakeEngine:
                             "va#branch": np.array([0.0])}
             return
         [pulse] = [command for command in commands if command.startswith("alter @va[pulse]")]
-        _, vdd, start, rise, fall, width, _ = (float(word) for word in
-                                               pulse.split("= [ ")[1].rstrip(" ]").split())
+        low, high, start, ramp, _, _, _ = (float(word) for word in
+                                           pulse.split("= [ ")[1].rstrip(" ]").split())
         stop = float(commands[-1].split()[2])
         time = np.linspace(0.0, stop, 200001)
-        falls_at = start + rise + width
-        vin = np.interp(time, [0.0, start, start + rise, falls_at, falls_at + fall, stop],
-                        [0.0, 0.0, vdd, vdd, 0.0, 0.0])
-        out_fall = start + rise / 2 + self.delay
-        out_rise = falls_at + fall / 2 + self.delay
-        vout = np.interp(time, [0.0, out_fall - self.fall_swing / 2,
-                                out_fall + self.fall_swing / 2, out_rise - self.rise_swing / 2,
-                                out_rise + self.rise_swing / 2, stop],
-                         [vdd, vdd, 0.0, 0.0, vdd, vdd])
+        vin = np.interp(time, [0.0, start, start + ramp, stop], [low, low, high, high])
+        swing = self.fall_swing if high > low else self.rise_swing
+        centre = start + ramp / 2 + self.delay
+        before, after = (self.vdd, 0.0) if high > low else (0.0, self.vdd)
+        vout = np.interp(time, [0.0, centre - swing / 2, centre + swing / 2, stop],
+                         [before, before, after, after])
         zero = np.zeros_like(time)
         self.vectors = {"time": time, "a": vin, "y": vout, "vvpwr#branch": zero,
                         "vvpb#branch": zero}
@@ -175,12 +172,16 @@ def test_arc_bench_uses_each_edge_s_own_thresholds(tmp_path):
     bench = Bench(engine, cell, CORNER, models, thresholds, Cache(None), dut="")
     values = bench.measure_arc(cell.arcs[0], 60e-12, 1e-15, {"case": "unequal thresholds"})
 
-    # 60 ps over 60% of the swing is a 100 ps rise, and over 80% a 75 ps fall
+    # 60 ps over 60% of the swing is a 100 ps rise, and over 80% a 75 ps fall, each edge in a
+    # transient of its own from the rail before it
     transients = [run for run in engine.runs if run[-1].startswith("tran ")]
-    [pulse] = [command for command in transients[-1] if command.startswith("alter @va[pulse]")]
-    words = pulse.split("= [ ")[1].split()
-    assert float(words[3]) == pytest.approx(100e-12, rel=1e-9, abs=0)
-    assert float(words[4]) == pytest.approx(75e-12, rel=1e-9, abs=0)
+    ramps = {}
+    for run in transients[-2:]:
+        [pulse] = [command for command in run if command.startswith("alter @va[pulse]")]
+        low, high, _, ramp = (float(word) for word in pulse.split("= [ ")[1].split()[:4])
+        ramps["rise" if high > low else "fall"] = ramp
+    assert ramps["rise"] == pytest.approx(100e-12, rel=1e-9, abs=0)
+    assert ramps["fall"] == pytest.approx(75e-12, rel=1e-9, abs=0)
 
     # output edges, and steps from the shorter full swing
     assert values["fall_transition"] == pytest.approx(0.8 * 60e-12, rel=1e-3, abs=0)
@@ -291,3 +292,30 @@ def test_leakage_is_supply_voltage_times_supply_current(isolated, tmp_path):
     leakage, by_hand = value
     assert by_hand > 0
     assert leakage == pytest.approx(by_hand, rel=0.01, abs=0)
+
+
+# nominal edge from the DC state
+
+A221OI = ("sky130_fd_sc_hd__a221oi_1", ["A1", "A2", "B1", "B2", "C1"],
+          {"Y": "!((A1&A2) | (B1&B2) | C1)"})
+
+
+def _a221oi_edge(folder):
+    cell = CellSpec.from_kit(*A221OI)
+    text, _ = kit.subcircuit(A221OI[0])
+    section = models.write_cut_down("tt", kit.devices_of(text), folder / "models")
+    bench = Bench(Engine(folder / "run"), cell, Corner("tt_n40C_1v80", "tt", 1.8, -40.0),
+                  section, Thresholds(), Cache(None))
+    side = (("A1", True), ("B1", False), ("B2", True), ("C1", False))
+    [arc] = [arc for arc in cell.arcs if arc.input == "A2" and tuple(arc.side) == side]
+    return bench.arc_point(arc, 1.232e-9, 1.001e-15)
+
+
+def test_a221oi_1_edge_starts_from_the_dc_state(isolated, tmp_path):
+    # A2 falls with A1 and B2 high and B1 and C1 low, so Y rises; a probe gave 578.4 ps and
+    # 167.5 ps for one falling edge of A2 from the DC state, and 562.8 ps and 175.9 ps for the
+    # second edge of the former two-edge bench
+    status, values = isolated(_a221oi_edge, tmp_path)
+    assert status == "ok", values
+    assert values["cell_rise"] == pytest.approx(578.4e-12, rel=0.01, abs=0)
+    assert values["rise_transition"] == pytest.approx(167.5e-12, rel=0.01, abs=0)

@@ -136,6 +136,23 @@ class CellSpec:
         return logic.timing_groups(self.arcs)
 
 
+@dataclass(frozen=True)
+class Window:
+    """Where an output edge's supply energy is taken (s), and the input state after it."""
+
+    start: float
+    stop: float
+    out_edge: str
+    state: dict
+
+
+def output_edge(arc, in_edge):
+    """The output edge that an input edge gives on an arc."""
+    if in_edge not in EDGES:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {in_edge!r}")
+    return in_edge if arc.sense == "positive_unate" else EDGES[in_edge == "rise"]
+
+
 def cell_netlist(entry):
     """Subcircuit text and ports of a listed cell.
 
@@ -210,6 +227,10 @@ def _source_hash():
 class Bench:
     """One worker's view of a cell deck: loads it once and measures points on it."""
 
+    energies = True
+    time_points = 0
+    transients = 0
+
     def __init__(self, engine, cell, corner, models, thresholds, cache=None, dut=None):
         self.engine = engine
         self.cell = cell
@@ -278,105 +299,145 @@ class Bench:
                                        lambda: self.measure_arc(arc, slew, load, point))
 
     def measure_arc(self, arc, slew, load, point):
-        """Delays, transitions and energies of one arc point, simulated without the cache."""
-        ramps = self._input_ramps(slew)
+        """Delays, transitions and energies of one arc point, simulated without the cache.
 
-        # scout run
-        rest = max(SCOUT_MIN_REST, load * SCOUT_OHMS)
-        for _ in range(RETRIES):
-            result = self._arc_run(arc, ramps, load, rest, (max(ramps) + rest) / SCOUT_STEPS,
-                                   point)
-            if result is not None:
-                break
-            rest *= SCOUT_GROWTH
-        else:
-            raise SimulationError("the output never settled in the scout run", self.name, point)
+        Each input edge runs in a transient of its own from the DC state of the input vector
+        before it, and goes on until the output has settled at its rail.
+        """
+        # scout runs
+        scout = {}
+        for in_edge in EDGES:
+            ramp = self.thresholds.full_swing(slew, in_edge)
+            rest = max(SCOUT_MIN_REST, load * SCOUT_OHMS)
+            for _ in range(RETRIES):
+                found = self._settled_edge(arc, in_edge, slew, load, rest,
+                                           (ramp + rest) / SCOUT_STEPS, point)
+                if found is not None:
+                    break
+                rest *= SCOUT_GROWTH
+            else:
+                raise SimulationError(f"the output never settled after the input {in_edge} in "
+                                      "the scout run", self.name, point)
+            scout.update(found[0])
 
-        # measured run
-        stretch = 1.0
+        # measured runs
+        result, stretch = scout, 1.0
         for _ in range(RETRIES):
-            slowest = max(result["cell_rise"], result["cell_fall"], 0.0)
             tmax = self._output_swings(result)[0] / STEPS_PER_EDGE
-            rest = stretch * (slowest + self._output_swings(result, SETTLE_EDGES)[1]) + REST_MARGIN
-            fine = self._arc_run(arc, ramps, load, rest, tmax, point)
-            if fine is None:
-                stretch *= 2
+            fine, windows = {}, []
+            for in_edge in EDGES:
+                out_edge = output_edge(arc, in_edge)
+                swing = self.thresholds.full_swing(result[f"{out_edge}_transition"], out_edge)
+                rest = stretch * (max(result[f"cell_{out_edge}"], 0.0) +
+                                  SETTLE_EDGES * swing) + REST_MARGIN
+                found = self._settled_edge(arc, in_edge, slew, load, rest, tmax, point)
+                if found is None:
+                    break
+                fine.update(found[0])
+                windows.append(found[1])
+            else:
+                if tmax <= self._output_swings(fine, STEP_SLACK)[0] / STEPS_PER_EDGE:
+                    fine["steps"] = tmax
+                    return self._less_leakage(fine, windows)
+                result = fine
                 continue
-            if tmax <= self._output_swings(fine, STEP_SLACK)[0] / STEPS_PER_EDGE:
-                fine["steps"] = tmax
-                return fine
-            result = fine
+            stretch *= 2
         raise SimulationError("the fine run did not settle on a step size", self.name, point)
 
-    def _arc_run(self, arc, ramps, load, rest, tmax, point):
-        """Figures of one transient of both input edges, or None where the output has not
-        settled at a rail before the second edge and at the end."""
-        vdd = self.corner.vdd
-        pulse, second, stop = _pulse(arc.input, vdd, ramps, rest)
+    def _transient(self, arc, pulse, load, step, stop, where):
+        """Time, input and output of one transient of the arc's input pulse (the seven values
+        of an ngspice pulse), with the side inputs held and every output loaded."""
         commands = self._common(list(arc.side))
-        commands.append(pulse)
+        commands.append(f"alter @v{node(arc.input)}[pulse] = "
+                        f"[ {' '.join(spice(value) for value in pulse)} ]")
         commands += [f"alter c{node(pin)} = {spice(load)}" for pin in self.cell.outputs]
-        commands.append(f"tran {spice(tmax)} {spice(stop)} 0 {spice(tmax)}")
-        self._run(commands, point)
-        time = self.engine.vector("time", point)
-        vin = self.engine.vector(node(arc.input), point)
-        vout = self.engine.vector(node(arc.output), point)
+        commands.append(f"tran {spice(step)} {spice(stop)} 0 {spice(step)}")
+        self._run(commands, where)
+        time = self.engine.vector("time", where)
+        self.time_points += len(time)
+        self.transients += 1
+        return (time, self.engine.vector(node(arc.input), where),
+                self.engine.vector(node(arc.output), where))
 
-        # settling at the rails
-        index = max(0, int((time <= second).sum()) - 1)
-        positive = arc.sense == "positive_unate"
-        settled = (abs(vout[index] - (vdd if positive else 0.0)) < RAIL_TOLERANCE * vdd and
-                   abs(vout[-1] - (0.0 if positive else vdd)) < RAIL_TOLERANCE * vdd)
-        if not settled:
-            return None
+    def edge_transient(self, arc, in_edge, slew, load, stop, step, where):
+        """Time, input and output of one input edge from the DC state of the vector before it,
+        a ramp of the slew's full swing from INPUT_DELAY, run until stop."""
+        vdd = self.corner.vdd
+        ramp = self.thresholds.full_swing(slew, in_edge)
+        start, end = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+        time, vin, vout = self._transient(
+            arc, (start, end, INPUT_DELAY, ramp, ramp, 2 * stop, 4 * stop), load, step, stop,
+            where)
 
-        # energies, delays and transitions
-        thresholds = self.thresholds
-        first_out = "rise" if positive else "fall"
-        second_out = "fall" if positive else "rise"
-        side = dict(arc.side)
-        values = self._energies(time, load, (
-            (INPUT_DELAY, second, first_out, {**side, arc.input: True}),
-            (second, time[-1], second_out, {**side, arc.input: False})), point)
-        for in_edge, out_edge, start in (("rise", first_out, 0.0), ("fall", second_out, second)):
-            in_pct, out_pct = thresholds.delay(in_edge, out_edge)
-            values[f"cell_{out_edge}"] = self._goal(point, goals.delay, time, vin, vout, vdd,
-                                                    in_edge, out_edge, in_pct, out_pct,
-                                                    after=start)
-            lower, upper = thresholds.slew(out_edge)
-            values[f"{out_edge}_transition"] = self._goal(
-                point, goals.transition, time, vout, vdd, out_edge, lower, upper,
-                thresholds.slew_derate, after=start)
+        # DC state at the start rail
+        rail = 0.0 if output_edge(arc, in_edge) == "rise" else vdd
+        if abs(vout[0] - rail) >= RAIL_TOLERANCE * vdd:
+            raise SimulationError(f"the output starts at {vout[0]:.4g} V, not at its rail "
+                                  f"before the input {in_edge}", self.name, where)
+        return time, vin, vout
+
+    def edge_figures(self, where, time, vin, vout, in_edge, out_edge, after=None):
+        """Delay and transition of the first output edge at or after `after`."""
+        vdd = self.corner.vdd
+        in_pct, out_pct = self.thresholds.delay(in_edge, out_edge)
+        lower, upper = self.thresholds.slew(out_edge)
+        values = {
+            f"cell_{out_edge}": self._goal(where, goals.delay, time, vin, vout, vdd, in_edge,
+                                           out_edge, in_pct, out_pct, after=after),
+            f"{out_edge}_transition": self._goal(where, goals.transition, time, vout, vdd,
+                                                 out_edge, lower, upper,
+                                                 self.thresholds.slew_derate, after=after)}
         for name, value in values.items():
             if not math.isfinite(value):
-                raise SimulationError(f"{name} is not finite", self.name, point)
+                raise SimulationError(f"{name} is not finite", self.name, where)
         return values
 
-    def _energies(self, time, load, windows, point):
-        """Internal energy (J) of each output edge.
+    def _settled_edge(self, arc, in_edge, slew, load, rest, step, point):
+        """Figures and energy window of one input edge run until rest after its ramp, or None
+        where the output has not settled at its rail by then."""
+        vdd = self.corner.vdd
+        stop = INPUT_DELAY + self.thresholds.full_swing(slew, in_edge) + rest
+        time, vin, vout = self.edge_transient(arc, in_edge, slew, load, stop, step, point)
+        out_edge = output_edge(arc, in_edge)
+        if abs(vout[-1] - (vdd if out_edge == "rise" else 0.0)) >= RAIL_TOLERANCE * vdd:
+            return None
+        values = self.edge_figures(point, time, vin, vout, in_edge, out_edge, after=0.0)
+        if not self.energies:
+            return values, None
+        window = Window(INPUT_DELAY, float(time[-1]), out_edge,
+                        {**dict(arc.side), arc.input: in_edge == "rise"})
+        values[f"{out_edge}_energy"] = self._supply_energy(time, load, window, point)
+        return values, window
 
-        That is the supplies' energy over the edge's window, less the leakage of the state
-        after the edge over the window and the CV2 of every output load that rose. The leakage
-        comes from an operating point of that state, because the supply current at the
-        window's end still carries the last percent of the output's settling.
-        """
+    def _supply_energy(self, time, load, window, point):
+        """Energy (J) that the supplies give over a window, less the CV2 of every output load
+        that rose in it."""
         vdd = self.corner.vdd
         supply = -(self.engine.vector("vvpwr#branch", point) +
                    self.engine.vector("vvpb#branch", point))
-        outputs = [self.engine.vector(node(pin), point) for pin in self.cell.outputs]
-        energies = {}
-        for start, stop, out_edge, state in windows:
-            charge = self._goal(point, goals.integral, time, supply, start, stop)
-            rose = sum(1 for vout in outputs
-                       if np.interp(start, time, vout) < vdd / 2 < np.interp(stop, time, vout))
-            energies[f"{out_edge}_energy"] = vdd * charge - rose * load * vdd * vdd
+        charge = self._goal(point, goals.integral, time, supply, window.start, window.stop)
+        rose = 0
+        for pin in self.cell.outputs:
+            vout = self.engine.vector(node(pin), point)
+            if np.interp(window.start, time, vout) < vdd / 2 < np.interp(window.stop, time, vout):
+                rose += 1
+        return vdd * charge - rose * load * vdd * vdd
 
-        # the operating points replace the transient's vectors, so they must come last.
-        for start, stop, out_edge, state in windows:
-            static = self.leakage(state)["leakage_power"]
-            energies[f"{out_edge}_energy"] = float(energies[f"{out_edge}_energy"]
-                                                   - static * (stop - start))
-        return energies
+    def _less_leakage(self, values, windows):
+        """Internal energy of each output edge: the supplies' energy less the leakage of the
+        state after the edge over its window.
+
+        The leakage comes from an operating point of that state, because the supply current at
+        the window's end still carries the last percent of the output's settling.
+        """
+        if not self.energies:
+            return values
+        # the operating points replace the transient's vectors, so they come last
+        for window in windows:
+            static = self.leakage(window.state)["leakage_power"]
+            name = f"{window.out_edge}_energy"
+            values[name] = float(values[name] - static * (window.stop - window.start))
+        return values
 
     # leakage states
 

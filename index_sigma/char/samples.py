@@ -6,12 +6,12 @@ import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from ..spice import goals, pool
+from ..spice import pool
+from ..spice import stamp as spice_stamp
 from ..spice.engine import SimulationError
-from ..spice.notation import spice
 from . import kit, models, nldm
-from .bench import (EDGES, INPUT_DELAY, RAIL_TOLERANCE, REST_MARGIN, RETRIES, Bench, CellSpec,
-                    Corner, cell_netlist, node)
+from .bench import (EDGES, INPUT_DELAY, RAIL_TOLERANCE, REST_MARGIN, RETRIES, CellSpec, Corner,
+                    Bench, cell_netlist, output_edge)
 
 SECTION = "tt_mm"
 SEED_BASE = 1000
@@ -94,34 +94,11 @@ class SampleBench(Bench):
     The temperature is set per run, so that one draw serves every corner.
     """
 
-    time_points = 0
-    transients = 0
+    energies = False
 
     def draw(self, number):
         self.load()
         self.engine.output([f"setseed {seed(number)}", "mc_source"], {"sample": number})
-
-    def _energies(self, time, load, windows, point):
-        # the section check's runs carry no energy
-        return {}
-
-    def _transient(self, arc, point, pulse, step, stop, where):
-        """Time, input and output of one transient of the arc's input pulse at the point's
-        load, with the side inputs held."""
-        commands = self._common(list(arc.side))
-        commands.append(f"alter @v{node(arc.input)}[pulse] = "
-                        f"[ {' '.join(spice(value) for value in pulse)} ]")
-        commands += [f"alter c{node(pin)} = {spice(point.load)}" for pin in self.cell.outputs]
-        commands.append(f"tran {spice(step)} {spice(stop)} 0 {spice(step)}")
-        self._run(commands, where)
-        return self._vectors(arc, where)
-
-    def _vectors(self, arc, where):
-        time = self.engine.vector("time", where)
-        self.time_points += len(time)
-        self.transients += 1
-        return (time, self.engine.vector(node(arc.input), where),
-                self.engine.vector(node(arc.output), where))
 
     def _where(self, point):
         self.corner = replace(self.corner, temp=point.temp)
@@ -157,43 +134,19 @@ class SampleBench(Bench):
         the input's delay threshold."""
         vdd = self.corner.vdd
         ramp = self.thresholds.full_swing(point.slew, in_edge)
-        rises = in_edge == "rise"
-        out_edge = in_edge if arc.sense == "positive_unate" else EDGES[rises]
-        in_pct, out_pct = self.thresholds.delay(in_edge, out_edge)
-        shown = in_pct if rises else 100.0 - in_pct
+        out_edge = output_edge(arc, in_edge)
+        in_pct, _ = self.thresholds.delay(in_edge, out_edge)
+        shown = in_pct if in_edge == "rise" else 100.0 - in_pct
         stop = INPUT_DELAY + shown / 100.0 * ramp + window
-        start, end = (0.0, vdd) if rises else (vdd, 0.0)
-        time, vin, vout = self._transient(
-            arc, point, (start, end, INPUT_DELAY, ramp, ramp, 2 * stop, 4 * stop), step, stop,
-            where)
+        time, vin, vout = self.edge_transient(arc, in_edge, point.slew, point.load, stop, step,
+                                              where)
 
-        # DC state at the start rail, far slew threshold passed
-        rail = 0.0 if out_edge == "rise" else vdd
-        if abs(vout[0] - rail) >= RAIL_TOLERANCE * vdd:
-            raise SimulationError(f"the output starts at {vout[0]:.4g} V, not at its rail "
-                                  f"before the input {in_edge}", self.name, where)
+        # far slew threshold passed
         lower, upper = self.thresholds.slew(out_edge)
         if (vout[-1] <= upper / 100.0 * vdd) if out_edge == "rise" else \
                 (vout[-1] >= lower / 100.0 * vdd):
             return None
-
-        return self._figures(where, time, vin, vout, in_edge, out_edge)
-
-    def _figures(self, where, time, vin, vout, in_edge, out_edge, after=None):
-        """Delay and transition of the first output edge at or after `after`."""
-        vdd = self.corner.vdd
-        in_pct, out_pct = self.thresholds.delay(in_edge, out_edge)
-        lower, upper = self.thresholds.slew(out_edge)
-        values = {
-            f"cell_{out_edge}": self._goal(where, goals.delay, time, vin, vout, vdd, in_edge,
-                                           out_edge, in_pct, out_pct, after=after),
-            f"{out_edge}_transition": self._goal(where, goals.transition, time, vout, vdd,
-                                                 out_edge, lower, upper,
-                                                 self.thresholds.slew_derate, after=after)}
-        for name, value in values.items():
-            if not math.isfinite(value):
-                raise SimulationError(f"{name} is not finite", self.name, where)
-        return values
+        return self.edge_figures(where, time, vin, vout, in_edge, out_edge)
 
     def former_arc(self, arc, point, settle, step_share=1):
         """Delays and transitions of one arc point from the former transient of both input
@@ -221,7 +174,8 @@ class SampleBench(Bench):
         second = INPUT_DELAY + rise + rest
         stop = second + fall + tail
         time, vin, vout = self._transient(
-            arc, point, (0.0, vdd, INPUT_DELAY, rise, fall, rest, 2 * stop), step, stop, where)
+            arc, (0.0, vdd, INPUT_DELAY, rise, fall, rest, 2 * stop), point.load, step, stop,
+            where)
 
         # first edge settled, second past its far threshold
         positive = arc.sense == "positive_unate"
@@ -235,8 +189,9 @@ class SampleBench(Bench):
             return None
 
         # delays and transitions
-        values = self._figures(where, time, vin, vout, "rise", first_out, after=0.0)
-        values.update(self._figures(where, time, vin, vout, "fall", second_out, after=second))
+        values = self.edge_figures(where, time, vin, vout, "rise", first_out, after=0.0)
+        values.update(self.edge_figures(where, time, vin, vout, "fall", second_out,
+                                        after=second))
         return values
 
 
@@ -258,16 +213,9 @@ def sample_bench(entry, model_path, thresholds, vdd):
 
 
 def stamp(bench, transient):
-    """Hash of what a stored sample depends on: the deck text, the model files, the bench and
-    sample code, the transient and the ngspice version."""
-    digest = hashlib.sha256()
-    digest.update(bench.text.encode())
-    for path in bench.includes:
-        digest.update(Path(path).read_bytes())
-    digest.update(_CODE.encode())
-    digest.update(transient.encode())
-    digest.update(bench.engine.version.encode())
-    return digest.hexdigest()
+    """Stamp of what a stored sample depends on: the deck with its model files by hash, the
+    bench and sample code as imported, the transient and the ngspice version."""
+    return spice_stamp.stamp(bench.text, _CODE, transient, bench.engine.version)
 
 
 def store_path(folder, cell, number):
@@ -350,7 +298,7 @@ def settle_of(deck, arc, values):
     thresholds = deck.thresholds
     stops = []
     for in_edge in EDGES:
-        out_edge = in_edge if arc.sense == "positive_unate" else EDGES[in_edge == "rise"]
+        out_edge = output_edge(arc, in_edge)
         swing = thresholds.full_swing(values[f"{out_edge}_transition"], out_edge)
         stops.append(STOP_DELAY * max(values[f"cell_{out_edge}"], 0.0) + STOP_SWINGS * swing)
     slowest = max(values["cell_rise"], values["cell_fall"], 0.0)

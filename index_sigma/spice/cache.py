@@ -8,9 +8,11 @@ import re
 import tempfile
 from pathlib import Path
 
+from .stamp import StampError, file_hash, stamp
+
 # key parts and format
 PARTS = ("deck", "commands", "includes", "ngspice_version", "goals")
-FORMAT = 1
+FORMAT = 2
 
 _KEY = re.compile(r"[0-9a-f]{64}")
 
@@ -83,12 +85,13 @@ def key(parts: dict) -> str:
       deck            the deck text (str)
       commands        the commands sent for the point, in order (list of str):
                       overrides, options, seed, temperature, analysis
-      includes        paths of every file the deck includes, whose bytes are
-                      hashed (a missing file raises CacheError)
+      includes        paths of files the deck depends on, whose text is hashed
+                      as stamp.file_hash does (a missing file raises CacheError)
       ngspice_version the version string ngspice reported (str)
       goals           the goals asked for, as a list of [name, {argument: value}]
     The key also covers the source of this package, so a change to any of these
-    or to the code is a miss.
+    or to the code is a miss. It is a stamp.stamp of the deck, so no path of an
+    included file enters it and the same deck in another folder keys alike.
     """
     # check the parts
     if not isinstance(parts, dict):
@@ -122,19 +125,22 @@ def key(parts: dict) -> str:
             raise CacheError(f"goals[{index}] must be [name, {{arguments}}], not {goal!r}")
         canonical_goals.append([goal[0], _plain(goal[1], f"goals[{index}]")])
 
-    # hash one canonical document
-    document = {
-        "format": FORMAT,
-        "deck": deck,
-        "commands": list(commands),
-        "includes": [[os.fspath(path), _sha256_file(path)] for path in includes],
-        "ngspice_version": version,
-        "goals": canonical_goals,
-        "source": source_hash(),
-    }
-    text = json.dumps(document, sort_keys=True, separators=(",", ":"), ensure_ascii=False,
-                      allow_nan=False)
-    return hashlib.sha256(text.encode()).hexdigest()
+    # one canonical document beside the portable deck
+    try:
+        hashes = [file_hash(path) for path in includes]
+        document = {
+            "format": FORMAT,
+            "commands": list(commands),
+            "includes": hashes,
+            "ngspice_version": version,
+            "goals": canonical_goals,
+            "source": source_hash(),
+        }
+        text = json.dumps(document, sort_keys=True, separators=(",", ":"), ensure_ascii=False,
+                          allow_nan=False)
+        return stamp(deck, text)
+    except StampError as error:
+        raise CacheError(str(error)) from None
 
 
 def _refuse_constant(name):

@@ -1,10 +1,8 @@
-import hashlib
 import json
 import math
 import sys
 from pathlib import Path
 
-from ..char import bench as bench_module
 from ..char import flow, samples
 from ..liberty.writer import TABLES
 from ..spice import pool
@@ -68,25 +66,18 @@ def settings_line(count):
 
 
 def job_stamps(entry, settings, build):
-    """The stamps of one cell's checked and reference transient, by transient."""
-    code = b"".join(Path(module.__file__).read_bytes() for module in (samples, bench_module))
+    """The stamps of one cell's checked and reference transient, by transient, as the sample
+    store makes them."""
     model_path = samples.model_file(entry, build / "models")
     bench = samples.sample_bench(entry, model_path, settings.thresholds, settings.corner.vdd)
-    found = {}
-    for transient in (CHECKED["transient"], REFERENCE["transient"]):
-        digest = hashlib.sha256(bench.text.replace(str(build), "BUILD").encode())
-        for path in bench.includes:
-            digest.update(Path(path).read_bytes())
-        digest.update(code + transient.encode() + bench.engine.version.encode())
-        found[transient] = digest.hexdigest()
-    return found
+    return {transient: samples.stamp(bench, transient)
+            for transient in (CHECKED["transient"], REFERENCE["transient"])}
 
 
 def stamps_of(points, build, log=sys.stderr):
-    """A stamp of each cell's checked and reference transient, by (cell, transient): a hash of
-    the deck with its build folder left out, the model files, the sample and bench code and
-    ngspice's version, so that a clone elsewhere gives the same stamp. Workers compute them,
-    because an engine moves its process into its run folder."""
+    """A stamp of each cell's checked and reference transient, by (cell, transient), the same
+    in a clone elsewhere. Workers compute them, because an engine moves its process into its
+    run folder."""
     build = Path(build).resolve()
     cells = sorted(points)
     answers = pool.run([(job_stamps, (points[cell][0], points[cell][1], build))
