@@ -225,7 +225,7 @@ def test_group_sigmas_take_each_entry_from_its_own_point():
     samples = {_key(ARC, slew, load): {table: skewed(50e-12, base[i][j] * scale[table])
                                        for table in TABLES}
                for i, slew in enumerate(slews) for j, load in enumerate(loads)}
-    sigmas, chosen = lvf.group_sigmas(ONE_STATE, CORNER, TEMP, slews, loads, samples, {})
+    sigmas, floored, _ = lvf.group_sigmas(ONE_STATE, CORNER, TEMP, slews, loads, samples, {})
     assert sorted(sigmas) == sorted((table, kind) for table in TABLES for kind in lvf.KINDS)
     for table in TABLES:
         for i in range(2):
@@ -235,35 +235,7 @@ def test_group_sigmas_take_each_entry_from_its_own_point():
                                                                        rel=1e-9, abs=0)
                 assert sigmas[(table, "late")][i][j] == pytest.approx(SKEWED_LATE * sigma,
                                                                       rel=1e-9, abs=0)
-        assert chosen[table] == [[ARC.label] * 2] * 2
-
-
-@pytest.mark.parametrize("larger", [0, 1])
-def test_group_of_two_states_takes_the_state_of_the_larger_nominal(larger):
-    states = (Arc("A", "Y", "negative_unate", (("B", False),)),
-              Arc("A", "Y", "negative_unate", (("B", True),)))
-    group = TimingGroup("A", "Y", "negative_unate", states, False)
-    slew, load = 1e-10, 1e-14
-
-    # state `larger` is slower on cell_rise, the other one on cell_fall
-    sigma = (1e-12, 3e-12)
-    samples, nominal = {}, {}
-    for number, arc in enumerate(states):
-        slow = number == larger
-        samples[_key(arc, slew, load)] = {table: skewed(50e-12, sigma[number]) for table in TABLES}
-        nominal[_key(arc, slew, load)] = {"cell_rise": 60e-12 if slow else 40e-12,
-                                          "cell_fall": 30e-12 if slow else 45e-12,
-                                          "rise_transition": 20e-12, "fall_transition": 20e-12}
-    sigmas, chosen = lvf.group_sigmas(group, CORNER, TEMP, [slew], [load], samples, nominal)
-    other = 1 - larger
-    assert chosen["cell_rise"] == [[states[larger].label]]
-    assert chosen["cell_fall"] == [[states[other].label]]
-    assert sigmas[("cell_rise", "early")][0][0] == pytest.approx(SKEWED_EARLY * sigma[larger],
-                                                                  rel=1e-9, abs=0)
-    assert sigmas[("cell_rise", "late")][0][0] == pytest.approx(SKEWED_LATE * sigma[larger],
-                                                                 rel=1e-9, abs=0)
-    assert sigmas[("cell_fall", "early")][0][0] == pytest.approx(SKEWED_EARLY * sigma[other],
-                                                                  rel=1e-9, abs=0)
+        assert floored[table] == [[False] * 2] * 2
 
 
 # probe check
@@ -288,8 +260,8 @@ def _probed(table, offset):
                                                     else 0.0))
         samples[_key(ARC, slew, load)] = values
     result = lvf.LvfResult("fake", CORNER, ONE_STATE, slews, loads)
-    result.sigmas, result.chosen = lvf.group_sigmas(ONE_STATE, CORNER, TEMP, slews, loads,
-                                                    samples, {})
+    result.sigmas, result.floored, result.gaps = lvf.group_sigmas(ONE_STATE, CORNER, TEMP, slews,
+                                                                  loads, samples, {})
     return result, samples
 
 
@@ -318,8 +290,8 @@ def _split_case(slew_edge, load_edge):
                                        for name in TABLES}
                for (slew, load), offset in offsets.items()}
     result = lvf.LvfResult("fake", CORNER, ONE_STATE, slews, loads)
-    result.sigmas, result.chosen = lvf.group_sigmas(ONE_STATE, CORNER, TEMP, slews, loads,
-                                                    samples, {})
+    result.sigmas, result.floored, result.gaps = lvf.group_sigmas(ONE_STATE, CORNER, TEMP, slews,
+                                                                  loads, samples, {})
     return result, samples
 
 
@@ -678,7 +650,7 @@ def test_committed_library_without_lvf_gives_no_index(tmp_path, library):
 
 def test_sigma_entries_keep_the_rows_of_other_cells(tmp_path):
     path = tmp_path / "sigma_entries.toml"
-    row = {"group": "A_Y", "arc": "A_Y", "table": "cell_fall", "slew": 1.5e-9,
+    row = {"group": "A_Y", "states": ["A_Y_B0", "A_Y_B1"], "table": "cell_fall", "slew": 1.5e-9,
            "load": 1.130065296e-12, "early": 1.9458894723726424e-11, "late": 9.75e-12}
     flow.write_sigma_entries(path, "tt_027C_1v80", {"cell_one": row})
     flow.write_sigma_entries(path, "tt_027C_1v80", {"cell_two": {**row, "table": "cell_rise"}})
@@ -730,15 +702,13 @@ def test_largest_entry_is_the_greatest_sigma_of_any_table_and_group(backwards):
         arc = Arc("A", "Y", "negative_unate", (("B", level),))
         group = TimingGroup("A", "Y", "negative_unate", (arc,), True)
         result = lvf.LvfResult("cell", CORNER, group, [1e-11, 1e-9], [1e-15, 1e-13])
-        label = arc.label
         result.sigmas = {(table, kind): [[1e-12, 2e-12], [3e-12, 4e-12]]
                          for table in TABLES for kind in lvf.KINDS}
         result.sigmas[("fall_transition", "late")] = [[1e-12, peak], [3e-12, 4e-12]]
         result.sigmas[("fall_transition", "early")] = [[1e-12, peak / 2], [3e-12, 4e-12]]
-        result.chosen = {table: [[label] * 2] * 2 for table in TABLES}
         groups.append(result)
     entry = lvf.largest_entry(groups[::-1] if backwards else groups)
-    assert entry == {"group": "A_Y_B1", "arc": "A_Y_B1", "table": "fall_transition",
+    assert entry == {"group": "A_Y_B1", "states": ["A_Y_B1"], "table": "fall_transition",
                      "slew": 1e-11, "load": 1e-13, "early": 4.5e-12, "late": 9e-12}
 
 
@@ -757,7 +727,6 @@ def _peaked_groups():
         result.sigmas = {(table, kind): [[1e-12, 2e-12], [3e-12, 4e-12]]
                          for table in TABLES for kind in lvf.KINDS}
         result.sigmas[("fall_transition", "late")] = [[1e-12, peak], [3e-12, 4e-12]]
-        result.chosen = {table: [[arc.label] * 2] * 2 for table in TABLES}
         groups[("cell", arc.label)] = result
     return groups
 
@@ -994,74 +963,114 @@ def test_a_scaled_load_axis_ends_at_the_written_max_capacitance_of_its_own_corne
     assert scaled[0] == least and scaled[1] == lvf.written(least + (2e-13 - least) * ratio, lvf.PF)
 
 
-# jump where the slowest state turns
+# groups without when
 
 TWO_STATES = (Arc("A", "Y", "non_unate", (("B", False),)),
               Arc("A", "Y", "non_unate", (("B", True),)))
-TURNING = TimingGroup("A", "Y", "non_unate", TWO_STATES, False)
-
-
-def _turning(first, second, table="cell_fall"):
-    """A group of two states on a 2 by 2 index whose slowest state turns between the two slews
-    on table, with the late sigma of each state at each slew (s) as given."""
-    slews, loads = [1e-10, 1e-9], [1e-15, 1e-14]
-    result = lvf.LvfResult("fake", CORNER, TURNING, slews, loads)
-    samples = {}
-    for number, arc in enumerate(TWO_STATES):
-        for i, slew in enumerate(slews):
-            sigma = (first, second)[i][number]
-            for j, load in enumerate(loads):
-                samples[_key(arc, slew, load)] = {name: spread(50e-12, 1e-12 + 1e-13 * j)
-                                                  for name in TABLES}
-                samples[_key(arc, slew, load)][table] = spread(50e-12, sigma + 1e-13 * j)
-    result.chosen = {name: [[TWO_STATES[0].label] * 2] * 2 for name in TABLES}
-    result.chosen[table] = [[TWO_STATES[0].label] * 2, [TWO_STATES[1].label] * 2]
-    return result, samples
+TWO_STATE_GROUP = TimingGroup("A", "Y", "non_unate", TWO_STATES, False)
 
 
 @pytest.mark.parametrize("backwards", [False, True])
-def test_a_jump_past_twice_the_bound_where_the_state_turns_is_found(backwards):
-    # the first state's sigma lies 2.2 and 2.5 ps over the second's at the two slews
-    first, second = (6.0e-12, 3.8e-12), (7.0e-12, 4.5e-12)
-    if backwards:
-        first, second = first[::-1], second[::-1]
-    result, samples = _turning(first, second)
-    jump = lvf.state_jump(result, TEMP, samples)
-    assert jump["table"] == "cell_fall"
-    assert jump["size"] == pytest.approx(2.2e-12, rel=1e-9)
-    assert jump["points"][0][0] == 1e-10 and jump["points"][1][0] == 1e-9
-    assert jump["states"] == (TWO_STATES[0].label, TWO_STATES[1].label)
+def test_two_tied_states_take_the_floor_for_their_late_sigma(backwards):
+    # per-sample largest [12, 12, 10, 10] has mean 11, early and late 1; each state's own late
+    # is sqrt(2 * 4 / 4), which the floor keeps
+    states = [(10.0, [8.0, 12.0, 10.0, 10.0]), (10.0, [12.0, 8.0, 10.0, 10.0])]
+    found = lvf.group_early_late(states[::-1] if backwards else states)
+    assert found["early"] == pytest.approx(1.0, rel=1e-12)
+    assert found["late"] == pytest.approx(math.sqrt(2.0), rel=1e-12)
+    assert found["floored"] is True
+    assert found["mean_gap"] == pytest.approx(1.0, rel=1e-12)
 
 
-def test_a_jump_just_under_twice_the_bound_is_left_to_the_refinement():
-    result, samples = _turning((6.0e-12, 4.01e-12), (7.0e-12, 4.5e-12))
-    assert lvf.state_jump(result, TEMP, samples) is None
-    result, samples = _turning((6.0e-12, 3.99e-12), (7.0e-12, 4.5e-12))
-    assert lvf.state_jump(result, TEMP, samples)["size"] == pytest.approx(2.01e-12, rel=1e-9)
+@pytest.mark.parametrize("backwards", [False, True])
+def test_the_floor_takes_each_state_s_late_less_a_third_of_its_nominal_gap(backwards):
+    # state one: nominal 10, late sqrt(2 * 16 / 4); state two: nominal 11, late sqrt(2 / 4).
+    # per-sample largest [10, 14, 11, 11]: mean 11.5, early sqrt(2 * 2.75 / 4), late
+    # sqrt(2 * 6.25 / 4). the floor is 2 sqrt(2) - 1 / 3, above that late.
+    states = [(10.0, [6.0, 14.0, 10.0, 10.0]), (11.0, [10.0, 12.0, 11.0, 11.0])]
+    found = lvf.group_early_late(states[::-1] if backwards else states)
+    assert found["early"] == pytest.approx(math.sqrt(2.0 * 2.75 / 4.0), rel=1e-12)
+    assert found["late"] == pytest.approx(2.0 * math.sqrt(2.0) - 1.0 / 3.0, rel=1e-12)
+    assert found["floored"] is True
+    assert found["mean_gap"] == pytest.approx(0.5, rel=1e-12)
 
 
-def test_a_transition_jump_is_held_to_its_own_bound():
-    result, samples = _turning((3.0e-12, 1.9e-12), (3.0e-12, 1.9e-12), "rise_transition")
-    assert lvf.state_jump(result, TEMP, samples)["table"] == "rise_transition"
-    result, samples = _turning((3.0e-12, 2.1e-12), (3.0e-12, 2.1e-12), "rise_transition")
-    assert lvf.state_jump(result, TEMP, samples) is None
+@pytest.mark.parametrize("offset, floored", [(-0.031, False), (-0.029, True)])
+def test_the_floor_sets_the_late_sigma_just_past_where_it_reaches_it(offset, floored):
+    # the first state has early and late 1. the second one's samples lie far below, so they
+    # add nothing to the per-sample largest, but its late 1.01 less a third of its nominal
+    # gap lifts the floor past 1 once the gap is under 0.03
+    base = [9.0, 11.0, 9.0, 11.0]
+    low = [value - 100.0 for value in [8.99, 11.01, 8.99, 11.01]]
+    found = lvf.group_early_late([(10.0, base), (10.0 + offset, low)])
+    assert found["floored"] is floored
+    assert found["late"] == pytest.approx(1.01 + offset / 3 if floored else 1.0, rel=1e-9)
+    assert found["early"] == pytest.approx(1.0, rel=1e-12)
 
 
-def test_states_whose_sigmas_cross_between_the_points_give_no_jump():
-    result, samples = _turning((6.0e-12, 3.0e-12), (3.0e-12, 6.0e-12))
-    assert lvf.state_jump(result, TEMP, samples) is None
+def test_a_group_of_one_state_gives_that_state_s_sigma():
+    values = skewed(50e-12, 2e-12)
+    found = lvf.group_early_late([(48e-12, values)])
+    assert (found["early"], found["late"]) == lvf.early_late(values)
+    assert found["floored"] is False
 
 
-def test_a_group_whose_state_never_turns_or_of_one_state_gives_no_jump():
-    result, samples = _turning((6.0e-12, 3.0e-12), (7.0e-12, 3.0e-12))
-    result.chosen["cell_fall"] = [[TWO_STATES[0].label] * 2] * 2
-    assert lvf.state_jump(result, TEMP, samples) is None
-    single = lvf.LvfResult("fake", CORNER, ONE_STATE, [1e-10, 1e-9], [1e-15, 1e-14])
-    assert lvf.state_jump(single, TEMP, {}) is None
+@pytest.mark.parametrize("states, message", [
+    ([], "no side state"),
+    ([(10.0, [8.0, 12.0, 10.0, 10.0]), (10.0, [12.0, 8.0, 10.0])], "samples"),
+    ([(10.0, [8.0, 12.0, 10.0, 10.0]), (10.0, [12.0, 8.0, float("nan"), 10.0])], "finite"),
+    ([(10.0, [8.0, 12.0, 10.0, 10.0]), (float("inf"), [12.0, 8.0, 10.0, 10.0])], "nominal"),
+    ([(10.0, [8.0, 12.0, 10.0, 10.0]), (None, [12.0, 8.0, 10.0, 10.0])], "nominal"),
+])
+def test_a_group_with_a_missing_or_bad_value_fails(states, message):
+    with pytest.raises(lvf.LvfError, match=message):
+        lvf.group_early_late(states)
 
 
-def test_a_state_jump_without_samples_fails():
-    result, samples = _turning((6.0e-12, 3.0e-12), (7.0e-12, 3.0e-12))
-    del samples[_key(TWO_STATES[1], 1e-9, 1e-14)]
+def _crossing(backwards):
+    """Samples of two states of about 10 and 35 ps sigma whose nominal values cross between two
+    slews, on the same draws at both, and the group's sigmas there."""
+    draws = np.random.default_rng(20261221).standard_normal((2, 100))
+    slews, loads = [1e-10, 1e-9], [1e-14]
+    nominals = {0: (100.5e-12, 99.5e-12), 1: (99.5e-12, 100.5e-12)}
+    sigma = (10e-12, 35e-12)
+    samples, nominal = {}, {}
+    for number, arc in enumerate(TWO_STATES):
+        for i, slew in enumerate(slews):
+            key = _key(arc, slew, loads[0])
+            centre = nominals[number][i]
+            samples[key] = {table: (centre + sigma[number] * draws[number]).tolist()
+                            for table in TABLES}
+            nominal[key] = {table: centre for table in TABLES}
+    states = TWO_STATES[::-1] if backwards else TWO_STATES
+    group = TimingGroup("A", "Y", "non_unate", states, False)
+    sigmas, _, _ = lvf.group_sigmas(group, CORNER, TEMP, slews, loads, samples, nominal)
+
+    # the former rule: the state of the larger nominal value at each slew
+    former = [lvf.early_late(samples[_key(TWO_STATES[i], slew, loads[0])]["cell_fall"])
+              for i, slew in enumerate(slews)]
+    return sigmas, former
+
+
+@pytest.mark.parametrize("backwards", [False, True])
+def test_a_crossing_moves_the_sigma_by_under_a_tenth_of_the_former_jump(backwards):
+    sigmas, former = _crossing(backwards)
+    for position, kind in enumerate(lvf.KINDS):
+        jump = abs(former[1][position] - former[0][position])
+        assert jump > 20e-12
+        values = sigmas[("cell_fall", kind)]
+        assert abs(values[1][0] - values[0][0]) < jump / 10
+
+
+def test_the_states_in_either_order_give_the_same_sigmas():
+    forwards, _ = _crossing(False)
+    backwards, _ = _crossing(True)
+    assert forwards == backwards
+
+
+def test_a_state_without_a_sample_at_a_point_fails():
+    slews, loads = [1e-10], [1e-14]
+    samples = {_key(TWO_STATES[0], 1e-10, 1e-14): {table: [1.0, 2.0] for table in TABLES}}
+    nominal = {_key(arc, 1e-10, 1e-14): {table: 1.5 for table in TABLES} for arc in TWO_STATES}
     with pytest.raises(KeyError):
-        lvf.state_jump(result, TEMP, samples)
+        lvf.group_sigmas(TWO_STATE_GROUP, CORNER, TEMP, slews, loads, samples, nominal)

@@ -168,6 +168,24 @@ def report(corner, entries, max_loads, measured, misses, check, seconds, leakage
     }
 
 
+def floor_report(result):
+    """Where the late floor set a group's late sigma, as a count of entries, and the largest
+    gap between its samples' mean and its nominal value, with the entry of each."""
+    entries = [(table, i, j) for table, rows in result.floored.items()
+               for i, row in enumerate(rows) for j in range(len(row))]
+    floored = [(table, i, j) for table, i, j in entries if result.floored[table][i][j]]
+    gap = max(((abs(result.gaps[table][i][j]), table, i, j) for table, i, j in entries),
+              default=None)
+    found = {"floored_entries": len(floored), "entries": len(entries),
+             "floored_at": [[table, result.index_1[i] * NS, result.index_2[j] * PF]
+                            for table, i, j in floored]}
+    if gap is not None:
+        _, table, i, j = gap
+        found["largest_mean_gap_ps"] = result.gaps[table][i][j] * 1e12
+        found["largest_mean_gap_at"] = [table, result.index_1[i] * NS, result.index_2[j] * PF]
+    return found
+
+
 def lvf_report(sigmas, summary):
     groups = []
     for (cell, label), result in sorted(sigmas.items()):
@@ -182,5 +200,6 @@ def lvf_report(sigmas, summary):
             "worst_between": result.worst, "miss": result.miss,
             "largest_ps": max(value * 1e12 for rows in result.sigmas.values()
                               for row in rows for value in row),
+            "states": len(result.group.arcs), **floor_report(result),
         })
     return {"summary": summary, "groups": groups}

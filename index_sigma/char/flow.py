@@ -236,8 +236,9 @@ def write_sigma_entries(path, corner_name, largest):
     for cell in sorted(rows):
         row = rows[cell]
         lines.append(f'[entry."{cell}"]')
-        for name in ("group", "arc", "table"):
+        for name in ("group", "table"):
             lines.append(f'{name} = "{row[name]}"')
+        lines.append(f"states = {json.dumps(row['states'])}")
         for name in ("slew", "load", "early", "late"):
             lines.append(f"{name} = {row[name]!r}")
         lines.append("")

@@ -93,37 +93,65 @@ def probes(slews, loads):
 
 # sigma tables
 
-def chosen_arc(group, nominal, corner, temp, table, slew, load):
-    """The group's arc at one entry of a table: its only one, or the state whose nominal
-    value is largest there, as in the nominal table."""
-    if len(group.arcs) == 1:
-        return group.arcs[0]
-    return max(group.arcs, key=lambda arc: nominal[Point(corner, temp, arc.label, slew,
-                                                         load).key][table])
+def group_early_late(states):
+    """Early and late sigma of a timing group at one entry, whether the floor set the late
+    one, and the gap between the samples' mean and the nominal value, from (nominal value,
+    samples) of each of its side states.
+
+    Sample by sample the group takes the largest value over its states, as its nominal value
+    does. The spread of that largest value is narrower than a state's where states tie, so the
+    late sigma is never below the largest, over the states, of the state's own late sigma plus
+    a third of its nominal value less the group's, which keeps the group's late bound at three
+    sigma at or above every state's own. A group of one state gives that state's sigma.
+    """
+    if not states:
+        raise LvfError("a timing group has no side state to take sigma from")
+    counts = {len(samples) for _, samples in states}
+    if len(counts) != 1:
+        raise LvfError(f"the side states of a timing group have {sorted(counts)} samples, not "
+                       "one count")
+    nominals = [nominal for nominal, _ in states]
+    if not all(isinstance(value, (int, float, np.floating)) and math.isfinite(value)
+               for value in nominals):
+        raise LvfError(f"a nominal value of a side state is not a finite number: {nominals}")
+    own = [early_late(samples) for _, samples in states]
+    largest = np.max(np.array([np.asarray(samples, dtype=float) for _, samples in states]),
+                     axis=0)
+    early, late = early_late(largest)
+    nominal = max(nominals)
+    floor = max(state_late + (value - nominal) / 3.0
+                for value, (_, state_late) in zip(nominals, own))
+    return {"early": early, "late": max(late, floor), "floored": floor > late,
+            "mean_gap": float(largest.mean()) - nominal}
 
 
 def group_sigmas(group, corner, temp, slews, loads, samples, nominal):
-    """{(table, kind): values[i][j]} of a timing group in seconds, and the arc label that
-    each entry of each table was taken from."""
-    sigmas, chosen = {}, {}
+    """{(table, kind): values[i][j]} of a timing group in seconds, with {table: values[i][j]}
+    of where the floor set the late sigma and of the samples' mean less the nominal value."""
+    sigmas, floored, gaps = {}, {}, {}
     for table in nldm.TABLES:
-        early = np.zeros((len(slews), len(loads)))
-        late = np.zeros((len(slews), len(loads)))
-        labels = [[None] * len(loads) for _ in slews]
+        shape = (len(slews), len(loads))
+        early, late, gap = np.zeros(shape), np.zeros(shape), np.zeros(shape)
+        floors = [[False] * len(loads) for _ in slews]
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
-                arc = chosen_arc(group, nominal, corner, temp, table, slew, load)
-                key = Point(corner, temp, arc.label, slew, load).key
-                early[i, j], late[i, j] = early_late(samples[key][table])
-                labels[i][j] = arc.label
+                keys = [Point(corner, temp, arc.label, slew, load).key for arc in group.arcs]
+                # a group of one state needs no nominal value, because its floor is its own
+                # late sigma
+                found = group_early_late([(nominal[key][table] if len(keys) > 1 else 0.0,
+                                           samples[key][table]) for key in keys])
+                early[i, j], late[i, j], gap[i, j] = found["early"], found["late"], \
+                    found["mean_gap"]
+                floors[i][j] = found["floored"]
         sigmas[(table, "early")] = early.tolist()
         sigmas[(table, "late")] = late.tolist()
-        chosen[table] = labels
-    return sigmas, chosen
+        floored[table] = floors
+        gaps[table] = gap.tolist()
+    return sigmas, floored, gaps
 
 
 def point_sigmas(group, corner, temp, slew, load, samples, nominal):
-    sigmas, _ = group_sigmas(group, corner, temp, [slew], [load], samples, nominal)
+    sigmas, _, _ = group_sigmas(group, corner, temp, [slew], [load], samples, nominal)
     return {key: values[0][0] for key, values in sigmas.items()}
 
 
@@ -137,7 +165,8 @@ class LvfResult:
     index_1: list
     index_2: list
     sigmas: dict = field(default_factory=dict)
-    chosen: dict = field(default_factory=dict)
+    floored: dict = field(default_factory=dict)
+    gaps: dict = field(default_factory=dict)
     probes: list = field(default_factory=list)
     worst: dict = field(default_factory=dict)
     added: list = field(default_factory=list)
@@ -199,43 +228,6 @@ def _probe_check(result, temp, samples, nominal):
         if found["share"] > PROBE_SHARE:
             failed.add(cell)
     return worst, failed
-
-
-def state_jump(result, temp, samples):
-    """The largest jump of a group's sigma where its slowest state turns between two
-    neighbouring index points and no table between points can follow it, or None.
-
-    On each side of the turn the entry is taken from another state, so the sigma jumps by the
-    difference of the two states' sigmas where their nominal values cross. Where that difference
-    has the same sense at both points and exceeds twice the bound at each, a table that is
-    continuous between the points misses by more than the bound on one side of the crossing,
-    however finely it is split.
-    """
-    if len(result.group.arcs) < 2:
-        return None
-    slews, loads = result.index_1, result.index_2
-    pairs = [((i, j), (i + 1, j)) for i in range(len(slews) - 1) for j in range(len(loads))]
-    pairs += [((i, j), (i, j + 1)) for i in range(len(slews)) for j in range(len(loads) - 1)]
-    worst = None
-    for table in nldm.TABLES:
-        chosen = result.chosen[table]
-        for first, second in pairs:
-            turn = (chosen[first[0]][first[1]], chosen[second[0]][second[1]])
-            if turn[0] == turn[1]:
-                continue
-            # early and late sigma of both states at both points
-            sigmas = [[early_late(samples[Point(result.corner, temp, label, slews[i],
-                                                loads[j]).key][table]) for label in turn]
-                      for i, j in (first, second)]
-            for position, kind in enumerate(KINDS):
-                differences = [ends[0][position] - ends[1][position] for ends in sigmas]
-                if differences[0] * differences[1] <= 0:
-                    continue
-                size = min(abs(value) for value in differences)
-                if size > 2 * BOUNDS[table] and (worst is None or size > worst["size"]):
-                    worst = {"size": size, "table": table, "kind": kind, "states": turn,
-                             "points": [(slews[i], loads[j]) for i, j in (first, second)]}
-    return worst
 
 
 class Plan:
@@ -392,9 +384,9 @@ def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=No
             result = states[key]
             temp = temps[result.corner]
             samples, nominals = values[result.cell], nominal[result.cell]
-            result.sigmas, result.chosen = group_sigmas(result.group, result.corner, temp,
-                                                        result.index_1, result.index_2, samples,
-                                                        nominals)
+            result.sigmas, result.floored, result.gaps = group_sigmas(
+                result.group, result.corner, temp, result.index_1, result.index_2, samples,
+                nominals)
             if result.fixed:
                 active.discard(key)
                 continue
@@ -405,22 +397,6 @@ def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=No
                 active.discard(key)
                 continue
 
-            # a jump where the slowest state turns is left out at once, because splitting
-            # cannot meet the bound there and only adds points of every state
-            jump = state_jump(result, temp, samples)
-            if jump is not None:
-                (slew_1, load_1), (slew_2, load_2) = jump["points"]
-                result.miss = (f"sigma jumps by {jump['size'] * 1e12:.3f} ps on {jump['kind']} "
-                               f"{jump['table']} where the slowest state turns from "
-                               f"{jump['states'][0]} to {jump['states'][1]} between "
-                               f"{slew_1 * 1e12:.4g} ps, {load_1 * 1e15:.4g} fF and "
-                               f"{slew_2 * 1e12:.4g} ps, {load_2 * 1e15:.4g} fF, more than "
-                               f"twice the bound; worst probe {worst['share']:.2f} of the bound "
-                               f"after {len(result.index_1)} by {len(result.index_2)} points")
-                print(f"LVF round {rounds}: {result.cell} {result.group.label} at "
-                      f"{result.corner} left out: {result.miss}", file=log)
-                active.discard(key)
-                continue
             print(f"LVF round {rounds}: {result.cell} {result.group.label} at {result.corner} "
                   f"misses at {len(failed)} centres, worst {worst['share']:.2f} of the bound on "
                   f"{worst['kind']} {worst['table']} at {worst['slew'] * 1e12:.4g} ps, "
@@ -483,8 +459,8 @@ def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=No
 
 
 def largest_entry(results):
-    """The entry of one cell and corner with the largest sigma, with its group, the arc it
-    was taken from, its table, point and early and late sigma."""
+    """The entry of one cell and corner with the largest sigma, with its group, the labels of
+    the group's side states, its table, point and early and late sigma."""
     best = None
     for result in results:
         for (table, kind), rows in result.sigmas.items():
@@ -496,7 +472,7 @@ def largest_entry(results):
         raise LvfError("no sigma table to pick the largest entry of")
     _, label, table, i, j = best
     result = next(result for result in results if result.group.label == label)
-    return {"group": label, "arc": result.chosen[table][i][j], "table": table,
+    return {"group": label, "states": [arc.label for arc in result.group.arcs], "table": table,
             "slew": result.index_1[i], "load": result.index_2[j],
             "early": result.sigmas[(table, "early")][i][j],
             "late": result.sigmas[(table, "late")][i][j]}
