@@ -1,6 +1,7 @@
 import json
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
 from index_sigma.char import flow, lvf, samples
@@ -80,20 +81,38 @@ def write_store(build, corner):
                                     "points": stored}))
 
 
+def entry_list(folder, corner, cell, row):
+    """lib/CORNER/sigma_entries.toml with one row, by the characteriser's writer. A row
+    without states is written with its states line taken out."""
+    path = flow.library_file(folder, corner).with_name("sigma_entries.toml")
+    flow.write_sigma_entries(path, corner, {cell: {"states": [], **row}})
+    if "states" not in row:
+        path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                                if not line.startswith("states =")))
+    return path
+
+
 def write_entries(folder, corner):
     slew, load = SLEWS[-1], LOADS[-1]
     early, late = lvf.early_late(made_up_samples(corner, slew, load)["rise_transition"])
-    flow.write_sigma_entries(flow.library_file(folder, corner).with_name("sigma_entries.toml"),
-                             corner, {CELL: {"group": ARC, "arc": ARC,
-                                             "table": "rise_transition", "slew": slew,
-                                             "load": load, "early": early, "late": late}})
+    entry_list(folder, corner, CELL, {"group": ARC, "states": [ARC], "table": "rise_transition",
+                                      "slew": slew, "load": load, "early": early, "late": late})
+
+
+def middle(values):
+    """A nominal value of each table, the middle one of its samples."""
+    return {table: sorted(rows)[len(rows) // 2] for table, rows in values.items()}
 
 
 def fake_simulate(points, build, log=None, count=100):
     """The study's own loop, answered with the made-up samples."""
-    return {name: {item.key: (made_up_samples(item.corner, item.slew, item.load), {})
-                   for item in cell_points}
-            for name, (_, _, cell_points) in points.items()}
+    answers = {}
+    for name, (_, _, cell_points) in points.items():
+        answers[name] = {}
+        for item in cell_points:
+            values = made_up_samples(item.corner, item.slew, item.load)
+            answers[name][item.key] = (values, middle(values))
+    return answers
 
 
 @pytest.fixture
@@ -205,65 +224,44 @@ def test_an_entry_list_that_disagrees_with_the_library_fails(folders):
 # groups without when
 
 XNOR = "sky130_fd_sc_hd__xnor2_1"
+A_STATES = ["A_Y_B0", "A_Y_B1"]
 
-# made-up nominal rise_transition (s) of two states over a 3 by 3 table, whose order swaps
-# inside it, and the state that each entry must be taken from by hand
-STATE_NOMINALS = {"A_Y_B0": [[30e-12, 41e-12, 90e-12], [33e-12, 47e-12, 99e-12],
-                             [52e-12, 61e-12, 120e-12]],
-                  "A_Y_B1": [[29e-12, 43e-12, 88e-12], [35e-12, 46e-12, 101e-12],
-                             [50e-12, 64e-12, 119e-12]]}
-HAND_STATES = [["A_Y_B0", "A_Y_B1", "A_Y_B0"], ["A_Y_B1", "A_Y_B0", "A_Y_B1"],
-               ["A_Y_B0", "A_Y_B1", "A_Y_B0"]]
-
-
-def test_the_slowest_state_is_taken_entry_by_entry_as_by_hand():
-    for i, row in enumerate(HAND_STATES):
-        for j, state in enumerate(row):
-            forward = [(label, {"rise_transition": values[i][j]})
-                       for label, values in STATE_NOMINALS.items()]
-            assert sigma_grid.slowest_state(forward, "rise_transition") == state
-            assert sigma_grid.slowest_state(forward[::-1], "rise_transition") == state
-
-
-def test_a_tie_takes_the_first_state_in_group_order():
-    tied = [("A_Y_B1", {"cell_fall": 5e-11}), ("A_Y_B0", {"cell_fall": 5e-11})]
-    assert sigma_grid.slowest_state(tied, "cell_fall") == "A_Y_B1"
-    assert sigma_grid.slowest_state(tied[::-1], "cell_fall") == "A_Y_B0"
-
-
-@pytest.mark.parametrize("nominal", [{}, {"cell_fall": float("nan")}, {"cell_fall": "5e-11"},
-                                     None], ids=["missing", "nan", "text", "none"])
-def test_a_state_without_a_nominal_value_fails(nominal):
-    with pytest.raises(StudyError, match="no nominal cell_fall"):
-        sigma_grid.slowest_state([("A_Y_B0", {"cell_fall": 5e-11}), ("A_Y_B1", nominal)],
-                                 "cell_fall")
-
-
-# the state whose samples are slower at the rerun entry, and its share of the other's
-STATE_SCALES = {"A_Y_B0": 0.8, "A_Y_B1": 1.0, "B_Y_A0": 0.9, "B_Y_A1": 1.0}
+# each state's samples spread about the middle made-up value by its own share and draws, so
+# that the per-sample largest value takes from both states of a group
+STATE_SPREADS = {"A_Y_B0": 0.01, "A_Y_B1": 0.025, "B_Y_A0": 0.02, "B_Y_A1": 0.012}
+STATE_DRAWS = {label: np.random.default_rng(number).standard_normal(100).tolist()
+               for number, label in enumerate(STATE_SPREADS)}
 
 
 def state_samples(label, corner, slew, load):
-    return {table: [value * STATE_SCALES[label] for value in values]
-            for table, values in made_up_samples(corner, slew, load).items()}
+    centre = middle(made_up_samples(corner, slew, load))
+    spread, draws = STATE_SPREADS[label], STATE_DRAWS[label]
+    return {table: [centre[table] * (1 + spread * draw) for draw in draws] for table in TABLES}
 
 
-def xnor_library(folder, corner, slower):
-    """xnor2_1 of the committed library with made-up LVF, whose groups without when take the
-    samples of the states in slower."""
+def group_sigmas(labels, corner, slew, load, table):
+    """Early and late sigma of a group over the states in labels, by the characteriser's
+    reduction of the made-up samples."""
+    found = [state_samples(label, corner, slew, load) for label in labels]
+    sigmas = lvf.group_early_late([(middle(values)[table], values[table]) for values in found])
+    return sigmas["early"], sigmas["late"]
+
+
+def xnor_library(folder, corner, states=A_STATES):
+    """xnor2_1 of the committed library with made-up LVF, and the largest entry of its group
+    A_Y listed with the states given, or with none where states is None."""
     committed = flow.library_file(ROOT / "lib", corner)
     tree = edit.subset(read_library(committed), [XNOR], lvf=False)
     header = header_from_tree(tree, committed)
     cell = cell_tables(tree, XNOR, committed)
     groups = CellSpec.from_entry(flow.cell_entries(names=[XNOR])[0]).groups
 
-    def sigmas_of(label):
+    def sigmas_of(labels):
         sigmas = {}
         for table in TABLES:
             rows = {"early": [], "late": []}
             for slew in SLEWS:
-                pairs = [lvf.early_late(state_samples(label, corner, slew, load)[table])
-                         for load in LOADS]
+                pairs = [group_sigmas(labels, corner, slew, load, table) for load in LOADS]
                 for position, kind in enumerate(lvf.KINDS):
                     rows[kind].append([pair[position] * 1e9 for pair in pairs])
             for kind in lvf.KINDS:
@@ -278,8 +276,7 @@ def xnor_library(folder, corner, slower):
         for timing in pin.timings:
             group = next(group for group in groups if group.input == timing.related_pin and
                          group.when == timing.when)
-            label = group.arcs[0].label if len(group.arcs) == 1 else slower[group.input]
-            timings.append(replace(timing, sigmas=sigmas_of(label)))
+            timings.append(replace(timing, sigmas=sigmas_of([arc.label for arc in group.arcs])))
         pins.append(replace(pin, timings=timings))
     conditions = writer.OperatingConditions(corner, 1.0, flow.CORNERS[corner].temp, 1.8)
     library = writer.Library(f"index_sigma__{corner}", header, conditions,
@@ -288,52 +285,88 @@ def xnor_library(folder, corner, slower):
 
     # the largest entry listed in a group without when
     slew, load = SLEWS[-1], LOADS[-1]
-    early, late = lvf.early_late(state_samples(slower["A"], corner, slew, load)["cell_rise"])
-    flow.write_sigma_entries(flow.library_file(folder, corner).with_name("sigma_entries.toml"),
-                             corner, {XNOR: {"group": "A_Y", "arc": slower["A"],
-                                             "table": "cell_rise", "slew": slew, "load": load,
-                                             "early": early, "late": late}})
+    early, late = group_sigmas(A_STATES, corner, slew, load, "cell_rise")
+    row = {"group": "A_Y", "table": "cell_rise", "slew": slew, "load": load, "early": early,
+           "late": late}
+    if states is not None:
+        row["states"] = states
+    return entry_list(folder, corner, XNOR, row)
 
 
-def state_simulate(order):
-    """The study's own loop, answered with each state's made-up samples and nominal
-    cell_rise in the given order, slowest first."""
+def state_simulate(scales=None):
+    """The study's own loop, answered with each state's made-up samples and their middle
+    values as nominal, the samples of the states in scales scaled."""
+    scales = scales or {}
+
     def simulate(points, build, log=None, count=100):
-        return {name: {item.key: (state_samples(item.arc, item.corner, item.slew, item.load),
-                                  {"cell_rise": 60e-12 - 10e-12 * order.index(item.arc)})
-                       for item in cell_points}
-                for name, (_, _, cell_points) in points.items()}
+        answers = {}
+        for name, (_, _, cell_points) in points.items():
+            answers[name] = {}
+            for item in cell_points:
+                values = state_samples(item.arc, item.corner, item.slew, item.load)
+                scale = scales.get(item.arc, 1.0)
+                answers[name][item.key] = ({table: [value * scale for value in rows]
+                                            for table, rows in values.items()}, middle(values))
+        return answers
     return simulate
 
 
-@pytest.mark.parametrize("slower", ["A_Y_B0", "A_Y_B1"])
-def test_a_group_without_when_is_rerun_in_the_state_that_the_study_finds_slowest(
-        tmp_path, monkeypatch, slower):
+def test_the_states_of_a_group_take_from_each_other_at_the_rerun_entry():
+    # the group's sigma is neither state's own, so a rerun of one state would miss
+    slew, load = SLEWS[-1], LOADS[-1]
+    group = group_sigmas(A_STATES, RERUN, slew, load, "cell_rise")
+    for label in A_STATES:
+        alone = sigma.early_late(state_samples(label, RERUN, slew, load)["cell_rise"])
+        assert any(abs(mine - own) > 2 * sigma_grid.RERUN_BOUND * own
+                   for mine, own in zip(alone, group)), label
+
+
+def test_a_group_without_when_is_rerun_in_every_state_and_reduced_as_a_group(tmp_path,
+                                                                           monkeypatch):
     library, build = tmp_path / "lib", tmp_path / "build"
-    xnor_library(library, RERUN, {"A": slower, "B": "B_Y_A1"})
+    xnor_library(library, RERUN)
     pending_with(tmp_path, monkeypatch)
-    other = "A_Y_B1" if slower == "A_Y_B0" else "A_Y_B0"
-
-    # the study's nominal order agrees with the list
-    monkeypatch.setattr(sigma_grid, "simulate", state_simulate([slower, other]))
+    monkeypatch.setattr(sigma_grid, "simulate", state_simulate())
     rows = sigma_grid.main(library=library, build=build, corners=[RERUN], cells=[XNOR])
-    assert [(row["arc"], row["pass"]) for row in rows] == [(slower, True), (slower, True)]
-
-    # it does not, so the other state's samples are taken and miss
-    monkeypatch.setattr(sigma_grid, "simulate", state_simulate([other, slower]))
-    rows = sigma_grid.main(library=library, build=build, corners=[RERUN], cells=[XNOR])
-    assert [(row["arc"], row["pass"]) for row in rows] == [(other, False), (other, False)]
-    assert all(f"own state {other}, listed {slower}" in row["where"] for row in rows)
+    assert [row["pass"] for row in rows] == [True, True]
+    assert all(row["states"] == A_STATES for row in rows)
+    assert [row["where"].split()[-1] for row in rows] == ["early", "late"]
 
 
-def test_a_listed_state_outside_its_group_fails(tmp_path, monkeypatch):
+# the narrow state's upper tail lies under the wide one's, whose own late sigma floors the
+# group's, so samples of the narrow state 5% off move the early sigma alone
+@pytest.mark.parametrize("label, passed", [("A_Y_B0", [False, True]),
+                                           ("A_Y_B1", [False, False])])
+def test_a_rerun_with_the_samples_of_one_state_off_misses(tmp_path, monkeypatch, label, passed):
     library, build = tmp_path / "lib", tmp_path / "build"
-    xnor_library(library, RERUN, {"A": "A_Y_B1", "B": "B_Y_A1"})
+    xnor_library(library, RERUN)
     pending_with(tmp_path, monkeypatch)
-    path = flow.library_file(library, RERUN).with_name("sigma_entries.toml")
-    path.write_text(path.read_text().replace('arc = "A_Y_B1"', 'arc = "B_Y_A1"'))
-    monkeypatch.setattr(sigma_grid, "simulate", state_simulate(["A_Y_B1", "A_Y_B0"]))
-    with pytest.raises(StudyError, match="A_Y has no state B_Y_A1"):
+    monkeypatch.setattr(sigma_grid, "simulate", state_simulate({label: 1.05}))
+    rows = sigma_grid.main(library=library, build=build, corners=[RERUN], cells=[XNOR])
+    assert [row["pass"] for row in rows] == passed
+    assert all(row["floored"] is True for row in rows)
+
+
+@pytest.mark.parametrize("states", [A_STATES[::-1], A_STATES[:1], A_STATES + ["B_Y_A1"],
+                                    ["A_Y_B0", "B_Y_A1"], "A_Y_B0"],
+                         ids=["backwards", "one_missing", "one_more", "other_group", "text"])
+def test_listed_states_unlike_the_group_fail(tmp_path, monkeypatch, states):
+    library, build = tmp_path / "lib", tmp_path / "build"
+    xnor_library(library, RERUN, states)
+    pending_with(tmp_path, monkeypatch)
+    monkeypatch.setattr(sigma_grid, "simulate", state_simulate())
+    expected = f"lists the states {states!r}, but the group has {A_STATES!r}"
+    with pytest.raises(StudyError) as error:
+        sigma_grid.main(library=library, build=build, corners=[RERUN], cells=[XNOR])
+    assert expected in str(error.value)
+
+
+def test_an_entry_without_states_fails(tmp_path, monkeypatch):
+    library, build = tmp_path / "lib", tmp_path / "build"
+    xnor_library(library, RERUN, None)
+    pending_with(tmp_path, monkeypatch)
+    monkeypatch.setattr(sigma_grid, "simulate", state_simulate())
+    with pytest.raises(StudyError, match="A_Y lists no states"):
         sigma_grid.main(library=library, build=build, corners=[RERUN], cells=[XNOR])
 
 
@@ -342,7 +375,7 @@ def test_a_listed_state_outside_its_group_fails(tmp_path, monkeypatch):
 def xnor_cell_without(tmp_path, label):
     """xnor2_1 of a made-up library, with the LVF of one group taken out."""
     library = tmp_path / "lib"
-    xnor_library(library, RERUN, {"A": "A_Y_B1", "B": "B_Y_A1"})
+    xnor_library(library, RERUN)
     path = flow.library_file(library, RERUN)
     cell = cell_tables(read_library(path), XNOR, path)
     pins = [replace(pin, timings=[replace(timing, sigmas={})

@@ -1,7 +1,12 @@
+import itertools
+import math
+
+import numpy as np
 import pytest
 
+from index_sigma.char import lvf, samples
 from index_sigma.liberty import reader
-from index_sigma.studies import sigma_grid, sigma_off_grid
+from index_sigma.studies import StudyError, sigma, sigma_grid, sigma_off_grid
 from index_sigma.studies.sigma_off_grid import CLEARANCE, clear_of, judge, points_of, worst
 
 from conftest import ROOT, run_cli
@@ -59,6 +64,154 @@ def test_one_replaced_sample_decides(share, passed):
     assert row["sample"] == 37
     assert row["error"] == pytest.approx(share, rel=1e-6)
     assert row["pass"] is passed
+
+
+# groups without when
+
+TIED = [(10.0, [8.0, 12.0, 10.0, 10.0]), (10.0, [12.0, 8.0, 10.0, 10.0])]
+
+
+@pytest.mark.parametrize("backwards", [False, True])
+def test_two_tied_states_give_the_hand_figures(backwards):
+    # per-sample largest [12, 12, 10, 10] about 11, each state's late sigma the root of 2
+    states = TIED[::-1] if backwards else TIED
+    early, late, floored = sigma.group_sigma(states)
+    assert early == pytest.approx(1.0, rel=1e-15)
+    assert late == pytest.approx(math.sqrt(2.0), rel=1e-15)
+    assert floored is True
+
+
+# a steady state and a spread one, whose per-sample largest has early sigma root of 0.375 and
+# late sigma root of 1.125; the floor meets it where the spread state's nominal lies lower by
+# 3 (root of 2 less root of 1.125), which is root of 1.125 again
+STEADY = [10.0, 10.0, 10.0, 10.0]
+SPREAD = [8.0, 12.0, 10.0, 10.0]
+MEETS = 3.0 / (2.0 * math.sqrt(2.0))
+
+
+@pytest.mark.parametrize("backwards", [False, True])
+@pytest.mark.parametrize("step, floored", [(-0.003, True), (0.003, False)],
+                         ids=["floor_above", "floor_below"])
+def test_the_floor_sets_the_late_sigma_just_past_its_limit(backwards, step, floored):
+    lower = MEETS + step
+    states = [(20.0, STEADY), (20.0 - lower, SPREAD)]
+    if backwards:
+        states.reverse()
+    early, late, found = sigma.group_sigma(states)
+    assert found is floored
+    assert early == pytest.approx(math.sqrt(0.375), rel=1e-15)
+    if floored:
+        assert late == pytest.approx(math.sqrt(2.0) - lower / 3.0, rel=1e-15)
+        assert late - math.sqrt(1.125) == pytest.approx(0.001, rel=1e-9)
+    else:
+        assert late == pytest.approx(math.sqrt(1.125), rel=1e-15)
+
+
+def crossing_states(first, second, seed=1):
+    """Two states of about 10 and 35 ps sigma at nominal values first and second (ps), on
+    the same 100 draws wherever they are taken."""
+    draws = np.random.default_rng(seed).standard_normal((2, 100))
+    return [(first, (first + 10.0 * draws[0]).tolist()),
+            (second, (second + 35.0 * draws[1]).tolist())]
+
+
+@pytest.mark.parametrize("backwards", [False, True])
+def test_sigma_moves_little_where_two_nominal_values_cross(backwards):
+    before, after = crossing_states(100.5, 99.5), crossing_states(99.5, 100.5)
+    if backwards:
+        before.reverse()
+        after.reverse()
+
+    # the former rule took the samples of the state of larger nominal value
+    former = [sigma.early_late(max(states, key=lambda state: state[0])[1])
+              for states in (before, after)]
+    own = [sigma.group_sigma(states)[:2] for states in (before, after)]
+    for position, kind in enumerate(sigma.KINDS):
+        jump = abs(former[1][position] - former[0][position])
+        assert jump > 20.0, kind
+        assert abs(own[1][position] - own[0][position]) < 0.1 * jump, kind
+
+
+def test_the_order_of_the_states_leaves_the_sigma_unchanged():
+    draws = np.random.default_rng(5).standard_normal((3, 100))
+    states = [(nominal, (nominal + spread * row).tolist())
+              for nominal, spread, row in zip((50.2, 49.7, 50.0), (4.0, 9.0, 6.5), draws)]
+    found = {sigma.group_sigma(order) for order in itertools.permutations(states)}
+    assert len(found) == 1
+    for pair in itertools.permutations(crossing_states(100.5, 99.5)):
+        assert sigma.group_sigma(pair) == sigma.group_sigma(crossing_states(100.5, 99.5))
+
+
+@pytest.mark.parametrize("values", [SPREAD, [3e-12, 1e-12, 4e-12, 1.5e-12, 9e-12],
+                                    STEADY], ids=["hand", "skewed", "steady"])
+def test_a_group_of_one_state_gives_exactly_its_own_early_and_late(values):
+    early, late, floored = sigma.group_sigma([(values[0], values)])
+    assert (early, late) == sigma.early_late(values)
+    assert floored is False
+
+
+@pytest.mark.parametrize("states, message", [
+    ([], "at least one state"),
+    ([TIED[0], (10.0, [12.0, 8.0, 10.0])], "state 1 has 3 samples and state 0 has 4"),
+    ([(10.0, [12.0, 8.0, 10.0]), TIED[1]], "state 1 has 4 samples and state 0 has 3"),
+    ([TIED[0], (10.0, [12.0, float("nan"), 10.0, 10.0])], "sample of nan"),
+    ([TIED[0], (10.0, [12.0, 8.0, float("inf"), 10.0])], "sample of inf"),
+    ([TIED[0], (10.0, [12.0, 8.0, None, 10.0])], "sample of None"),
+    ([(float("nan"), TIED[0][1]), TIED[1]], "nominal value of nan"),
+    ([TIED[0], (float("-inf"), TIED[1][1])], "nominal value of -inf"),
+    ([TIED[0], (None, TIED[1][1])], "nominal value of None"),
+], ids=["no_state", "missing_sample_second", "missing_sample_first", "nan_sample",
+        "infinite_sample", "no_sample", "nan_nominal", "infinite_nominal", "no_nominal"])
+def test_a_damaged_group_fails(states, message):
+    with pytest.raises(StudyError, match=message):
+        sigma.group_sigma(states)
+
+
+@pytest.mark.parametrize("states", [
+    TIED, TIED[::-1], [(20.0, STEADY), (20.0 - MEETS + 0.003, SPREAD)],
+    [(20.0, STEADY), (20.0 - MEETS - 0.003, SPREAD)], crossing_states(100.5, 99.5),
+    crossing_states(99.5, 100.5), [TIED[0]],
+], ids=["tied", "tied_backwards", "floor_above", "floor_below", "crossing_before",
+        "crossing_after", "one_state"])
+def test_the_study_and_the_characteriser_agree_to_the_written_digit(states):
+    # in seconds, as both reduce them
+    states = [(nominal * 1e-12, [value * 1e-12 for value in values])
+              for nominal, values in states]
+    early, late, floored = sigma.group_sigma(states)
+    product = lvf.group_early_late(states)
+    assert floored == bool(product["floored"])
+    for own, written in ((early, product["early"]), (late, product["late"])):
+        assert abs(own - written) <= sigma.digit(written * NS) / NS
+
+
+def _found(states, nominal_key="cell_fall"):
+    """A point key to samples and nominal values, as simulate() gives for one cell."""
+    points = [samples.Point("tt_025C_1v80", 25.0, label, 1e-10, 5e-15)
+              for label in ("A_Y_B0", "A_Y_B1")[:len(states)]]
+    found = {point.key: ({"cell_fall": values}, {nominal_key: nominal})
+             for point, (nominal, values) in zip(points, states)}
+    return found, points
+
+
+def test_states_sigma_of_one_state_is_its_own_early_and_late():
+    found, points = _found([(1e-11, [3e-12, 1e-12, 4e-12, 1.5e-12, 9e-12])])
+    sigmas, floored = sigma.states_sigma(found, points, "cell_fall")
+    assert (sigmas["early"], sigmas["late"]) == sigma.early_late(
+        [3e-12, 1e-12, 4e-12, 1.5e-12, 9e-12])
+    assert floored is False
+
+
+def test_states_sigma_of_two_states_is_the_group_reduction():
+    found, points = _found(TIED)
+    sigmas, floored = sigma.states_sigma(found, points, "cell_fall")
+    assert (sigmas["early"], sigmas["late"], floored) == sigma.group_sigma(TIED)
+
+
+def test_states_sigma_without_a_nominal_value_names_the_states():
+    found, points = _found(TIED, nominal_key="cell_rise")
+    with pytest.raises(StudyError, match="cell_fall of A_Y_B0, A_Y_B1 at .*nominal value of "
+                                         "None"):
+        sigma.states_sigma(found, points, "cell_fall")
 
 
 # interpolated against direct

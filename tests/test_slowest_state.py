@@ -22,7 +22,7 @@ def _every_state(folder, label, slew, load):
     return [bench.arc_point(arc, slew, load) for arc in group.arcs]
 
 
-def test_group_without_when_holds_the_slowest_state_of_a_second_simulation(isolated, tmp_path):
+def test_group_without_when_holds_the_largest_nominal_value_of_its_states(isolated, tmp_path):
     written = cell_tables(read_library(LIBRARY), XNOR, LIBRARY)
     [group] = [timing for timing in written.pin("Y").timings
                if timing.related_pin == "A" and timing.when is None]

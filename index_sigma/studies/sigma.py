@@ -38,6 +38,58 @@ def early_late(values):
     return early, late
 
 
+def finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and \
+        math.isfinite(value)
+
+
+def group_sigma(states):
+    """Early and late sigma of a timing group without when at one table entry, by the study's
+    own code, and whether the floor set the late sigma. states holds (nominal value, [samples])
+    of each side state, with the samples in seed order.
+
+    Both sigmas are those of the per-sample largest value over the states. The late sigma is
+    never written below the largest, over the states, of the state's own late sigma plus a
+    third of its nominal value less the group's, which is the largest nominal value."""
+    states = [(nominal, list(values)) for nominal, values in states]
+    if not states:
+        raise StudyError("a group needs at least one state")
+    for number, (nominal, values) in enumerate(states):
+        if not finite(nominal):
+            raise StudyError(f"state {number} has a nominal value of {nominal!r}, not a finite "
+                             "number")
+        for value in values:
+            if not finite(value):
+                raise StudyError(f"state {number} has a sample of {value!r}, not a finite "
+                                 "number")
+        if len(values) != len(states[0][1]):
+            raise StudyError(f"state {number} has {len(values)} samples and state 0 has "
+                             f"{len(states[0][1])}, so a sample is missing")
+
+    # per-sample largest value
+    largest = [max(column) for column in zip(*(values for _, values in states))]
+    early, late = early_late(largest)
+
+    # floor of the late sigma
+    nominal = max(value for value, _ in states)
+    floor = max(early_late(values)[1] + (value - nominal) / 3.0 for value, values in states)
+    return early, max(late, floor), floor > late
+
+
+def states_sigma(found, states, table):
+    """Early and late sigma of table over a group's states at one point by the study's own
+    group reduction, and whether the floor set the late sigma. found maps a point key to
+    ({table: [samples]}, {table: nominal value}), as simulate() gives for one cell."""
+    try:
+        early, late, floored = group_sigma((found[point.key][1].get(table),
+                                            found[point.key][0][table]) for point in states)
+    except StudyError as error:
+        at = f" at {states[0].slew} s, {states[0].load} F" if states else ""
+        raise StudyError(f"{table} of {', '.join(point.arc for point in states)}{at}: "
+                         f"{error}") from None
+    return {"early": early, "late": late}, floored
+
+
 def digit(value):
     """One unit of the tenth significant digit of a written value, the precision that the
     writer keeps."""

@@ -1,5 +1,4 @@
 import json
-import math
 import sys
 import tempfile
 import tomllib
@@ -10,7 +9,7 @@ from ..char.assemble import sigma_tables
 from ..liberty.writer import TABLES
 from . import StudyError, study
 from .sigma import (KINDS, NS, PF, SAMPLES, chosen_cells, digit, early_late, groups_of,
-                    lvf_cells, simulate)
+                    lvf_cells, simulate, states_sigma)
 
 # a same-seed rerun of a committed entry draws the same devices, so 1% leaves room for
 # nothing but a changed method.
@@ -131,26 +130,10 @@ def sampled(corner, entry_of, build, pairs, temp, log):
     return rows
 
 
-def slowest_state(nominals, table):
-    """The state of a group without when that an entry of table is taken from: the arc label
-    whose nominal value is largest, the first in group order on a tie. nominals is a list of
-    (arc label, {table: nominal value in s})."""
-    chosen, largest = None, None
-    for label, values in nominals:
-        value = values.get(table) if isinstance(values, dict) else None
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise StudyError(f"state {label} has no nominal {table}, but {value!r}")
-        if largest is None or value > largest:
-            chosen, largest = label, value
-    if chosen is None:
-        raise StudyError(f"no state to take {table} from")
-    return chosen
-
-
 def reran(pairs_by_cell, library, build, log):
     """Rows of the cells and corners that CI has not simulated, each at the committed entry
-    of the largest sigma. A group without when is rerun in every state, and the study takes
-    the entry from the state that its own nominal values make slowest."""
+    of the largest sigma. A group without when is rerun in every state that the list names and
+    reduced by the study's own group reduction."""
     points, expected = {}, []
     for cell, corners in pairs_by_cell.items():
         entry = flow.cell_entries(names=[cell])[0]
@@ -166,9 +149,15 @@ def reran(pairs_by_cell, library, build, log):
                                   if group.label == row["group"]), (None, None))
             if timing is None:
                 raise StudyError(f"{listed}: {cell} has no LVF group {row['group']}")
+
+            # states in group order
             labels = [arc.label for arc in group.arcs]
-            if row["arc"] not in labels:
-                raise StudyError(f"{listed}: {cell} {row['group']} has no state {row['arc']}")
+            if "states" not in row:
+                raise StudyError(f"{listed}: {cell} {row['group']} lists no states")
+            if row["states"] != labels:
+                raise StudyError(f"{listed}: {cell} {row['group']} lists the states "
+                                 f"{row['states']!r}, but the group has {labels!r}")
+
             written = {}
             for kind in KINDS:
                 table = timing.sigmas[(row["table"], kind)]
@@ -189,24 +178,17 @@ def reran(pairs_by_cell, library, build, log):
             points.setdefault(cell, (entry, settings, []))[2].extend(states)
             expected.append((cell, corner, f"{corner} {row['group']} {row['table']} at "
                              f"{row['slew'] * 1e12:.4g} ps, {row['load'] * 1e15:.4g} fF",
-                             states, row["arc"], row["table"], written))
+                             states, row["table"], written))
     if not points:
         return []
     own = simulate(points, build, log)
     results = []
-    for cell, corner, where, states, listed_arc, table, written in expected:
-        found = own[cell]
-        label = states[0].arc if len(states) == 1 else \
-            slowest_state([(point.arc, found[point.key][1]) for point in states], table)
-        point = next(point for point in states if point.arc == label)
-        early, late = early_late(found[point.key][0][table])
-        agreed = label == listed_arc
-        if not agreed:
-            where = f"{where} (own state {label}, listed {listed_arc})"
-        for kind, value in zip(KINDS, (early, late)):
-            row = judge_rerun(f"{where} {kind}", written[kind], value)
-            results.append({**row, "pass": row["pass"] and agreed, "cell": cell,
-                            "corner": corner, "arc": label})
+    for cell, corner, where, states, table, written in expected:
+        sigmas, floored = states_sigma(own[cell], states, table)
+        for kind in KINDS:
+            row = judge_rerun(f"{where} {kind}", written[kind], sigmas[kind])
+            results.append({**row, "cell": cell, "corner": corner,
+                            "states": [point.arc for point in states], "floored": floored})
     return results
 
 

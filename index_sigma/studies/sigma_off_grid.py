@@ -6,7 +6,7 @@ from ..char import flow, lvf, samples
 from ..liberty.table import lookup
 from ..liberty.writer import TABLES
 from . import StudyError, study
-from .sigma import KINDS, NS, PF, chosen_cells, early_late, groups_of, simulate
+from .sigma import KINDS, NS, PF, chosen_cells, groups_of, simulate, states_sigma
 
 # the specification's bound on an interpolated sigma (s)
 BOUNDS = {"cell_rise": 1e-12, "cell_fall": 1e-12, "rise_transition": 0.5e-12,
@@ -115,17 +115,16 @@ def main(library="lib", build="build", corners=None, cells=None, summary=None, l
     rows = []
     for corner, cell, group, timing, slew, load, arcs in cases:
         for table in TABLES:
-            # the group's state is the one whose nominal value is largest, as in its tables
-            chosen = max(arcs, key=lambda point: own[cell][point.key][1][table])
-            direct = dict(zip(KINDS, early_late(own[cell][chosen.key][0][table])))
+            sigmas, floored = states_sigma(own[cell], arcs, table)
             for kind in KINDS:
                 written = timing.sigmas[(table, kind)]
                 value = lookup(written.index_1, written.index_2, written.values, slew * NS,
                                load * PF) / NS
                 row = judge(f"{corner} {cell} {group.label} {kind} {table} at "
                             f"{slew * 1e12:.4g} ps, {load * 1e15:.4g} fF", table, kind, value,
-                            direct[kind])
-                row.update(cell=cell, corner=corner, group=group.label, slew=slew, load=load)
+                            sigmas[kind])
+                row.update(cell=cell, corner=corner, group=group.label, slew=slew, load=load,
+                           floored=floored)
                 rows.append(row)
 
     # report
