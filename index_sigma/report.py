@@ -8,6 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
+from .char.flow import CORNERS, library_file, sample_plan
+from .liberty.reader import cell_names, cell_tables, read_library
+from .liberty.tree import LibertyError
+from .liberty.writer import SIGMA_TYPES, TABLES
+
 STUDY_FOLDER = "studies"
 SIGNOFF_FOLDER = Path("signoff") / "index_sigma"
 
@@ -263,6 +268,63 @@ def draw(check, folder, run):
     return path
 
 
+# timing groups without sigma
+
+def libraries(build, after, library="lib"):
+    """(folder, corners) of each library that a run reads: the committed one, and after make
+    test also the CI sample rebuilt whole."""
+    found = [(Path(library), list(CORNERS))]
+    if after == "test":
+        found.append((Path(build) / "lib" / "sample", list(sample_plan())))
+    return found
+
+
+def lacking_sigma(pin, timing):
+    """A timing group without some of its sigma tables, by its arc, sense and when, or None
+    for a group that has them all."""
+    missing = [f"{kind} {table}" for table in TABLES if getattr(timing, table) is not None
+               for kind in SIGMA_TYPES if (table, kind) not in timing.sigmas]
+    if not missing:
+        return None
+    when = f"when {timing.when}" if timing.when else "without when"
+    text = f"{timing.related_pin} to {pin.name} {timing.timing_sense} {when}"
+    if timing.sigmas:
+        text += f" (no {', '.join(missing)})"
+    return text
+
+
+def without_sigma(path):
+    """(cell, groups) of each cell of a library that has timing groups without sigma, which
+    OpenSTA's POCV mode times at sigma 0."""
+    try:
+        tree = read_library(path)
+        cells = [cell_tables(tree, name, path) for name in cell_names(tree)]
+    except LibertyError as error:
+        raise ReportError(f"groups without sigma: {error}") from None
+    found = []
+    for cell in cells:
+        groups = [lacking_sigma(pin, timing) for pin in cell.pins for timing in pin.timings]
+        groups = [group for group in groups if group]
+        if groups:
+            found.append((cell.name, groups))
+    return found
+
+
+def unsigma_rows(build, after, library="lib"):
+    """(library folder, corner, cell, groups) of every cell with groups without sigma in the
+    libraries of one run, and the libraries that can't be read."""
+    rows, failures = [], []
+    for folder, corners in libraries(build, after, library):
+        for corner in corners:
+            try:
+                found = without_sigma(library_file(folder, corner))
+            except ReportError as error:
+                failures.append(str(error))
+                continue
+            rows += [(folder, corner, cell, groups) for cell, groups in found]
+    return rows, failures
+
+
 # the step
 
 def study_bounds():
@@ -310,17 +372,27 @@ def gather(build, after):
     return checks, misses, failures
 
 
-def run(build="build", after="test", pending="signoff/pending", log=sys.stdout):
-    """Draw each check's histogram into build/reports and print the list of misses last.
-    Returns the count of misses and of reports that can't be read."""
+def run(build="build", after="test", pending="signoff/pending", log=sys.stdout,
+        library="lib"):
+    """Draw each check's histogram into build/reports, print the timing groups without sigma
+    of the libraries read and print the list of misses last. Returns the count of misses and
+    of reports and libraries that can't be read."""
     checks, misses, failures = gather(build, after)
+    unsigma, unread = unsigma_rows(build, after, library)
+    failures += unread
     folder = Path(build) / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     drawn = [draw(check, folder, f"make {after}") for check in checks]
     rows = pending_rows(pending)
+    print(f"report: {len(drawn)} histograms in {folder}", file=log)
+
+    # groups without sigma, a list and not a miss
+    count = sum(len(groups) for _, _, _, groups in unsigma)
+    print(f"timing groups without sigma, which OpenSTA times at sigma 0 ({count}):", file=log)
+    for library_folder, corner, cell, groups in unsigma:
+        print(f"  {library_folder} {corner} {cell}: {', '.join(groups)}", file=log)
 
     # the list, last
-    print(f"report: {len(drawn)} histograms in {folder}", file=log)
     print(f"misses ({len(misses) + len(failures)}):", file=log)
     for line in misses + [f"unread: {failure}" for failure in failures]:
         print(f"  {line}", file=log)

@@ -5,9 +5,47 @@ import numpy as np
 import pytest
 
 from index_sigma import report
+from index_sigma.char.flow import CORNERS, library_file, sample_plan
 from index_sigma.report import ReportError
 
 from conftest import run_cli
+
+# two groups of made_up_xnor2 A to Y, the positive unate one without sigma
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+VALUES = 'values ("0.02, 0.04", "0.03, 0.05");'
+LIBRARY = """library (made_up) {{
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, pf);
+    lu_table_template (delay) {{
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("0.01, 0.1");
+        index_2 ("0.001, 0.01");
+    }}
+    cell (made_up_xnor2) {{
+        area : 8.8;
+        pin (A) {{ direction : input; capacitance : 0.002; }}
+        pin (B) {{ direction : input; capacitance : 0.002; }}
+        pin (Y) {{
+            direction : output;
+            timing () {{
+                related_pin : "A";
+                timing_sense : negative_unate;
+                when : "!B";
+{with_sigma}
+            }}
+            timing () {{
+                related_pin : "A";
+                timing_sense : positive_unate;
+                when : "B";
+{without_sigma}
+            }}
+        }}
+    }}
+}}
+"""
 
 
 def made_up_rows(name):
@@ -18,21 +56,38 @@ def made_up_rows(name):
              "error": -0.2, "bound": 0.1, "pass": False}]
 
 
+def made_up_library(path, drop=()):
+    """A library of one cell with sigma in one group and none in the other, less the sigma
+    tables named in drop as (table, sigma_type)."""
+    nominal = [f"                {table} (delay) {{ {VALUES} }}" for table in TABLES]
+    sigma = [f"                ocv_sigma_{table} (delay) {{ sigma_type : {kind}; {VALUES} }}"
+             for table in TABLES for kind in ("early", "late") if (table, kind) not in drop]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(LIBRARY.format(with_sigma="\n".join(nominal + sigma),
+                                   without_sigma="\n".join(nominal)))
+    return path
+
+
 def made_up_build(tmp_path, after="lib"):
+    """Study reports, a pending list and libraries at every corner that the run reads."""
     build = tmp_path / "build"
     for name in report.AFTER[after]:
         report.write_study(build, name, made_up_rows(name), f"study {name}", "abc1234")
     pending = tmp_path / "pending"
     pending.write_text("plan:peer    not built yet\n")
-    return build, pending
+    library = tmp_path / "lib"
+    for folder, corners in report.libraries(build, after, library):
+        for corner in corners:
+            made_up_library(library_file(folder, corner))
+    return build, pending, library
 
 
 # the list
 
 def test_one_miss_of_each_study_gives_exactly_that_list(tmp_path):
-    build, pending = made_up_build(tmp_path)
+    build, pending, library = made_up_build(tmp_path)
     log = io.StringIO()
-    count = report.run(build, "lib", pending, log)
+    count = report.run(build, "lib", pending, log, library)
     lines = log.getvalue().splitlines()
     start = lines.index(f"misses ({len(report.AFTER['lib'])}):")
     assert lines[start + 1:] == [
@@ -43,11 +98,11 @@ def test_one_miss_of_each_study_gives_exactly_that_list(tmp_path):
 
 
 def test_a_passing_run_lists_only_the_open_items(tmp_path):
-    build, pending = made_up_build(tmp_path)
+    build, pending, library = made_up_build(tmp_path)
     for name in report.AFTER["lib"]:
         report.write_study(build, name, made_up_rows(name)[:1], f"study {name}", "abc1234")
     log = io.StringIO()
-    assert report.run(build, "lib", pending, log) == 0
+    assert report.run(build, "lib", pending, log, library) == 0
     assert "misses (0):" in log.getvalue()
     assert log.getvalue().splitlines()[-1] == "  plan:peer    not built yet"
 
@@ -59,14 +114,14 @@ def test_a_passing_run_lists_only_the_open_items(tmp_path):
                                          ('{"study": "ring_sigma", "rows": [{"error": 1}]}',
                                           "row 0 has no pass or fail")])
 def test_a_missing_empty_or_garbled_report_fails_the_step(tmp_path, text, words):
-    build, pending = made_up_build(tmp_path)
+    build, pending, library = made_up_build(tmp_path)
     path = build / "reports" / report.STUDY_FOLDER / "ring_sigma.json"
     if text is None:
         path.unlink()
     else:
         path.write_text(text)
     log = io.StringIO()
-    assert report.run(build, "lib", pending, log) == len(report.AFTER["lib"])
+    assert report.run(build, "lib", pending, log, library) == len(report.AFTER["lib"])
     assert any(line.startswith("  unread: ") and words in line
                for line in log.getvalue().splitlines())
 
@@ -76,6 +131,58 @@ def test_a_row_without_an_error_fails_its_histogram(tmp_path):
     del rows[0]["error"]
     with pytest.raises(ReportError, match="study ring row 0 error is None"):
         report.study_check("ring", rows, "study ring", "abc1234")
+
+
+# timing groups without sigma
+
+def test_the_group_without_sigma_is_listed_at_each_corner_before_the_misses(tmp_path):
+    build, pending, library = made_up_build(tmp_path)
+    log = io.StringIO()
+    assert report.run(build, "lib", pending, log, library) == len(report.AFTER["lib"])
+    lines = log.getvalue().splitlines()
+    start = lines.index(f"timing groups without sigma, which OpenSTA times at sigma 0 "
+                        f"({len(CORNERS)}):")
+    assert lines[start + 1:start + 2 + len(CORNERS)] == [
+        f"  {library} {corner} made_up_xnor2: A to Y positive_unate when B"
+        for corner in CORNERS] + [f"misses ({len(report.AFTER['lib'])}):"]
+
+
+def test_a_group_short_of_one_sigma_table_is_listed_with_it(tmp_path):
+    path = made_up_library(tmp_path / "made_up.lib", drop={("fall_transition", "late")})
+    assert report.without_sigma(path) == [("made_up_xnor2", [
+        "A to Y negative_unate when !B (no late fall_transition)",
+        "A to Y positive_unate when B"])]
+
+
+@pytest.mark.parametrize("change, words", [
+    (None, "no such file"),
+    (lambda text: text[:text.rindex("}")], "a '}' is missing"),
+    (lambda text: text.replace("sigma_type : late", "sigma_type : mean", 1),
+     "has sigma_type mean"),
+], ids=["missing", "unclosed", "garbled sigma_type"])
+def test_a_library_that_cannot_be_read_fails_the_step(tmp_path, change, words):
+    build, pending, library = made_up_build(tmp_path)
+    path = library_file(library, "tt_125C_1v80")
+    if change is None:
+        path.unlink()
+    else:
+        path.write_text(change(path.read_text()))
+    log = io.StringIO()
+    assert report.run(build, "lib", pending, log, library) == len(report.AFTER["lib"]) + 1
+    unread = [line for line in log.getvalue().splitlines()
+              if line.startswith("  unread: groups without sigma: ")]
+    assert len(unread) == 1 and str(path) in unread[0] and words in unread[0]
+
+
+def test_the_test_run_lists_the_committed_libraries_and_the_sample(tmp_path):
+    build, pending, library = made_up_build(tmp_path, "test")
+    made_up_signoff(build / report.SIGNOFF_FOLDER)
+    log = io.StringIO()
+    report.run(build, "test", pending, log, library)
+    listed = [line.split(":")[0] for line in log.getvalue().splitlines()
+              if line.endswith(" A to Y positive_unate when B")]
+    assert listed == [f"  {library} {corner} made_up_xnor2" for corner in CORNERS] + [
+        f"  {build / 'lib' / 'sample'} {corner} made_up_xnor2" for corner in sample_plan()]
 
 
 # histograms
@@ -102,8 +209,8 @@ def test_rows_of_several_bounds_are_drawn_as_a_share_of_their_bound():
 
 
 def test_each_histogram_check_gets_a_png_named_in_the_title(tmp_path):
-    build, pending = made_up_build(tmp_path)
-    report.run(build, "lib", pending, io.StringIO())
+    build, pending, library = made_up_build(tmp_path)
+    report.run(build, "lib", pending, io.StringIO(), library)
     drawn = sorted(path.name for path in (build / "reports").glob("*.png"))
     assert drawn == sorted(f"{name}.png" for name in report.AFTER["lib"]
                            if name in report.HISTOGRAMS)
@@ -188,17 +295,17 @@ def test_a_garbled_kit_comparison_fails(tmp_path, text, words):
 
 
 def test_the_test_run_draws_signoff_and_every_study(tmp_path):
-    build, pending = made_up_build(tmp_path, "test")
+    build, pending, library = made_up_build(tmp_path, "test")
     made_up_signoff(build / report.SIGNOFF_FOLDER)
     log = io.StringIO()
-    assert report.run(build, "test", pending, log) == len(report.AFTER["test"])
+    assert report.run(build, "test", pending, log, library) == len(report.AFTER["test"])
     drawn = {path.stem for path in (build / "reports").glob("*.png")}
     assert drawn == ({name for name in report.AFTER["test"] if name in report.HISTOGRAMS}
                      | {"signoff_arcs_grid", "signoff_arcs_between"}
                      | {f"kit_median_{corner}" for corner in report.MEDIAN_CORNERS})
     (build / report.SIGNOFF_FOLDER / "report.json").unlink()
     log = io.StringIO()
-    assert report.run(build, "test", pending, log) == len(report.AFTER["test"]) + 1
+    assert report.run(build, "test", pending, log, library) == len(report.AFTER["test"]) + 1
     assert "unread: " in log.getvalue() and "report.json is missing" in log.getvalue()
 
 

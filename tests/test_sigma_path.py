@@ -1,14 +1,18 @@
+import io
 import json
 import math
+import re
 from dataclasses import replace
 
 import pytest
 
+from index_sigma.char import flow
 from index_sigma.char.flow import library_file
 from index_sigma.liberty import edit, writer
 from index_sigma.liberty.header import header_from_tree
 from index_sigma.liberty.reader import cell_names, cell_tables, read_library
 from index_sigma.liberty.table import table_lookup
+from index_sigma.liberty.tree import Group, format_liberty
 from index_sigma.studies import StudyError, sigma_path
 
 from conftest import ROOT
@@ -71,6 +75,14 @@ def made_up_library(folder, wanted=lambda cell, when, key: True,
                                 "made-up LVF for the sigma path tests")
 
 
+def pending_list(folder, *keys):
+    """A pending list of the keys given and one row of another kind."""
+    path = folder / "pending"
+    rows = [f"{key}    no LVF yet" for key in keys] + ["plan:peer    not built yet"]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
 def xnor_groups(path):
     """xnor2_1's A to Y timing groups of a library by their when."""
     cell = cell_tables(read_library(path), XNOR, path)
@@ -82,7 +94,10 @@ def timed(tmp_path_factory):
     """The study run once on the made-up library: its path, rows and OpenSTA's output."""
     folder = tmp_path_factory.mktemp("sigma_path")
     path = made_up_library(folder / "lib")
-    rows = sigma_path.main(library=folder / "lib", build=folder / "build")
+
+    # xnor2_1's plan row stands, as it does while its LVF is put off
+    pending = pending_list(folder, f"plan:lvf:{XNOR}")
+    rows = sigma_path.main(library=folder / "lib", build=folder / "build", pending=pending)
     text = (folder / "build" / "sigma_path" / CORNER / "sigma_path.log").read_text()
     return path, rows, text, folder / "build"
 
@@ -188,6 +203,13 @@ def _swap_loads(timed_path, arc):
     return replace(arc, loads={"rise": arc.loads["fall"], "fall": arc.loads["rise"]})
 
 
+def test_a_planned_cell_with_its_sigma_is_timed(timed):
+    _, rows, _, build = timed
+    assert f"plan:lvf:{XNOR} " in (build.parent / "pending").read_text()
+    assert [row["path"] for row in rows].count(LOW_PATH.name) == 4
+    assert [row["path"] for row in rows].count(HIGH_PATH.name) == 4
+
+
 def test_the_study_passes_with_the_written_groups(timed):
     path, _, text, _ = timed
     assert all(row["pass"] for row in judged(path, text))
@@ -244,35 +266,129 @@ def test_the_group_without_when_cannot_be_summed(timed):
 
 # libraries the study cannot judge
 
+EIGHT = ("early cell_rise, late cell_rise, early cell_fall, late cell_fall, early "
+         "rise_transition, late rise_transition, early fall_transition, late fall_transition")
+
+
 def test_a_library_without_sigma_tables_fails(tmp_path):
     made_up_library(tmp_path / "lib", wanted=lambda cell, when, key: False)
-    with pytest.raises(StudyError, match="has no LVF sigma table for early cell_rise, late "
-                                         "cell_rise, early cell_fall, late cell_fall"):
-        sigma_path.main(library=tmp_path / "lib", build=tmp_path / "build")
+    with pytest.raises(StudyError, match=re.escape(
+            f"sky130_fd_sc_hd__inv_8 A to Y (timing group A negative_unate without when) at "
+            f"{CORNER} has no LVF sigma table for {EIGHT}")):
+        sigma_path.main(library=tmp_path / "lib", build=tmp_path / "build",
+                        pending=pending_list(tmp_path))
     assert not (tmp_path / "build" / "reports" / "sigma_path.json").exists()
 
 
-def test_one_missing_sigma_table_fails(tmp_path):
-    made_up_library(tmp_path / "lib", wanted=lambda cell, when, key: (
-        cell, key) != (TIED, ("cell_fall", "late")))
-    with pytest.raises(StudyError, match="index_sigma_nand3_1_tied A to Y has no LVF sigma "
-                                         "table for late cell_fall"):
-        sigma_path.main(library=tmp_path / "lib", build=tmp_path / "build")
+@pytest.mark.parametrize("key", [("cell_fall", "late"), ("fall_transition", "early")],
+                         ids=["a delay table", "a transition table"])
+def test_one_missing_sigma_table_fails(tmp_path, key):
+    made_up_library(tmp_path / "lib", wanted=lambda cell, when, table: (cell, table) != (TIED, key))
+    with pytest.raises(StudyError, match=re.escape(
+            "index_sigma_nand3_1_tied A to Y (timing group A negative_unate without when) at "
+            f"{CORNER} has no LVF sigma table for {key[1]} {key[0]}, and")):
+        sigma_path.main(library=tmp_path / "lib", build=tmp_path / "build",
+                        pending=pending_list(tmp_path))
 
 
 # the group without when keeps every sigma table in both cases
 @pytest.mark.parametrize("when, tables, words", [
-    ("!B", set(SHARES), "when !B has no LVF sigma table for early cell_rise, late cell_rise, "
-                        "early cell_fall, late cell_fall"),
-    ("B", {("cell_fall", "late")}, "when B has no LVF sigma table for late cell_fall"),
-])
+    ("!B", set(SHARES), f"A negative_unate when !B) at {CORNER} has no LVF sigma table for "
+                        f"{EIGHT}"),
+    ("B", {("cell_fall", "late")}, f"A positive_unate when B) at {CORNER} has no LVF sigma "
+                                   "table for late cell_fall"),
+], ids=["when !B, every table", "when B, one table"])
 def test_an_xnor_when_group_without_sigma_fails(tmp_path, when, tables, words):
     path = made_up_library(tmp_path / "lib", wanted=lambda cell, group, key: not (
         cell == XNOR and group == when and key in tables))
     assert set(xnor_groups(path)[None].sigmas) == set(SHARES)
-    with pytest.raises(StudyError, match=f"sky130_fd_sc_hd__xnor2_1 A to Y {words}"):
-        sigma_path.main(library=tmp_path / "lib", build=tmp_path / "build")
+    with pytest.raises(StudyError, match=re.escape(
+            f"sky130_fd_sc_hd__xnor2_1 A to Y (timing group {words}")):
+        sigma_path.main(library=tmp_path / "lib", build=tmp_path / "build",
+                        pending=pending_list(tmp_path))
     assert not (tmp_path / "build" / "reports" / "sigma_path.json").exists()
+
+
+def _committed_without_sigma(folder, test):
+    """The path cells cut from the committed library, with the sigma groups of the tied
+    nand3_1 that test picks taken out, written as the corner's library under folder."""
+    tree = edit.subset(read_library(COMMITTED), CELLS)
+    for timing in tree.group("cell", TIED).group("pin", "Y").groups("timing"):
+        timing.items = [item for item in timing.items if not (
+            isinstance(item, Group) and item.type.startswith("ocv_sigma_") and test(item))]
+    path = library_file(folder, CORNER)
+    path.parent.mkdir(parents=True)
+    path.write_text(format_liberty(tree))
+    return path
+
+
+@pytest.mark.parametrize("test, missing", [
+    (lambda group: True, EIGHT),
+    (lambda group: group.type == "ocv_sigma_fall_transition" and
+     group.value("sigma_type") == "late", "late fall_transition")],
+    ids=["every sigma table", "one sigma table"])
+def test_a_committed_library_with_one_group_without_sigma_fails(tmp_path, test, missing):
+    path = _committed_without_sigma(tmp_path / "lib", test)
+    pending = pending_list(tmp_path, f"plan:lvf:{XNOR}")
+    with pytest.raises(StudyError) as raised:
+        sigma_path.main(library=tmp_path / "lib", build=tmp_path / "build", pending=pending)
+    assert str(raised.value) == (
+        f"{path}: index_sigma_nand3_1_tied A to Y (timing group A negative_unate without "
+        f"when) at {CORNER} has no LVF sigma table for {missing}, and {pending} has no row "
+        "plan:lvf:index_sigma_nand3_1_tied")
+
+
+# cells whose LVF the pending list puts off
+
+def _without_xnor_sigma(folder):
+    return made_up_library(folder / "lib", wanted=lambda cell, when, key: cell != XNOR)
+
+
+def test_a_path_through_a_planned_cell_without_sigma_is_not_timed(tmp_path):
+    path = _without_xnor_sigma(tmp_path)
+    pending = pending_list(tmp_path, f"plan:lvf:{XNOR}")
+    log = io.StringIO()
+    rows = sigma_path.run(path, CORNER, tmp_path / "build", log, pending)
+    assert [row["path"] for row in rows] == [TIED_PATH.name] * 4
+    assert all(row["pass"] for row in rows)
+    skipped = [line for line in log.getvalue().splitlines() if "not timed" in line]
+    assert skipped == [
+        f"sigma_path {CORNER} {timed_path.name}: not timed, because sky130_fd_sc_hd__xnor2_1 A "
+        f"to Y (timing group A {sense} when {when}) has no LVF, and {pending} holds "
+        f"plan:lvf:{XNOR}"
+        for timed_path, sense, when in [(LOW_PATH, "negative_unate", "!B"),
+                                        (HIGH_PATH, "positive_unate", "B")]]
+    text = (tmp_path / "build" / "sigma_path" / CORNER / "sigma_path.log").read_text()
+    assert "sigma path a to y max rise" in text and "sigma path c to z" not in text
+
+
+# a group's own row, or the plan row of a cell with a like name, puts off nothing
+@pytest.mark.parametrize("keys", [[], [f"lvf:{XNOR}/{CORNER}/A_Y"],
+                                  ["plan:lvf:sky130_fd_sc_hd__xnor2"]],
+                         ids=["no row", "a group's row", "a row of another cell"])
+def test_a_cell_without_sigma_and_without_its_plan_row_fails(tmp_path, keys):
+    _without_xnor_sigma(tmp_path)
+    pending = pending_list(tmp_path, *keys)
+    with pytest.raises(StudyError) as raised:
+        sigma_path.main(library=tmp_path / "lib", build=tmp_path / "build", pending=pending)
+    lines = str(raised.value).splitlines()
+    assert [line[line.index(XNOR):line.index(" at ")] for line in lines] == [
+        f"{XNOR} A to Y (timing group A negative_unate when !B)",
+        f"{XNOR} A to Y (timing group A positive_unate when B)"]
+    assert all(line.endswith(f"{pending} has no row plan:lvf:{XNOR}") for line in lines)
+    assert not (tmp_path / "build" / "reports" / "sigma_path.json").exists()
+
+
+@pytest.mark.parametrize("by_keyword", [True, False], ids=["given", "flow.PENDING"])
+def test_a_missing_pending_list_fails(tmp_path, monkeypatch, by_keyword):
+    made_up_library(tmp_path / "lib")
+    missing = tmp_path / "signoff" / "pending"
+    options = {"pending": missing} if by_keyword else {}
+    if not by_keyword:
+        monkeypatch.setattr(flow, "PENDING", missing)
+    with pytest.raises(StudyError, match=f"no pending list at {re.escape(str(missing))}$"):
+        sigma_path.main(library=tmp_path / "lib", build=tmp_path / "build", **options)
+    assert not (tmp_path / "build" / "sigma_path").exists()
 
 
 def test_an_xnor_arc_without_when_groups_fails(tmp_path):
@@ -387,6 +503,19 @@ def test_hand_sum_keeps_the_edge_through_a_positive_unate_stage():
     expected = sum(means) + 3.0 * math.sqrt(sigmas[0] ** 2 + sigmas[1] ** 2)
     assert [stage["edge"] for stage in late["stages"]] == ["fall", "fall"]
     assert late["arrival_ns"] == pytest.approx(expected, rel=1e-12)
+
+
+def test_a_hand_sum_without_a_sigma_table_fails():
+    arcs = [_arc("u1", 0.01, {"rise": 0.1, "fall": 0.1})]
+    arcs[0].timing.sigmas.pop(("cell_fall", "late"))
+
+    # a rising input makes u1 fall, so only the max path needs late cell_fall
+    early = sigma_path.hand_sum(arcs, "rise", "min")
+    assert early["stages"][0]["sigma_ns"] > 0
+    with pytest.raises(StudyError, match=re.escape(
+            "cell A to Y (timing group A negative_unate without when) has no late sigma of "
+            "cell_fall")):
+        sigma_path.hand_sum(arcs, "rise", "max")
 
 
 def test_a_non_unate_stage_fails():

@@ -1,3 +1,4 @@
+import functools
 import json
 import math
 import re
@@ -5,9 +6,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..char import assemble, flow
 from ..liberty.reader import cell_tables, read_library
 from ..liberty.table import table_lookup
 from ..liberty.tree import LibertyError
+from ..liberty.writer import SIGMA_TYPES as KINDS
 from ..liberty.writer import Timing
 from . import StudyError, design, per_corner, study
 from .timed_path import timing_group
@@ -54,6 +57,13 @@ QUANTILE = 3.0
 # sigma_type that each path delay takes
 SIGMA_TYPES = {"max": "late", "min": "early"}
 
+# every timed group must hold all eight sigma tables, because OpenSTA's POCV mode times a
+# missing one at sigma 0 and says nothing
+SIGMA_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# pending rows of a cell whose LVF comes in a later issue
+PLAN_PREFIX = "plan:lvf:"
+
 # two units of the sixth printed digit
 BOUND_NS = 2e-6
 
@@ -81,8 +91,8 @@ class Arc:
 
 def arcs_of(tree, library, path):
     """The stages of a path from a parsed library, each with the timing group that holds for
-    its side levels. A stage without early and late delay sigma tables in that group raises
-    StudyError, and so does a held stage whose arc has no when group."""
+    its side levels. A held stage whose arc has no when group raises StudyError, and the
+    sigma tables are judged apart (`timed_paths`)."""
     arcs = []
     for instance, name, pin, output, side in path.stages:
         try:
@@ -94,13 +104,6 @@ def arcs_of(tree, library, path):
             levels = ", ".join(f"{side_pin} {int(level)}" for side_pin, level in side.items())
             raise StudyError(f"{library}: {name} {pin} to {output} has no when group for "
                              f"{levels}")
-        condition = f" when {timing.when}" if timing.when else ""
-        missing = [f"{kind} {table}" for table in ("cell_rise", "cell_fall")
-                   for kind in ("early", "late") if (table, kind) not in timing.sigmas]
-        if missing:
-            raise StudyError(f"{library}: {name} {pin} to {output}{condition} has no LVF sigma "
-                             f"table for {', '.join(missing)}; the sigma path study needs a "
-                             "library with LVF")
 
         # OpenSTA takes the edge's own capacitance where the pin has one
         input_pin = cell.pin(pin)
@@ -112,6 +115,63 @@ def arcs_of(tree, library, path):
                 raise StudyError(f"{library}: {name} pin {pin} has no {edge} capacitance")
         arcs.append(Arc(instance, name, pin, output, timing, loads))
     return arcs
+
+
+def group_name(arc):
+    """A stage's arc with its timing group by related pin, sense and when."""
+    timing = arc.timing
+    when = f"when {timing.when}" if timing.when else "without when"
+    return (f"{arc.cell} {arc.pin} to {arc.output} (timing group {timing.related_pin} "
+            f"{timing.timing_sense} {when})")
+
+
+def missing_sigmas(timing):
+    """The sigma tables that a timing group lacks, as 'late cell_fall' and the like."""
+    return [f"{kind} {table}" for table in SIGMA_TABLES for kind in KINDS
+            if (table, kind) not in timing.sigmas]
+
+
+def planned_cells(pending):
+    """Cells whose LVF the pending list puts off to a later issue (rows plan:lvf:CELL)."""
+    path = Path(pending)
+    if not path.is_file():
+        raise StudyError(f"no pending list at {path}")
+    return {key.removeprefix(PLAN_PREFIX) for key in assemble.pending_keys(path.read_text())
+            if key.startswith(PLAN_PREFIX)}
+
+
+def timed_paths(arcs, corner, library, pending, log):
+    """The paths whose every stage has all eight sigma tables, from the arcs of each path.
+
+    A path through a group without them is not timed, and says so, where the pending list
+    holds the cell's plan:lvf row. Any other such group raises StudyError.
+    """
+    planned = planned_cells(pending)
+    timed, unlisted = [], []
+    for path in PATHS:
+        lacking = [(arc, missing_sigmas(arc.timing)) for arc in arcs[path.name]]
+        lacking = [(arc, missing) for arc, missing in lacking if missing]
+        if not lacking:
+            timed.append(path)
+            continue
+        for arc, missing in lacking:
+            message = (f"{library}: {group_name(arc)} at {corner} has no LVF sigma table for "
+                       f"{', '.join(missing)}, and {pending} has no row {PLAN_PREFIX}{arc.cell}")
+            if arc.cell not in planned and message not in unlisted:
+                unlisted.append(message)
+        if all(arc.cell in planned for arc, _ in lacking):
+            groups = ", ".join(f"{group_name(arc)} has no "
+                               + ("LVF" if not arc.timing.sigmas
+                                  else f"sigma table for {', '.join(missing)}")
+                               for arc, missing in lacking)
+            rows = ", ".join(sorted({f"{PLAN_PREFIX}{arc.cell}" for arc, _ in lacking}))
+            print(f"sigma_path {corner} {path.name}: not timed, because {groups}, and "
+                  f"{pending} holds {rows}", file=log)
+    if unlisted:
+        raise StudyError("\n".join(unlisted))
+    if not timed:
+        raise StudyError(f"{library}: no sigma path has LVF at every stage at {corner}")
+    return timed
 
 
 def output_edge(arc, edge):
@@ -138,12 +198,14 @@ def hand_sum(arcs, edge, path_delay, transition=INPUT_TRANSITION_NS, load=OUTPUT
         edge = output_edge(arc, edge)
         stage_load = arcs[number + 1].loads[edge] if number + 1 < len(arcs) else load
         table = f"cell_{edge}"
+        sigma_table = arc.timing.sigmas.get((table, kind))
+        if sigma_table is None:
+            raise StudyError(f"{group_name(arc)} has no {kind} sigma of {table}")
         stages.append({"instance": arc.instance, "cell": arc.cell, "output": arc.output,
                        "when": arc.timing.when, "edge": edge, "slew_ns": slew,
                        "load_pf": stage_load,
                        "mean_ns": table_lookup(getattr(arc.timing, table), slew, stage_load),
-                       "sigma_ns": table_lookup(arc.timing.sigmas[(table, kind)], slew,
-                                                stage_load)})
+                       "sigma_ns": table_lookup(sigma_table, slew, stage_load)})
         slew = table_lookup(getattr(arc.timing, f"{edge}_transition"), slew, stage_load)
 
     mean = math.fsum(stage["mean_ns"] for stage in stages)
@@ -192,12 +254,12 @@ def parse_variation(text, path_delay, where):
     return report, sigmas
 
 
-def reports_of(text, where):
-    """The reports of sta/sigma_path.tcl by (path name, path delay, input edge), each checked to
-    run through the pins of the path's stages."""
+def reports_of(text, where, paths=PATHS):
+    """The reports of sta/sigma_path.tcl by (path name, path delay, input edge) for the paths
+    given, each checked to run through the pins of the path's stages."""
     sections = design.split_reports(text, "sigma path ", DONE)
     reports = {}
-    for path in PATHS:
+    for path in paths:
         expected = [f"{instance}/{pin}" for instance, _, input_pin, output, _ in path.stages
                     for pin in (input_pin, output)]
         outputs = {f"{instance}/{output}" for instance, _, _, output, _ in path.stages}
@@ -236,12 +298,14 @@ def judge(corner, path, path_delay, edge, report, sigmas, hand, bound=BOUND_NS):
             "stages": stages, "pass": edges and abs(difference) <= bound}
 
 
-def run(library_path, corner_name, build="build", log=sys.stdout):
+def run(library_path, corner_name, build="build", log=sys.stdout, pending=None):
     library_path = Path(library_path)
     if not library_path.is_file():
         raise StudyError(f"no library at {library_path}")
     tree = read_library(library_path)
     arcs = {path.name: arcs_of(tree, library_path, path) for path in PATHS}
+    paths = timed_paths(arcs, corner_name, library_path,
+                        flow.PENDING if pending is None else pending, log)
 
     # OpenSTA in normal POCV mode
     folder = Path(build) / "sigma_path" / corner_name
@@ -250,13 +314,13 @@ def run(library_path, corner_name, build="build", log=sys.stdout):
                  "quantile": QUANTILE, "digits": design.DIGITS,
                  "paths": [[path.name, path.start, path.end,
                             [word for port, level in path.held.items()
-                             for word in (port, int(level))]] for path in PATHS]}
+                             for word in (port, int(level))]] for path in paths]}
     text = design.run_sta("sigma_path.tcl", variables, folder, "sigma_path", DONE)
-    reports = reports_of(text, corner_name)
+    reports = reports_of(text, corner_name, paths)
 
     # arrivals against hand sums
     results = []
-    for path in PATHS:
+    for path in paths:
         held = "".join(f", {port} at {level}" for port, level in path.held.items())
         for path_delay in SIGMA_TYPES:
             for edge in EDGES:
@@ -280,8 +344,9 @@ def run(library_path, corner_name, build="build", log=sys.stdout):
 
 
 @study("sigma_path")
-def main(library="lib", build="build", corners=None):
-    results = per_corner(run, library, build, corners or [CORNER])
+def main(library="lib", build="build", corners=None, pending=None):
+    results = per_corner(functools.partial(run, pending=pending), library, build,
+                         corners or [CORNER])
     reports = Path(build) / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "sigma_path.json").write_text(json.dumps(

@@ -2,13 +2,23 @@
 
 index-sigma characterises sky130_fd_sc_hd cells in ngspice and writes Liberty with NLDM delay,
 transition and internal power tables and leakage, at five tt corners, and LVF sigma tables from
-Monte Carlo on the kit's mismatch section at every corner for the three ring cells (inv_8, the
-tied nand3_1 and mux2_4) and for xnor2_1, nand3_1, nand2_1 and buf_2. Every figure of a written
-library comes from ngspice runs of the kit's plain cell netlists with the kit's combined device
-models (`libs.tech/combined`). The kit's shipped Liberty is read only for its header, for round
-trips and for comparison. LVF for a221oi_1 and fa_2, and for six groups without `when` of
-xnor2_1 whose sigma jumps where the slowest state turns, is not built yet (see
-`signoff/pending`).
+Monte Carlo on the kit's mismatch section. Every figure of a written library comes from ngspice
+runs of the kit's plain cell netlists with the kit's combined device models
+(`libs.tech/combined`). The kit's shipped Liberty is read only for its header, for round trips
+and for comparison.
+
+LVF is written at all five corners for these cells and input pins:
+
+| cell | input pins with LVF |
+|---|---|
+| inv_8 | A |
+| the tied nand3_1 (`index_sigma_nand3_1_tied`) | A |
+| mux2_4 | A0, A1, S |
+
+xnor2_1, nand3_1, nand2_1 and buf_2 get their LVF again in the next LVF run, and a221oi_1 and fa_2
+have none yet (see `signoff/pending`). OpenSTA times a timing group without sigma tables at a
+sigma of 0 and gives no warning, so `python -m index_sigma report` lists every such group at
+each corner.
 
 `python -m index_sigma ring LIBERTY...` predicts the period, frequency and period sigma of the
 three 13-stage ring oscillators from written libraries, with an optional wire capacitance per
