@@ -47,8 +47,10 @@ misses by point, each report that was missing or could not be read, and the rows
 `signoff/pending`. After `make test` the checks are signoff's arcs at grid points and between
 them, the kit tables at each corner that the kit ships, and the studies power, max_capacitance,
 timed_path, sigma_grid, sigma_off_grid, ring and ring_sigma. Each histogram draws its bound as
-red lines and names the run and the commit in its title. The report judges nothing itself, and
-a report that can't be read fails the step.
+red lines and names the run and the commit in its title. Before the list it prints every timing
+group without sigma tables at each corner of `lib/`, and after `make test` of the CI sample in
+`build/lib/sample` too. The report judges nothing itself, and a report or library that can't be
+read fails the step.
 
 ![Histogram of the ring study](doc/ring_histogram.png)
 
