@@ -169,8 +169,11 @@ def report(corner, entries, max_loads, measured, misses, check, seconds, leakage
 
 
 def floor_report(result):
-    """Where the late floor set a group's late sigma, as a count of entries, and the largest
-    gap between its samples' mean and its nominal value, with the entry of each."""
+    """Where the late floor set the late sigma of a group over several states, as a count of
+    entries, and the largest gap between its samples' mean and its nominal value, with the
+    entry of each. A group of one state has neither."""
+    if len(result.group.arcs) < 2:
+        return {}
     entries = [(table, i, j) for table, rows in result.floored.items()
                for i, row in enumerate(rows) for j in range(len(row))]
     floored = [(table, i, j) for table, i, j in entries if result.floored[table][i][j]]
