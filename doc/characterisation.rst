@@ -120,25 +120,41 @@ Bench
 
 ``decks/cell.sp`` holds the cell, a pulse source on every input and a capacitor on every output.
 A worker loads the deck once per cell and reaches each arc and point by ``alter`` of every input
-source and every load, and by ``option temp``. All of them are set at every point, so nothing of
+source and every load, and by ``option temp``. All of them are set at every run, so nothing of
 one point carries over to the next.
 
-The input is a straight ramp whose time between the slew thresholds, times the slew derate, is
-the table index, which matches the header's ``normalized_driver_waveform``. With 20% and 80% the
-full ramp is the index divided by 0.6. A rising edge takes the rise thresholds and a falling
-edge the fall thresholds, at the input and at the output alike. The input rises, rests, falls and rests again, and one
-transient measures both output edges of a point.
+Each input edge of an arc point runs in a transient of its own. The transient starts from the
+DC operating point of the input vector before the edge, with the side inputs held, and the
+output must lie within 1% of its rail there. Every table entry is thus the edge from the DC
+state of its previous input vector, which a user can reproduce with a single edge, and the LVF
+samples start the same way (LVF, section Samples). A stacked cell's internal nodes remember the
+edge before, so the start matters. a221oi_1's A2 to Y rise with A1 and B2 high and B1 and C1
+low, at tt_n40C_1v80, 1.232 ns and 1.001 fF, is 578.4 ps delay and 167.5 ps transition from the
+DC state, where the second edge of a two-edge transient gave 562.8 ps and 175.9 ps
+(``tests/test_bench.py`` holds the first pair within 1%).
 
-The time step is sized in two runs. A scout run with a coarse step finds the output delays and
-transitions. The measured run then limits the step to 1/40 of the faster output edge of the
-scout run, and it rests the input for the slower delay plus five times the slower output edge.
-A cell with a long internal path (fa_2 SUM) therefore settles as well as an inverter. The output
-must lie within 1% of its rail before the second input edge and at the end of the run, or the
-rest is doubled and the measured run is repeated. The measured run is accepted when its step is
-no more than 1.25 times 1/40 of its own faster output edge. Otherwise it is repeated with the
-step and rest taken from its edges. On inv_8 these rules keep delays and transitions within
-0.2% of runs with a step ten times smaller, at 10 ps and 1 pF, 1.5 ns and 0.5 fF, and 100 ps
-and 30 fF (``tests/test_bench.py``).
+The input holds its level for 10 ps and then ramps straight to the other rail. The ramp's time
+between the slew thresholds, times the slew derate, is the table index, which matches the
+header's ``normalized_driver_waveform``. With 20% and 80% the full ramp is the index divided by
+0.6. A rising edge takes the rise thresholds and a falling edge the fall thresholds, at the input
+and at the output alike.
+
+The time step and the length of the runs are sized in two rounds. A scout run of each edge takes
+50 steps over its window and rests after the input ramp for the load times 20 kOhm, at least
+50 ps. Its rest grows fourfold until the output has settled at its rail. The measured runs of
+both edges then take one step, 1/40 of the faster full output swing that the scout runs found
+(the output transition divided by 0.6). Each measured run goes on after its input ramp for the
+edge's own delay plus five of its own full output swings, plus 10 ps, so a cell with a long
+internal path (fa_2 SUM) settles as well as an inverter. The output must lie within 1% of its
+rail at the end of each run, or the rests are doubled and the measured runs are repeated. The
+measured runs are accepted when their step is no more than 1.25 times 1/40 of their own faster
+full output swing. Otherwise they are repeated with the step and rests taken from their own
+edges. A point whose scout run has not settled after four tries, or whose measured runs are not
+accepted after four rounds, fails with the deck and point in the message. The accepted step is
+stored with the point's figures as ``steps``, and the LVF samples of the point reuse it. On
+inv_8 these rules keep delays and transitions within 0.2% of runs with a step ten times smaller,
+at 10 ps and 1 pF, 1.5 ns and 0.5 fF, and 100 ps and 30 fF (``tests/test_bench.py``). The pin
+capacitance bench keeps one transient of both input edges.
 
 .. list-table:: Measurements
    :header-rows: 1
@@ -158,8 +174,9 @@ and 30 fF (``tests/test_bench.py``).
      - the load at which the slowest output transition of any arc of that output reaches
        ``default_max_transition`` (1.5 ns) at the largest input transition, found to 0.2%
    * - internal power
-     - the energy that VPWR and VPB deliver over each output edge's window, less the static
-       power over the window and less C V\ :sup:`2` of every output load that rises in it
+     - the energy that VPWR and VPB deliver from the start of the input ramp to the end of the
+       edge's measured run, less the leakage of the state after the edge over that window and
+       less C V\ :sup:`2` of every output load that rises in it
    * - leakage
      - the power that every source of the deck delivers at an operating point of each input
        state, with gmin at 1e-15
@@ -170,16 +187,16 @@ the message. Nothing is written for it.
 Power
 -----
 
-One transient gives an arc's delays, transitions and energies. The window of the first output
-edge runs from the start of the input's first edge to the start of its second, and the window
-of the second output edge from there to the end of the run. The static energy of a window is
-the leakage of the input state that its edge leads to, from an operating point of that state,
-times the window's length. The supply current at the window's end is not used, because it still
-carries the last percent of the output's settling at high loads. The load's share is
-C V\ :sup:`2` on the output's rising edge only, because the supplies give the load no charge
-when the output falls. Energy that the input source couples into VPWR through the gate
-capacitance makes the falling-edge energy negative on inverting cells (inv_8 about -17 fJ at
-79 ps and 8.5 fF, against 37 fJ for the rising edge).
+The measured run of an input edge gives its output edge's delay, transition and energy. The
+energy window runs from the start of the input ramp to the end of the run, by which the output
+has settled within 1% of its rail. The static energy of the window is the leakage of the input
+state that the edge leads to, from an operating point of that state, times the window's length.
+The supply current at the window's end is not used, because it still carries the last percent
+of the output's settling at high loads. The load's share is C V\ :sup:`2` on the output's rising
+edge only, because the supplies give the load no charge when the output falls. Energy that the
+input source couples into VPWR through the gate capacitance makes the falling-edge energy
+negative on inverting cells (inv_8 about -17 fJ at 79 ps and 8.5 fF, against 37 fJ for the
+rising edge).
 
 Each timing group of one side state gets an ``internal_power`` group with the same ``when`` and
 ``rise_power`` and ``fall_power`` tables, in pJ (the library's capacitance unit times its
@@ -243,10 +260,18 @@ reports of the whole library. The report holds the grid of every timing group.
 Result cache
 ------------
 
-Results are cached under ``build/cache`` by the deck text, the point, the goal functions with
-their thresholds, the content of every included model file, the ngspice version and hashes of the
-stepped-run layer's source and the bench's source. A failed run leaves no entry, and a study that
-re-simulates a figure bypasses the cache.
+Results are cached under ``build/cache``. The key of a point is a stamp of the deck made
+portable, in which the path on every ``.include``, ``.inc`` and ``.lib`` line is replaced by the
+SHA-256 of the file that it names, that file being made portable first. The stamp also takes
+the point's commands, the hashes of the included model files, the ngspice version, the goal
+functions with their thresholds and a hash of the stepped-run layer's source
+(``index_sigma/spice/``). The bench's commands carry the point and a hash of ``bench.py`` and
+``decks/cell.sp``. The same deck filled in another folder or another clone therefore hits the
+cache, and a changed model file, or a file that one of them includes, misses it. An included
+file that cannot be read, or that includes itself, fails the run. A failed run leaves no entry,
+and a study that re-simulates a figure bypasses the cache. The same stamp function
+(``index_sigma/spice/stamp.py``) keys the sample store and the sample step summary (LVF, section
+Samples).
 
 Results
 -------
@@ -357,14 +382,15 @@ drops the sigma tables of the cells that the sample rebuilds without them.
        cores, and the sigma grid study holds it at one entry per corner.
    * - xnor2_1
      - tt_025C_1v80
-     - nominal and power. Its LVF on the committed index would add 254 points, or about
+     - nominal and power. Its LVF on the index of LVF step 3 would add 254 points, or about
        1,700 CPU s at 0.034 CPU s a transient, twice the LVF of inv_8, so it stays out of the
        sample.
 
-mux2_4, nand3_1, nand2_1 and buf_2 have LVF but stay out of the sample for the same reason, and
-the sigma grid study holds each of them, and xnor2_1, at one entry per corner. Signoff's arcs check
-re-simulates every corner's nominal tables of the committed libraries, so one corner per sample
-cell still catches a corner that the generator gets wrong.
+mux2_4 has LVF but stays out of the sample for the same reason, and the sigma grid study holds
+it at one entry per corner. xnor2_1, nand3_1, nand2_1 and buf_2 have no LVF until it is
+simulated again on the current bench (LVF). Signoff's arcs check re-simulates every corner's
+nominal tables of the committed libraries, so one corner per sample cell still catches a corner
+that the generator gets wrong.
 
 .. list-table:: CI steps under ``taskset -c 0,1``, clean clone of e03ddc5 (1719 s, SIGNOFF PASS)
    :header-rows: 1

@@ -5,9 +5,10 @@ The plan of index-sigma was read against its requirements. Each finding is a cas
 under the plan as first written, and it is given with its fix and the test or run that covers
 it. Findings DR1 to DR11 come from the design review of the architecture, DR12 to DR16 from
 the review of the CI sample, DR17 to DR20 from the review of the LVF step, DR21 to DR25 from
-the review of the LVF cost step and the distributed route, and DR26 to DR28 from the review of
-the early and late divisor. Findings R1 to R5 come from a second review of the plan, and each
-was checked with the shortest simulation that shows it where the part exists.
+the review of the LVF cost step and the distributed route, DR26 to DR28 from the review of the
+early and late divisor, and DR29 to DR34 from the review of the per-sample maximum, the parts by
+pin and the stamps. Findings R1 to R5 come from a second review of the plan, and each was
+checked with the shortest simulation that shows it where the part exists.
 
 A finding is closed when its test or run exists and passes in CI. An open finding has a row in
 ``signoff/pending`` that carries its rule until the part is built.
@@ -78,7 +79,11 @@ First review
      - Every written LVF entry is compared with the stored samples reduced again, and a
        cache-bypassing rerun at each table's largest-sigma entry is compared sample by sample.
      - the three sigma faults as ``[[fault]]`` entries
-     - open until LVF is built
+     - closed. The sigma grid study holds every LVF entry that CI simulates to the stored
+       samples reduced again by its own code, reruns entry (0, 0) of each table sample by
+       sample with the cache bypassed, and reruns every other cell and corner with LVF at its
+       largest entry. The three sigma faults run in CI as ``[[fault]]`` entries (LVF, section
+       Checks).
    * - DR7
      - medium
      - The cache key held only the deck text, so a corrected goal function or threshold was a
@@ -97,7 +102,8 @@ First review
      - ring reference tests on a ring that does not start and on a synthetic waveform
      - closed. ``tests/test_ring_reference.py`` holds flat and dying waveforms, too few
        periods, a spread on each side of 1%, waveforms of known period and a harmonic lock to
-       their outcome, and the ring study runs the reference in CI.
+       their outcome. ``make lib`` runs every ring reference and commits its period, and CI
+       runs the tied ring's reference at 27 C again (Ring predictor).
    * - DR9
      - medium
      - OpenSTA times the slowest side state of an arc without ``when``, while ngspice
@@ -112,14 +118,18 @@ First review
      - One transient measures both edges of a point, with the stop time and the largest step
        scaled to the input and output transitions.
      - the arc bench (``decks/cell.sp``, ``index_sigma/char/bench.py``) and the CI time
-     - closed for the nominal tables, and open for the LVF count until LVF is built
+     - closed in another form. Each input edge of a point now runs in a transient of its own,
+       on the nominal bench and in the samples alike, and the LVF cost is counted as two
+       transients a point and sample (LVF, section Results).
    * - DR11
      - medium
      - CharLib was missing from the CI budget although it is the largest single cost.
      - CharLib gets a separate budget line, is measured on 2 cores before it joins CI, and uses
        the cut-down model section.
      - CharLib peer run in CI, with its time in the report
-     - open until the peer run is built
+     - partly closed. The peer run is built, uses the cut-down model section and runs in
+       ``make lib``, and its time on 2 cores is in Characterisation, section Peer run. It does
+       not run in CI, which stays open under ``budget:peer_in_ci`` and DR31.
 
 Review of the CI sample
 -----------------------
@@ -237,13 +247,14 @@ steps, the CI sample was cut for LVF and the ring gained a wire capacitance per 
        ring sigma study runs in CI.
 
 The reviewer of this change left a jump of the slowest-state group's sigma, where two side
-states cross, unchecked. The third LVF step met it on xnor2_1. Its groups without ``when`` take
-each entry from the state whose nominal value is largest, and where that state turns the sigma
-jumps by the difference of the two states' sigmas, 22.6 to 30.5 ps on late cell_fall at 1.5 ns.
-No table between points can follow a jump, so the refinement now leaves such a group out at its
-first probe round, and six groups of xnor2_1 stand in ``signoff/pending`` with their jumps. The
-rule that a group without ``when`` takes the samples of the slowest state is brought to the next
-review with these figures. The maximum over the states taken sample by sample would not jump.
+states cross, unchecked. The third LVF step met it on xnor2_1. Its groups without ``when`` took
+each entry from the state whose nominal value is largest, and where that state turned the sigma
+jumped by the difference of the two states' sigmas, 22.6 to 30.5 ps on late cell_fall at 1.5 ns.
+No table between points can follow a jump, so the refinement then left such a group out at its
+first probe round, and six groups of xnor2_1 stood in ``signoff/pending`` with their jumps. The
+rule that a group without ``when`` takes the samples of the slowest state was brought to the
+next review with these figures, which replaced it with the largest value over the states taken
+sample by sample (DR30).
 
 Review of the LVF cost step and the distributed route
 -----------------------------------------------------
@@ -326,12 +337,10 @@ may start from another corner's index, and the job list can run on a Dask cluste
      - The nominal run starts from the same state with the same step as its samples and goes
        on until the output has settled.
      - the power study against a separate simulation, within its bound
-     - closed in this form. The sample transient of each input edge starts from the DC state
-       and stops 0.6 of an output swing after 1.1 times the nominal delay. The nominal tables,
-       internal power included, keep the committed two-edge transient, which runs until the
-       output has settled, and the power study still passes in CI. Their move to the DC-state
-       convention of the plan's section Characterisation method stands in ``signoff/pending``
-       as ``plan:dc_state_nominal``.
+     - closed. The sample transient of each input edge starts from the DC state and stops 0.6
+       of an output swing after 1.1 times the nominal delay. The nominal run of each edge starts
+       from the same DC state with the step that its samples reuse, and goes on until the
+       output has settled (Characterisation, section Bench).
 
 Review of the early and late divisor
 ------------------------------------
@@ -387,6 +396,115 @@ divisor became the count of all samples, which is twice the semivariance.
        study
      - closed. The ring sigma study reduces the ring Monte Carlo with ``early_late`` of the
        sigma studies.
+
+Review of the per-sample maximum, the parts by pin and the stamps
+-----------------------------------------------------------------
+
+The plan changed again after LVF step 3 left six of xnor2_1's groups without ``when`` out. In
+the changed plan such a group takes its states' largest value sample by sample, a221oi_1's LVF
+comes in parts by input pin, the ring references and the CharLib result are committed by
+``make lib`` and held to stamps in CI, and every nominal edge starts from the DC state. The review checked OpenSTA's
+handling of a group without sigma and of default arcs in its source, and worked the statistics
+of tied states with normal draws. DR34 came from reading the sample code for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 20 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - DR29
+     - high
+     - After the first a221oi_1 part, 8 of its 26 groups have sigma. OpenSTA's POCV mode times
+       the other 18 at a sigma of 0 without a warning, so a path through C1 reads at its mean,
+       and of two paths of equal mean through C1 and A1 the A1 path is reported as worst. No
+       study times a221oi_1.
+     - Each part lands in the library, so a lost sample store loses one part at most, and the
+       groups of the other pins stand in ``signoff/pending``, which blocks a release. The report
+       step prints every group without sigma at each corner, the README names the cells and
+       pins with LVF, and the sigma path study fails on a timed arc without sigma, naming the
+       group.
+     - a sigma path study test on a library with one group's sigma removed, and the report
+       step's list after each part
+     - closed. ``tests/test_sigma_path.py`` removes one group's sigma and the study fails
+       naming it, and a path through a cell with a ``plan:lvf`` row is reported as not timed.
+       ``python -m index_sigma report`` prints every group without sigma at each corner
+       (``tests/test_report.py``).
+   * - DR30
+     - medium
+     - For two tied states of sigma σ, the per-sample largest values have a mean 0.56σ above
+       the written nominal value and a late sigma of 0.84σ about it, so OpenSTA's late bound is
+       the nominal value plus 2.52σ, below each state's own 3σ and the largest values' 3.2σ
+       point. The plan called the per-sample largest value conservative, and its nominal rule
+       took delay and transition from one slowest state while the sigma took each table's
+       largest value.
+     - The late sigma is never written below the largest, over the states, of the state's late
+       sigma plus a third of its nominal value less the group's, in the characteriser and the
+       studies alike. The nominal value and the samples both take each table's largest value,
+       and the manual gives the largest mean gap and where the floor sets the late sigma.
+     - a test on made-up samples of two tied states and of two crossing states of 10 and 35 ps
+       against hand figures, and the off-grid study on every group without ``when``
+     - closed. ``tests/test_lvf.py`` holds the characteriser's rule to hand figures on two tied
+       states and on the crossing of 10 and 35 ps states, each with the states in both orders,
+       and a missing and a non-finite sample fail. The studies' own rule has the same tests in
+       ``tests/test_sigma_studies.py``, and it must agree with the characteriser's to the
+       written digit.
+   * - DR31
+     - medium
+     - The CharLib stamps held CharLib's version, configuration and netlists but not the
+       project's adapter and study code, so a landing that changed how the peer's groups are
+       matched passed on a median that the current code never made. CI never installed CharLib,
+       so a CharLib that no longer installs would pass every landing until the next
+       ``make lib``.
+     - The stamps add the peer and study code, the model section and ngspice's version. CI
+       installs CharLib into its own environment, reads its version from the installed package
+       and runs it on one arc at one point against the committed result.
+     - CI's peer step, and tests that a changed adapter and a changed study each fail the
+       stamps
+     - open. The peer study runs in ``make lib`` only, under ``budget:peer_in_ci`` in
+       ``signoff/pending``, and its stamps and CI step come in the next issue.
+   * - DR32
+     - medium
+     - A stamp over deck text that names its includes by path differs between two work trees,
+       between a CI clone and the machine that ran ``make lib``, and between a Dask worker's run
+       folder and the client, so CI fails every landing or the client stops every distributed
+       run.
+     - One stamp function serves the result cache, the sample store, the sample step study, the
+       ring references, the peer result and the Dask workers. It replaces every include path by
+       the SHA-256 of the file that it names.
+     - a test that stamps the same deck filled in two folders and expects one stamp
+     - partly closed. The result cache, the sample store and the sample step summary share the
+       stamp of ``index_sigma/spice/stamp.py``, and ``tests/test_stamp.py`` gives one stamp and
+       one cache key for the same deck filled in two folders. Open for the ring references and
+       the peer result, which take it in the next issue, and for the Dask workers under
+       ``plan:distributed``.
+   * - DR33
+     - low
+     - fa_2 in parts by output gave SUM 24 simulated arcs, 17 to 26 CPU hours at five corners at
+       step 3's rate, past the 21-hour limit of a part, and fa_2's 32 devices make a time point
+       dearer still.
+     - fa_2 comes in four parts, COUT and then SUM by each input pin (8 arcs each), sized from a
+       measured fa_2 arc. a221oi_1's C1 part, at up to 20 CPU hours, is measured before it runs.
+     - the cost per arc in each part's closing note
+     - open under ``plan:lvf:sky130_fd_sc_hd__a221oi_1`` and
+       ``plan:lvf:sky130_fd_sc_hd__fa_2`` in ``signoff/pending``
+   * - DR34
+     - high
+     - A sample's step and windows are sized from its point's nominal run, and the sample
+       store's stamp holds the bench code, so moving every nominal edge to the DC state voids
+       every stored sample. Run after a221oi_1's parts, the change would simulate about 23 CPU
+       hours of stored LVF and a221oi_1's again.
+     - The nominal change lands first, together with the rule for groups without ``when``, and
+       the LVF of every cell that has it is simulated again in the same two steps, before
+       a221oi_1.
+     - the closing note of those two steps, with the library diff and the CPU of the rerun
+     - closed for the three ring cells by the ``make lib`` run of the landing that moved the
+       nominal bench, which simulated their LVF again at five corners. Open for xnor2_1,
+       nand3_1, nand2_1 and buf_2 under their ``plan:lvf`` rows in ``signoff/pending``.
 
 Second review
 -------------

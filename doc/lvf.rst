@@ -11,10 +11,13 @@ twice with ``sigma_type`` early and late, in every timing group of the cell. The
 
 Cells with ``lvf = true`` in ``index_sigma/char/cells.toml`` get sigma tables at every corner,
 and a cell with a list of corners there gets them at those corners. The three ring cells
-(inv_8, the tied nand3_1 and mux2_4), xnor2_1, nand3_1, nand2_1 and buf_2 have them at every
-corner, apart from six groups of xnor2_1 that stand in ``signoff/pending`` under
-``lvf:CELL/CORNER/GROUP``. a221oi_1 and fa_2 stand there under ``plan:lvf:CELL`` until they
-have them.
+(inv_8, the tied nand3_1 and mux2_4) have them at every corner. xnor2_1, nand3_1, nand2_1 and
+buf_2 had them from LVF step 3, but the move of the nominal bench to the DC state voided their
+stored samples (section Samples). They have no sigma tables in this library and stand in
+``signoff/pending`` under ``plan:lvf:CELL`` until their LVF is simulated again, as do a221oi_1
+and fa_2 until they have theirs. OpenSTA times a timing group without sigma tables at a sigma of
+0 and gives no warning, so ``python -m index_sigma report`` prints every such group at each
+corner.
 
 Samples
 -------
@@ -56,25 +59,24 @@ was the rest that let the first output edge settle and the tail after the second
      - 1.1 times the edge's nominal delay and 0.6 of its nominal full output swing after the
        input's delay threshold, doubled where the output has not passed its far slew threshold
 
-The nominal tables keep the bench of the chapter "Characterisation", whose transient of both
-input edges runs until the output has settled, because internal power needs the supply charge
-of the whole edge. Its second edge starts from the state that the first edge left, not from the
-DC state. A stacked cell's internal nodes remember the edge before, so the two starts can
-differ by a few percent (a221oi_1's A2 to Y rise at tt_n40C_1v80 by up to 5%). A probe ran the
-sample transient on the nominal ``tt`` section against the nominal bench at nine points (10 ps,
-300 ps and 1.5 ns by 0.5, 20 and 100 fF) of every arc of the three ring cells at tt_n40C_1v80.
-inv_8 agreed within 0.01%, the tied nand3_1 within 0.13% and mux2_4 within 1.4% (S to X rise
-with A0 high and A1 low, at 10 ps and 0.5 fF, 125.56 ps against 127.31 ps from the DC state).
-Writing the nominal tables of every cell from the DC state stands in ``signoff/pending`` as
-``plan:dc_state_nominal``.
+The nominal run of a point starts each edge from the same DC state, with the same start, ramp
+and step (chapter "Characterisation", section Bench), and goes on until the output has settled,
+because internal power needs the supply charge of the whole edge. A sample thus starts from the
+same state and takes the same step as its nominal run, and ends earlier. The nominal tables of
+earlier libraries took the second edge of a two-edge transient instead, which starts from the
+state that the first edge left.
 
 The values of each sample are stored as ``CELL/SEED.json`` in the sample store, by corner, arc,
-transition and load, with a hash of the deck text, the model files, the bench and sample code,
-the transient and the ngspice version. A later run reuses only samples of the same hash, so a
-run that was stopped resumes with the samples and points that it lacks, and any edit of
-``samples.py`` or ``bench.py`` simulates every sample again. The store is
-``build/lvf/samples`` unless the environment variable ``INDEX_SIGMA_SAMPLES`` names another
-folder, which may lie outside the work tree so that it outlives a fresh clone.
+transition and load, with a stamp. The stamp hashes the deck made portable, in which the path of
+every included file is replaced by the SHA-256 of that file, together with the code of
+``samples.py`` and ``bench.py`` as the run imported it, the transient and the ngspice version
+(``index_sigma/spice/stamp.py``, which keys the result cache as well). The same deck filled in
+another folder or clone thus gives the same stamp. A later run reuses only samples of the same
+stamp, so a run that was stopped resumes with the samples and points that it lacks, and any edit
+of ``samples.py`` or ``bench.py`` simulates every sample again. The nominal bench's move to the
+DC state was such an edit. The store is ``build/lvf/samples`` unless the environment variable
+``INDEX_SIGMA_SAMPLES`` names another folder, which may lie outside the work tree so that it
+outlives a fresh clone.
 
 Sigma
 -----
@@ -92,8 +94,34 @@ share of samples above the mean, so a right-skewed spread gets a smaller late an
 sigma. On a lognormal spread of skewness 0.95, one arc's mean plus 3 late sigmas understates its
 99.865% point by 23.8%, where the former divisor gave 18.8%.
 
-A group without ``when`` over several side states takes, entry by entry and table by table, the
-samples of the state whose nominal value is largest there, as its nominal tables do.
+A group without ``when`` covers several side states. Its nominal entry is the largest of its
+states' nominal values, and in each sample its value is the largest of that sample's values over
+the same states, because a seed draws the same devices in every state. Its early and late sigma
+are those of these per-sample largest values. Each state's samples are taken at every point of
+the group's own index. The largest over the states is continuous in slew and load, so the group's
+sigma does not jump where two states' nominal values cross.
+
+At a crossing the mean of the largest value lies above the larger nominal value, by about 0.56
+of the states' sigma for two independent states of equal mean, and that gap is not written,
+because the nominal table keeps the largest nominal value. The spread of the largest value
+about its own mean is also narrower than a state's (0.84 of it for two tied states), so on its
+own it would give OpenSTA a late bound of the nominal value plus 2.52 sigma, where each state's
+own group gives 3. The late sigma of the group is therefore never written below a floor, the
+largest over its states of the state's own late sigma plus a third of the state's nominal value
+less the group's. At OpenSTA's default quantile of 3, the floor keeps the group's late bound at
+or above every state's own. The early sigma is that of the largest value, which is narrower
+than a state's near a crossing. OpenSTA times the ``when`` groups beside the group without
+``when`` and takes the worst, so each state's own spread still serves early analysis. A group
+of one state gets exactly that state's early and late sigma. A state that lacks a sample, or a
+nominal value or sample that is not finite, stops the run.
+
+The characteriser (``group_early_late`` in ``index_sigma/char/lvf.py``) and the studies' own
+reductions (``index_sigma/studies/sigma.py``) apply this rule in code written apart, so that the
+sigma studies judge the characteriser's rule with code of their own. The LVF report of a
+``char`` run (``build/reports/lib/char_CORNER.json``, key ``lvf.groups``) gives, for each group
+over several states, the count of entries where the floor set the late sigma and each of them
+(``floored_entries``, ``floored_at``), and the largest gap between the samples' mean and the
+nominal value with its entry (``largest_mean_gap_ps``, ``largest_mean_gap_at``).
 
 Each timing group has one LVF index for its eight sigma tables, apart from its nominal index.
 At each cell's lead corner, the one of median temperature (tt_027C_1v80 of the five), it starts
@@ -113,17 +141,9 @@ misses splits its own axis, and a cell whose edges all pass is split in both. A 
 need more than 20 points on an axis is left out and must stand in ``signoff/pending`` under
 ``lvf:CELL/CORNER/GROUP``.
 
-A group without ``when`` changes state where the nominal values of two states cross, so its
-sigma jumps there by the difference of the two states' sigmas, and a table that is continuous
-between index points misses by half the jump next to the crossing however finely it is split.
-Where a probe misses and the chosen state turns between two neighbouring index points, with the
-two states' sigmas differing in the same sense at both points by more than twice the bound, the
-group is left out at once and the reason gives the jump. Splitting it to 20 points would only
-add points of every state.
-
 The sigma studies pass over a group that lacks LVF only where the list names it so, and fail on
-a group that the list names but that has LVF. The largest entry of
-a cell in ``sigma_entries.toml`` is taken over the groups that are written.
+a group that the list names but that has LVF. The largest entry of a cell in
+``sigma_entries.toml`` is taken over the groups that are written.
 
 Checks
 ------
@@ -139,15 +159,16 @@ Checks
        stored samples reduced by the study's own code, and the samples of entry (0, 0) of each
        table against the study's own sample loop with the cache bypassed. Every other cell and
        corner with LVF at the entry of ``lib/CORNER/sigma_entries.toml`` (the largest sigma when
-       ``make lib`` wrote it) against a same-seed rerun by the study's own loop. A group without
-       ``when`` is rerun in each of its states, and the entry is taken from the state whose
-       nominal value the study itself finds largest, which must be the listed one
+       ``make lib`` wrote it) against a same-seed rerun by the study's own loop. A row names the
+       group and its states in group order, which must be the group's own. A group without
+       ``when`` is rerun in each of its states and reduced by the studies' own group rule
      - one unit of the tenth written digit, 1e-9 of each sample, 1% of early and late sigma
    * - ``sigma_off_grid``
      - interpolated early and late sigma against a same-seed direct Monte Carlo at three fixed
        points of each LVF group, a tenth of an interval or more away from every index value and
        every centre: the second interval of both axes, the last of both, and the last input
-       transition interval with the second load interval
+       transition interval with the second load interval. A group without ``when`` is run in
+       each of its states and reduced by the studies' own group rule
      - 1 ps for a delay, 0.5 ps for a transition
    * - ``sigma_deck``
      - entry (2, 2) of the inv_8 delay sigma at tt_027C_1v80 against 100 samples of a deck of its
@@ -157,7 +178,9 @@ Checks
      - OpenSTA's late and early arrival on inv_8 driving the tied nand3_1, and on inv_8 driving
        xnor2_1's pin A with pin B held at 0 and at 1, in ``sta::set_pocv_mode normal``, against
        the sum of the table means plus and minus 3 times the root sum of squares of the
-       looked-up late or early sigmas of the group that holds
+       looked-up late or early sigmas of the group that holds. A timed arc whose group lacks a
+       sigma table fails the study, which names the group, and a path through a cell with a
+       ``plan:lvf`` row is reported as not timed
      - 2e-6 ns
    * - ``sample_step``
      - early and late sigma of every delay and transition of every arc that an LVF cell
@@ -175,15 +198,14 @@ Checks
 every LVF cell, and writes their worst figures to ``lib/sigma_off_grid.txt`` and
 ``lib/sample_step.txt``. CI runs ``sigma_off_grid`` on the LVF that it has just simulated.
 
-``sample_step`` cost 129 s of CI's 2 cores on inv_8 alone, so CI runs
-``sample_step_current`` in its place. The summary of ``make lib`` holds a stamp of each cell's
-two transients, a hash of the deck with its build folder left out, the model files, the sample
-and bench code and ngspice's version, and a line of the study's settings. CI computes the
-stamps again and fails unless every one is as committed, the settings are this code's and no
-cell has a miss. The transients of a sample thus cannot change without a ``make lib`` that
-runs the study again on every LVF cell, and the sigma grid study, which holds every committed
-entry of inv_8 at tt_027C_1v80 to the samples that CI has just simulated, fails on any table
-that a changed transient would move.
+``sample_step`` cost 129 s of CI's 2 cores on inv_8 alone, so CI runs ``sample_step_current`` in
+its place. The summary of ``make lib`` holds the sample store's stamp of each cell's two
+transients (section Samples) and a line of the study's settings. CI computes the stamps again
+and fails unless every one is as committed, the settings are this code's and no cell has a miss.
+The transients of a sample thus cannot change without a ``make lib`` that runs the study again
+on every LVF cell, and the sigma grid study, which holds every committed entry of inv_8 at
+tt_027C_1v80 to the samples that CI has just simulated, fails on any table that a changed
+transient would move.
 
 The reference of ``sample_step`` starts each edge from the DC state as the sample transient
 does, so that it judges the step and the window alone. A first run of the study in ``make lib``
@@ -191,8 +213,8 @@ took the former transient of both edges as its reference instead. inv_8 and the 
 then passed every figure (worst +0.041 ps against 0.114 ps), and mux2_4 missed one of 168: the
 late cell_rise sigma of S to X with A0 high and A1 low at 10 ps and 0.5 fF was 2.979 ps against
 2.901 ps (+2.7%). That is the point where the nominal rise delay moves most between the two
-starts (1.4%), so the difference comes from the state that the former first edge leaves, and
-it stands with the nominal tables under ``plan:dc_state_nominal``.
+starts (1.4%), so the difference came from the state that the former first edge left. The
+nominal tables now start from the DC state as well.
 
 Each sigma fault is a patch under ``tests/faults/`` whose command is
 ``study sigma_grid --cell sky130_fd_sc_hd__inv_8 --corner tt_027C_1v80 --entry 0,0``. That cut
@@ -336,12 +358,13 @@ transient of these cells costs a fifth to a half of mux2_4's. Every largest sigm
 slowest input transition, 1.5 ns, where the switching threshold of the input stage sets the
 delay.
 
-Six groups without ``when`` of xnor2_1 were left out, each at its first probe round, and stand
+Six groups without ``when`` of xnor2_1 were left out, each at its first probe round, and stood
 in ``signoff/pending``: B to Y at every corner but tt_n40C_1v80 and A to Y at tt_100C_1v80 and
-tt_125C_1v80. Each jumps on late cell_fall at 1.5 ns where the slowest state turns between
-about 20 and 75 fF, by 22.6 to 30.5 ps. The ``when`` groups of both states have LVF at every
-corner, so OpenSTA has a sigma for every arc of xnor2_1 once a side input is held or the
-default arcs are disabled.
+tt_125C_1v80. Each jumped on late cell_fall at 1.5 ns where the slowest state turned between
+about 20 and 75 fF, by 22.6 to 30.5 ps. The ``when`` groups of both states had LVF at every
+corner, so OpenSTA had a sigma for every arc of xnor2_1 once a side input was held or the
+default arcs were disabled. The rule for such jumps is gone with the per-sample largest value of
+section Sigma, and these groups come back with the next LVF run of xnor2_1.
 
 The off-grid study of the step passed at all 327 points of the seven cells at five corners in
 407 s on 7 workers. Its worst delay sigma error was +0.815 ps (xnor2_1, late cell_fall of A to Y
