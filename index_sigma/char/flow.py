@@ -3,6 +3,7 @@ import json
 import sys
 import time
 import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..liberty import header as liberty_header
@@ -245,6 +246,24 @@ def write_sigma_entries(path, corner_name, largest):
     path.write_text("\n".join(lines))
 
 
+@dataclass
+class _Run:
+    """State of one characterise() call. corners holds (settings, entries, header) by corner
+    name, checks the model section checks by section, results the logic, max loads and
+    leakage by (corner, kind, cell), and measured the timing groups and capacitances."""
+
+    build: Path
+    run_root: Path
+    log: object
+    started: float
+    corners: dict = field(default_factory=dict)
+    checks: dict = field(default_factory=dict)
+    results: dict = field(default_factory=dict)
+    measured: dict = field(default_factory=dict)
+    sigma_results: dict = field(default_factory=dict)
+    sigma_summary: dict = None
+
+
 def characterise(plan, out_folder, build="build", log=sys.stderr, lvf_plan=None,
                  lvf_index=None):
     """Write the library of each corner of plan, a mapping of corner name to cell names
@@ -259,44 +278,62 @@ def characterise(plan, out_folder, build="build", log=sys.stderr, lvf_plan=None,
     """
     started = time.monotonic()
     build = Path(build).resolve()
-    run_root = build / "run"
+    run = _Run(build, build / "run", log, started)
+    run.corners = _corner_settings(plan, build)
+    run.checks = _section_checks(run)
+    run.results = _logic_loads_leakage(run)
+    run.measured = _timing_groups_and_capacitances(run)
+    write_netlists([entry for _, entries, _ in run.corners.values() for entry in entries],
+                   build / "netlists")
+    _lvf(run, lvf_plan, lvf_index)
+    return _write_libraries(run, out_folder)
 
-    # corner settings
-    corners = {}
-    for corner_name, names in plan.items():
-        settings, entries, header = settings_for(corner_name, build, names)
-        corners[corner_name] = (settings, entries, header)
 
-    # model section checks
+def _corner_settings(plan, build):
+    """(settings, entries, header) of each corner of the plan, by corner name."""
+    return {corner_name: settings_for(corner_name, build, names)
+            for corner_name, names in plan.items()}
+
+
+def _section_checks(run):
+    """One model section check of each process section, by section."""
     sections = {}
-    for settings, entries, _ in corners.values():
+    for settings, entries, _ in run.corners.values():
         sections.setdefault(settings.corner.section, (entries[0], settings))
     checks = pool.run([(compare_sections, (entry, settings, str(kit.combined_library())))
-                       for entry, settings in sections.values()], run_root,
-                      "model section check", log)
+                       for entry, settings in sections.values()], run.run_root,
+                      "model section check", run.log)
     for section, check in zip(sections, checks):
         sections_agree(check["whole"], check["cut"])
         print(f"model section check of {section}: {check['arc']} equal to 1e-6, whole library "
-              f"{check['whole_seconds']:.1f} s, cut-down {check['cut_seconds']:.1f} s", file=log)
-    checks = dict(zip(sections, checks))
+              f"{check['whole_seconds']:.1f} s, cut-down {check['cut_seconds']:.1f} s",
+              file=run.log)
+    return dict(zip(sections, checks))
 
-    # logic, maximum loads and leakage
+
+def _logic_loads_leakage(run):
+    """Logic, maximum loads and leakage of every cell by (corner, kind, cell)."""
     jobs, keys = [], []
-    for corner_name, (settings, entries, _) in corners.items():
+    for corner_name, (settings, entries, _) in run.corners.items():
         for kind, job in (("logic", nldm.job_logic), ("max_load", nldm.job_max_capacitance),
                           ("leakage", nldm.job_leakage)):
             for entry in entries:
                 jobs.append((job, (entry, settings)))
                 keys.append((corner_name, kind, entry["name"]))
-    results = dict(zip(keys, pool.run(jobs, run_root, "logic, maximum loads and leakage", log)))
+    return dict(zip(keys, pool.run(jobs, run.run_root, "logic, maximum loads and leakage",
+                                   run.log)))
 
+
+def _timing_groups_and_capacitances(run):
+    """Tables of every timing group and input capacitances, by (corner, "arc", cell, group
+    label) and (corner, "capacitance", cell, pin)."""
     # timing groups of one state and capacitances run first, because the groups over several
     # states then find their first grid and first midpoints in the cache.
     single, several = [], []
-    for corner_name, (settings, entries, _) in corners.items():
+    for corner_name, (settings, entries, _) in run.corners.items():
         for entry in entries:
             name = entry["name"]
-            max_loads = results[(corner_name, "max_load", name)]
+            max_loads = run.results[(corner_name, "max_load", name)]
             for group in CellSpec.from_entry(entry).groups:
                 loads = nldm.geometric(settings.min_load, max_loads[group.output],
                                        settings.points)
@@ -308,6 +345,7 @@ def characterise(plan, out_folder, build="build", log=sys.stderr, lvf_plan=None,
             for pin in entry["inputs"]:
                 single.append(((nldm.job_capacitance, (entry, settings, pin, first_loads)),
                                (corner_name, "capacitance", name, pin)))
+
     measured = {}
     for label, batch in (("timing groups of one state and capacitances", single),
                          ("timing groups over several states", several)):
@@ -315,82 +353,108 @@ def characterise(plan, out_folder, build="build", log=sys.stderr, lvf_plan=None,
             continue
         # longest jobs first
         batch.sort(key=lambda job: job[1][1] != "arc")
-        done = pool.run([job for job, _ in batch], run_root, label, log)
+        done = pool.run([job for job, _ in batch], run.run_root, label, run.log)
         measured.update({key: result for (_, key), result in zip(batch, done)})
-    write_netlists([entry for _, entries, _ in corners.values() for entry in entries],
-                   build / "netlists")
+    return measured
 
-    # LVF
+
+def _lvf(run, lvf_plan, lvf_index):
+    """Sigma tables of the cells of lvf_plan, by default those marked lvf in the cell list,
+    kept in the run with the summary of their samples."""
     if lvf_plan is None:
         lvf_plan = {corner_name: [entry["name"] for entry in entries
                                   if lvf_at(entry, corner_name)]
-                    for corner_name, (_, entries, _) in corners.items()}
+                    for corner_name, (_, entries, _) in run.corners.items()}
     sigma_plan = lvf.Plan()
-    for corner_name, (settings, entries, _) in corners.items():
+    for corner_name, (settings, entries, _) in run.corners.items():
         for entry in entries:
             if entry["name"] in (lvf_plan.get(corner_name) or []):
-                sigma_plan.add(settings, entry, results[(corner_name, "max_load", entry["name"])])
-    sigma_results, sigma_summary = {}, None
-    if sigma_plan.cells:
-        settings, entry, _ = sigma_plan.cells[0]
-        path = samples.model_file(entry, build / "models")
-        (check,) = pool.run([(samples.job_section_check, (entry, settings, str(path),
-                                                      str(kit.combined_library())))],
-                            run_root, "mismatch section check", log)
-        sections_agree(check["whole"], check["cut"])
-        print(f"model section check of {samples.SECTION}: {check['arc']} on sample "
-              f"{check['sample']} equal to 1e-6, whole library {check['whole_seconds']:.1f} s, "
-              f"cut-down {check['cut_seconds']:.1f} s", file=log)
-        fixed = None
-        if lvf_index is not None:
-            fixed = committed_lvf_index(lvf_index, {corner: names for corner, names
-                                                    in lvf_plan.items() if names})
-        sigma_results, sigma_summary, _ = lvf.characterise(sigma_plan, run_root, build, log,
-                                                             fixed)
-        sigma_summary["section_check"] = check
-        for name, seconds in sigma_summary["cpu_seconds"].items():
-            groups = [result for (_, cell, _), result in sigma_results.items() if cell == name]
-            points = sum(len(result.index_1) * len(result.index_2) for result in groups)
-            transients = sigma_summary["transients"][name]
-            per_transient = sigma_summary["time_points"][name] / transients if transients else 0
-            print(f"LVF of {name}: {len(groups)} timing groups, {points} index points, "
-                  f"{seconds:.0f} CPU s of samples, {transients} transients of "
-                  f"{per_transient:.0f} time points on average", file=log)
+                sigma_plan.add(settings, entry,
+                               run.results[(corner_name, "max_load", entry["name"])])
+    if not sigma_plan.cells:
+        return
 
-    # libraries and reports
+    check = _mismatch_section_check(run, sigma_plan)
+    fixed = None
+    if lvf_index is not None:
+        fixed = committed_lvf_index(lvf_index, {corner: names for corner, names
+                                                in lvf_plan.items() if names})
+    run.sigma_results, run.sigma_summary, _ = lvf.characterise(sigma_plan, run.run_root,
+                                                               run.build, run.log, fixed)
+    run.sigma_summary["section_check"] = check
+    _lvf_cost_lines(run)
+
+
+def _mismatch_section_check(run, sigma_plan):
+    """The mismatch section check on the first cell of the LVF plan."""
+    settings, entry, _ = sigma_plan.cells[0]
+    path = samples.model_file(entry, run.build / "models")
+    (check,) = pool.run([(samples.job_section_check, (entry, settings, str(path),
+                                                      str(kit.combined_library())))],
+                        run.run_root, "mismatch section check", run.log)
+    sections_agree(check["whole"], check["cut"])
+    print(f"model section check of {samples.SECTION}: {check['arc']} on sample "
+          f"{check['sample']} equal to 1e-6, whole library {check['whole_seconds']:.1f} s, "
+          f"cut-down {check['cut_seconds']:.1f} s", file=run.log)
+    return check
+
+
+def _lvf_cost_lines(run):
+    summary = run.sigma_summary
+    for name, seconds in summary["cpu_seconds"].items():
+        groups = [result for (_, cell, _), result in run.sigma_results.items() if cell == name]
+        points = sum(len(result.index_1) * len(result.index_2) for result in groups)
+        transients = summary["transients"][name]
+        per_transient = summary["time_points"][name] / transients if transients else 0
+        print(f"LVF of {name}: {len(groups)} timing groups, {points} index points, "
+              f"{seconds:.0f} CPU s of samples, {transients} transients of "
+              f"{per_transient:.0f} time points on average", file=run.log)
+
+
+def _write_libraries(run, out_folder):
+    """Library and report of each corner, as (path, report) of each."""
     written = []
     pending = PENDING.read_text() if PENDING.is_file() else ""
-    for corner_name, (settings, entries, header) in corners.items():
-        max_loads = {entry["name"]: results[(corner_name, "max_load", entry["name"])]
-                     for entry in entries}
-        leakages = {entry["name"]: results[(corner_name, "leakage", entry["name"])]
-                    for entry in entries}
-        mine = {key[1:]: result for key, result in measured.items() if key[0] == corner_name}
-        sigmas = {key[1:]: result for key, result in sigma_results.items()
-                  if key[0] == corner_name}
-        library, misses = assemble.library(settings.corner, header, entries, max_loads, mine,
-                                           leakages, sigmas)
-        path = library_file(out_folder, corner_name)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        assemble.write(library, path)
-        report = assemble.report(settings.corner, entries, max_loads, mine, misses,
-                                 checks[settings.corner.section], time.monotonic() - started,
-                                 leakages)
-        if sigmas:
-            report["lvf"] = assemble.lvf_report(sigmas, sigma_summary)
-            largest = lvf.largest_entries(sigmas)
-            write_sigma_entries(library_file(out_folder, corner_name).with_name(
-                "sigma_entries.toml"), corner_name, largest)
-        path = report_path(build, out_folder, corner_name)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(report, indent=1, default=str))
-        print(f"{corner_name}: wrote {path} at {time.monotonic() - started:.0f} s", file=log)
-        for key, reason in misses:
-            print(f"left out: {key} {reason}", file=log)
-        missing = assemble.unlisted(misses, pending)
-        if missing:
-            rows = "\n".join(f"  {key}  {reason}" for key, reason in missing)
-            raise nldm.CharacterisationError(f"these were left out of {path} and are not in "
-                                             f"{PENDING}:\n{rows}")
-        written.append((path, report))
+    for corner_name in run.corners:
+        written.append(_write_corner(run, out_folder, corner_name, pending))
     return written
+
+
+def _write_corner(run, out_folder, corner_name, pending):
+    """Write the library, the report and the largest sigma entries of one corner, and fail on
+    a left-out table that the pending list does not name."""
+    settings, entries, header = run.corners[corner_name]
+    max_loads = {entry["name"]: run.results[(corner_name, "max_load", entry["name"])]
+                 for entry in entries}
+    leakages = {entry["name"]: run.results[(corner_name, "leakage", entry["name"])]
+                for entry in entries}
+    mine = {key[1:]: result for key, result in run.measured.items() if key[0] == corner_name}
+    sigmas = {key[1:]: result for key, result in run.sigma_results.items()
+              if key[0] == corner_name}
+    library, misses = assemble.library(settings.corner, header, entries, max_loads, mine,
+                                       leakages, sigmas)
+    path = library_file(out_folder, corner_name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    assemble.write(library, path)
+
+    report = assemble.report(settings.corner, entries, max_loads, mine, misses,
+                             run.checks[settings.corner.section], time.monotonic() - run.started,
+                             leakages)
+    if sigmas:
+        report["lvf"] = assemble.lvf_report(sigmas, run.sigma_summary)
+        largest = lvf.largest_entries(sigmas)
+        write_sigma_entries(library_file(out_folder, corner_name).with_name(
+            "sigma_entries.toml"), corner_name, largest)
+    path = report_path(run.build, out_folder, corner_name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(report, indent=1, default=str))
+    print(f"{corner_name}: wrote {path} at {time.monotonic() - run.started:.0f} s", file=run.log)
+
+    for key, reason in misses:
+        print(f"left out: {key} {reason}", file=run.log)
+    missing = assemble.unlisted(misses, pending)
+    if missing:
+        rows = "\n".join(f"  {key}  {reason}" for key, reason in missing)
+        raise nldm.CharacterisationError(f"these were left out of {path} and are not in "
+                                         f"{PENDING}:\n{rows}")
+    return path, report

@@ -262,6 +262,32 @@ def scaled_loads(loads, max_from, max_to):
             [written(max_to, PF)])
 
 
+@dataclass
+class _Run:
+    """State of one characterise() call. Cells are keyed by name, their settings and max loads
+    by (cell, corner), nominal values and samples by cell and then point key, and timing groups
+    by (corner, cell, group label)."""
+
+    build: Path
+    folder: Path
+    count: int
+    transient: str
+    started: float
+    entries: dict = field(default_factory=dict)
+    settings: dict = field(default_factory=dict)
+    max_loads: dict = field(default_factory=dict)
+    model_paths: dict = field(default_factory=dict)
+    temps: dict = field(default_factory=dict)
+    nominal: dict = field(default_factory=dict)
+    values: dict = field(default_factory=dict)
+    spent: dict = field(default_factory=dict)
+    simulated: dict = field(default_factory=dict)
+    results: dict = field(default_factory=dict)
+    waiting: dict = field(default_factory=dict)
+    active: set = field(default_factory=set)
+    rounds: int = 0
+
+
 def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=None,
                  transient="edge", lead=True):
     """Sigma tables of every timing group of the plan by (corner, cell, group label), a
@@ -276,186 +302,223 @@ def characterise(plan, run_root, build, log, fixed=None, count=SAMPLES, store=No
     """
     started = time.monotonic()
     build = Path(build).resolve()
-    folder = store_folder(build, store)
+    run = _Run(build, store_folder(build, store), count, transient, started)
     fixed = fixed or {}
-    leads = lead_corners(plan) if lead else {}
+    _start(run, plan, fixed, lead_corners(plan) if lead else {})
 
-    # starting indexes, or the lead group that a group waits for
-    states, waiting = {}, {}
-    entries, settings_of, max_loads_of = {}, {}, {}
+    # one model file and settings per cell
+    run.model_paths = {name: model_file(entry, build / "models")
+                       for name, entry in run.entries.items()}
+    run.temps = {corner: settings.corner.temp for (_, corner), settings in run.settings.items()}
+    # samples and nominal values by cell, then by point key, because cells share arc labels
+    run.nominal = {name: {} for name in run.entries}
+    run.values = {name: {} for name in run.entries}
+    run.spent = {name: {"cpu_seconds": 0.0, "transients": 0, "time_points": 0}
+                 for name in run.entries}
+    run.active = set(run.results)
+
+    while run.active:
+        _round(run, log)
+    return run.results, _summary(run), run.values
+
+
+def _start(run, plan, fixed, leads):
+    """The cells of the plan, and the starting index of each timing group or the lead group
+    that it waits for."""
     for settings, entry, max_loads in plan.cells:
         name, corner = entry["name"], settings.corner.name
-        entries[name] = entry
-        settings_of[(name, corner)] = settings
-        max_loads_of[(name, corner)] = max_loads
+        run.entries[name] = entry
+        run.settings[(name, corner)] = settings
+        run.max_loads[(name, corner)] = max_loads
         for group in CellSpec.from_entry(entry).groups:
             key = (corner, name, group.label)
             if key in fixed:
                 slews, loads = fixed[key]
             elif leads.get(name, corner) != corner:
-                waiting[key] = (leads[name], name, group.label)
+                run.waiting[key] = (leads[name], name, group.label)
                 continue
             else:
                 slews, loads = base_index(settings, max_loads[group.output])
-            states[key] = LvfResult(name, corner, group, list(slews), list(loads),
-                                    fixed=key in fixed)
-    for key, lead_key in waiting.items():
-        if lead_key not in states or lead_key in fixed:
+            run.results[key] = LvfResult(name, corner, group, list(slews), list(loads),
+                                         fixed=key in fixed)
+    for key, lead_key in run.waiting.items():
+        if lead_key not in run.results or lead_key in fixed:
             raise LvfError(f"{key[1]} at {key[0]} waits for {lead_key[0]}, which is not refined "
                            "in this run")
 
-    # one model file and settings per cell
-    model_paths = {name: model_file(entry, build / "models") for name, entry in entries.items()}
-    temps = {corner: settings.corner.temp for (_, corner), settings in settings_of.items()}
-    # samples and nominal values by cell, then by point key, because cells share arc labels
-    nominal = {name: {} for name in entries}
-    values = {name: {} for name in entries}
-    spent = {name: {"cpu_seconds": 0.0, "transients": 0, "time_points": 0} for name in entries}
-    simulated = {}
-    active = set(states)
-    rounds = 0
-    while active:
-        rounds += 1
 
-        # points that the active groups need
-        needed = {}
-        for key in active:
-            result = states[key]
-            temp = temps[result.corner]
-            positions = [(slew, load) for slew in result.index_1 for load in result.index_2]
-            if not result.fixed:
-                positions += [point for point, _ in probes(result.index_1, result.index_2)]
-                positions += [point for cell in sorted(result.suspects)
-                              for point, _ in edge_probes(result.index_1, result.index_2, cell)]
-            for arc in result.group.arcs:
-                for slew, load in positions:
-                    point = Point(result.corner, temp, arc.label, slew, load)
-                    if point.key not in values[result.cell]:
-                        needed.setdefault((result.cell, result.corner), {})[point.key] = point
-        for (cell, corner), points in needed.items():
-            simulated[(cell, corner)] = simulated.get((cell, corner), 0) + len(points)
+def _round(run, log):
+    """Nominal values and samples of the points that the active groups lack, then the tables
+    and probes of each active group."""
+    run.rounds += 1
+    needed = _needed_points(run)
+    for (cell, corner), points in needed.items():
+        run.simulated[(cell, corner)] = run.simulated.get((cell, corner), 0) + len(points)
+    settle = _nominal_jobs(run, needed, log)
+    _sample_jobs(run, needed, settle, log)
+    for key in sorted(run.active):
+        if _tables_and_probes(run, run.results[key], log):
+            run.active.discard(key)
+    _start_waiting(run)
 
-        # nominal values and settling of the new points, in parts so that one cell's many
-        # points do not hold up the round on one worker
-        jobs, owners = [], []
-        for (cell, corner), points in sorted(needed.items()):
-            points = list(points.values())
-            for start in range(0, len(points), NOMINAL_PART):
-                part = points[start:start + NOMINAL_PART]
-                jobs.append((job_nominal, (entries[cell], settings_of[(cell, corner)], part)))
-                owners.append((cell, part))
-        answers = pool.run(jobs, build / "run", f"LVF round {rounds}: nominal points", log)
-        settle = {name: {} for name in entries}
-        for (cell, part), answer in zip(owners, answers):
-            for point, (point_values, point_settle) in zip(part, answer):
-                nominal[cell][point.key] = point_values
-                settle[cell][point.key] = point_settle
+    shares = [result.worst.get("share", 0.0) for result in run.results.values()
+              if not result.fixed]
+    if shares:
+        print(f"LVF round {run.rounds}: {len(run.active)} timing groups still refining, worst "
+              f"probe {max(shares):.2f} of the bound, {time.monotonic() - run.started:.0f} s",
+              file=log, flush=True)
 
-        # every sample of every new point
-        tasks = {}
-        for (cell, corner), points in needed.items():
-            tasks.setdefault(cell, []).extend((point, settle[cell][point.key])
-                                              for point in points.values())
-        order = sorted(tasks, key=lambda cell: -len(tasks[cell]))
-        jobs, owners = [], []
-        for cell in order:
-            settings = settings_of[next(key for key in settings_of if key[0] == cell)]
-            for number in range(count):
-                jobs.append((job_sample, (entries[cell], model_paths[cell], settings.thresholds,
-                                          settings.corner.vdd, number, tasks[cell],
-                                          str(folder), transient)))
-                owners.append(cell)
-        answers = pool.run(jobs, build / "run", f"LVF round {rounds}: "
-                           f"{sum(len(items) for items in tasks.values())} points x {count} "
-                           "samples", log)
-        gathered = {name: {} for name in entries}
-        for cell, (sample_values, cost) in zip(owners, answers):
-            for name in spent[cell]:
-                spent[cell][name] += cost[name]
-            for (point, _), point_values in zip(tasks[cell], sample_values):
-                gathered[cell].setdefault(point.key, []).append(point_values)
-        for cell, points in gathered.items():
-            for key, rows in points.items():
-                values[cell][key] = {name: np.array([row[name] for row in rows])
+
+def _needed_points(run):
+    """Points that the active groups need and that their cell has no samples of yet, by
+    (cell, corner) and point key."""
+    needed = {}
+    for key in run.active:
+        result = run.results[key]
+        temp = run.temps[result.corner]
+        positions = [(slew, load) for slew in result.index_1 for load in result.index_2]
+        if not result.fixed:
+            positions += [point for point, _ in probes(result.index_1, result.index_2)]
+            positions += [point for cell in sorted(result.suspects)
+                          for point, _ in edge_probes(result.index_1, result.index_2, cell)]
+        for arc in result.group.arcs:
+            for slew, load in positions:
+                point = Point(result.corner, temp, arc.label, slew, load)
+                if point.key not in run.values[result.cell]:
+                    needed.setdefault((result.cell, result.corner), {})[point.key] = point
+    return needed
+
+
+def _nominal_jobs(run, needed, log):
+    """Nominal values of the new points, kept in the run, and their settling by cell and point
+    key."""
+    # parts, so that one cell's many points do not hold up the round on one worker
+    jobs, owners = [], []
+    for (cell, corner), points in sorted(needed.items()):
+        points = list(points.values())
+        for start in range(0, len(points), NOMINAL_PART):
+            part = points[start:start + NOMINAL_PART]
+            jobs.append((job_nominal, (run.entries[cell], run.settings[(cell, corner)], part)))
+            owners.append((cell, part))
+    answers = pool.run(jobs, run.build / "run", f"LVF round {run.rounds}: nominal points", log)
+
+    settle = {name: {} for name in run.entries}
+    for (cell, part), answer in zip(owners, answers):
+        for point, (point_values, point_settle) in zip(part, answer):
+            run.nominal[cell][point.key] = point_values
+            settle[cell][point.key] = point_settle
+    return settle
+
+
+def _sample_jobs(run, needed, settle, log):
+    """Every sample of every new point, kept in the run with the cost of the samples."""
+    tasks = {}
+    for (cell, corner), points in needed.items():
+        tasks.setdefault(cell, []).extend((point, settle[cell][point.key])
+                                          for point in points.values())
+    order = sorted(tasks, key=lambda cell: -len(tasks[cell]))
+    jobs, owners = [], []
+    for cell in order:
+        settings = run.settings[next(key for key in run.settings if key[0] == cell)]
+        for number in range(run.count):
+            jobs.append((job_sample, (run.entries[cell], run.model_paths[cell],
+                                      settings.thresholds, settings.corner.vdd, number,
+                                      tasks[cell], str(run.folder), run.transient)))
+            owners.append(cell)
+    answers = pool.run(jobs, run.build / "run", f"LVF round {run.rounds}: "
+                       f"{sum(len(items) for items in tasks.values())} points x {run.count} "
+                       "samples", log)
+
+    gathered = {name: {} for name in run.entries}
+    for cell, (sample_values, cost) in zip(owners, answers):
+        for name in run.spent[cell]:
+            run.spent[cell][name] += cost[name]
+        for (point, _), point_values in zip(tasks[cell], sample_values):
+            gathered[cell].setdefault(point.key, []).append(point_values)
+    for cell, points in gathered.items():
+        for key, rows in points.items():
+            run.values[cell][key] = {name: np.array([row[name] for row in rows])
                                      for name in nldm.TABLES}
 
-        # tables and probes
-        for key in sorted(active):
-            result = states[key]
-            temp = temps[result.corner]
-            samples, nominals = values[result.cell], nominal[result.cell]
-            result.sigmas, result.floored, result.gaps = group_sigmas(
-                result.group, result.corner, temp, result.index_1, result.index_2, samples,
-                nominals)
-            if result.fixed:
-                active.discard(key)
-                continue
-            worst, failed = _probe_check(result, temp, samples, nominals)
-            result.worst = worst
-            if not failed:
-                result.probes += [point for point, _ in probes(result.index_1, result.index_2)]
-                active.discard(key)
-                continue
 
-            print(f"LVF round {rounds}: {result.cell} {result.group.label} at {result.corner} "
-                  f"misses at {len(failed)} centres, worst {worst['share']:.2f} of the bound on "
-                  f"{worst['kind']} {worst['table']} at {worst['slew'] * 1e12:.4g} ps, "
-                  f"{worst['load'] * 1e15:.4g} fF ({worst['direct'] * 1e12:.3f} ps direct, "
-                  f"{worst['interpolated'] * 1e12:.3f} ps interpolated)", file=log)
+def _tables_and_probes(run, result, log):
+    """Sigma tables of an active group from its samples, and whether the group is done: fixed,
+    passed at every centre probe, or out of index points. A group that misses probes the edges
+    of its missed cells first, and splits their intervals the round after."""
+    temp = run.temps[result.corner]
+    samples, nominals = run.values[result.cell], run.nominal[result.cell]
+    result.sigmas, result.floored, result.gaps = group_sigmas(
+        result.group, result.corner, temp, result.index_1, result.index_2, samples, nominals)
+    if result.fixed:
+        return True
+    worst, failed = _probe_check(result, temp, samples, nominals)
+    result.worst = worst
+    if not failed:
+        result.probes += [point for point, _ in probes(result.index_1, result.index_2)]
+        return True
 
-            # the edge probes of the missed cells come first
-            if failed != result.suspects:
-                result.suspects = failed
-                continue
-            add_slews, add_loads = splits(result, temp, samples, nominals, failed)
-            result.probes += [point for point, _ in probes(result.index_1, result.index_2)]
-            result.probes += [point for cell in sorted(failed)
-                              for point, _ in edge_probes(result.index_1, result.index_2, cell)]
-            result.suspects = set()
-            if len(result.index_1) + len(add_slews) > nldm.MAX_INDEX_POINTS or \
-                    len(result.index_2) + len(add_loads) > nldm.MAX_INDEX_POINTS:
-                result.miss = (f"sigma between points {worst['share']:.2f} of the bound on "
-                               f"{worst['table']} {worst['kind']} after {len(result.index_1)} by "
-                               f"{len(result.index_2)} points")
-                active.discard(key)
-                continue
+    print(f"LVF round {run.rounds}: {result.cell} {result.group.label} at {result.corner} "
+          f"misses at {len(failed)} centres, worst {worst['share']:.2f} of the bound on "
+          f"{worst['kind']} {worst['table']} at {worst['slew'] * 1e12:.4g} ps, "
+          f"{worst['load'] * 1e15:.4g} fF ({worst['direct'] * 1e12:.3f} ps direct, "
+          f"{worst['interpolated'] * 1e12:.3f} ps interpolated)", file=log)
 
-            # split the missed intervals at their probes
-            slews, loads = result.index_1, result.index_2
-            new_slews = [written((slews[i] + slews[i + 1]) / 2, NS) for i in sorted(add_slews)]
-            new_loads = [written((loads[j] + loads[j + 1]) / 2, PF) for j in sorted(add_loads)]
-            result.added += [("index_1", value) for value in new_slews]
-            result.added += [("index_2", value) for value in new_loads]
-            result.index_1 = sorted(slews + new_slews)
-            result.index_2 = sorted(loads + new_loads)
+    # the edge probes of the missed cells come first
+    if failed != result.suspects:
+        result.suspects = failed
+        return False
+    add_slews, add_loads = splits(result, temp, samples, nominals, failed)
+    result.probes += [point for point, _ in probes(result.index_1, result.index_2)]
+    result.probes += [point for cell in sorted(failed)
+                      for point, _ in edge_probes(result.index_1, result.index_2, cell)]
+    result.suspects = set()
+    if len(result.index_1) + len(add_slews) > nldm.MAX_INDEX_POINTS or \
+            len(result.index_2) + len(add_loads) > nldm.MAX_INDEX_POINTS:
+        result.miss = (f"sigma between points {worst['share']:.2f} of the bound on "
+                       f"{worst['table']} {worst['kind']} after {len(result.index_1)} by "
+                       f"{len(result.index_2)} points")
+        return True
+    _split_intervals(result, add_slews, add_loads)
+    return False
 
-        # corners whose lead group is done start from its final index
-        for key, (lead_corner, name, label) in sorted(waiting.items()):
-            lead_key = (lead_corner, name, label)
-            if lead_key in active:
-                continue
-            del waiting[key]
-            source = states[lead_key]
-            output = source.group.output
-            loads = scaled_loads(source.index_2, max_loads_of[(name, lead_corner)][output],
-                                 max_loads_of[(name, key[0])][output])
-            states[key] = LvfResult(name, key[0], source.group, list(source.index_1), loads,
-                                    start=lead_corner)
-            active.add(key)
 
-        shares = [states[key].worst.get("share", 0.0) for key in states if not states[key].fixed]
-        if shares:
-            print(f"LVF round {rounds}: {len(active)} timing groups still refining, worst probe "
-                  f"{max(shares):.2f} of the bound, {time.monotonic() - started:.0f} s",
-                  file=log, flush=True)
-    summary = {"rounds": rounds, "samples": count, "transient": transient,
-               "cpu_seconds": {name: cost["cpu_seconds"] for name, cost in spent.items()},
-               "transients": {name: cost["transients"] for name, cost in spent.items()},
-               "time_points": {name: cost["time_points"] for name, cost in spent.items()},
-               "points_simulated": {f"{cell} {corner}": number
-                                    for (cell, corner), number in sorted(simulated.items())},
-               "seconds": time.monotonic() - started}
-    return states, summary, values
+def _split_intervals(result, add_slews, add_loads):
+    """Split the missed slew and load intervals of a group's index at their probes."""
+    slews, loads = result.index_1, result.index_2
+    new_slews = [written((slews[i] + slews[i + 1]) / 2, NS) for i in sorted(add_slews)]
+    new_loads = [written((loads[j] + loads[j + 1]) / 2, PF) for j in sorted(add_loads)]
+    result.added += [("index_1", value) for value in new_slews]
+    result.added += [("index_2", value) for value in new_loads]
+    result.index_1 = sorted(slews + new_slews)
+    result.index_2 = sorted(loads + new_loads)
+
+
+def _start_waiting(run):
+    """Start each waiting group whose lead group is done from that group's final index, with
+    the loads moved to its own corner."""
+    for key, (lead_corner, name, label) in sorted(run.waiting.items()):
+        lead_key = (lead_corner, name, label)
+        if lead_key in run.active:
+            continue
+        del run.waiting[key]
+        source = run.results[lead_key]
+        output = source.group.output
+        loads = scaled_loads(source.index_2, run.max_loads[(name, lead_corner)][output],
+                             run.max_loads[(name, key[0])][output])
+        run.results[key] = LvfResult(name, key[0], source.group, list(source.index_1), loads,
+                                     start=lead_corner)
+        run.active.add(key)
+
+
+def _summary(run):
+    spent = run.spent
+    return {"rounds": run.rounds, "samples": run.count, "transient": run.transient,
+            "cpu_seconds": {name: cost["cpu_seconds"] for name, cost in spent.items()},
+            "transients": {name: cost["transients"] for name, cost in spent.items()},
+            "time_points": {name: cost["time_points"] for name, cost in spent.items()},
+            "points_simulated": {f"{cell} {corner}": number
+                                 for (cell, corner), number in sorted(run.simulated.items())},
+            "seconds": time.monotonic() - run.started}
 
 
 def largest_entry(results):
