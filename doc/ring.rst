@@ -83,12 +83,17 @@ do not depend on the prediction.
 
 The eleven reference runs of the study take about 460 CPU s, mux2_4's three about 260 of them,
 and ran 335 s on CI's 2 cores. ``make lib`` therefore runs them all and commits their periods,
-with the window each ran in, to ``lib/ring_reference.toml``. CI runs the shortest of them, the
-tied ring at tt_027C_1v80 (about 8 CPU s), again, and it must give its committed period within
-1e-6. A run cut to some rings or corners, such as the planted fault's, runs nothing again. It then holds the prediction from every committed library to every committed reference.
-A change of the deck template, the model section or ngspice thus shows up as a rerun miss,
-while a change that touches only the inv_8 or mux2_4 stage in the deck is found by
-``make lib``.
+with the window each ran in and a stamp, to ``lib/ring_reference.toml``. The stamp is made by
+the project's one stamp function over the deck text as sent to ngspice, with the include of the
+model section replaced by that file's hash, the transient's settings, the model section, the
+reference code (``ring_reference.py``, ``decks/ring.sp``, ``ring/rings.py`` and the stepped
+runs' ``runs.py`` and ``steps.py``) and ngspice's version. Every run of the study that reads the
+file makes the stamps again, in about 1 s, and fails on a stamp that is missing or differs,
+naming the ring, corner and wires, so a changed ring deck, model section or ngspice can't leave
+a stale reference behind. CI also runs the shortest reference, the tied ring at tt_027C_1v80
+(about 8 CPU s), again, and it must give its committed period within 1e-6. A run cut to some
+rings or corners, such as the planted fault's, checks the stamps of the references it uses and
+runs nothing again.
 
 .. list-table:: Reference windows
    :header-rows: 1

@@ -1,6 +1,8 @@
 import io
 import math
 import re
+from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,9 +10,9 @@ import pytest
 from index_sigma.char import flow
 from index_sigma.char.bench import Corner
 from index_sigma.ring.rings import RINGS, SINGLE_INPUT, STAGES, Ring
-from index_sigma.spice import runs
+from index_sigma.spice import pool, runs
 from index_sigma.spice.notation import spice
-from index_sigma.studies import StudyError
+from index_sigma.studies import StudyError, ring
 from index_sigma.studies import ring_reference as reference
 
 PERIOD = 0.6883e-9
@@ -236,3 +238,174 @@ def test_monte_carlo_samples_differ(tmp_path, monkeypatch):
                                              log=io.StringIO())
     assert all(650e-12 < period < 730e-12 for period in periods)
     assert periods[0] != periods[1] and all(value > 0 for value in seconds)
+
+
+# stamps of the references, made without a transient
+
+WHOLE = ring.cases(list(RINGS), list(ring.CORNERS))
+LIBRARY = Path(__file__).resolve().parents[1] / "lib"
+
+
+@pytest.fixture(scope="module")
+def stamped(tmp_path_factory):
+    """A build folder and the current stamp of every reference of the whole study."""
+    build = tmp_path_factory.mktemp("build")
+    return build, ring.stamps_of(WHOLE, build, io.StringIO())
+
+
+def commit(folder, stamps):
+    """A committed file of made-up periods with the given stamps."""
+    references = {key: {"period": 1e-9 + number * 1e-12, "frequency": 1e9, "crossings": 30,
+                        "spread": 1e-5, "stamp": value}
+                  for number, (key, value) in enumerate(sorted(stamps.items()))}
+    path = Path(folder) / ring.COMMITTED
+    ring.write_committed(path, references, "test")
+    return path
+
+
+def stamp_check(path, build, runs=WHOLE):
+    return ring.check_stamps(ring.read_committed(path), runs, build, path, io.StringIO())
+
+
+def problems_of(error):
+    return str(error.value).splitlines()[1:]
+
+
+def test_unchanged_references_keep_their_stamps(stamped, tmp_path):
+    build, stamps = stamped
+    assert len(stamps) == 11 and len(set(stamps.values())) == 11
+    log = io.StringIO()
+    path = commit(tmp_path, stamps)
+    assert ring.check_stamps(ring.read_committed(path), WHOLE, build, path, log) == stamps
+    assert log.getvalue().startswith("ring: 11 reference stamps as committed (")
+
+    # the same references stamped from another build folder
+    assert ring.stamps_of(WHOLE, tmp_path / "elsewhere" / "build", io.StringIO()) == stamps
+
+
+@pytest.mark.parametrize("name, count", [("inv_8", 5), ("mux2_4", 3)])
+def test_a_changed_ring_deck_fails_the_references_of_that_ring(stamped, tmp_path, monkeypatch,
+                                                                name, count):
+    build, stamps = stamped
+    original = reference.deck_text
+
+    def changed(ring_of_deck, models_line, vdd, wires):
+        text = original(ring_of_deck, models_line, vdd, wires)
+        if ring_of_deck.name == name:
+            text = text.replace("\n.ic ", "\n* changed\n.ic ")
+        return text
+
+    monkeypatch.setattr(reference, "deck_text", changed)
+    with pytest.raises(StudyError, match="is stale; make lib writes it again") as error:
+        stamp_check(commit(tmp_path, stamps), build)
+    problems = problems_of(error)
+    assert len(problems) == count
+    assert all(line.startswith(f"  ring {name} ") and "differs from the current" in line
+               for line in problems)
+    if name == "inv_8":
+        assert any(line.startswith("  ring inv_8 tt_027C_1v80 (wire 25 5 5 5 5 5 5 5 5 5 5 5 5 "
+                                   "fF by stage): committed stamp") for line in problems)
+
+
+def test_a_changed_deck_template_fails_every_reference(stamped, tmp_path, monkeypatch):
+    build, stamps = stamped
+    path = commit(tmp_path, stamps)
+
+    # the template copied unchanged into another folder
+    copy = tmp_path / "decks" / "ring.sp"
+    copy.parent.mkdir()
+    copy.write_text(reference.DECK.read_text())
+    monkeypatch.setattr(reference, "DECK", copy)
+    assert stamp_check(path, build) == stamps
+
+    copy.write_text(copy.read_text().replace(".ic v(${start})=0", ".ic v(${start})=0.1"))
+    with pytest.raises(StudyError) as error:
+        stamp_check(path, build)
+    assert len(problems_of(error)) == 11
+
+
+def test_a_changed_transient_fails_the_references_of_that_ring(stamped, tmp_path, monkeypatch):
+    build, stamps = stamped
+    path = commit(tmp_path, stamps)
+    references = ring.read_committed(path)
+    monkeypatch.setitem(reference.WINDOWS, "mux2_4", reference.Window(140e-9, 4e-12))
+    with pytest.raises(StudyError) as error:
+        ring.check_stamps(references, WHOLE, build, path, io.StringIO())
+    assert [line.split(" (")[0] for line in problems_of(error)] == [
+        f"  ring mux2_4 {corner}" for corner in sorted(ring.CORNERS)]
+
+
+def test_a_changed_model_section_fails_every_reference(stamped, tmp_path, monkeypatch):
+    build, stamps = stamped
+    original = flow.settings_for
+
+    def changed(corner_name, build_folder="build", names=None):
+        settings, entries, header = original(corner_name, build_folder, names)
+        copy = tmp_path / "models" / Path(settings.models).name
+        copy.parent.mkdir(exist_ok=True)
+        copy.write_text(Path(settings.models).read_text() + "* one line more\n")
+        return replace(settings, models=str(copy)), entries, header
+
+    monkeypatch.setattr(flow, "settings_for", changed)
+    with pytest.raises(StudyError) as error:
+        stamp_check(commit(tmp_path, stamps), build)
+    assert len(problems_of(error)) == 11
+
+
+def test_another_ngspice_version_fails_every_reference(stamped, tmp_path, monkeypatch):
+    build, stamps = stamped
+
+    class OtherVersion:
+        version = "44"
+
+    monkeypatch.setattr(pool, "engine", OtherVersion)
+    with pytest.raises(StudyError) as error:
+        stamp_check(commit(tmp_path, stamps), build)
+    assert len(problems_of(error)) == 11
+
+
+def test_a_missing_stamp_fails_naming_its_reference(stamped, tmp_path):
+    build, stamps = stamped
+    path = commit(tmp_path, stamps)
+    key = ring.key_of("mux2_4", "tt_n40C_1v80", [0.0] * STAGES)
+    path.write_text(path.read_text().replace(f'stamp = "{stamps[key]}"\n', ""))
+    with pytest.raises(StudyError) as error:
+        stamp_check(path, build)
+    assert problems_of(error) == [
+        "  ring mux2_4 tt_n40C_1v80 (wire 0 fF at every stage): no stamp committed"]
+
+
+def test_a_committed_reference_that_the_study_does_not_run_fails(stamped, tmp_path):
+    build, stamps = stamped
+    extra = ring.key_of("inv_8", "tt_125C_1v80", [0.005] * STAGES)
+    with pytest.raises(StudyError) as error:
+        stamp_check(commit(tmp_path, {**stamps, extra: "0" * 64}), build)
+    assert problems_of(error) == ["  ring inv_8 tt_125C_1v80 (wire 5 fF at every stage): no "
+                                  "current reference to stamp"]
+
+
+def cut_library(folder, stamps):
+    """A library folder of the committed libraries and a committed file with these stamps."""
+    folder.mkdir()
+    for corner in ring.CORNERS:
+        (folder / corner).symlink_to(LIBRARY / corner)
+    return commit(folder, stamps)
+
+
+def test_the_cut_run_of_the_planted_fault_checks_the_stamps_of_its_ring(stamped, tmp_path):
+    build, stamps = stamped
+    tied = ring.key_of("nand3_1_tied", "tt_027C_1v80", [0.0] * STAGES)
+    inv_8 = ring.key_of("inv_8", "tt_027C_1v80", [0.0] * STAGES)
+    cut = {"cells": ["index_sigma_nand3_1_tied"], "corners": ["tt_027C_1v80"]}
+
+    # a stale reference of another ring leaves the cut run to judge its own
+    library = tmp_path / "lib"
+    cut_library(library, {**stamps, inv_8: "0" * 64})
+    rows = ring.main(library=str(library), build=str(build), log=io.StringIO(), **cut)
+    assert [(row["ring"], row["corner"]) for row in rows] == [("nand3_1_tied", "tt_027C_1v80")]
+
+    library = tmp_path / "stale"
+    cut_library(library, {**stamps, tied: "0" * 64})
+    with pytest.raises(StudyError, match=r"ring nand3_1_tied tt_027C_1v80 \(wire 0 fF at every "
+                                         r"stage\): committed stamp 000000000000 differs"):
+        ring.main(library=str(library), build=str(build), log=io.StringIO(), **cut)

@@ -120,14 +120,25 @@ def test_a_rerun_sample_must_give_its_committed_period(change, passes):
 # committed references
 
 REFERENCES = {ring.key_of(name, "tt_027C_1v80", [0.0] * 13): {
-    "period": period, "frequency": 1 / period, "crossings": 30, "spread": 1e-5}
-    for name, period in (("inv_8", 688.6e-12), ("nand3_1_tied", 1820.8e-12))}
+    "period": period, "frequency": 1 / period, "crossings": 30, "spread": 1e-5,
+    "stamp": f"{digit}" * 64}
+    for name, period, digit in (("inv_8", 688.6e-12, 1), ("nand3_1_tied", 1820.8e-12, 2))}
 
 
 def test_committed_references_are_read_back_as_written(tmp_path):
     path = tmp_path / ring.COMMITTED
     ring.write_committed(path, REFERENCES, "python -m index_sigma study ring")
     assert ring.read_committed(path) == REFERENCES
+    assert f'stamp = "{"1" * 64}"' in path.read_text()
+
+
+@pytest.mark.parametrize("stamp", [None, "", "1" * 63, "G" * 64])
+def test_a_reference_without_a_stamp_is_not_written(tmp_path, stamp):
+    references = {key: dict(figures) for key, figures in REFERENCES.items()}
+    references[list(REFERENCES)[1]]["stamp"] = stamp
+    with pytest.raises(StudyError, match=r"ring nand3_1_tied tt_027C_1v80 \(wire 0 fF at every "
+                                         r"stage\) has no stamp to write"):
+        ring.write_committed(tmp_path / ring.COMMITTED, references, "test")
 
 
 def test_a_missing_garbled_or_stale_reference_file_raises(tmp_path):
@@ -148,6 +159,71 @@ def test_a_missing_garbled_or_stale_reference_file_raises(tmp_path):
     path.write_text(text.replace("period_s", "periods", 1))
     with pytest.raises(StudyError, match="incomplete or garbled"):
         ring.read_committed(path)
+
+
+@pytest.mark.parametrize("stamp", ['"1111"', f'"{"1" * 65}"', f'"{"A" * 64}"', "1",
+                                   f'["{"1" * 64}"]'])
+def test_a_garbled_stamp_raises(tmp_path, stamp):
+    path = tmp_path / ring.COMMITTED
+    ring.write_committed(path, REFERENCES, "test")
+    path.write_text(path.read_text().replace(f'"{"2" * 64}"', stamp))
+    with pytest.raises(StudyError, match="reference 1 has a garbled stamp"):
+        ring.read_committed(path)
+
+
+def test_a_reference_committed_twice_raises(tmp_path):
+    path = tmp_path / ring.COMMITTED
+    ring.write_committed(path, REFERENCES, "test")
+    text = path.read_text()
+    path.write_text(text + text[text.index("[[reference]]"):])
+    with pytest.raises(StudyError, match=r"reference 2: ring inv_8 tt_027C_1v80 \(wire 0 fF at "
+                                         r"every stage\) is committed twice"):
+        ring.read_committed(path)
+
+
+# stamps of the committed references
+
+KEYS = list(REFERENCES)
+KNOWN = set(KEYS)
+
+
+def test_references_with_their_current_stamps_have_no_problem():
+    current = {key: figures["stamp"] for key, figures in REFERENCES.items()}
+    assert ring.stamp_problems(REFERENCES, current, KNOWN) == []
+
+    # a run cut to one ring compares that ring only
+    assert ring.stamp_problems(REFERENCES, {KEYS[1]: "2" * 64}, KNOWN) == []
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_changed_stamp_is_named_by_its_ring_in_either_order(order):
+    # one current stamp differs and the other is as committed, in both orders
+    current = {KEYS[order[0]]: "3" * 64, KEYS[order[1]]: REFERENCES[KEYS[order[1]]]["stamp"]}
+    problems = ring.stamp_problems(REFERENCES, current, KNOWN)
+    name = KEYS[order[0]][0]
+    assert problems == [f"ring {name} tt_027C_1v80 (wire 0 fF at every stage): committed stamp "
+                        f"{REFERENCES[KEYS[order[0]]]['stamp'][:12]} differs from the current "
+                        f"{'3' * 12}"]
+
+
+def test_a_missing_stamp_is_named_by_its_ring():
+    references = {key: dict(figures) for key, figures in REFERENCES.items()}
+    references[KEYS[0]]["stamp"] = None
+    current = {key: figures["stamp"] for key, figures in REFERENCES.items()}
+    assert ring.stamp_problems(references, current, KNOWN) == [
+        "ring inv_8 tt_027C_1v80 (wire 0 fF at every stage): no stamp committed"]
+
+
+def test_a_reference_that_is_not_committed_or_not_run_has_a_problem():
+    current = {key: figures["stamp"] for key, figures in REFERENCES.items()}
+    wired = ring.key_of("inv_8", "tt_027C_1v80", [0.001] * 13)
+    assert ring.stamp_problems(REFERENCES, {**current, wired: "4" * 64}, KNOWN | {wired}) == [
+        "ring inv_8 tt_027C_1v80 (wire 1 fF at every stage): not committed"]
+
+    # a committed reference that the study no longer runs has no current stamp
+    assert ring.stamp_problems(REFERENCES, current, {KEYS[0]}) == [
+        "ring nand3_1_tied tt_027C_1v80 (wire 0 fF at every stage): no current reference "
+        "to stamp"]
 
 
 @pytest.mark.parametrize("change, passes", [(0.9e-6, True), (-0.9e-6, True), (1.1e-6, False),

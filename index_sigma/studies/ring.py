@@ -1,6 +1,8 @@
 import json
 import math
+import re
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -24,6 +26,11 @@ WIRES = ([0.005] * STAGES, [0.025] + [0.005] * (STAGES - 1))
 COMMITTED = "ring_reference.toml"
 RERUN = (("nand3_1_tied", "tt_027C_1v80"),)
 RERUN_TOLERANCE = 1e-6
+
+# a reference's stamp holds its deck with the model files by hash, its transient, the model
+# section, the reference code and ngspice's version. every run that reads the committed file
+# makes the stamps again, because the rerun covers one reference only.
+STAMP = re.compile(r"[0-9a-f]{64}")
 
 
 def judge(ring, corner, wires, predicted, simulated, bound=BOUND):
@@ -88,16 +95,27 @@ def simulate(runs, build, log=sys.stderr):
     return dict(zip(keys, answers))
 
 
+def where_of(key):
+    name, corner, wires = key
+    return f"ring {name} {corner} ({wire_text(wires)})"
+
+
 def write_committed(path, references, command):
     lines = [f"# written by {command}",
-             "# periods of the ring references, each with the window it ran in"]
-    for (name, corner, wires), figures in sorted(references.items()):
+             "# periods of the ring references, each with the window it ran in and the stamp of "
+             "its deck, models, code and ngspice"]
+    for key, figures in sorted(references.items()):
+        name, corner, wires = key
         span = ring_reference.window(RINGS[name])
+        stamp = figures.get("stamp")
+        if not isinstance(stamp, str) or not STAMP.fullmatch(stamp):
+            raise StudyError(f"{where_of(key)} has no stamp to write ({stamp!r})")
         lines += ["", "[[reference]]", f'ring = "{name}"', f'corner = "{corner}"',
                   f"wires_pf = {json.dumps(list(wires))}", f"stop_s = {span.stop!r}",
                   f"step_s = {span.step!r}", f"period_s = {figures['period']!r}",
                   f"frequency_hz = {figures['frequency']!r}",
-                  f"crossings = {figures['crossings']}", f"spread = {figures['spread']!r}"]
+                  f"crossings = {figures['crossings']}", f"spread = {figures['spread']!r}",
+                  f'stamp = "{stamp}"']
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -125,11 +143,68 @@ def read_committed(path):
                                  "lib writes it again")
             figures = {"period": float(entry["period_s"]),
                        "frequency": float(entry["frequency_hz"]),
-                       "crossings": int(entry["crossings"]), "spread": float(entry["spread"])}
+                       "crossings": int(entry["crossings"]), "spread": float(entry["spread"]),
+                       "stamp": entry.get("stamp")}
+            key = key_of(name, corner, wires)
         except (KeyError, TypeError, ValueError) as error:
             raise StudyError(f"{where} is incomplete or garbled ({error!r})") from None
-        references[key_of(name, corner, wires)] = figures
+
+        # a missing stamp is judged with the others, so that it is named by its ring
+        stamp = figures["stamp"]
+        if stamp is not None and (not isinstance(stamp, str) or not STAMP.fullmatch(stamp)):
+            raise StudyError(f"{where} has a garbled stamp ({stamp!r}); make lib writes it "
+                             "again")
+        if key in references:
+            raise StudyError(f"{where}: {where_of(key)} is committed twice")
+        references[key] = figures
     return references
+
+
+def stamps_of(runs, build, log=sys.stderr):
+    """The current stamp of every reference of the runs, by key_of, the same in a clone
+    elsewhere. Workers make them, because an engine moves its process into its run folder."""
+    build = Path(build).resolve()
+    runs = list(runs)
+    answers = pool.run([(ring_reference.job_stamps,
+                         (RINGS[name], corners, build, [wire * 1e-12 for wire in wires]))
+                        for name, wires, corners in runs], build / "run",
+                       "ring reference stamps", log)
+    return {key_of(name, corner, wires): stamp
+            for (name, wires, corners), found in zip(runs, answers)
+            for corner, stamp in zip(corners, found)}
+
+
+def stamp_problems(references, current, known):
+    """One line for each reference of current whose committed stamp is missing or differs,
+    and for each committed reference outside known, which has no current stamp."""
+    problems = []
+    for key, stamp in sorted(current.items()):
+        if key not in references:
+            problems.append(f"{where_of(key)}: not committed")
+        elif references[key].get("stamp") is None:
+            problems.append(f"{where_of(key)}: no stamp committed")
+        elif references[key]["stamp"] != stamp:
+            problems.append(f"{where_of(key)}: committed stamp {references[key]['stamp'][:12]} "
+                            f"differs from the current {stamp[:12]}")
+    for key in sorted(set(references) - set(known)):
+        problems.append(f"{where_of(key)}: no current reference to stamp")
+    return problems
+
+
+def check_stamps(references, runs, build, path, log=sys.stdout):
+    """Raise unless every reference of the runs is committed with its current stamp and every
+    committed reference is one that the whole study runs."""
+    started = time.monotonic()
+    current = stamps_of(runs, build)
+    known = {key_of(name, corner, wires)
+             for name, wires, corners in cases(list(RINGS), list(CORNERS)) for corner in corners}
+    problems = stamp_problems(references, current, known)
+    if problems:
+        raise StudyError(f"{path} is stale; make lib writes it again:\n  " +
+                         "\n  ".join(problems))
+    print(f"ring: {len(current)} reference stamps as committed "
+          f"({time.monotonic() - started:.1f} s)", file=log)
+    return current
 
 
 def rerun_rows(references, rerun, tolerance=RERUN_TOLERANCE):
@@ -150,10 +225,13 @@ def main(library="lib", build="build", corners=None, cells=None, summary=None, l
     rings, corners = chosen(cells, corners)
     runs = cases(rings, corners)
 
-    # every reference, or the committed ones with the cheap ones run again
+    # every reference, or the committed ones held to their stamps with the cheap ones run again
     rows = []
     if summary:
+        stamps = stamps_of(runs, build)
         references = simulate(runs, build)
+        for key, figures in references.items():
+            figures["stamp"] = stamps[key]
         write_committed(summary, references, f"python -m index_sigma study ring --lib {library} "
                                              f"--summary {summary}")
     else:
@@ -164,6 +242,8 @@ def main(library="lib", build="build", corners=None, cells=None, summary=None, l
         if missing:
             raise StudyError(f"{committed} has no reference of {missing[0][0]} at "
                              f"{missing[0][1]}; make lib writes it")
+        check_stamps(references, runs, build, committed, log)
+
         # a run cut by cell or corner, as the planted fault's, judges the committed figures only
         again = [(name, wires, [corner]) for name, wires, run_corners in runs
                  for corner in run_corners if whole and (name, corner) in RERUN

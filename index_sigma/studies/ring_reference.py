@@ -1,3 +1,5 @@
+import hashlib
+import json
 import math
 import sys
 import time
@@ -9,8 +11,10 @@ import numpy as np
 
 from ..char import flow, samples
 from ..char.bench import model_line
+from ..ring import rings
 from ..ring.rings import STAGES
-from ..spice import pool, runs
+from ..spice import pool, runs, steps
+from ..spice import stamp as spice_stamp
 from ..spice.deck import Deck
 from ..spice.notation import spice
 from . import StudyError
@@ -182,6 +186,12 @@ def fundamental_largest(table, where):
                          f"{magnitudes[0]:.4g}")
 
 
+def transient(temp, vdd, span):
+    """Keywords of runs.tran for the reference at one temperature."""
+    return {"tstep": span.step, "tstop": span.stop, "tmax": span.step, "save": [_wave(vdd)],
+            "step": {"param": "TEMP", "method": "list", "values": [temp]}}
+
+
 def job_temperature(deck, ring_name, temp, vdd, span):
     """Period, fundamental, crossings, spread and CPU seconds of the ring at one temperature.
 
@@ -191,9 +201,7 @@ def job_temperature(deck, ring_name, temp, vdd, span):
     started = time.process_time()
     engine = pool.engine()
     where = f"ring {ring_name} at {temp:g} C"
-    result = runs.tran(deck, span.step, span.stop, tmax=span.step, save=[_wave(vdd)],
-                       step={"param": "TEMP", "method": "list", "values": [temp]},
-                       engine=engine)
+    result = runs.tran(deck, **transient(temp, vdd, span), engine=engine)
     try:
         period, crossings, share = period_of(result.row("time"), result.row(WAVE))
     except StudyError as error:
@@ -208,9 +216,9 @@ def job_temperature(deck, ring_name, temp, vdd, span):
             "spread": share, "seconds": time.process_time() - started}
 
 
-def jobs(ring, corner_names, build="build", wires=None):
-    """Pool jobs of the ring's reference, one per corner, in the order of corner_names."""
-    span = window(ring)
+def prepared(ring, corner_names, build="build", wires=None):
+    """The ring's deck for the corners asked, with its supply (V), its model file and the
+    corners in the order of corner_names."""
     corner_names = list(corner_names)
     if not corner_names:
         raise StudyError(f"ring {ring.name}: no corner asked")
@@ -228,9 +236,45 @@ def jobs(ring, corner_names, build="build", wires=None):
     settings, _, _ = flow.settings_for(corner_names[0], build)
     vdd = settings.corner.vdd
     text = deck_text(ring, model_line(settings.models, settings.corner.section), vdd, wires)
-    deck = Deck.from_text(text, f"ring {ring.name}")
+    return Deck.from_text(text, f"ring {ring.name}"), vdd, settings.models, corners
 
+
+def jobs(ring, corner_names, build="build", wires=None):
+    """Pool jobs of the ring's reference, one per corner, in the order of corner_names."""
+    span = window(ring)
+    deck, vdd, _, corners = prepared(ring, corner_names, build, wires)
     return [(job_temperature, (deck, ring.name, corner.temp, vdd, span)) for corner in corners]
+
+
+def code_text():
+    """The hash of each file whose code makes the reference's deck and commands or reads its
+    period, one line each, read when asked."""
+    files = [Path(__file__), DECK, Path(rings.__file__), Path(runs.__file__),
+             Path(steps.__file__)]
+    lines = []
+    for path in files:
+        try:
+            data = path.read_bytes()
+        except OSError as error:
+            raise StudyError(f"the ring reference code {path} can't be read: {error}") from None
+        lines.append(f"{path.name} {hashlib.sha256(data).hexdigest()}")
+    return "\n".join(lines)
+
+
+def job_stamps(ring, corner_names, build, wires=None):
+    """The stamp of the ring's reference at each corner, in the order of corner_names.
+
+    It runs as a pool job with an absolute build folder, because the engine that gives
+    ngspice's version moves its process into its run folder.
+    """
+    span = window(ring)
+    deck, vdd, models, corners = prepared(ring, corner_names, build, wires)
+    section = spice_stamp.file_hash(models)
+    code = code_text()
+    version = pool.engine().version
+    return [spice_stamp.stamp(deck.text, json.dumps(transient(corner.temp, vdd, span),
+                                                    sort_keys=True), section, code, version)
+            for corner in corners]
 
 
 def simulate(ring, corner_names, build="build", wires=None, log=sys.stderr):
