@@ -33,7 +33,7 @@ $(VENV)/installed: pyproject.toml
 
 $(PEER_VENV)/installed:
 	$(PYTHON3) -m venv $(PEER_VENV)
-	$(PEER_VENV)/bin/python -m pip install --no-cache-dir --quiet --disable-pip-version-check \
+	$(TIMED) $(PEER_VENV)/bin/python -m pip install --no-cache-dir --quiet --disable-pip-version-check \
 		"CharLib==1.0.0" "PySpice==1.5"
 	touch $@
 
@@ -43,7 +43,7 @@ lib: $(VENV)/installed $(PEER_VENV)/installed
 	$(TIMED) $(PYTHON) -m index_sigma study sample_step --lib lib --summary lib/sample_step.txt
 	$(TIMED) $(PYTHON) -m index_sigma study ring --lib lib --summary lib/ring_reference.toml
 	$(TIMED) $(PYTHON) -m index_sigma study ring_sigma --lib lib --summary lib/ring_sigma.toml
-	$(TIMED) $(PYTHON) -m index_sigma study peer --lib lib
+	$(TIMED) $(PYTHON) -m index_sigma study peer --lib lib --summary lib/peer.toml
 	$(PYTHON) -m index_sigma ring $(foreach corner,$(RING_CORNERS),lib/$(corner)/index_sigma__$(corner).lib) --out lib/ring.txt
 	$(PYTHON) -m index_sigma report --after lib
 
@@ -62,7 +62,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-studies: sample
+studies: sample $(PEER_VENV)/installed
 	$(TIMED) $(PYTHON) -m index_sigma study stepped_resistor
 	$(TIMED) $(PYTHON) -m index_sigma study round_trip --lib build/lib
 	$(TIMED) $(PYTHON) -m index_sigma study power --lib lib
@@ -76,6 +76,7 @@ studies: sample
 	$(TIMED) $(PYTHON) -m index_sigma study sigma_path --lib lib
 	$(TIMED) $(PYTHON) -m index_sigma study ring --lib lib
 	$(TIMED) $(PYTHON) -m index_sigma study ring_sigma --lib lib
+	$(TIMED) $(PYTHON) -m index_sigma study peer --lib lib
 
 signoff: sample
 	$(TIMED) signoff run signoff/index_sigma.toml

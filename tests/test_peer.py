@@ -1,11 +1,17 @@
+import io
+import json
 import math
+import shutil
 import statistics
+import subprocess
 import sys
 
 import pytest
 
 from index_sigma.char import flow, nldm
 from index_sigma.char.bench import Corner, Thresholds
+from index_sigma.liberty.reader import read_library
+from index_sigma.liberty.writer import TABLES
 from index_sigma.peer import adapter, config
 from index_sigma.studies import StudyError, peer
 
@@ -261,8 +267,299 @@ def test_a_missing_charlib_environment_fails(tmp_path):
 
 
 def test_a_charlib_that_does_not_import_fails_with_its_own_message(tmp_path):
-    # the project's own environment has no CharLib
+    # the project's own environment has no CharLib, nor the PySpice that the adapter loads first
     with pytest.raises(StudyError, match="CharLib failed: ModuleNotFoundError: No module named "
-                                         "'charlib'"):
+                                         "'PySpice'"):
         peer.run_charlib(tmp_path, sys.executable)
     assert (tmp_path / "charlib.log").is_file()
+
+
+def test_a_configuration_error_reaches_the_study_as_a_study_error(monkeypatch):
+    assert not issubclass(config.PeerError, StudyError)
+
+    def refuse(*arguments):
+        raise config.PeerError("made_up_cell has 2 outputs; the peer run takes cells of one")
+    monkeypatch.setattr(config, "prepare", refuse)
+    with pytest.raises(StudyError, match="made_up_cell has 2 outputs"):
+        peer.prepared(None, [], None, None, None)
+
+
+def test_the_peer_package_imports_nothing_from_the_studies():
+    code = ("import sys, index_sigma.peer.config, index_sigma.peer.run; "
+            "print([name for name in sys.modules if name.startswith('index_sigma.studies')])")
+    done = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "[]"
+
+
+# committed result
+
+ARCS = [{key: item[key] for key in ("cell", "input", "output", "edge", "side")}
+        for item in _chosen()]
+POINT = {"cell": XNOR2, "input": "A", "output": "Y", "edge": "rise", "side": {"B": "0"},
+         "slew_index": 2, "load_index": 2, "slew_ns": 0.2041241451666667,
+         "load_pf": 0.005889487173, "delay_s": 1.961434e-10, "transition_s": 1.620313e-10}
+VERSIONS = {"charlib": "1.0.0", "pyspice": "1.5", "ngspice": "45"}
+
+
+def _rows(median=0.01):
+    return [{"cell": cell, "table": table, "entries": 25, "error": median, "worst": -0.02,
+             "pass": median <= peer.BOUND} for cell in (NAND3, XNOR2) for table in TABLES]
+
+
+def _stamps():
+    return {**peer.code_stamps(), "configuration": "a" * 64, "models": "b" * 64, **VERSIONS}
+
+
+def _written(tmp_path, stamps=None):
+    path = tmp_path / "peer.toml"
+    peer.write_result(path, "python -m index_sigma study peer", _rows(), ARCS, POINT,
+                      stamps or _stamps())
+    return path
+
+
+def test_the_result_reads_back_as_written(tmp_path):
+    path = _written(tmp_path)
+    result = peer.read_result(path)
+    assert result["point"] == POINT
+    assert result["stamps"] == _stamps()
+    assert sorted(map(json.dumps, result["arcs"])) == sorted(map(json.dumps, ARCS))
+    assert [(row["cell"], row["table"], row["median"]) for row in result["tables"]] == \
+        [(row["cell"], row["table"], row["error"]) for row in _rows()]
+    peer.check_listing(result, flow.cell_entries(names=list(config.CELLS)), path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('corner = "tt_025C_1v80"', 'corner = "tt_025C_1v80', "can't be read"),
+    ('corner = "tt_025C_1v80"', 'corner = "tt_100C_1v80"', "corner is 'tt_100C_1v80'"),
+    ("delay_s = 1.961434e-10", 'delay_s = "fast"', "delay_s is 'fast'"),
+    ("delay_s = 1.961434e-10", "delay_s = -1.961434e-10", "not a positive number"),
+    ("load_index = 2", "load_index = -2", "load_index is -2"),
+    ('side = { "B" = "0" }\nslew_index', 'side = { "B" = "x" }\nslew_index', "side is"),
+    ('"models" = "bbbb', '"models" = "zzzz', "stamp models is"),
+    ('"charlib" = "1.0.0"', '"charlib" = ""', "stamp charlib is ''"),
+    ("[point]", "[spot]", "incomplete or garbled"),
+])
+def test_a_garbled_result_fails(tmp_path, old, new, message):
+    path = _written(tmp_path)
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    with pytest.raises(StudyError, match=message):
+        peer.read_result(path)
+
+
+def test_a_missing_result_fails(tmp_path):
+    with pytest.raises(StudyError, match="no committed peer result at .*; make lib writes it"):
+        peer.read_result(tmp_path / "peer.toml")
+
+
+def test_a_result_without_an_arc_or_off_its_arcs_fails(tmp_path):
+    entries = flow.cell_entries(names=list(config.CELLS))
+    result = peer.read_result(_written(tmp_path))
+    short = {**result, "arcs": result["arcs"][1:]}
+    with pytest.raises(StudyError, match="not one of each input, output and edge"):
+        peer.check_listing(short, entries, "peer.toml")
+    moved = {**result, "point": {**result["point"], "side": {"B": "1"}}}
+    with pytest.raises(StudyError, match="point's arc and side state are not among its arcs"):
+        peer.check_listing(moved, entries, "peer.toml")
+    fewer = {**result, "tables": result["tables"][:-1]}
+    with pytest.raises(StudyError, match="not one of each cell and table"):
+        peer.check_listing(fewer, entries, "peer.toml")
+
+
+def test_a_missing_or_extra_stamp_fails(tmp_path):
+    path = _written(tmp_path)
+    text = path.read_text()
+    line = next(line for line in text.splitlines() if line.startswith('"models" = '))
+    path.write_text(text.replace(line + "\n", ""))
+    result = peer.read_result(path)
+    assert peer.stamp_problems(result["stamps"], _stamps()) == ["models: no stamp committed"]
+    current = {key: value for key, value in _stamps().items() if key != "charlib"}
+    assert peer.stamp_problems(_stamps(), current) == ["charlib: committed, and no longer made"]
+    assert peer.stamp_problems(_stamps(), {**_stamps(), "charlib": "1.0.1"}) == \
+        ["charlib: committed 1.0.0 differs from the current 1.0.1"]
+
+
+def _copied_code(tmp_path):
+    """The peer package and study copied under another root."""
+    files = [*sorted((ROOT / "index_sigma" / "peer").glob("*.py")),
+             ROOT / "index_sigma" / "studies" / "peer.py"]
+    for path in files:
+        target = tmp_path / path.relative_to(ROOT)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(path, target)
+    return tmp_path
+
+
+def _changed_code(tmp_path, relative, old, new):
+    root = _copied_code(tmp_path)
+    committed = peer.code_stamps()
+    assert peer.stamp_problems(committed, peer.code_stamps(root)) == []
+    path = root / relative
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return peer.stamp_problems(committed, peer.code_stamps(root))
+
+
+def test_a_changed_adapter_fails_the_stamps(tmp_path):
+    problems = _changed_code(tmp_path, "index_sigma/peer/adapter.py", "set num_threads=1",
+                             "set num_threads=2")
+    assert len(problems) == 1
+    assert problems[0].startswith("code index_sigma/peer/adapter.py: committed ")
+
+
+def test_a_changed_study_fails_the_stamps(tmp_path):
+    problems = _changed_code(tmp_path, "index_sigma/studies/peer.py", "BOUND = 0.10",
+                             "BOUND = 0.20")
+    assert len(problems) == 1
+    assert problems[0].startswith("code index_sigma/studies/peer.py: committed ")
+
+
+def test_a_new_peer_file_fails_the_stamps(tmp_path):
+    root = _copied_code(tmp_path)
+    (root / "index_sigma" / "peer" / "extra.py").write_text("")
+    assert peer.stamp_problems(peer.code_stamps(), peer.code_stamps(root)) == \
+        ["code index_sigma/peer/extra.py: no stamp committed"]
+
+
+def _library():
+    library = flow.library_file(ROOT / "lib", config.CORNER)
+    return read_library(library), library
+
+
+def test_the_group_stamps_follow_the_side_state():
+    tree, library = _library()
+    before = peer.group_stamps(tree, library, ARCS)
+    assert sorted(before) == [f"groups {NAND3}", f"groups {XNOR2}"]
+    swapped = [{**arc, "side": {"B": "1"}} if (arc["cell"], arc["input"], arc["edge"]) ==
+               (XNOR2, "A", "rise") else arc for arc in ARCS]
+    after = peer.group_stamps(tree, library, swapped)
+    assert after[f"groups {NAND3}"] == before[f"groups {NAND3}"]
+    assert after[f"groups {XNOR2}"] != before[f"groups {XNOR2}"]
+
+
+def test_the_run_folder_stamps_alike_in_two_build_folders(tmp_path):
+    tree, library = _library()
+    stamps = []
+    for name in ("one", "two"):
+        settings, entries, _ = flow.settings_for(config.CORNER, tmp_path / name,
+                                                 list(config.CELLS))
+        path = peer.prepared(settings, entries, tree, library, tmp_path / name)
+        stamps.append(peer.setup_stamps(path, settings.models))
+    assert stamps[0] == stamps[1]
+    assert sorted(stamps[1]) == ["configuration", "models", f"netlist {NAND3}",
+                                 f"netlist {XNOR2}"]
+
+    # a changed wrapper, then a changed slew
+    netlist = path.parent / f"{XNOR2}.sp"
+    netlist.write_text(netlist.read_text() + "* changed\n")
+    changed = peer.setup_stamps(path, settings.models)
+    assert [key for key in changed if changed[key] != stamps[1][key]] == [f"netlist {XNOR2}"]
+    data = json.loads(path.read_text())
+    data["cells"][XNOR2]["slews"][0] *= 1.001
+    path.write_text(json.dumps(data))
+    again = peer.setup_stamps(path, settings.models)
+    assert [key for key in again if again[key] != changed[key]] == ["configuration"]
+
+
+@pytest.mark.parametrize("share, passed", [(0.999e-6, True), (-0.999e-6, True),
+                                           (1.001e-6, False), (-1.001e-6, False)])
+def test_a_rerun_just_past_the_tolerance_misses(share, passed):
+    found = {"delay_s": POINT["delay_s"] * (1 + share), "transition_s": POINT["transition_s"]}
+    rows = peer.rerun_rows(POINT, found)
+    assert [row["table"] for row in rows] == ["cell_rise", "rise_transition"]
+    assert rows[0]["pass"] is passed and rows[1]["pass"] and rows[1]["error"] == 0
+    found = {"delay_s": POINT["delay_s"], "transition_s": POINT["transition_s"] * (1 + share)}
+    assert [row["pass"] for row in peer.rerun_rows(POINT, found)] == [True, passed]
+
+
+def test_a_rerun_without_a_value_fails():
+    with pytest.raises(StudyError, match="gave rise_transition None"):
+        peer.rerun_rows(POINT, {"delay_s": POINT["delay_s"]})
+
+
+@pytest.mark.parametrize("median, passed", [(0.0999, True), (0.1001, False)])
+def test_a_committed_median_just_past_the_bound_misses(tmp_path, median, passed):
+    path = tmp_path / "peer.toml"
+    peer.write_result(path, "test", _rows(median), ARCS, POINT, _stamps())
+    rows = peer.committed_rows(peer.read_result(path))
+    assert len(rows) == 8 and all(row["pass"] is passed for row in rows)
+
+
+def _fake_run(values, versions=None):
+    """A CharLib run of one arc that gives values, recording the arc that it was asked for."""
+    asked = []
+
+    def run(folder, python=None, arc=None):
+        asked.append(arc)
+        cell = json.loads((folder / "charlib.yml").read_text())["cells"][arc["cell"]]
+        return {"slew_ns": cell["slews"][arc["slew_index"]],
+                "load_pf": cell["loads"][arc["load_index"]], **values,
+                "versions": versions or {"CharLib": "1.0.0", "PySpice": "1.5"},
+                "ngspice": "45", "seconds": 1.5, "cpu_seconds": 1.4}
+    return run, asked
+
+
+def _committed(tmp_path):
+    """A library folder of the committed tt_025C_1v80 library and a result of this code."""
+    library = tmp_path / "lib"
+    library.mkdir(parents=True)
+    (library / config.CORNER).symlink_to(ROOT / "lib" / config.CORNER)
+    build = tmp_path / "build"
+    settings, entries, _ = flow.settings_for(config.CORNER, build, list(config.CELLS))
+    library_path = flow.library_file(library, config.CORNER)
+    tree = read_library(library_path)
+    path = peer.prepared(settings, entries, tree, library_path, build)
+    grid = [[(100 + 10 * i + j) * 1e-12 for j in range(5)] for i in range(5)]
+    chosen = [{**arc, "delay_s": grid, "transition_s": [[value / 2 for value in row]
+                                                        for row in grid]} for arc in ARCS]
+    point = peer.chosen_point(chosen, json.loads(path.read_text()))
+    assert (point["delay_s"], point["transition_s"]) == (122e-12, 61e-12)
+    stamps = {**peer.code_stamps(), **peer.setup_stamps(path, settings.models),
+              **peer.group_stamps(tree, library_path, ARCS), **VERSIONS}
+    peer.write_result(library / peer.COMMITTED, "test", _rows(), ARCS, point, stamps)
+    return library, build, point
+
+
+def test_the_committed_result_is_held_to_its_stamps_and_its_point(tmp_path, monkeypatch):
+    library, build, point = _committed(tmp_path)
+    run, asked = _fake_run({"delay_s": point["delay_s"], "transition_s": point["transition_s"]})
+    monkeypatch.setattr(peer, "run_charlib", run)
+    log = io.StringIO()
+    rows = peer.main(library=str(library), build=str(build), log=log)
+    assert len(rows) == 10 and all(row["pass"] for row in rows)
+    assert asked == [{"cell": XNOR2, "input": "A", "output": "Y", "edge": "rise",
+                      "side": {"B": "0"}, "slew_index": 2, "load_index": 2}]
+    assert "14 stamps as committed (CharLib 1.0.0, PySpice 1.5, ngspice 45)" in log.getvalue()
+
+    # a rerun off by more than the tolerance
+    run, _ = _fake_run({"delay_s": point["delay_s"] * (1 + 2e-6),
+                        "transition_s": point["transition_s"]})
+    monkeypatch.setattr(peer, "run_charlib", run)
+    rows = peer.main(library=str(library), build=str(build), log=io.StringIO())
+    assert [row["table"] for row in rows if not row["pass"]] == ["cell_rise"]
+
+
+def test_another_charlib_or_a_changed_adapter_fails_the_committed_result(tmp_path, monkeypatch):
+    library, build, point = _committed(tmp_path / "result")
+    values = {"delay_s": point["delay_s"], "transition_s": point["transition_s"]}
+    run, _ = _fake_run(values, {"CharLib": "1.0.1", "PySpice": "1.5"})
+    monkeypatch.setattr(peer, "run_charlib", run)
+    log = io.StringIO()
+    with pytest.raises(StudyError, match="charlib: committed 1.0.0 differs from the current "
+                                         "1.0.1; make lib writes it again"):
+        peer.main(library=str(library), build=str(build), log=log)
+    assert "peer MISS:" in log.getvalue()
+
+    run, _ = _fake_run(values)
+    monkeypatch.setattr(peer, "run_charlib", run)
+    root = _copied_code(tmp_path / "code")
+    adapter_file = root / "index_sigma" / "peer" / "adapter.py"
+    adapter_file.write_text(adapter_file.read_text() + "\n")
+    monkeypatch.setattr(peer, "ROOT", root)
+    with pytest.raises(StudyError, match=r"is not the result of this code, CharLib and library: "
+                                         r"code index_sigma/peer/adapter.py: committed \w+ "
+                                         r"differs from the current \w+;"):
+        peer.main(library=str(library), build=str(build), log=io.StringIO())

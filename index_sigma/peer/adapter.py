@@ -26,7 +26,8 @@ def measurements(lines, names):
 
 
 def install():
-    """Hand CharLib the .meas results that ngspice 45 prints in shared mode.
+    """Hand CharLib the .meas results that ngspice 45 prints in shared mode, from an ngspice
+    that runs on one thread.
 
     PySpice 1.5 keeps no vector for a measurement and drops the output of the run command,
     so the run's output is kept here and each named measurement is added to the analysis
@@ -37,8 +38,15 @@ def install():
 
     if getattr(NgSpiceSharedCircuitSimulator, "_index_sigma_adapter", False):
         return
+    start = NgSpiceShared._init_ngspice
     run = NgSpiceShared.run
     simulate = NgSpiceSharedCircuitSimulator._run
+
+    # ngspice 45 takes its thread count from num_threads when a circuit is set up, and two
+    # where it is unset, whatever OMP_NUM_THREADS says, so it is set before the first circuit
+    def single_threaded(self, send_data):
+        start(self, send_data)
+        self.exec_command("set num_threads=1")
 
     def kept_run(self, background=False):
         result = run(self, background)
@@ -53,6 +61,7 @@ def install():
             analysis._internal_parameters.update(measurements(lines, names))
         return analysis
 
+    NgSpiceShared._init_ngspice = single_threaded
     NgSpiceShared.run = kept_run
     NgSpiceSharedCircuitSimulator._run = measured_run
     NgSpiceSharedCircuitSimulator._index_sigma_adapter = True

@@ -3,7 +3,6 @@ from pathlib import Path
 
 from ..char import kit, lvf
 from ..liberty.reader import cell_tables
-from ..studies import StudyError
 
 CELLS = ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__xnor2_1")
 CORNER = "tt_025C_1v80"
@@ -13,8 +12,8 @@ SUPPLIES = {"vdd": "VPWR", "vss": "VGND"}
 WELLS = {"VNB": "VGND", "VPB": "VPWR"}
 
 
-class PeerError(StudyError):
-    pass
+class PeerError(ValueError):
+    """A cell, corner or threshold that the CharLib configuration can't express."""
 
 
 def charlib_slews(slews, thresholds):
@@ -109,6 +108,17 @@ def configuration(entries, settings, max_loads, folder, models):
         },
         "cells": cells,
     }
+
+
+def portable(configuration_data):
+    """The configuration with every path cut to its file name, so that a run folder elsewhere
+    reads the same."""
+    data = json.loads(json.dumps(configuration_data))
+    data["settings"]["results_dir"] = Path(data["settings"]["results_dir"]).name
+    for cell in data["cells"].values():
+        cell["netlist"] = Path(cell["netlist"]).name
+        cell["models"] = [Path(path).name for path in cell["models"]]
+    return data
 
 
 def write(folder, configuration_data, wrappers):
