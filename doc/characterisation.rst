@@ -515,11 +515,28 @@ the run did not record fails the study. The entries are written to ``build/repor
      - 0.09%, 0.01%, 0.16%, 0.14%
      - +2.06%, -1.83%, +3.37%, +3.31%
 
-CharLib took 69 s of wall time and 85 CPU s, and the study 74 s, on 2 cores. Its 355 circuit
-loads with the cut-down section took 0.13 s at first and 0.20 s at the end, where in that probe
-each load with the whole combined model library had taken about 23 s longer than the last. CI stood at 1719 s
-of its 30 minutes before the peer run, so the study runs in ``make lib`` only, and its cost is
-brought to the next review of the CI budget. CharLib's Liberty gives every input a capacitance of
+CharLib took 69 s of wall time and 85 CPU s, and the study 74 s, on 2 cores, in the run of LVF
+step 3. Its 355 circuit loads with the cut-down section took 0.13 s at first and 0.20 s at the
+end, where in that probe each load with the whole combined model library had taken about 23 s
+longer than the last. The adapter sends ``set num_threads=1`` as soon as CharLib's ngspice
+starts, because ``OMP_NUM_THREADS=1`` alone leaves ngspice 45 on two threads. Ten one-arc runs of
+xnor2_1 then took 1.60 s of wall time and 1.60 CPU s, against 2.47 s and 2.75 CPU s without it.
+
+``make lib`` writes the study's result to ``lib/peer.toml``: the median and worst difference of
+each cell and table, the side state of each arc, and CharLib's delay and transition of one arc
+at one point (xnor2_1's A to Y rise with B low, at the third slew and load of its grid). Beside
+them stand stamps of CharLib's and PySpice's installed versions, read from the packages'
+metadata, the bytes of ``index_sigma/peer/*.py`` and ``index_sigma/studies/peer.py``, the
+configuration and each wrapper netlist with their paths cut to file names, the model section's
+hash, the version of CharLib's ngspice, and the ``when`` and tables of each compared group of
+the committed library. In ``make test`` the study installs CharLib into ``.venv-peer``, runs it on
+that one arc at that point and holds its values to the committed ones within 1e-6, the
+precision of ngspice's printed measurements, and makes every stamp again. A missing, extra or
+changed stamp fails the study, naming it, so a change of the peer code, of the library's groups
+or of CharLib's release can't pass on a median that the current code never made. The install
+took 72 s of wall time and the check 3.7 s under ``taskset -c 0,1`` on a busy host.
+
+CharLib's Liberty gives every input a capacitance of
 0, writes ``nom_voltage`` 3.3 and names two templates of different index alike, none of which the
 study reads.
 

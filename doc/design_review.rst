@@ -127,9 +127,9 @@ First review
      - CharLib gets a separate budget line, is measured on 2 cores before it joins CI, and uses
        the cut-down model section.
      - CharLib peer run in CI, with its time in the report
-     - partly closed. The peer run is built, uses the cut-down model section and runs in
-       ``make lib``, and its time on 2 cores is in Characterisation, section Peer run. It does
-       not run in CI, which stays open under ``budget:peer_in_ci`` and DR31.
+     - closed. The peer run is built, uses the cut-down model section and runs whole in
+       ``make lib``. CI installs CharLib and runs it on one arc at one point against the
+       committed result (DR31), and both times are in Characterisation, section Peer run.
 
 Review of the CI sample
 -----------------------
@@ -465,8 +465,10 @@ of tied states with normal draws. DR34 came from reading the sample code for thi
        and runs it on one arc at one point against the committed result.
      - CI's peer step, and tests that a changed adapter and a changed study each fail the
        stamps
-     - open. The peer study runs in ``make lib`` only, under ``budget:peer_in_ci`` in
-       ``signoff/pending``, and its stamps and CI step come in the next issue.
+     - closed. ``make lib`` commits ``lib/peer.toml`` with its stamps, and CI's
+       ``python -m index_sigma study peer --lib lib`` installs CharLib, runs one arc again and
+       makes every stamp again. ``tests/test_peer.py`` fails the stamps on a changed adapter, a
+       changed study and a new peer file.
    * - DR32
      - medium
      - A stamp over deck text that names its includes by path differs between two work trees,
@@ -477,10 +479,11 @@ of tied states with normal draws. DR34 came from reading the sample code for thi
        ring references, the peer result and the Dask workers. It replaces every include path by
        the SHA-256 of the file that it names.
      - a test that stamps the same deck filled in two folders and expects one stamp
-     - partly closed. The result cache, the sample store and the sample step summary share the
-       stamp of ``index_sigma/spice/stamp.py``, and ``tests/test_stamp.py`` gives one stamp and
-       one cache key for the same deck filled in two folders. Open for the ring references and
-       the peer result, which take it in the next issue, and for the Dask workers under
+     - closed for the result cache, the sample store, the sample step summary, the ring
+       references and the peer result, which share the stamp of ``index_sigma/spice/stamp.py``.
+       ``tests/test_stamp.py`` gives one stamp and one cache key for the same deck filled in two
+       folders, and ``tests/test_ring_reference.py`` fails the ring check on a changed inv_8 or
+       mux2_4 ring deck and a missing stamp. Open for the Dask workers under
        ``plan:distributed``.
    * - DR33
      - low

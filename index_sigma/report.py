@@ -21,7 +21,7 @@ AFTER = {
     "lib": ["sigma_off_grid", "sample_step", "ring", "ring_sigma", "peer"],
     "test": ["stepped_resistor", "round_trip", "power", "max_capacitance", "timed_path", "sdf",
              "sigma_grid", "sigma_off_grid", "sample_step_current", "sigma_deck", "sigma_path",
-             "ring", "ring_sigma"],
+             "ring", "ring_sigma", "peer"],
 }
 HISTOGRAMS = ["power", "max_capacitance", "timed_path", "sigma_grid", "sigma_off_grid", "ring",
               "ring_sigma", "peer"]
