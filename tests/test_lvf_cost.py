@@ -8,6 +8,7 @@ import pytest
 from index_sigma.benchmarks import lvf_cost
 from index_sigma.benchmarks.parse import BenchmarkError
 from index_sigma.char import flow, kit, lvf, samples
+from index_sigma.char.bench import CellSpec
 from index_sigma.char.logic import Arc
 from index_sigma.char.nldm import CharacterisationError
 from index_sigma.liberty.header import read_header
@@ -131,10 +132,15 @@ def test_a_failing_command_still_counts_its_cpu(metered):
 
 # transients and time points of a sample bench
 
-def test_vectors_count_transients_and_time_points():
+def test_transients_count_themselves_and_their_time_points():
     lengths = [7, 12]
 
     class Engine:
+        deck = "made-up bench"
+
+        def run(self, commands, point=None):
+            pass
+
         def vector(self, name, point=None):
             if name == "time":
                 return np.arange(lengths.pop(0), dtype=float)
@@ -142,9 +148,13 @@ def test_vectors_count_transients_and_time_points():
 
     bench = samples.SampleBench.__new__(samples.SampleBench)
     bench.engine = Engine()
+    bench.name, bench._loaded, bench.runs = "made-up bench", True, 0
+    bench.corner = samples.Corner("tt_mm", "tt_mm", 1.8, 27.0)
+    bench.cell = CellSpec("made_up_inverter", ["A"], {"Y": "!A"})
     arc = Arc("A", "Y", "negative_unate", ())
-    first = bench._vectors(arc, {"arc": arc.label})
-    second = bench._vectors(arc, {"arc": arc.label})
+    pulse = (0.0, 1.8, 1e-11, 1e-11, 1e-11, 1e-9, 2e-9)
+    first = bench._transient(arc, pulse, 1e-15, 1e-12, 1e-10, {"arc": arc.label})
+    second = bench._transient(arc, pulse, 1e-15, 1e-12, 1e-10, {"arc": arc.label})
     assert len(first[0]) == 7 and len(second[0]) == 12
     assert list(first[1]) == [0.9] * 3 and list(first[2]) == [1.8] * 3
     assert bench.transients == 2
