@@ -276,15 +276,32 @@ Samples).
 Results
 -------
 
-The figures of this section come from the ``make lib`` run that wrote the committed libraries
-of nine cells and from the ``make test`` run on the same host after it. The ``make lib`` run
-used 6 workers (``taskset -c 2-7``) and took 2891 s of wall time and 276 CPU minutes for the
-five corners. The seven cells that an earlier run had written came out identical to the last
-written digit, and nand2_1 and buf_2 were added. In the ``make test`` run,
-``signoff run signoff/index_sigma.toml`` ended in SIGNOFF PASS, with all 3330 arcs items, 155
-liberty items, 50 logic items and the five ``[[rebuilt]]`` pairs passing.
+The committed libraries were written by the ``make lib`` run that moved every nominal edge to
+the DC state (Bench). Its ``char`` step ran on 7 workers in 9518 s of wall time and 62134 CPU s,
+of which the nominal tables of nine cells at five corners took about 2930 s of wall time and
+the LVF of the three ring cells the rest (LVF, section Results). A second ``char`` run on the
+same result cache and sample store, with the characteriser split into its steps, wrote the five
+libraries and ``sigma_entries.toml`` files identical to the byte. The later steps of ``make lib``
+were run by hand with the Makefile's own commands.
 
-.. list-table:: Median error of delays and slews against the kit's tables (sign-off's bound 25%)
+``signoff run signoff/index_sigma.toml --only arcs,reference --seed 20261222`` was run on the
+libraries before the change (commit 6d72c72) and after it. Before, its worst arcs item stood at
+0.996 of the bound (a221oi_1's A1 to Y rise with A2 and B1 high at tt_125C_1v80, 165.1 ps
+written against 173.7 ps from ngspice), and 28 items stood above 0.7 of it. After, the worst
+stood at 0.994 and 5 items above 0.7. The A1 to Y item, written from the DC state, fell to
+0.007 of the bound (173.8 ps against 173.7 ps).
+
+The worst item after the change is the fall transition of a221oi_1's C1 to Y group without
+``when`` at tt_n40C_1v80, 1.232 ns and 9.05 fF, at 0.994 where it stood at 0.995 before. The group writes 238.78 ps,
+the largest of its nine states, taken from state ``A1&!A2&B1&!B2``, whose own ``when`` group
+writes the same value. Sign-off gave a range of 215.1 to 227.5 ps for the group, which matches
+the other eight states (213.8 to 226.9 ps written). Where sign-off simulated the state
+``A1&!A2&B1&!B2`` itself, at 428.6 ps and 1.5 fF and at 160.7 ps and 3.8 fF, it agreed within
+1%, so the group's value is that state's, and sign-off's range appears to leave the state out
+at this point.
+
+.. list-table:: Median error of delays and slews against the kit's tables, before and after the
+   DC-state start (sign-off's bound 25%)
    :header-rows: 1
 
    * - cell
@@ -292,48 +309,46 @@ liberty items, 50 logic items and the five ``[[rebuilt]]`` pairs passing.
      - tt_027C_1v80 (against the shipped tt_025C tables)
      - tt_100C_1v80
    * - nand2_1
-     - 6.61%
-     - 6.56%
-     - 6.54%
+     - 6.61% / 6.61%
+     - 6.56% / 6.56%
+     - 6.54% / 6.53%
    * - nand3_1
-     - 7.46%
-     - 7.50%
-     - 6.56%
+     - 7.46% / 7.46%
+     - 7.50% / 7.50%
+     - 6.56% / 6.56%
    * - buf_2
-     - 7.88%
-     - 7.62%
-     - 8.07%
+     - 7.88% / 7.89%
+     - 7.62% / 7.62%
+     - 8.07% / 8.07%
    * - inv_8
-     - 8.81%
-     - 8.93%
-     - 9.61%
+     - 8.81% / 8.81%
+     - 8.93% / 8.93%
+     - 9.61% / 9.60%
    * - xnor2_1
-     - 9.51%
-     - 9.52%
-     - 13.04%
+     - 9.51% / 9.54%
+     - 9.52% / 9.57%
+     - 13.04% / 12.78%
    * - mux2_4
-     - 11.34%
-     - 11.21%
-     - 11.75%
+     - 11.34% / 11.22%
+     - 11.21% / 11.08%
+     - 11.75% / 11.67%
    * - a221oi_1
-     - 17.21%
-     - 17.31%
-     - 18.98%
+     - 17.21% / 17.10%
+     - 17.31% / 17.09%
+     - 18.98% / 18.84%
    * - fa_2
-     - 19.16%
-     - 19.17%
-     - 20.30%
+     - 19.16% / 18.79%
+     - 19.17% / 18.91%
+     - 20.30% / 20.18%
    * - all cells
-     - 14.09% of 17924 entries
-     - 14.04% of 17924 entries
-     - 15.23% of 17324 entries
+     - 14.09% / 13.99% of 17980 entries
+     - 14.04% / 13.94% of 17980 entries
+     - 15.23% / 15.17% of 17348 entries
 
-The medians by cell are taken from sign-off's ``models/reference.CORNER.csv`` of that run, as
-the median of the absolute error of each cell's entries, and the figures for all cells are
+The medians by cell are taken from sign-off's ``models/reference.CORNER.csv`` of those two runs,
+as the median of the absolute error of each cell's entries, and the figures for all cells are
 sign-off's own. The tied nand3_1 has no shipped table, and tt_n40C_1v80 and tt_125C_1v80 have
-no shipped corner. The largest between-point difference that sign-off found was 0.95 of its
-bound, on the fa_2 B to SUM fall delay with ``!A&!CIN`` at tt_125C_1v80 (394.4 ps against
-414.0 ps at 22.5 ps and 37.3 fF). The largest on nand2_1 and buf_2 was 0.60 of the bound.
+no shipped corner.
 
 .. list-table:: Figures that sign-off does not re-simulate closely
    :header-rows: 1

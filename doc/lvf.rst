@@ -241,8 +241,83 @@ other and the committed entry.
 Results
 -------
 
-The committed sigma tables come from ``make lib``. Its ``char`` step was run four times. The
-first run was stopped in its second LVF round, once it was plain that mux2_4 at five corners
+The committed sigma tables of inv_8, the tied nand3_1 and mux2_4 come from the ``make lib`` run
+that moved every nominal edge to the DC state (Characterisation, section Results). The change
+of bench voided every stored sample, so its ``char`` step simulated all of their samples again,
+on 7 workers with the sample store outside the work tree, in 6541 s of LVF rounds (12 rounds)
+after 2930 s of nominal tables.
+
+.. list-table:: LVF index and cost of the DC-state run
+   :header-rows: 1
+
+   * - cell
+     - index points of a timing group
+     - points simulated a timing group and corner, 100 samples each
+     - CPU s a transient
+     - CPU s of samples, five corners
+     - largest sigma
+   * - inv_8
+     - 9 by 10 at tt_025C_1v80, tt_027C_1v80 and tt_n40C_1v80, 10 by 12 at tt_100C_1v80, 9 by
+       11 at tt_125C_1v80
+     - 202 at tt_027C_1v80 from the base grid, 162 to 240 elsewhere
+     - 0.033
+     - 6388
+     - 17.30 ps (early cell_fall at 1.5 ns and 1218 fF, tt_125C_1v80)
+   * - tied nand3_1
+     - 13 by 16, five corners
+     - 470 at tt_027C_1v80, 388 elsewhere
+     - 0.016
+     - 6550
+     - 50.36 ps (late cell_fall at 1.5 ns and 171.6 fF, tt_n40C_1v80)
+   * - mux2_4
+     - 6 by 6 to 7 by 7, five corners
+     - 515 at tt_027C_1v80 for its 9 timing groups and 6 arcs, 464 at each other corner
+     - 0.064
+     - 30322
+     - 45.91 ps (late cell_rise of S to X with A0 low and A1 high, at 1.5 ns and 15.5 fF,
+       tt_n40C_1v80)
+
+The three cells' samples took 43260 CPU s, against 40527 CPU s in the fourth run of the former
+bench below. The tied nand3_1's and mux2_4's indexes came out the sizes they had then, while
+inv_8's grew by one point on each axis at four corners (8 by 9 to 9 by 10 at tt_027C_1v80, where
+its refinement starts) and stayed 9 by 10 at tt_025C_1v80. mux2_4's at the four other corners
+again started from tt_027C_1v80's and gained no point. Its 30322 CPU s are 6064 a corner on
+average, 674 a timing group and 1011 a simulated arc.
+
+mux2_4 has three groups without ``when``, A0 to X, A1 to X and S to X, each over two states. The
+floor set the late sigma at few entries of the first two and at about a third of the third.
+
+.. list-table:: mux2_4's groups without ``when`` in the DC-state run
+   :header-rows: 1
+
+   * - group
+     - entries where the floor sets the late sigma, tt_025C, tt_027C, tt_100C, tt_125C, tt_n40C
+     - largest gap between the samples' mean and the nominal table
+   * - A0 to X
+     - 15, 14, 1, 4 and 2 of 168. At tt_027C_1v80 on cell_fall (10) and fall_transition (4),
+       at slews up to 0.43 ns and at 2.9, 333 and 569 fF
+     - -2.70 ps (rise_transition at 10 ps and 521 fF, tt_n40C_1v80)
+   * - A1 to X
+     - 14, 14, 5, 8 and 2 of 168, at the same tables and points as A0 to X
+     - +2.58 ps (cell_fall at 1.5 ns and 567 fF, tt_025C_1v80)
+   * - S to X
+     - 54, 54, 45, 50 and 58 of 144. At tt_027C_1v80 on cell_fall (14), rise_transition (17)
+       and fall_transition (23), over most slews and loads
+     - -3.82 ps (cell_rise at 1.5 ns and 567 fF, tt_025C_1v80)
+
+A negative gap is a mean of the largest values below the nominal table. The mismatch section's
+spread is not centred on the nominal device, so a state's own samples have such a gap too.
+
+The off-grid study of the run passed at all 165 points of the three cells at five corners. Its
+worst delay sigma error was +0.421 ps (mux2_4, late cell_fall of S to X with A0 low and A1
+high, at 1339 ps and 441.3 fF, tt_125C_1v80), and its worst transition sigma error +0.350 ps
+(inv_8, early fall_transition at 1420 ps and 959 fF, tt_025C_1v80). On the 45 points of the
+groups without ``when``, the worst delay sigma error was S to X's +0.421 ps at that same point,
+and the worst transition sigma error A1 to X's -0.152 ps (late fall_transition at 1125 ps and
+7.57 fF, tt_100C_1v80).
+
+Before the DC-state run, the sigma tables came from the ``make lib`` runs below. Its ``char``
+step was run four times. The first run was stopped in its second LVF round, once it was plain that mux2_4 at five corners
 would not finish in the time at hand, and the cell list then gave mux2_4 LVF at tt_027C_1v80
 only. The second run wrote libraries whose load axes at the four corners started from
 tt_027C_1v80 ended one written digit below ``max_capacitance``, which
