@@ -407,69 +407,78 @@ simulated again on the current bench (LVF). Signoff's arcs check re-simulates ev
 nominal tables of the committed libraries, so one corner per sample cell still catches a corner
 that the generator gets wrong.
 
-.. list-table:: CI steps under ``taskset -c 0,1``, clean clone of e03ddc5 (1719 s, SIGNOFF PASS)
+.. list-table:: CI steps under ``taskset -c 0,1``, clean clone of 50134ef (1382 s, SIGNOFF PASS)
    :header-rows: 1
 
    * - step
      - wall s
      - CPU s
-   * - virtual environment, packages and ``make pending``
+   * - virtual environments, packages and ``make pending``; CharLib's environment installed beside
+       the sample in 45 s
      - about 60
      -
-   * - the sample, ``char --sample --lvf-index lib``, with the LVF of inv_8 (8 by 9) at
+   * - the sample, ``char --sample --lvf-index lib``, with the LVF of inv_8 (9 by 10) at
        tt_027C_1v80 on its committed index
-     - 655
-     - 1183
+     - 452
+     - 847
    * - ``subset --sample``
      - 1
      - 1
    * - study stepped_resistor
      - 1
      - 1
-   * - study round_trip (18 shipped corners and 9 written libraries), while pytest (1039 tests,
-       167 s wall) ran beside it
-     - 196
-     - 282 and 94
+   * - study round_trip (18 shipped corners and 9 written libraries), while pytest (1180 tests,
+       128 s wall) ran beside it
+     - 144
+     - 227 and 105
    * - study power
-     - 6
-     - 9
+     - 4
+     - 7
    * - study max_capacitance, five corners
-     - 66
-     - 106
+     - 45
+     - 76
    * - study timed_path, five corners
-     - 243
-     - 451
+     - 187
+     - 339
    * - study sdf, five corners
      - 5
-     - 4
-   * - study sigma_grid, inv_8 at tt_027C_1v80 entry by entry and 34 other cells and corners at
+     - 5
+   * - study sigma_grid, inv_8 at tt_027C_1v80 entry by entry and 14 other cells and corners at
        their largest entry
-     - 169
-     - 312
+     - 119
+     - 219
    * - study sigma_off_grid, inv_8 at tt_027C_1v80
-     - 23
-     - 40
+     - 20
+     - 37
    * - study sample_step_current
      - 2
      - 2
    * - study sigma_deck
-     - 15
-     - 28
-   * - study sigma_path, three paths
+     - 12
+     - 23
+   * - study sigma_path, one path timed and xnor2_1's two reported as not timed
      - 1
      - 1
-   * - study ring, the tied ring's reference run again
-     - 8
-     - 8
-   * - study ring_sigma, samples 0 and 1 run again
+   * - study ring, eleven stamps made again and the tied ring's reference run again
      - 11
-     - 18
-   * - ``signoff run``, five corners and five faults (the faults 108 s)
-     - 251
-     - 451
-   * - ``report``, 12 histograms
+     - 11
+   * - study ring_sigma, samples 0 and 1 run again
+     - 10
+     - 19
+   * - study peer, fourteen stamps made again and CharLib's one arc run again
+     - 3
+     - 3
+   * - ``signoff run``, five corners and five faults (the faults 120 s)
+     - 246
+     - 465
+   * - ``report``, 13 histograms
      - about 5
      -
+
+The clean clone of 50134ef ran with an empty HOME while a ``char`` run of six workers held
+the machine's six other cores, so the figure is that of a loaded host. The nominal bench of the
+DC-state start runs four transients a point, a scout and a measured run of each edge, where the
+former bench ran two. The clean clone of e03ddc5 took 1719 s on another host of the same kind.
 
 The sigma grid study's own loop loads its bench once for ten samples, which took about 14% off
 a rerun of mux2_4's largest entry (150 against 174 CPU s on one core), and the rerun of the four
