@@ -31,8 +31,8 @@ ngspice.
     make test    # pytest, the studies, the CI sample rebuilt in build/lib, and signoff run
 
 Both commands create `.venv` and install numpy, scipy, lark, matplotlib, pytest and
-liberty-parser (which the parse benchmark and its test read) into it. `.ci/run` calls
-`make test`.
+liberty-parser (which the parse benchmark and its test read) into it, and `.venv-peer` with
+CharLib and PySpice for the peer run. `.ci/run` calls `make test`.
 
 `make lib` keeps the Monte Carlo samples of LVF in `build/lvf/samples`, or in the folder that the
 environment variable `INDEX_SIGMA_SAMPLES` names. A run that was stopped simulates only the
@@ -67,7 +67,7 @@ error as a share of its bound.
 | OpenSTA (`sta`) and Yosys | read every written library, map the small design onto it and time its paths |
 | `signoff` | the project's sign-off for the Liberty files |
 | Python 3.11 or newer | the package, with numpy, scipy, lark and matplotlib |
-| CharLib 1.0.0 and PySpice 1.5 | the peer run of `make lib`, in an environment of their own (`.venv-peer`), because CharLib pins liberty-parser and numpy below the project's versions |
+| CharLib 1.0.0 and PySpice 1.5 | the peer run of `make lib` and its one-arc check in `make test`, in an environment of their own (`.venv-peer`), because CharLib pins liberty-parser and numpy below the project's versions |
 
 `signoff run signoff/index_sigma.toml` re-simulates delays and slews on and between grid points
 of the committed libraries, compares the tt medians with the kit's tables, reads each library with
@@ -93,6 +93,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in
 | `synth/` | the small design of the timed path study, its Yosys script and its list of timed paths |
 | `sta/` | OpenSTA scripts that time the mapped design, write and read its SDF and time the sigma path |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `lib/` | the committed library, one folder per corner with the list of largest sigma entries, and the reports of the run that wrote it (off-grid sigma, sample step, ring predictions and the periods of the ring Monte Carlo) |
+| `lib/` | the committed library, one folder per corner with the list of largest sigma entries, and the reports of the run that wrote it (off-grid sigma, sample step, ring predictions, the ring references and the periods of the ring Monte Carlo, and the peer result), the last three with the stamps that CI checks |
 | `doc/` | the reference manual: Characterisation, LVF, Ring predictor, Timed paths, Stepped runs, Liberty toolkit and Design review findings |
 | `tests/` | pytest tests, `tests/cases/` (inputs written for the tests), `tests/faults/` (planted faults) |
