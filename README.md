@@ -93,6 +93,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in
 | `synth/` | the small design of the timed path study, its Yosys script and its list of timed paths |
 | `sta/` | OpenSTA scripts that time the mapped design, write and read its SDF and time the sigma path |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `lib/` | the committed library, one folder per corner with the list of largest sigma entries, and the reports of the run that wrote it (off-grid sigma, sample step, ring predictions, the ring references and the periods of the ring Monte Carlo, and the peer result), the last three with the stamps that CI checks |
+| `lib/` | the committed library, one folder per corner with the list of largest sigma entries, and the reports of the run that wrote it (off-grid sigma, ring predictions and the periods of the ring Monte Carlo, and the sample step summary, the ring references and the peer result, each of the last three with the stamps that CI checks) |
 | `doc/` | the reference manual: Characterisation, LVF, Ring predictor, Timed paths, Stepped runs, Liberty toolkit and Design review findings |
 | `tests/` | pytest tests, `tests/cases/` (inputs written for the tests), `tests/faults/` (planted faults) |
