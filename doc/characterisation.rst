@@ -119,9 +119,12 @@ Bench
 -----
 
 ``decks/cell.sp`` holds the cell, a pulse source on every input and a capacitor on every output.
-A worker loads the deck once per cell and reaches each arc and point by ``alter`` of every input
-source and every load, and by ``option temp``. All of them are set at every run, so nothing of
-one point carries over to the next.
+Each output carries the point's load, so the tables of fa_2 hold with SUM and COUT loaded alike.
+SUM is slower when COUT carries less, and with COUT open some CIN to SUM delays miss the
+specification's bound at tt_n40C_1v80 and tt_125C_1v80. A worker loads the deck once per cell
+and reaches each arc and point by ``alter`` of every input source and every load, and by
+``option temp``. All of them are set at every run, so nothing of one point carries over to the
+next.
 
 Each input edge of an arc point runs in a transient of its own. The transient starts from the
 DC operating point of the input vector before the edge, with the side inputs held, and the
